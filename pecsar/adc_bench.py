@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# adc_bench.py  whole converter on transistors, held inputs
+# ---------------------------------------------------------------------------
+"""Command bench of the whole converter. It writes an ngspice deck around
+cells/pecsar_adc.spice with the sign-off header and cell netlist, converts eight
+held inputs after a warm-up conversion and a reset in mid-conversion, and prints
+the figures of the conversion and power rows."""
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pecsar import codes
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Held inputs at code centres, 10% to 90% of the range, two beside mid-scale
+HELD_CODES = [103, 245, 380, 511, 512, 648, 790, 921]
+COMMON_MODE = 0.9
+SOURCE_OHMS = 1000
+STEPS = 13
+
+# Schedule in clocks of the selected period
+RESET_CLOCKS = 2            # RST_N low from the start
+RUN_BEFORE_RESET = 8        # then runs into a conversion
+MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
+FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
+TAIL_CLOCKS = 2
+
+TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
+
+WAVES = ["EOC"] + [f"D{i}" for i in range(9, -1, -1)] + ["TOPP", "TOPN", "IVDD"]
+
+
+def schedule(period):
+    """Times of the reset edges and of the step-0 edges of every conversion.
+    The clock rises at period/2 + k*period."""
+    edge = lambda k: period / 2 + k * period
+    reset_release_1 = edge(RESET_CLOCKS) - period / 4
+    reset_fall_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET) - period / 4
+    reset_release_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS) - period / 4
+    first = RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS + FIRST_STEP0 - 1
+    # Step 0 of the warm-up conversion's end, then one a conversion
+    step0 = [edge(first + STEPS * (n + 1)) for n in range(len(HELD_CODES) + 1)]
+    stop = step0[-1] + TAIL_CLOCKS * period
+    return reset_release_1, reset_fall_2, reset_release_2, edge(first), step0, stop
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+    period = 100e-9 if fast else 1000e-9
+    edge_time = 1e-9
+    release_1, fall_2, release_2, first_step0, step0, stop = schedule(period)
+
+    # Input held through each conversion, moved a quarter clock after each step 0
+    vinp, vinn = [(0, COMMON_MODE)], [(0, COMMON_MODE)]
+    moves = [first_step0] + step0[:-1]
+    held = [HELD_CODES[0]] + HELD_CODES
+    for time, code in zip(moves, held):
+        vdiff = codes.centre_input(code, vdd)
+        t = time + period / 4
+        vinp += [(t, vinp[-1][1]), (t + 2e-9, COMMON_MODE + vdiff / 2)]
+        vinn += [(t, vinn[-1][1]), (t + 2e-9, COMMON_MODE - vdiff / 2)]
+
+    rst = [(0, 0), (release_1, 0), (release_1 + edge_time, vdd),
+           (fall_2, vdd), (fall_2 + edge_time, 0), (release_2, 0), (release_2 + edge_time, vdd)]
+    clock = f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} {period / 2 - edge_time:.6g} {period:.6g})"
+    clock_fast = clock if fast else "0"
+    clock_slow = "0" if fast else clock
+    spd = vdd if fast else 0
+
+    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
+    lines = [
+        f"pecsar_adc held-input conversions, {'fast' if fast else 'slow'} mode",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
+        "",
+        "* Supplies: VDD feeds the converter alone",
+        f"vvdd vdd 0 {vdd}",
+        f"vclk vclk 0 {vdd}",
+        f"vload vload 0 {vdd}",
+        "",
+        "* Inputs through the source resistance",
+        f"vinp inp_src 0 pwl({pwl(vinp)})",
+        f"vinn inn_src 0 pwl({pwl(vinn)})",
+        f"rsrcp inp_src vinp {SOURCE_OHMS}",
+        f"rsrcn inn_src vinn {SOURCE_OHMS}",
+        "",
+        "* Clocks and controls through kit buffers on their own supply",
+        f"vckf ckf_src 0 {clock_fast}",
+        f"vcks cks_src 0 {clock_slow}",
+        f"vrst rst_src 0 pwl({pwl(rst)})",
+        f"vspd spd_src 0 {spd}",
+        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
+        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
+        "xbufrst rst_src 0 0 vclk vclk rst_n sky130_fd_sc_hd__buf_2",
+        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
+        "",
+        "* Converter",
+        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
+        "",
+        "* Outputs loaded by kit flip-flop inputs",
+    ]
+    for name in outputs.split() + ["EOC"]:
+        lines.append(f"xload_{name.lower()} 0 {name} 0 0 vload vload q_{name.lower()} sky130_fd_sc_hd__dfxtp_1")
+    saves = ["v(EOC)"] + [f"v(D{i})" for i in range(9, -1, -1)] + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)"]
+    lines += [
+        "",
+        f".save {' '.join(saves)}",
+        f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
+        ".control",
+        "run",
+        f"wrdata waves.dat {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", period, step0, vdd
+
+
+def evaluate(time, signals, period, step0, vdd):
+    """Figures of the run from its waveforms."""
+    words = codes.decode_words(time, signals, vdd, period / 2)
+    eoc_edges = codes.rising_edges(time, signals["EOC"], vdd / 2)
+    if len(words) < len(HELD_CODES) + 1:
+        raise codes.RecordError(f"{len(words)} conversions read, {len(HELD_CODES) + 1} expected")
+    # Every EOC must fall at its scheduled step 0, or the inputs were not held
+    expected = np.array(step0)
+    if len(eoc_edges) != len(expected) or np.max(np.abs(eoc_edges - expected)) > period / 4:
+        raise codes.RecordError("EOC edges " + " ".join(f"{t * 1e9:.0f}" for t in eoc_edges)
+                                + " ns differ from the schedule " + " ".join(f"{t * 1e9:.0f}" for t in expected))
+    measured = words[1:]
+    inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
+    worst, errors, gain, offset = codes.best_fit_error(inputs, measured, vdd)
+
+    # Power over the whole conversions after the warm-up one
+    window = (time >= eoc_edges[0]) & (time <= eoc_edges[-1])
+    charge = TRAPEZOID(-signals["IVDD"][window], time[window])
+    power = vdd * charge / (time[window][-1] - time[window][0])
+
+    figures = {
+        "code_error_lsb": worst,
+        "power_uw": power * 1e6,
+        "fit_gain": gain,
+        "fit_offset_lsb": offset,
+        "topplate_min_v": float(min(signals["TOPP"].min(), signals["TOPN"].min())),
+        "topplate_max_v": float(max(signals["TOPP"].max(), signals["TOPN"].max())),
+    }
+    figures["topplate_headroom_v"] = vdd + 0.3 - figures["topplate_max_v"]
+    figures["topplate_floor_v"] = figures["topplate_min_v"] + 0.3
+    for index, (code, word, error) in enumerate(zip(HELD_CODES, measured, errors)):
+        figures[f"code_{index}"] = word
+        print(f"input at code centre {code}: code {word}, error {error:+.2f} LSB")
+    return figures
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            sys.exit(f"adc bench: {key} is not set")
+    work = Path(env["SIGNOFF_DIR"])
+    text, period, step0, vdd = deck(env)
+    (work / "adc.sp").write_text(text)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=work, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (work / "adc.log").write_text(result.stdout + result.stderr)
+    print(f"ngspice CPU time {cpu:.1f} s, {'fast' if period < 500e-9 else 'slow'} mode, log in adc.log")
+    if result.returncode != 0:
+        sys.exit(f"adc bench: ngspice exited with {result.returncode}")
+    if "Error" in result.stdout or "error:" in result.stderr.lower():
+        sys.exit("adc bench: ngspice reported an error, see adc.log")
+
+    try:
+        time, signals = codes.read_waveforms(work / "waves.dat", WAVES)
+        figures = evaluate(time, signals, period, step0, vdd)
+    except codes.RecordError as error:
+        sys.exit(f"adc bench: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
