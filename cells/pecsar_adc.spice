@@ -1,0 +1,54 @@
+* ---------------------------------------------------------------------------
+* pecsar_adc.spice  10-bit differential SAR ADC top level
+* ---------------------------------------------------------------------------
+
+.subckt pecsar_adc VINP VINN CLK_FAST CLK_SLOW SPD RST_N
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC VDD VSS
+
+* Sampling switches
+xswp VINP TOPP SE SEB VDD VSS pecsar_sample_switch
+xswn VINN TOPN SE SEB VDD VSS pecsar_sample_switch
+
+* Arrays; the N side takes the complement code and its dummy sits at VDD
+xdacp TOPP DACP9 DACP8 DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0 VSS VDD VSS pecsar_cdac
+xdacn TOPN DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0 VDD VDD VSS pecsar_cdac
+
+* Comparator core
+xcmp TOPP TOPN CMPCLK SPD CMP CMPB VDD VSS pecsar_comparator
+
+* Sequencer
+xseq CLK_FAST CLK_SLOW SPD RST_N CMP SE SEB CMPCLK
++ DACP9 DACP8 DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0
++ DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC VDD VSS pecsar_sequencer
+
+* Wire loads between blocks, all estimates for a floorplan with the arrays
+* beside the comparator and the sequencer above them
+cwtopp   TOPP   VSS 20f  $ estimate: 150 um of met2 from array to comparator
+cwtopn   TOPN   VSS 20f  $ estimate: 150 um of met2 from array to comparator
+cwcmpclk CMPCLK VSS 15f  $ estimate: 100 um from sequencer to comparator
+cwcmp    CMP    VSS 10f  $ estimate: 100 um from comparator to sequencer
+cwse     SE     VSS 15f  $ estimate: both switches
+cwseb    SEB    VSS 15f  $ estimate: both switches
+cwp9 DACP9 VSS 10f  $ estimate: control lines of 60 um each
+cwp8 DACP8 VSS 10f
+cwp7 DACP7 VSS 10f
+cwp6 DACP6 VSS 10f
+cwp5 DACP5 VSS 10f
+cwp4 DACP4 VSS 10f
+cwp3 DACP3 VSS 10f
+cwp2 DACP2 VSS 10f
+cwp1 DACP1 VSS 10f
+cwp0 DACP0 VSS 10f
+cwn9 DACN9 VSS 10f
+cwn8 DACN8 VSS 10f
+cwn7 DACN7 VSS 10f
+cwn6 DACN6 VSS 10f
+cwn5 DACN5 VSS 10f
+cwn4 DACN4 VSS 10f
+cwn3 DACN3 VSS 10f
+cwn2 DACN2 VSS 10f
+cwn1 DACN1 VSS 10f
+cwn0 DACN0 VSS 10f
+
+.ends pecsar_adc

@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* pecsar_comparator.spice  comparator core, preamplifier to RS output
+* ---------------------------------------------------------------------------
+* Junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
+
+.subckt pecsar_comparator INP INN CLK SPD OUT OUTB VDD VSS
+
+* clock inverter
+XMKN  CLKB  CLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMKP  CLKB  CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* fast tail enable, TAILB = NAND(CLK, SPD)
+XMTN1 TAILB CLK TM   VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTN2 TM    SPD VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTP1 TAILB CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTP2 TAILB SPD VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* core
+XPRE  INP  INN  CLKB TAILB PREP PREN VDD VSS pecsar_preamp
+XLAT  PREP PREN CLK  LATP  LATN      VDD VSS pecsar_latch
+XRS   LATP LATN OUT  OUTB            VDD VSS pecsar_rs
+
+* estimated wire loads, removed once the core is extracted
+CWPREP PREP  VSS 3f
+CWPREN PREN  VSS 3f
+CWLATP LATP  VSS 2f
+CWLATN LATN  VSS 2f
+CWCLKB CLKB  VSS 3f
+CWTLB  TAILB VSS 2f
+CWOUT  OUT   VSS 2f
+CWOUTB OUTB  VSS 2f
+
+.ends pecsar_comparator
