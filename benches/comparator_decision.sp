@@ -47,6 +47,7 @@ tran 0.05n 760n 0 0.1n
 let mid = v(vddc)[0]/2
 
 * decision time, cycles 1 to 6
+* Each cycle is timed to the later of OUT and OUTB crossing mid-rail.
 let worst = 0
 let wrong = 0
 let k = 1

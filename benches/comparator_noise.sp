@@ -61,7 +61,7 @@ HON   hon   0 VSON 1k
 
 .control
 set num_threads=1
-save v(clk) v(vddc) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
+save v(clk) v(vddc) v(inp) v(inn) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 tran 0.01n 210n 0 0.02n
 let mid = v(vddc)[0]/2
 let near = 0.9*v(vddc)[0]
@@ -79,6 +79,9 @@ meas tran vpren find v(xdut.pren) at=$&ttrip
 let tback = ttrip - 0.2n
 meas tran vbackp find v(xdut.prep) at=$&tback
 meas tran vbackn find v(xdut.pren) at=$&tback
+meas tran vinp find v(inp) at=$&ttrip
+meas tran vinn find v(inn) at=$&ttrip
+let gain = (vprep - vpren)/(vinp - vinn)
 let trip = (vprep + vpren)/2
 let slope = (vprep + vpren - vbackp - vbackn)/(2*0.2n)
 let window = trip/slope
@@ -104,10 +107,12 @@ let noise_mv_rms = 1e3*sqrt(area)
 let window_ns = 1e9*window
 let delay_ns = 1e9*tran1.delay
 let trip_v = tran1.trip
+let gain_at_trip = tran1.gain
 echo "noise_mv_rms = $&noise_mv_rms"
 echo "window_ns = $&window_ns"
 echo "delay_to_trip_ns = $&delay_ns"
 echo "trip_v = $&trip_v"
+echo "gain_at_trip = $&gain_at_trip"
 .endc
 
 .end

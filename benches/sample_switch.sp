@@ -2,7 +2,9 @@ pecsar sample switch on-resistance and hold leakage
 * ---------------------------------------------------------------------------
 * sample_switch.sp  Switch resistance over input and hold leakage
 * ---------------------------------------------------------------------------
-.option abstol=1e-14
+* gmin is lowered because the default 1e-12 S across each junction alone
+* reads 0.9 pA at 0.9 V, which would mask the hold leakage at the cold corner.
+.option abstol=1e-14 gmin=1e-15
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -67,7 +69,7 @@ VHIGHOUT highhold 0  0.9
 VHIGHAMP highhold highout 0
 
 .control
-save v(in) v(out) i(vlowamp) i(vhighamp)
+save v(in) v(out) v(se) v(vdd) i(vlowamp) i(vhighamp)
 tran 0.2n 2000n 0 1n
 let drop = v(out) - v(in)
 
@@ -83,6 +85,16 @@ meas tran plus5  find drop at=1895n
 meas tran minus5 find drop at=1995n
 meas tran leaklow  avg i(vlowamp)  from=1200n to=2000n
 meas tran leakhigh avg i(vhighamp) from=1200n to=2000n
+
+* tracking time constant of the 0.9 V to 1.3 V step through the 1 kOhm source
+let half = v(vdd)[0] / 2
+meas tran track_edge when v(se)=$&half rise=4
+meas tran track_start find v(out) at=1299n
+meas tran track_end find v(out) at=1399n
+let track_target = track_start + 0.632 * (track_end - track_start)
+meas tran track_reached when v(out)=$&track_target rise=1 from=1300n to=1399n
+let track_tau_ns = (track_reached - track_edge) * 1e9
+print track_tau_ns
 
 let ron = vector(5)
 let ron[0] = (plus1 - minus1) / 20u

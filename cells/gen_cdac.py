@@ -53,7 +53,8 @@ def netlist():
     lines += ruled("Bottom-plate drivers")
     lines += [
         "* Each group gets Ron*C near 2.5 ns at ss_cold, half the 5 ns settling",
-        "* budget, and the small groups stop at minimum width.",
+        "* budget, and the small groups stop at minimum width. Ron is taken from",
+        f"* the switch table at ss_cold ({NMOS_OHM_UM:g} Ohm um nfet_01v8, {PMOS_OHM_UM:g} Ohm um pfet_01v8).",
     ]
     for bit in range(BITS - 1, -1, -1):
         load_pf = (1 << bit) * UNIT_FF / 1000

@@ -6,6 +6,7 @@
 .subckt pecsar_comparator INP INN CLK SPD OUT OUTB VDD VSS
 
 * clock inverter
+* Minimum size. CLKB drives only the small tail part and two reset gates.
 XMKN  CLKB  CLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMKP  CLKB  CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
@@ -20,7 +21,8 @@ XPRE  INP  INN  CLKB TAILB PREP PREN VDD VSS pecsar_preamp
 XLAT  PREP PREN CLK  LATP  LATN      VDD VSS pecsar_latch
 XRS   LATP LATN OUT  OUTB            VDD VSS pecsar_rs
 
-* estimated wire loads, removed once the core is extracted
+* estimated wire loads, local routing at about 0.1 fF/um, removed once
+* the core is extracted
 CWPREP PREP  VSS 3f
 CWPREN PREN  VSS 3f
 CWLATP LATP  VSS 2f

@@ -19,21 +19,24 @@ XMS      IN    GATE  OUT   VSS  sky130_fd_pr__nfet_01v8 w=5    l=0.2  ad=1.45  a
 * 12 x 12 um gives about 0.3 pF, so the boost loses under 10% to the
 * parasitics of GATE and BOOT
 XCB      BOOT  BOTTOM  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* bottom plate to ground in hold
+* bottom plate to ground in hold, 0.8 kOhm against 0.3 pF
 XM1      BOTTOM SEB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-* top plate to VDD in hold, well on BOOT because BOOT rises to VIN + VDD
+* top plate to VDD in hold, 2.2 kOhm against 0.3 pF at ss_cold. Its well is
+* on BOOT because BOOT rises to VIN + VDD.
 XM2      VDD   GATE  BOOT  BOOT sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------------------
 * Track-phase boost path
 * ---------------------------------------------------------------------------
-* bottom plate follows IN, not OUT, so the top plate sees only XMS
+* BOTTOM follows IN rather than OUT, so the top plate sees only XMS. W 2
+* keeps BOTTOM within 1 ns of IN, and XM4 at W 2 lifts GATE in under 1 ns.
 XM3      IN    GATE  BOTTOM VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XM4      BOOT  DRIVE GATE  BOOT sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * XM4 gate follows BOTTOM while tracking, so its oxide sees VDD and not
 * VIN + VDD. XM5 starts the boost while BOTTOM is still at ground and XM6
-* holds it once GATE is up.
+* holds it once GATE is up. These three drive only the XM4 gate, so they are
+* near minimum size.
 XM5      DRIVE SE    BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XM6      DRIVE GATE  BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XM7      DRIVE SE    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
