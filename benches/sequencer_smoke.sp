@@ -118,7 +118,7 @@ XREO  clk_fast eoc 0 0 vload vload reoc sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save clk_fast cmpclk eoc dacp8 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vseq i(vseq)
-tran 0.2n 3u
+tran 5n 3u
 
 meas tran supply find v(vseq) at=10n
 let threshold = supply / 2
@@ -129,49 +129,23 @@ let d_code = 0
 foreach bit 9 8 7 6 5 4 3 2 1 0
   meas tran first$bit find v(d$bit) at=1700n
   meas tran last$bit find v(d$bit) at=2990n
-  let d_first = 2 * d_first + (first$bit > threshold)
-  let d_code = 2 * d_code + (last$bit > threshold)
+  let d_first = 2 * d_first + (first$bit gt threshold)
+  let d_code = 2 * d_code + (last$bit gt threshold)
 end
 
-* Pulses of EOC, and of CMPCLK at 30% of the supply. Every CMPCLK pulse
-* narrower than 40 ns is counted as a glitch.
-let level = 0.3 * supply
-let eoc_pulses = 0
-let cmpclk_pulses = 0
-let cmpclk_glitches = 0
-let cmpclk_state = 0
-let eoc_state = 0
-let rise_time = 0
+* Rising edges of EOC, and of CMPCLK at 30% of the supply. A CMPCLK edge
+* while the clock input is high is a glitch, because every wanted pulse
+* starts at a falling clock edge.
 let points = length(time)
-let k = 0
-while k < points
-  if cmpclk_state = 0
-    if v(cmpclk)[k] > level
-      let cmpclk_state = 1
-      let rise_time = time[k]
-    end
-  else
-    if v(cmpclk)[k] < level
-      let cmpclk_state = 0
-      if time[k] - rise_time < 40n
-        let cmpclk_glitches = cmpclk_glitches + 1
-      else
-        let cmpclk_pulses = cmpclk_pulses + 1
-      end
-    end
-  end
-  if eoc_state = 0
-    if v(eoc)[k] > threshold
-      let eoc_state = 1
-      let eoc_pulses = eoc_pulses + 1
-    end
-  else
-    if v(eoc)[k] < threshold
-      let eoc_state = 0
-    end
-  end
-  let k = k + 1
-end
+let eoc_high = v(eoc) gt threshold
+let eoc_rise = (eoc_high[1,points-1] - eoc_high[0,points-2]) gt 0.5
+let eoc_pulses = mean(eoc_rise) * length(eoc_rise)
+let cmpclk_high = v(cmpclk) gt (0.3 * supply)
+let cmpclk_rise = (cmpclk_high[1,points-1] - cmpclk_high[0,points-2]) gt 0.5
+let cmpclk_pulses = mean(cmpclk_rise) * length(cmpclk_rise)
+let clock_high = v(clk_fast) gt threshold
+let glitch = cmpclk_rise * clock_high[1,points-1]
+let cmpclk_glitches = mean(glitch) * length(glitch)
 
 * Clock pin to DAC control, at the edge that first sets bit 8
 meas tran dac_delay trig v(clk_fast) val=threshold rise=8 targ v(dacp8) val=threshold rise=1

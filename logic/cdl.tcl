@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
-# cdl.tcl  gate netlist to CDL (openroad -exit)
+# cdl.tcl  gate netlist to CDL in kit pin order
 # ---------------------------------------------------------------------------
+# openroad -no_init -exit logic/cdl.tcl, from the project root, after synth.tcl
 
 set kit     $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set netlist build/logic/pecsar_sequencer.v

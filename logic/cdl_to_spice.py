@@ -65,6 +65,7 @@ def kit_pin_counts(path):
 
 def read_cdl(path):
     ports = None
+    ended = False
     instances = []
     for line in logical_lines(path.read_text()):
         fields = line.split()
@@ -74,6 +75,7 @@ def read_cdl(path):
                 raise ValueError(f"unexpected subcircuit {fields[1]}")
             ports = fields[2:]
         elif keyword == ".ends":
+            ended = True
             break
         elif ports is not None and keyword.startswith("x"):
             fields = [field for field in fields if field != "/"]
@@ -82,6 +84,8 @@ def read_cdl(path):
             raise ValueError(f"unexpected line: {line}")
     if ports is None:
         raise ValueError(f"no subcircuit {CELL} in {path}")
+    if not ended:
+        raise ValueError(f"subcircuit {CELL} in {path} has no .ends")
     if not instances:
         raise ValueError(f"subcircuit {CELL} in {path} is empty")
     return ports, instances

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
-# synth.tcl  sequencer synthesis to sky130_fd_sc_hd (yosys -c)
+# synth.tcl  sequencer synthesis to sky130_fd_sc_hd
 # ---------------------------------------------------------------------------
+# yosys -c logic/synth.tcl, from the project root
 
 set kit     $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -101,7 +101,7 @@ module tb_pecsar_sequencer;
 
     // DAC word of an ideal conversion of code after the edge into step
     function automatic int expected_dac(input int code, input int step);
-        if (step == 0 || step <= 3) return PRESET;
+        if (step <= 3) return PRESET;
         return ((code >> (13 - step)) << (13 - step)) | (1 << (12 - step));
     endfunction
 
