@@ -50,7 +50,7 @@ $(LOGIC_NETLIST): rtl/pecsar_sequencer.sv logic/synth.tcl logic/cdl.tcl logic/cd
 cells: cells/pecsar_cdac.spice
 
 cells/pecsar_cdac.spice: cells/gen_cdac.py
-	$(PYTHON) cells/gen_cdac.py > $@
+	$(PYTHON) cells/gen_cdac.py --out $@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

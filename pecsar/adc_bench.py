@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Command bench of the whole converter. It writes an ngspice deck around
 cells/pecsar_adc.spice with the sign-off header and cell netlist, converts eight
-held inputs after a warm-up conversion and a reset in mid-conversion, and prints
-the figures of the conversion and power rows."""
+held inputs after a reset in mid-conversion, and prints the figures of the
+conversion and power rows."""
 import os
 import resource
 import subprocess
@@ -29,7 +29,7 @@ RESET_CLOCKS = 2            # RST_N low from the start
 RUN_BEFORE_RESET = 8        # then runs into a conversion
 MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
-TAIL_CLOCKS = 2
+TAIL_CLOCKS = 1
 
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
@@ -44,10 +44,36 @@ def schedule(period):
     reset_fall_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET) - period / 4
     reset_release_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS) - period / 4
     first = RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS + FIRST_STEP0 - 1
-    # Step 0 of the warm-up conversion's end, then one a conversion
-    step0 = [edge(first + STEPS * (n + 1)) for n in range(len(HELD_CODES) + 1)]
+    # The step 0 that ends each conversion
+    step0 = [edge(first + STEPS * (n + 1)) for n in range(len(HELD_CODES))]
     stop = step0[-1] + TAIL_CLOCKS * period
     return reset_release_1, reset_fall_2, reset_release_2, edge(first), step0, stop
+
+
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
+
+
+def kit_cells(netlist, target):
+    """Write the bench's own kit cells that the sign-off netlist does not already hold."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    defined = set()
+    for line in Path(netlist).read_text().split("\n"):
+        if line.lower().startswith(".subckt"):
+            defined.add(line.split()[1].lower())
+    wanted = [c for c in KIT_CELLS if c.lower() not in defined]
+    copies, keep = [], False
+    for line in kit.read_text().split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in wanted:
+            keep = True
+            wanted.remove(words[1])
+        if keep:
+            copies.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    if wanted:
+        raise SystemExit(f"adc bench: kit cells not found: {' '.join(wanted)}")
+    Path(target).write_text("\n".join(copies) + "\n")
 
 
 def pwl(points):
@@ -64,8 +90,7 @@ def deck(env):
     # Input held through each conversion, moved a quarter clock after each step 0
     vinp, vinn = [(0, COMMON_MODE)], [(0, COMMON_MODE)]
     moves = [first_step0] + step0[:-1]
-    held = [HELD_CODES[0]] + HELD_CODES
-    for time, code in zip(moves, held):
+    for time, code in zip(moves, HELD_CODES):
         vdiff = codes.centre_input(code, vdd)
         t = time + period / 4
         vinp += [(t, vinp[-1][1]), (t + 2e-9, COMMON_MODE + vdiff / 2)]
@@ -84,6 +109,7 @@ def deck(env):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
+        ".include bench_cells.spice",
         "",
         "* Supplies: VDD feeds the converter alone",
         f"vvdd vdd 0 {vdd}",
@@ -117,6 +143,10 @@ def deck(env):
     lines += [
         "",
         f".save {' '.join(saves)}",
+        # The latch resolves in a few hundred picoseconds on nodes of a few
+        # femtofarads. The default charge tolerance of 10 fC lets the step grow
+        # past that and leaves small decisions wrong, so it is cut to 0.1 fC.
+        ".option chgtol=1e-16",
         f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
         ".control",
         "run",
@@ -131,18 +161,18 @@ def evaluate(time, signals, period, step0, vdd):
     """Figures of the run from its waveforms."""
     words = codes.decode_words(time, signals, vdd, period / 2)
     eoc_edges = codes.rising_edges(time, signals["EOC"], vdd / 2)
-    if len(words) < len(HELD_CODES) + 1:
-        raise codes.RecordError(f"{len(words)} conversions read, {len(HELD_CODES) + 1} expected")
+    if len(words) < len(HELD_CODES):
+        raise codes.RecordError(f"{len(words)} conversions read, {len(HELD_CODES)} expected")
     # Every EOC must fall at its scheduled step 0, or the inputs were not held
     expected = np.array(step0)
     if len(eoc_edges) != len(expected) or np.max(np.abs(eoc_edges - expected)) > period / 4:
         raise codes.RecordError("EOC edges " + " ".join(f"{t * 1e9:.0f}" for t in eoc_edges)
                                 + " ns differ from the schedule " + " ".join(f"{t * 1e9:.0f}" for t in expected))
-    measured = words[1:]
+    measured = words
     inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
     worst, errors, gain, offset = codes.best_fit_error(inputs, measured, vdd)
 
-    # Power over the whole conversions after the warm-up one
+    # Power over the whole conversions after the first
     window = (time >= eoc_edges[0]) & (time <= eoc_edges[-1])
     charge = TRAPEZOID(-signals["IVDD"][window], time[window])
     power = vdd * charge / (time[window][-1] - time[window][0])
@@ -169,6 +199,7 @@ def main():
         if not env.get(key):
             sys.exit(f"adc bench: {key} is not set")
     work = Path(env["SIGNOFF_DIR"])
+    kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice")
     text, period, step0, vdd = deck(env)
     (work / "adc.sp").write_text(text)
 

@@ -81,7 +81,7 @@ def schedule(period=100e-9):
 def test_run_decodes_to_its_codes_and_power():
     period = 100e-9
     step0 = schedule(period)
-    words = [0] + adc_bench.HELD_CODES
+    words = adc_bench.HELD_CODES
     time, signals = waveforms(period, step0, words)
     figures = adc_bench.evaluate(time, signals, period, step0, VDD)
     assert [figures[f"code_{i}"] for i in range(8)] == adc_bench.HELD_CODES
@@ -94,7 +94,7 @@ def test_run_decodes_to_its_codes_and_power():
 def test_swapped_bit_order_is_caught():
     period = 100e-9
     step0 = schedule(period)
-    words = [0] + adc_bench.HELD_CODES
+    words = adc_bench.HELD_CODES
     time, signals = waveforms(period, step0, words, bit_order=range(10))
     # Reversed bits give codes that fall with the input here, which the fit refuses
     with pytest.raises(codes.RecordError, match="bit order"):
@@ -104,7 +104,7 @@ def test_swapped_bit_order_is_caught():
 def test_swapped_middle_bits_are_caught():
     period = 100e-9
     step0 = schedule(period)
-    words = [0] + adc_bench.HELD_CODES
+    words = adc_bench.HELD_CODES
     order = [9, 8, 7, 6, 4, 5, 3, 2, 1, 0]
     time, signals = waveforms(period, step0, words, bit_order=order)
     figures = adc_bench.evaluate(time, signals, period, step0, VDD)
@@ -114,7 +114,7 @@ def test_swapped_middle_bits_are_caught():
 def test_missing_conversions_fail():
     period = 100e-9
     step0 = schedule(period)
-    time, signals = waveforms(period, step0[:5], [0] + adc_bench.HELD_CODES[:4])
+    time, signals = waveforms(period, step0[:5], adc_bench.HELD_CODES[:5])
     with pytest.raises(codes.RecordError, match="conversions read"):
         adc_bench.evaluate(time, signals, period, step0, VDD)
 
@@ -123,7 +123,7 @@ def test_late_conversions_fail():
     period = 100e-9
     step0 = schedule(period)
     late = [t + period for t in step0]
-    time, signals = waveforms(period, late, [0] + adc_bench.HELD_CODES)
+    time, signals = waveforms(period, late, adc_bench.HELD_CODES)
     with pytest.raises(codes.RecordError, match="schedule"):
         adc_bench.evaluate(time, signals, period, step0, VDD)
 
