@@ -105,6 +105,22 @@ the fix are given briefly, and an open failure says so.
      - ``splitnets -ports`` turned the buses into escaped one-bit ports.
      - Plain ``splitnets`` keeps the buses and writes no assign lines.
    * - adc
+     - With ngspice's default charge tolerance (10 fC) and a 5 ns maximum
+       step, the comparator latch was left balanced for several nanoseconds
+       after a decision of a few millivolts, until the preamplifier outputs
+       had both saturated, and decided wrongly. The held-input codes erred by
+       2.1 LSB at tt in fast mode.
+     - The bench sets chgtol to 1e-16, which holds the step on the latch
+       nodes of a few femtofarads.
+   * - adc
+     - With chgtol at 1e-16 and plain trapezoidal integration, the supply
+       current rang from one time point to the next, and in three of four
+       runs a sequencer counter bit flipped at a falling clock edge, which
+       cut or stretched a conversion (seen at tt in both modes and at ff_hot
+       in slow mode).
+     - The bench damps the trapezoidal rule (xmu = 0.4). No counter upset was
+       seen in the runs made with it.
+   * - adc
      - The bench's own kit cells (clock buffers, output flip-flops) are not
        in the sign-off netlist of a command bench, so ngspice stopped on an
        unknown subcircuit.

@@ -31,6 +31,8 @@ MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
 TAIL_CLOCKS = 1
 
+SIMULATOR_OPTIONS = "chgtol=1e-16"
+
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
 WAVES = ["EOC"] + [f"D{i}" for i in range(9, -1, -1)] + ["TOPP", "TOPN", "IVDD"]
@@ -146,7 +148,7 @@ def deck(env):
         # The latch resolves in a few hundred picoseconds on nodes of a few
         # femtofarads. The default charge tolerance of 10 fC lets the step grow
         # past that and leaves small decisions wrong, so it is cut to 0.1 fC.
-        ".option chgtol=1e-16",
+        f".option {SIMULATOR_OPTIONS}",
         f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
         ".control",
         "run",
