@@ -31,7 +31,12 @@ MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
 TAIL_CLOCKS = 1
 
-SIMULATOR_OPTIONS = "chgtol=1e-16"
+# The latch resolves in a few hundred picoseconds on nodes of a few
+# femtofarads. The default charge tolerance of 10 fC lets the step grow past
+# that and leaves small decisions wrong, so it is cut to 0.1 fC. The damped
+# trapezoidal rule (xmu) stops the point-to-point ringing that the tighter
+# tolerance brings out.
+SIMULATOR_OPTIONS = "chgtol=1e-16 xmu=0.4"
 
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
@@ -145,9 +150,6 @@ def deck(env):
     lines += [
         "",
         f".save {' '.join(saves)}",
-        # The latch resolves in a few hundred picoseconds on nodes of a few
-        # femtofarads. The default charge tolerance of 10 fC lets the step grow
-        # past that and leaves small decisions wrong, so it is cut to 0.1 fC.
         f".option {SIMULATOR_OPTIONS}",
         f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
         ".control",
