@@ -85,8 +85,8 @@ Findings 12 to 14 came from a second reading of the plan.
      - EOC tied to a change of D never rises for a constant input
      - minor
      - EOC rises after every load of D except the first after reset
-     - The Icarus testbench of the sequencer runs a constant-code case and a
-       reset case; its signoff bench is not built yet
+     - The logic bench (Icarus) runs repeated constant codes and resets, and
+       holds the rows logic_failures and logic_unknown_outputs
    * - 10
      - The input pair's gate puts Cp near 0.3 pF, so the attenuation falls to
        about 0.95 and the extreme held inputs would saturate

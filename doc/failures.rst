@@ -125,3 +125,46 @@ the fix are given briefly, and an open failure says so.
        in the sign-off netlist of a command bench, so ngspice stopped on an
        unknown subcircuit.
      - The bench copies the two kit cells it uses into its run folder.
+
+3 Conversion rows
+=================
+
+The held-input conversions miss the 1 LSB of the conversion rows. The runs
+below were made with ``signoff sim signoff/pecsar.toml adc`` on the schematic,
+each with the bench's simulator options of the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Options
+     - Corner and mode
+     - Result
+   * - ngspice defaults, 5 ns maximum step
+     - tt, fast
+     - 2.08 LSB. Wrong decisions at residues of 1.5 to 5 mV, with the latch
+       left balanced until both preamplifier outputs saturated
+   * - chgtol 1e-16
+     - tt fast, tt slow, ss_cold fast, ff_hot slow
+     - 1.56 LSB at ss_cold. The other three runs were refused because a
+       sequencer counter bit flipped in the simulation and a conversion was
+       cut or stretched
+   * - chgtol 1e-16, xmu 0.4
+     - tt fast, ss_cold fast, ff_hot fast
+     - 1.38 LSB at tt and 1.19 LSB at ss_cold. At ff_hot the counter upset
+       was seen again
+   * - chgtol 1e-16, xmu 0.4, reltol 1e-4
+     - tt fast, tt slow
+     - Did not finish within the bench's 30 minutes
+
+The counter upset was traced in a run that saved the internal nodes of the
+flip-flop concerned (step_count_2, a dfstp_1). With its clock steady high and
+its data steady, one time step of 0.24 ns moved its master node from 1.80 V
+to 0.28 V and an internal node of its keeper to -0.79 V, which no physical
+mechanism in the cell explains. It is taken as a simulator failure. The
+comparator alone, with floating 5.6 pF inputs, resolves 0.5 mV correctly at
+tt, while the whole-converter runs show wrong decisions at residues of 1 to
+2 mV. The Newton tolerance of reltol 1e-3 on 0.9 V top plates is of the same
+size, and a tighter reltol costs more than the bench's time. The bow from the
+voltage-dependent input capacitance of the comparator (finding in section 1)
+is the other part of the error.

@@ -41,7 +41,8 @@ def build(corner, outdir):
 DELTA = 0.01
 
 
-def on_resistance_deck(device, corner):
+def bias(device, corner):
+    """Supply, polarity, instance geometry, body and gate levels of one device."""
     vdd = kit.CORNERS[corner]["vdd"]
     ntype = DEVICES[device] == "n"
     ad = 0.29 * WIDTH_UM
@@ -50,6 +51,11 @@ def on_resistance_deck(device, corner):
     body = "0" if ntype else "vdd"
     on_gate = "vdd" if ntype else "0"
     off_gate = "0" if ntype else "vdd"
+    return vdd, ntype, geometry, body, on_gate, off_gate
+
+
+def on_resistance_deck(device, corner):
+    vdd, ntype, geometry, body, on_gate, off_gate = bias(device, corner)
     boot = f"v(in)+{vdd}" if ntype else f"v(in)-{vdd}"
     return "\n".join([
         f"switch table {device} {corner}", kit.header(corner),
@@ -81,13 +87,7 @@ def on_resistance_deck(device, corner):
 
 def drain_capacitance(device, corner, work):
     """Off drain capacitance per micron at mid-supply, from an AC run at 1 MHz."""
-    vdd = kit.CORNERS[corner]["vdd"]
-    ntype = DEVICES[device] == "n"
-    ad = 0.29 * WIDTH_UM
-    pd = 2 * (WIDTH_UM + 0.29)
-    geometry = f"w={WIDTH_UM} l={LENGTH[device]} ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}"
-    body = "0" if ntype else "vdd"
-    off_gate = "0" if ntype else "vdd"
+    vdd, ntype, geometry, body, _, off_gate = bias(device, corner)
     text = "\n".join([
         f"drain capacitance {device} {corner}", kit.header(corner),
         f"vsup vdd 0 {vdd}",
