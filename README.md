@@ -25,7 +25,31 @@ conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` on a clean clone on
+2026-12-23 (`signoff run signoff/pecsar.toml`, report in
+`build/signoff/pecsar/`). Every figure is from the schematic with estimated
+wire loads; no block is drawn yet and the model is not built. The worst value
+over the corners tt, ss_cold and ff_hot is given.
+
+| Row | Limit | Figure | Source | Status |
+|-----|-------|--------|--------|--------|
+| Held-input code error after best-fit gain and offset, fast mode | at most 1 LSB | 1.38 LSB (tt), 1.19 LSB (ss_cold) | schematic | missed; ff_hot fast and all slow-mode runs refused by the bench |
+| Total supply power, fast mode, tt | at most 150 uW | 39.7 uW | schematic | met |
+| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.43 mV (ff_hot) | schematic | met, stretch missed |
+| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.28 mV (ff_hot) | schematic | met |
+| Decision time at 1 mV, fast mode | at most 20 ns | 7.26 ns (ss_cold) | schematic | met |
+| Comparator output changes during precharge | 0 | 0 | schematic | met |
+| Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 42.1 pA | schematic | met |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 300 Ohm | 81 Ohm (ss_cold) | schematic | met |
+| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.29 V (ss_cold, fast) | schematic | met where the run completed |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus | met |
+| SNDR, DNL, INL, model agreement | see specification | not measured | model | model not built |
+| Sequencer setup and hold slack, routing violations | see specification | not measured | flow | flow not built |
+
+The open items and their reasons are listed in `signoff/pending`, which CI
+prints. The whole run took 26 min 42 s of wall time on 8 cores. The longest
+bench was the whole-converter run at ss_cold in fast mode, at 1,585 s of
+ngspice CPU time.
 
 ## 2 Commands
 
