@@ -46,8 +46,10 @@ over the corners tt, ss_cold and ff_hot is given.
 | SNDR, DNL, INL, model agreement | see specification | not measured | model | model not built |
 | Sequencer setup and hold slack, routing violations | see specification | not measured | flow | flow not built |
 
-The open items and their reasons are listed in `signoff/pending`, which CI
-prints. The whole run took 26 min 42 s of wall time on 8 cores. The longest
+The noise figure is an estimate from .noise of the preamplifier over its
+measured integration window. It leaves out the latch and RS noise, referred
+through the preamplifier gain, as its testbench states. The open items and
+their reasons are listed in `signoff/pending`, which CI prints. The whole run took 26 min 42 s of wall time on 8 cores. The longest
 bench was the whole-converter run at ss_cold in fast mode, at 1,585 s of
 ngspice CPU time.
 
