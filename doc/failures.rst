@@ -118,8 +118,9 @@ the fix are given briefly, and an open failure says so.
        runs a sequencer counter bit flipped at a falling clock edge, which
        cut or stretched a conversion (seen at tt in both modes and at ff_hot
        in slow mode).
-     - The bench damps the trapezoidal rule (xmu = 0.4). No counter upset was
-       seen in the runs made with it.
+     - Open. The bench damps the trapezoidal rule (xmu = 0.4), which did not
+       remove the upset at ff_hot in fast mode, and the slow-mode runs still
+       read too few conversions. Section 3 traces one upset.
    * - adc
      - The bench's own kit cells (clock buffers, output flip-flops) are not
        in the sign-off netlist of a command bench, so ngspice stopped on an

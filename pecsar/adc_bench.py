@@ -34,8 +34,9 @@ TAIL_CLOCKS = 1
 # The latch resolves in a few hundred picoseconds on nodes of a few
 # femtofarads. The default charge tolerance of 10 fC lets the step grow past
 # that and leaves small decisions wrong, so it is cut to 0.1 fC. The damped
-# trapezoidal rule (xmu) stops the point-to-point ringing that the tighter
-# tolerance brings out.
+# trapezoidal rule (xmu) is set against the point-to-point ringing seen with
+# the tighter tolerance. Simulated flip-flop upsets still occur at some
+# corners, and the schedule check below refuses those runs.
 SIMULATOR_OPTIONS = "chgtol=1e-16 xmu=0.4"
 
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
