@@ -28,9 +28,15 @@ XM2      VDD   GATE  BOOT  BOOT sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  a
 * ---------------------------------------------------------------------------
 * Track-phase boost path
 * ---------------------------------------------------------------------------
-* BOTTOM follows IN rather than OUT, so the top plate sees only XMS. W 2
-* keeps BOTTOM within 1 ns of IN, and XM4 at W 2 lifts GATE in under 1 ns.
-XM3      IN    GATE  BOTTOM VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* BOTTOM follows IN rather than OUT, so the top plate sees only XMS. XM3 is
+* kept weak because at turn-off XM1 pulls BOTTOM down while GATE is still
+* high, and the current that XM3 then draws through the source resistance
+* dips IN under the still-closed XMS by an input-dependent amount. At W 2
+* L 0.15 this gave 0.9 mV of odd top-plate residue error, and W 0.42 L 4
+* (about 57 kOhm from 900 Ohm um in the switch table at 0.9 V, tt) leaves
+* 0.02 to 0.04 mV. BOTTOM then follows IN in about 2 ns. XM4 at W 2 lifts
+* GATE in under 1 ns.
+XM3      IN    GATE  BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
 XM4      BOOT  DRIVE GATE  BOOT sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * XM4 gate follows BOTTOM while tracking, so its oxide sees VDD and not
