@@ -7,7 +7,9 @@ cells/pecsar_adc.spice with the sign-off header and cell netlist, converts eight
 held inputs after a reset in mid-conversion, and prints the figures of the
 conversion and power rows."""
 import os
+import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,13 +33,16 @@ MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
 TAIL_CLOCKS = 1
 
-# The latch resolves in a few hundred picoseconds on nodes of a few
-# femtofarads. The default charge tolerance of 10 fC lets the step grow past
-# that and leaves small decisions wrong, so it is cut to 0.1 fC. The damped
-# trapezoidal rule (xmu) is set against the point-to-point ringing seen with
-# the tighter tolerance. Simulated flip-flop upsets still occur at some
-# corners, and the schedule check below refuses those runs.
-SIMULATOR_OPTIONS = "chgtol=1e-16 xmu=0.4"
+# Gear at reltol 1e-4 decides half-LSB residues right and keeps the
+# sequencer's flip-flops steady. The damped trapezoid with chgtol 1e-16 and
+# gear at the default reltol did neither. KLU gives the same residues to a
+# microvolt in a quarter less time.
+SIMULATOR_OPTIONS = "method=gear reltol=1e-4 klu"
+
+# Co-simulated sequencer
+LOGIC = ROOT / "build" / "logic"
+MIXED_SEQUENCER = LOGIC / "pecsar_sequencer_mixed.spice"
+REGISTERS = LOGIC / "pecsar_sequencer_registers.vvp"
 
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
@@ -58,17 +63,34 @@ def schedule(period):
     return reset_release_1, reset_fall_2, reset_release_2, edge(first), step0, stop
 
 
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
+def first_hold(period):
+    """Rising edge that ends the first sampling after the first release."""
+    return period / 2 + (RESET_CLOCKS + FIRST_STEP0 + 2) * period
 
 
-def kit_cells(netlist, target):
+# The tt fast-mode run holds the power row and keeps every transistor. The
+# other runs co-simulate the sequencer's registers and logic in Icarus, with
+# every cell that drives or reads an analog block kept as transistors, at a
+# sixth of the CPU time.
+def whole_transistors(env):
+    return env["SIGNOFF_CORNER"] == "tt" and float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+
+
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
+
+# D pin of sky130_fd_sc_hd__dfxtp_1 in the kit Liberty (tt), the next stage
+# of every output
+OUTPUT_LOAD = "1.68f"
+
+
+def kit_cells(netlist, target, cells=KIT_CELLS):
     """Write the bench's own kit cells that the sign-off netlist does not already hold."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     defined = set()
     for line in Path(netlist).read_text().split("\n"):
         if line.lower().startswith(".subckt"):
             defined.add(line.split()[1].lower())
-    wanted = [c for c in KIT_CELLS if c.lower() not in defined]
+    wanted = [c for c in cells if c.lower() not in defined]
     copies, keep = [], False
     for line in kit.read_text().split("\n"):
         words = line.split()
@@ -88,7 +110,7 @@ def pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def deck(env):
+def deck(env, top):
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
     period = 100e-9 if fast else 1000e-9
@@ -116,13 +138,13 @@ def deck(env):
         f"pecsar_adc held-input conversions, {'fast' if fast else 'slow'} mode",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
+        *([] if whole_transistors(env) else [f".include {MIXED_SEQUENCER}"]),
+        f".include {top}",
         ".include bench_cells.spice",
         "",
         "* Supplies: VDD feeds the converter alone",
         f"vvdd vdd 0 {vdd}",
         f"vclk vclk 0 {vdd}",
-        f"vload vload 0 {vdd}",
         "",
         "* Inputs through the source resistance",
         f"vinp inp_src 0 pwl({pwl(vinp)})",
@@ -143,10 +165,10 @@ def deck(env):
         "* Converter",
         f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
         "",
-        "* Outputs loaded by kit flip-flop inputs",
+        "* Outputs loaded by the D pin of a kit flip-flop",
     ]
     for name in outputs.split() + ["EOC"]:
-        lines.append(f"xload_{name.lower()} 0 {name} 0 0 vload vload q_{name.lower()} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"cload_{name.lower()} {name} 0 {OUTPUT_LOAD}")
     saves = ["v(EOC)"] + [f"v(D{i})" for i in range(9, -1, -1)] + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)"]
     lines += [
         "",
@@ -162,10 +184,12 @@ def deck(env):
     return "\n".join(lines) + "\n", period, step0, vdd
 
 
-def evaluate(time, signals, period, step0, vdd):
+def evaluate(time, signals, period, step0, vdd, power=True):
     """Figures of the run from its waveforms."""
     words = codes.decode_words(time, signals, vdd, period / 2)
     eoc_edges = codes.rising_edges(time, signals["EOC"], vdd / 2)
+    for edge, word in zip(eoc_edges, words):
+        print(f"EOC at {edge * 1e9:.0f} ns: code {word}")
     if len(words) < len(HELD_CODES):
         raise codes.RecordError(f"{len(words)} conversions read, {len(HELD_CODES)} expected")
     # Every EOC must fall at its scheduled step 0, or the inputs were not held
@@ -177,36 +201,64 @@ def evaluate(time, signals, period, step0, vdd):
     inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
     worst, errors, gain, offset = codes.best_fit_error(inputs, measured, vdd)
 
-    # Power over the whole conversions after the first
-    window = (time >= eoc_edges[0]) & (time <= eoc_edges[-1])
-    charge = TRAPEZOID(-signals["IVDD"][window], time[window])
-    power = vdd * charge / (time[window][-1] - time[window][0])
+    # The top plates float at an arbitrary operating point until they are
+    # first sampled, and the co-simulated registers start at 0 before their
+    # reset takes effect, so the extremes are taken from the first hold on.
+    sampled = time >= first_hold(period)
+    top = np.concatenate([signals["TOPP"][sampled], signals["TOPN"][sampled]])
 
     figures = {
         "code_error_lsb": worst,
-        "power_uw": power * 1e6,
         "fit_gain": gain,
         "fit_offset_lsb": offset,
-        "topplate_min_v": float(min(signals["TOPP"].min(), signals["TOPN"].min())),
-        "topplate_max_v": float(max(signals["TOPP"].max(), signals["TOPN"].max())),
+        "topplate_min_v": float(top.min()),
+        "topplate_max_v": float(top.max()),
     }
     figures["topplate_headroom_v"] = vdd + 0.3 - figures["topplate_max_v"]
     figures["topplate_floor_v"] = figures["topplate_min_v"] + 0.3
+
+    # Power over the whole conversions after the first
+    if power:
+        window = (time >= eoc_edges[0]) & (time <= eoc_edges[-1])
+        charge = TRAPEZOID(-signals["IVDD"][window], time[window])
+        figures["power_uw"] = vdd * charge / (time[window][-1] - time[window][0]) * 1e6
+
     for index, (code, word, error) in enumerate(zip(HELD_CODES, measured, errors)):
         figures[f"code_{index}"] = word
         print(f"input at code centre {code}: code {word}, error {error:+.2f} LSB")
     return figures
 
 
+def mixed_top(work):
+    """Top level with the co-simulated sequencer, and its registers in the run folder."""
+    for path in (MIXED_SEQUENCER, REGISTERS):
+        if not path.exists():
+            sys.exit(f"adc bench: {path} is missing, run make logic first")
+    shutil.copy(REGISTERS, work / REGISTERS.name)
+    text = (ROOT / "cells" / "pecsar_adc.spice").read_text()
+    text, count = re.subn(r"(?<=\s)pecsar_sequencer[ \t]*$", "pecsar_sequencer_mixed", text, flags=re.M)
+    if count != 1:
+        sys.exit("adc bench: the sequencer instance of pecsar_adc was not found")
+    top = work / "pecsar_adc_mixed.spice"
+    top.write_text(text)
+    return top
+
+
 def main():
     env = os.environ
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not env.get(key):
             sys.exit(f"adc bench: {key} is not set")
     work = Path(env["SIGNOFF_DIR"])
     kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice")
-    text, period, step0, vdd = deck(env)
+    whole = whole_transistors(env)
+    top = ROOT / "cells" / "pecsar_adc.spice" if whole else mixed_top(work)
+    text, period, step0, vdd = deck(env, top)
     (work / "adc.sp").write_text(text)
+    if whole:
+        print("sequencer: every transistor")
+    else:
+        print("sequencer: registers and logic in Icarus (d_cosim), cells at the analog blocks as transistors")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=work, capture_output=True, text=True)
@@ -218,9 +270,10 @@ def main():
     if "Error" in result.stdout or "error:" in result.stderr.lower():
         sys.exit("adc bench: ngspice reported an error, see adc.log")
 
+    # The co-simulated logic draws nothing from VDD, so only the whole run gives power
     try:
         time, signals = codes.read_waveforms(work / "waves.dat", WAVES)
-        figures = evaluate(time, signals, period, step0, vdd)
+        figures = evaluate(time, signals, period, step0, vdd, power=whole)
     except codes.RecordError as error:
         sys.exit(f"adc bench: {error}")
     for name, value in figures.items():

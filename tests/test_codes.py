@@ -138,3 +138,48 @@ def test_missing_waveform_fails():
     time = np.linspace(0, 1e-6, 10)
     with pytest.raises(codes.RecordError, match="missing"):
         codes.decode_words(time, {"EOC": np.zeros(10)}, VDD, 50e-9)
+
+
+# Top-plate extremes and the co-simulated runs
+
+@pytest.mark.parametrize("side", ["TOPP", "TOPN"])
+def test_top_plate_extremes_from_the_first_hold(side):
+    period = 100e-9
+    step0 = schedule(period)
+    time, signals = waveforms(period, step0, adc_bench.HELD_CODES)
+    hold = adc_bench.first_hold(period)
+    # A start-up kick before the first hold is left out, later excursions count
+    signals[side][time < hold - period] = -0.8
+    signals[side][(time > hold + 3 * period) & (time < hold + 4 * period)] = 0.1
+    signals[side][(time > hold + 6 * period) & (time < hold + 7 * period)] = 1.7
+    figures = adc_bench.evaluate(time, signals, period, step0, VDD)
+    assert figures["topplate_floor_v"] == pytest.approx(0.4)
+    assert figures["topplate_headroom_v"] == pytest.approx(VDD + 0.3 - 1.7)
+
+
+def test_first_hold_follows_the_first_release():
+    # Two synchroniser edges, step 0, then steps 1 and 2 sample and step 3 holds
+    period = 1000e-9
+    release = adc_bench.schedule(period)[0]
+    assert release + 5 * period < adc_bench.first_hold(period) < release + 6 * period
+
+
+def test_power_is_left_out_of_co_simulated_runs():
+    period = 100e-9
+    step0 = schedule(period)
+    time, signals = waveforms(period, step0, adc_bench.HELD_CODES)
+    figures = adc_bench.evaluate(time, signals, period, step0, VDD, power=False)
+    assert "power_uw" not in figures
+    assert figures["code_error_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("corner, spd, whole", [("tt", "1", True), ("tt", "0", False),
+                                                ("ss_cold", "1", False), ("ff_hot", "0", False)])
+def test_only_the_tt_fast_run_keeps_every_transistor(corner, spd, whole):
+    assert adc_bench.whole_transistors({"SIGNOFF_CORNER": corner, "SIGNOFF_SPD": spd}) is whole
+
+
+def test_missing_co_simulated_sequencer_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(adc_bench, "REGISTERS", tmp_path / "no_such_registers.vvp")
+    with pytest.raises(SystemExit, match="make logic"):
+        adc_bench.mixed_top(tmp_path)

@@ -1,11 +1,15 @@
 // ---------------------------------------------------------------------------
 // tb_pecsar_sequencer.sv  self-checking sequencer testbench (iverilog -g2012)
 // ---------------------------------------------------------------------------
-// iverilog -g2012 -o build/logic/tb_pecsar_sequencer logic/tb/tb_pecsar_sequencer.sv
-//     logic/tb/sky130_fd_sc_hd_cells.v rtl/pecsar_sequencer.sv
+// iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/logic/tb_pecsar_sequencer
+//     logic/tb/tb_pecsar_sequencer.sv rtl/pecsar_sequencer.sv
+//     -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v
+//     -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 // vvp -n build/logic/tb_pecsar_sequencer
-// With -DGATE_LEVEL the synthesised netlist and the kit's Verilog models can
-// stand in for the RTL, without the counter recovery cases.
+// The kit cells come from the PDK's functional Verilog models. The checks sit
+// 1 ns after each edge, so the flip-flop delay (UNIT_DELAY) must stay below it.
+// With -DGATE_LEVEL the synthesised netlist can stand in for the RTL, without
+// the counter recovery cases.
 
 `timescale 1ns / 1ps
 
