@@ -21,15 +21,4 @@ XPRE  INP  INN  CLKB TAILB PREP PREN VDD VSS pecsar_preamp
 XLAT  PREP PREN CLK  LATP  LATN      VDD VSS pecsar_latch
 XRS   LATP LATN OUT  OUTB            VDD VSS pecsar_rs
 
-* estimated wire loads, local routing at about 0.1 fF/um, removed once
-* the core is extracted
-CWPREP PREP  VSS 3f
-CWPREN PREN  VSS 3f
-CWLATP LATP  VSS 2f
-CWLATN LATN  VSS 2f
-CWCLKB CLKB  VSS 3f
-CWTLB  TAILB VSS 2f
-CWOUT  OUT   VSS 2f
-CWOUTB OUTB  VSS 2f
-
 .ends pecsar_comparator
