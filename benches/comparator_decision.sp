@@ -6,7 +6,8 @@ pecsar comparator decision time
 .param spd=1
 .param vcm=0.9
 .param vstep=1m
-.param period=100n
+* 100 ns clock in fast mode, 1 us in slow mode
+.param period={100n + (1-spd)*900n}
 
 * supplies
 VDDC  vddc  0 {vdd}
@@ -22,13 +23,14 @@ XCK3  clk  0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
 * inputs alternate -1, +1, -1 ... mV, stepping early in each precharge
 * cycle 0 is a warm-up that sets the RS latch from its unknown start
 VIP   vip 0 pwl(0 {vcm-vstep/2}
-+ 110n {vcm-vstep/2} 111n {vcm+vstep/2} 210n {vcm+vstep/2} 211n {vcm-vstep/2}
-+ 310n {vcm-vstep/2} 311n {vcm+vstep/2} 410n {vcm+vstep/2} 411n {vcm-vstep/2}
-+ 510n {vcm-vstep/2} 511n {vcm+vstep/2} 610n {vcm+vstep/2} 611n {vcm-vstep/2})
++ {1.1*period} {vcm-vstep/2} {1.1*period+1n} {vcm+vstep/2} {2.1*period} {vcm+vstep/2} {2.1*period+1n} {vcm-vstep/2}
++ {3.1*period} {vcm-vstep/2} {3.1*period+1n} {vcm+vstep/2} {4.1*period} {vcm+vstep/2} {4.1*period+1n} {vcm-vstep/2}
++ {5.1*period} {vcm-vstep/2} {5.1*period+1n} {vcm+vstep/2} {6.1*period} {vcm+vstep/2} {6.1*period+1n} {vcm-vstep/2})
 VIN   vin 0 pwl(0 {vcm+vstep/2}
-+ 110n {vcm+vstep/2} 111n {vcm-vstep/2} 210n {vcm-vstep/2} 211n {vcm+vstep/2}
-+ 310n {vcm+vstep/2} 311n {vcm-vstep/2} 410n {vcm-vstep/2} 411n {vcm+vstep/2}
-+ 510n {vcm+vstep/2} 511n {vcm-vstep/2} 610n {vcm-vstep/2} 611n {vcm+vstep/2})
++ {1.1*period} {vcm+vstep/2} {1.1*period+1n} {vcm-vstep/2} {2.1*period} {vcm-vstep/2} {2.1*period+1n} {vcm+vstep/2}
++ {3.1*period} {vcm+vstep/2} {3.1*period+1n} {vcm-vstep/2} {4.1*period} {vcm-vstep/2} {4.1*period+1n} {vcm+vstep/2}
++ {5.1*period} {vcm+vstep/2} {5.1*period+1n} {vcm-vstep/2} {6.1*period} {vcm-vstep/2} {6.1*period+1n} {vcm+vstep/2})
+VPER  per 0 {period}
 
 * source resistance onto the array capacitance
 RSP   vip inp 1k
@@ -40,11 +42,16 @@ XCN   inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 XDUT  inp inn clk spd out outb vddc 0 pecsar_comparator
 XFF   ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
+* The maximum step stays at 0.1 ns in slow mode too. At 1 ns the latch
+* regenerated within one or two steps and decided against the input.
+.tran 0.05n {7.6*period} 0 0.1n
+
 .control
 set num_threads=1
-save v(clk) v(out) v(outb) v(vddc) i(VDDC)
-tran 0.05n 760n 0 0.1n
+save v(clk) v(out) v(outb) v(vddc) v(per) i(VDDC)
+run
 let mid = v(vddc)[0]/2
+let period = v(per)[0]
 
 * decision time, cycles 1 to 6
 * Each cycle is timed to the later of OUT and OUTB crossing mid-rail.
@@ -71,7 +78,7 @@ end
 * decision read just before each precharge, cycles 0 to 6
 let k = 0
 while k le 6
-  let tsample = (k + 1)*100n + 48n
+  let tsample = (k + 1.48)*period
   meas tran vsample find v(out) at=$&tsample
   let expect = 0
   if k % 2 eq 1
@@ -92,7 +99,9 @@ let change = (high[1,n-1] ne high[0,n-2]) * low[1,n-1] * (time[1,n-1] gt tfirst)
 let changes = mean(change)*length(change)
 
 * supply energy a decision over cycles 1 to 6
-meas tran charge integ i(VDDC) from=150n to=750n
+let from = 1.5*period
+let to = 7.5*period
+meas tran charge integ i(VDDC) from=$&from to=$&to
 let energy = -charge*v(vddc)[0]/6
 
 let decision_ns = worst*1e9

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# noise_bench.py  comparator input noise estimate from .noise
+# ---------------------------------------------------------------------------
+"""Command bench of the comparator noise estimate.
+
+ngspice has no periodic noise analysis, so the noise of the clocked
+comparator is an estimate. Each stage integrates its input-referred noise
+density S(f) over its own integration window T until the next stage trips,
+
+    vn^2 = integral from 1 kHz to 10 GHz of S(f) * (sin(pi*f*T)/(pi*f*T))^2 df
+
+which is S/(2T) for white noise. The preamplifier's density is referred to
+the comparator input directly. The latch's and the RS output's densities are
+referred to the latch input and divided by the preamplifier gain at the latch
+trip point. The RS part is a bound, because the latch gain ahead of it is
+taken as one, and it is taken at the input level where the RS output stage
+is most sensitive, which is its switching threshold.
+
+A transient run of a 1 mV decision with the real loads gives the bias of
+each stage at its trip point, its window and the preamplifier gain. Three
+.noise runs then hold each stage at that bias on a copy of the comparator
+whose inner nets PREP, PREN, LATP and LATN are brought out as ports.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pecsar.adc_bench import kit_cells
+
+COMMON_MODE = 0.9
+STEP = 1e-3
+PERIOD = 100e-9
+PROBES = ["PREP", "PREN", "LATP", "LATN"]
+KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
+# candidate RS input thresholds, as fractions of VDD
+RS_LEVELS = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
+
+
+class BenchError(RuntimeError):
+    """A run or a record that cannot give the estimate."""
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+def probe_copy(netlist_text, cell="pecsar_comparator"):
+    """The cell's subcircuit renamed CELL_probe with the PROBES nets as ports."""
+    lines = netlist_text.split("\n")
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            start = index
+            break
+    if start is None:
+        raise BenchError(f"{cell} is not in the netlist")
+    end = next((i for i in range(start, len(lines)) if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise BenchError(f"{cell} has no .ends")
+
+    # continuation lines belong to the .subckt line
+    header_end = start + 1
+    while header_end < end and lines[header_end].startswith("+"):
+        header_end += 1
+    header = " ".join([lines[start]] + [l[1:] for l in lines[start + 1:header_end]]).split()
+    body = lines[header_end:end]
+    nets = set()
+    for line in body:
+        if line.strip() and not line.lstrip().startswith("*"):
+            nets.update(word.lower() for word in line.split()[1:])
+    missing = [net for net in PROBES if net.lower() not in nets]
+    if missing:
+        raise BenchError(f"{cell} has no net {', '.join(missing)} to probe")
+    header = [".subckt", f"{cell}_probe"] + header[2:] + PROBES
+    return "\n".join([" ".join(header)] + body + [f".ends {cell}_probe"]) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def transient_deck(env, vdd, spd):
+    """A 1 mV decision of the whole core with its real loads, second one read."""
+    return f"""pecsar comparator noise, trip point of each stage
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include kit_cells.spice
+
+* supplies
+vddc vddc 0 {vdd}
+vddl vddl 0 {vdd}
+vspd spd  0 {spd * vdd}
+
+* clock through kit inverters, CLK high is the evaluate half
+vck  ck0 0 pulse(0 {vdd} {PERIOD / 2} 0.5n 0.5n {PERIOD / 2 - 0.5e-9} {PERIOD})
+xck1 ck0 0 0 vddl vddl ck1  sky130_fd_sc_hd__inv_2
+xck2 ck1 0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2
+xck3 clk 0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
+
+* -1 mV, then +1 mV from early in the second precharge, so that the second
+* decision also sets the RS output, through 1 kOhm onto the array capacitance
+vip  vip 0 pwl(0 {COMMON_MODE - STEP / 2} {1.1 * PERIOD} {COMMON_MODE - STEP / 2} {1.1 * PERIOD + 1e-9} {COMMON_MODE + STEP / 2})
+vin  vin 0 pwl(0 {COMMON_MODE + STEP / 2} {1.1 * PERIOD} {COMMON_MODE + STEP / 2} {1.1 * PERIOD + 1e-9} {COMMON_MODE - STEP / 2})
+rsp  vip inp 1k
+rsn  vin inn 1k
+xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
+xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
+xdut inp inn clk spd out outb vddc 0 pecsar_comparator
+xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+
+.save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
+.tran 0.01n 210n 0 0.02n
+.control
+run
+wrdata trip.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
+.endc
+.end
+"""
+
+
+def noise_deck(env, vdd, spd, bias):
+    """Three .noise runs, one a stage, each on its own probe copy."""
+    return f"""pecsar comparator noise, .noise of each stage at its trip point
+.include {env['SIGNOFF_HEADER']}
+.include probe.spice
+
+vdd  vdd 0 {vdd}
+vspd spd 0 {spd * vdd}
+vclk clk 0 {vdd}
+vcm  cm  0 {COMMON_MODE}
+
+* preamplifier: outputs held at the latch trip point, currents sensed
+vdp  dp 0 dc 0 ac 1
+epp  pinp cm dp 0 0.5
+epn  pinn cm dp 0 -0.5
+xpre pinp pinn clk spd pout pboutb vdd 0 pprep ppren platp platn pecsar_comparator_probe
+vspp pprep pbp 0
+vspn ppren pbn 0
+vbpp pbp 0 {bias['pre_trip']}
+vbpn pbn 0 {bias['pre_trip']}
+hpp  hpp 0 vspp 1k
+hpn  hpn 0 vspn 1k
+
+* latch: inputs driven about the same point, outputs held at its trip
+vdl  dl 0 dc 0 ac 1
+vlcm lcm 0 {bias['pre_trip']}
+elp  lprep lcm dl 0 0.5
+eln  lpren lcm dl 0 -0.5
+xlat cm cm clk spd lout loutb vdd 0 lprep lpren llatp llatn pecsar_comparator_probe
+vslp llatp lbp 0
+vsln llatn lbn 0
+vblp lbp 0 {bias['latch_trip']}
+vbln lbn 0 {bias['latch_trip']}
+hlp  hlp 0 vslp 1k
+hln  hln 0 vsln 1k
+
+{rs_stages(vdd)}
+* each run leaves its spectrum in the odd plots noise1, noise3 ...
+.control
+noise v(hpp,hpn) vdp dec 40 1k 10G
+noise v(hlp,hln) vdl dec 40 1k 10G
+{rs_runs()}
+setplot noise1
+wrdata preamp.dat inoise_spectrum
+setplot noise3
+wrdata latch.dat inoise_spectrum
+{rs_writes()}
+.endc
+.end
+"""
+
+
+def rs_stages(vdd):
+    """RS copies with inputs driven about each candidate level, outputs held at mid-rail."""
+    lines = ["* RS output: inputs driven about a candidate threshold, outputs held at mid-rail"]
+    for k, level in enumerate(RS_LEVELS):
+        lines += [
+            f"vdr{k}  dr{k} 0 dc 0 ac 1",
+            f"vrcm{k} rcm{k} 0 {level * vdd}",
+            f"erp{k}  rlatp{k} rcm{k} dr{k} 0 0.5",
+            f"ern{k}  rlatn{k} rcm{k} dr{k} 0 -0.5",
+            f"xrs{k}  cm cm clk spd rout{k} routb{k} vdd 0 rprep{k} rpren{k} rlatp{k} rlatn{k} pecsar_comparator_probe",
+            f"vsrp{k} rout{k} rbp{k} 0",
+            f"vsrn{k} routb{k} rbn{k} 0",
+            f"vbrp{k} rbp{k} 0 {vdd / 2}",
+            f"vbrn{k} rbn{k} 0 {vdd / 2}",
+            f"hrp{k}  hrp{k} 0 vsrp{k} 1k",
+            f"hrn{k}  hrn{k} 0 vsrn{k} 1k",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def rs_runs():
+    return "\n".join(f"noise v(hrp{k},hrn{k}) vdr{k} dec 40 1k 10G" for k in range(len(RS_LEVELS)))
+
+
+def rs_writes():
+    return "\n".join(f"setplot noise{5 + 2 * k}\nwrdata rs{k}.dat inoise_spectrum" for k in range(len(RS_LEVELS)))
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+def read_columns(path, count):
+    """(x, [columns]) of an ngspice wrdata file with count vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] != 2 * count:
+        raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
+
+
+def crossing(time, signal, level, after, falling):
+    """First time after 'after' where the signal crosses the level."""
+    mask = time > after
+    t, v = time[mask], signal[mask]
+    if falling:
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    if len(index) == 0:
+        raise BenchError(f"no {'fall' if falling else 'rise'} through {level:.3f} V after {after * 1e9:.1f} ns")
+    i = index[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def trip_points(time, columns, vdd):
+    """Bias, window and gain of each stage at the second decision."""
+    clk, inp, inn, out, outb, prep, pren, latp, latn = columns
+    at = lambda signal, t: float(np.interp(t, time, signal))
+    half = 0.05e-9
+    slope = lambda value, t: (value(t + half) - value(t - half)) / (2 * half)
+
+    edge = crossing(time, clk, vdd / 2, PERIOD, falling=False)
+
+    # latch trip, where the first latch output has fallen by a tenth of VDD
+    trips = []
+    for signal in (latp, latn):
+        try:
+            trips.append(crossing(time, signal, 0.9 * vdd, edge, falling=True))
+        except BenchError:
+            pass
+    if not trips:
+        raise BenchError("the latch did not trip in the second decision")
+    trip = min(trips)
+    pre_cm = lambda t: (at(prep, t) + at(pren, t)) / 2
+    pre_slope = slope(pre_cm, trip)
+    gain = (at(prep, trip) - at(pren, trip)) / (at(inp, trip) - at(inn, trip))
+    latch_cm = lambda t: (at(latp, t) + at(latn, t)) / 2
+    latch_slope = -slope(latch_cm, trip)
+
+    if min(pre_slope, latch_slope) <= 0 or gain <= 0:
+        raise BenchError(f"slopes {pre_slope:.3g} and {latch_slope:.3g} V/s and gain {gain:.3g} "
+                         "are not those of a decision")
+
+    # the falling latch output, which drives the RS input through its threshold
+    falling_side = latp if at(latp, trip + half) < at(latn, trip + half) else latn
+
+    def rs_window(level):
+        """Time the falling latch output takes from VDD to the level, at its slope there."""
+        when = crossing(time, falling_side, level, trip - half, falling=True)
+        rate = -slope(lambda t: at(falling_side, t), when)
+        if rate <= 0:
+            raise BenchError(f"the latch output does not fall through {level:.3f} V")
+        return (vdd - level) / rate
+
+    return {
+        "delay_to_trip_ns": (trip - edge) * 1e9,
+        "pre_trip": pre_cm(trip),
+        "pre_window": pre_cm(trip) / pre_slope,
+        "gain": gain,
+        "latch_trip": 0.9 * vdd,
+        "latch_window": 0.1 * vdd / latch_slope,
+        "rs_window": rs_window,
+    }
+
+
+def windowed(frequency, density_v, window):
+    """rms of an input-referred density (V/rtHz) weighted by a window of length T."""
+    if np.any(~np.isfinite(density_v)) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("noise record is not a finite spectrum over rising frequency")
+    x = np.pi * frequency * window
+    weight = np.sinc(x / np.pi) ** 2
+    power = density_v ** 2 * weight
+    area = np.sum((power[1:] + power[:-1]) * np.diff(frequency) / 2)
+    return float(np.sqrt(area))
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+def ngspice(deck_name, work):
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
+    (work / (Path(deck_name).stem + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|error:", result.stdout + result.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_name}, see {Path(deck_name).stem}.log")
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            sys.exit(f"noise bench: {key} is not set")
+    work = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    spd = 1.0 if float(env.get("SIGNOFF_SPD", "1")) >= 0.5 else 0.0
+
+    try:
+        kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
+
+        (work / "trip.sp").write_text(transient_deck(env, vdd, spd))
+        ngspice("trip.sp", work)
+        time, columns = read_columns(work / "trip.dat", 9)
+        bias = trip_points(time, columns, vdd)
+
+        (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias))
+        ngspice("noise.sp", work)
+        parts = {}
+        for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
+            frequency, (density,) = read_columns(work / f"{stage}.dat", 1)
+            parts[stage] = windowed(frequency, density, bias[window])
+
+        # the RS threshold is where its input-referred noise is lowest
+        candidates = []
+        for k, level in enumerate(RS_LEVELS):
+            frequency, (density,) = read_columns(work / f"rs{k}.dat", 1)
+            window = bias["rs_window"](level * vdd)
+            candidates.append((windowed(frequency, density, window), level * vdd, window))
+        parts["rs"], bias["rs_trip"], bias["rs_window"] = min(candidates)
+    except BenchError as error:
+        sys.exit(f"noise bench: {error}")
+
+    # latch and RS referred to the comparator input through the preamplifier
+    total = np.sqrt(parts["preamp"] ** 2 + (parts["latch"] / bias["gain"]) ** 2 + (parts["rs"] / bias["gain"]) ** 2)
+    print(f"noise_mv_rms = {total * 1e3:.6g}")
+    print(f"preamp_mv_rms = {parts['preamp'] * 1e3:.6g}")
+    print(f"latch_mv_rms = {parts['latch'] / bias['gain'] * 1e3:.6g}")
+    print(f"rs_bound_mv_rms = {parts['rs'] / bias['gain'] * 1e3:.6g}")
+    print(f"window_ns = {bias['pre_window'] * 1e9:.6g}")
+    print(f"latch_window_ns = {bias['latch_window'] * 1e9:.6g}")
+    print(f"rs_window_ns = {bias['rs_window'] * 1e9:.6g}")
+    print(f"delay_to_trip_ns = {bias['delay_to_trip_ns']:.6g}")
+    print(f"trip_v = {bias['pre_trip']:.6g}")
+    print(f"rs_trip_v = {bias['rs_trip']:.6g}")
+    print(f"gain_at_trip = {bias['gain']:.6g}")
+
+
+if __name__ == "__main__":
+    main()

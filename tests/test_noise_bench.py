@@ -1,0 +1,107 @@
+# ---------------------------------------------------------------------------
+# test_noise_bench.py  windowed noise, trip points and probe copy
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pecsar import noise_bench
+
+VDD = 1.8
+
+
+# Windowed noise
+
+@pytest.mark.parametrize("window", [1e-9, 4e-9])
+def test_white_density_gives_s_over_2t(window):
+    frequency = np.logspace(3, 12, 4000)
+    density = np.full_like(frequency, 20e-9)
+    rms = noise_bench.windowed(frequency, density, window)
+    assert rms == pytest.approx(20e-9 / np.sqrt(2 * window), rel=0.02)
+
+
+def test_nan_spectrum_fails():
+    frequency = np.logspace(3, 10, 50)
+    density = np.full_like(frequency, 1e-8)
+    density[10] = np.nan
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.windowed(frequency, density, 1e-9)
+
+
+# Trip points from a decision record
+
+def decision(gain=8.0, side="latn"):
+    """A second decision at 150 ns: preamplifier outputs ramp at 0.4 V/ns with
+    gain times the 1 mV input between them, and one latch output falls 0.5 ns
+    after they cross 0.8 V."""
+    time = np.arange(0, 210e-9, 0.01e-9)
+    clk = np.where((time % 100e-9) >= 50e-9, VDD, 0.0)
+    inp = np.full_like(time, 0.9005)
+    inn = np.full_like(time, 0.8995)
+    ramp = np.clip((time - 150e-9) * 0.4e9, 0, None) * (time >= 150e-9) * (time < 200e-9)
+    prep = ramp + gain * 0.5e-3 * (ramp > 0)
+    pren = ramp - gain * 0.5e-3 * (ramp > 0)
+    trip = 150e-9 + 0.8 / 0.4e9 + 0.5e-9
+    falling = np.where(time < trip, VDD, np.maximum(VDD - (time - trip) * 2e9, 0))
+    falling[time >= 200e-9] = VDD
+    steady = np.full_like(time, VDD)
+    latp, latn = (steady, falling) if side == "latn" else (falling, steady)
+    out = np.where(time > trip + 0.5e-9, VDD, 0.0) if side == "latn" else np.zeros_like(time)
+    outb = VDD - out
+    return time, [clk, inp, inn, out, outb, prep, pren, latp, latn]
+
+
+@pytest.mark.parametrize("gain", [4.0, 8.0])
+def test_trip_points_read_gain_and_window(gain):
+    time, columns = decision(gain)
+    bias = noise_bench.trip_points(time, columns, VDD)
+    assert bias["gain"] == pytest.approx(gain, rel=0.01)
+    # one output falls at 2 V/ns, so the common mode at 1 V/ns through its trip
+    assert bias["latch_window"] == pytest.approx(0.18 / 1e9, rel=0.02)
+    assert bias["pre_window"] == pytest.approx(bias["pre_trip"] / 0.4e9, rel=0.02)
+    assert bias["rs_window"](0.7) == pytest.approx((VDD - 0.7) / 2e9, rel=0.02)
+
+
+def test_swapped_inputs_are_refused():
+    time, columns = decision()
+    columns[1], columns[2] = columns[2], columns[1]
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.trip_points(time, columns, VDD)
+
+
+def test_no_decision_fails():
+    time, columns = decision()
+    columns[7] = np.full_like(time, VDD)
+    columns[8] = np.full_like(time, VDD)
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.trip_points(time, columns, VDD)
+
+
+# Probe copy of the comparator
+
+NETLIST = """* cells
+.subckt pecsar_comparator INP INN CLK SPD OUT OUTB
++ VDD VSS
+XPRE INP INN CLKB TAILB PREP PREN VDD VSS pecsar_preamp
+XLAT PREP PREN CLK LATP LATN VDD VSS pecsar_latch
+.ends pecsar_comparator
+"""
+
+
+def test_probe_copy_brings_out_inner_nets():
+    text = noise_bench.probe_copy(NETLIST)
+    header = text.split("\n")[0].split()
+    assert header[:2] == [".subckt", "pecsar_comparator_probe"]
+    assert header[2:] == ["INP", "INN", "CLK", "SPD", "OUT", "OUTB", "VDD", "VSS", "PREP", "PREN", "LATP", "LATN"]
+    assert text.rstrip().endswith(".ends pecsar_comparator_probe")
+
+
+def test_probe_copy_fails_without_a_net():
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.probe_copy(NETLIST.replace("LATN", "OTHER"))
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "trip.dat"
+    path.write_text("1e-9 0.1 1e-9\n2e-9 x 2e-9\n")
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.read_columns(path, 2)
