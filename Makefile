@@ -4,13 +4,17 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 LOGIC_NETLIST = build/logic/pecsar_sequencer.spice
+LOGIC_SPLIT   = build/logic/pecsar_sequencer_mixed.spice
 TABLES        = build/tables/gmid_nfet_01v8_tt.csv
+COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
+GDS           = build/gds/pecsar_comparator.gds
 
-.PHONY: all deps tools tables logic cells test convert signoff pending check clean
+.PHONY: all deps tools tables logic cells gds layout-png test convert signoff pending check clean
 
-all: tables logic cells
+all: tables logic cells gds
 
 # ---------------------------------------------------------------------------
 # Tools and packages
@@ -36,13 +40,17 @@ $(TABLES): tables/gmid.py tables/switch.py tables/kit.py
 # ---------------------------------------------------------------------------
 # Sequencer synthesis and transistor netlist
 # ---------------------------------------------------------------------------
-logic: $(LOGIC_NETLIST)
+logic: $(LOGIC_NETLIST) $(LOGIC_SPLIT)
 
 $(LOGIC_NETLIST): rtl/pecsar_sequencer.sv logic/synth.tcl logic/cdl.tcl logic/cdl_to_spice.py
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c logic/synth.tcl
 	openroad -no_init -exit logic/cdl.tcl > build/logic/cdl.log
 	$(PYTHON) logic/cdl_to_spice.py build/logic/pecsar_sequencer.cdl $@
+
+# Registers and logic for d_cosim, with the cells at the analog blocks kept
+$(LOGIC_SPLIT): $(LOGIC_NETLIST) logic/split_sequencer.py
+	$(PYTHON) logic/split_sequencer.py build/logic/pecsar_sequencer.v $(LOGIC_NETLIST) build/logic
 
 # ---------------------------------------------------------------------------
 # Generated cells
@@ -53,14 +61,39 @@ cells/pecsar_cdac.spice: cells/gen_cdac.py
 	$(PYTHON) cells/gen_cdac.py --out $@
 
 # ---------------------------------------------------------------------------
+# Comparator layout
+# ---------------------------------------------------------------------------
+gds: $(GDS)
+
+$(GDS): layout/comparator.py $(COMPARATOR)
+	$(PYTHON) layout/comparator.py --out $@
+
+layout-png: $(GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py --gds $(GDS) --out doc/comparator_layout.png
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# The codes and rows are printed whatever the outcome. The exit status is
+# that of the two conversion rows alone, since signoff sim also fails on the
+# rows that this one run cannot hold (slow mode, other corners, the model).
+CONVERT_LOG = build/convert.log
+
 convert: deps logic
-	$(SIGNOFF) sim signoff/pecsar.toml adc --corner tt --at spd=1 --out build/convert
-	@grep -h "^code_" build/convert/spec/adc/*/command.log
+	@echo "Converting eight held inputs on the whole converter, every block and the"
+	@echo "sequencer as transistors, at tt in fast mode: 120 clocks in ngspice, about"
+	@echo "25 minutes on one core. Log in $(CONVERT_LOG), run in build/convert/spec/adc."
+	@rm -rf build/convert; \
+	$(SIGNOFF) sim signoff/pecsar.toml adc --corner tt --at spd=1 --out build/convert > $(CONVERT_LOG) 2>&1; \
+	bench=$$(ls build/convert/spec/adc/*/command.log 2>/dev/null | head -1); \
+	if [ -z "$$bench" ]; then tail -n 20 $(CONVERT_LOG); \
+	elif grep -q "^input at code centre" $$bench; then grep -e "^ngspice CPU" -e "^input at code centre" $$bench; \
+	else grep -e "^ngspice CPU" -e "^EOC at" -e "^adc bench:" $$bench; fi; \
+	grep "^row " $(CONVERT_LOG); \
+	grep -q "^row conversion_tt, met" $(CONVERT_LOG) && grep -q "^row conversion, met" $(CONVERT_LOG)
 
 signoff: deps all
 	$(SIGNOFF) run signoff/pecsar.toml -j $(JOBS)
