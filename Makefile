@@ -12,7 +12,7 @@ TABLES        = build/tables/gmid_nfet_01v8_tt.csv
 COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
 
-.PHONY: all deps tools tables logic cells gds layout-png test convert signoff pending check clean
+.PHONY: all deps tools tables logic cells gds layout-png test convert signoff pending check crossings clean
 
 all: tables logic cells gds
 
@@ -95,14 +95,38 @@ convert: deps logic
 	grep "^row " $(CONVERT_LOG); \
 	grep -q "^row conversion_tt, met" $(CONVERT_LOG) && grep -q "^row conversion, met" $(CONVERT_LOG)
 
+# Both configurations run whatever the first one gives, and the open items
+# are printed after them in every case.
 signoff: deps all
-	$(SIGNOFF) run signoff/pecsar.toml -j $(JOBS)
+	@status=0; \
+	$(SIGNOFF) run signoff/comparator.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/pecsar.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: deps all test signoff pending
+check: deps all test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# ---------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS         = crossings/pecsar_crossings.toml
+CROSSING_CORNERS  = ss_cold_1v89,ss_hot_1v71,ff_hot_1v71,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES  = comparator_decision comparator_noise sample_switch cdac_step residue sequencer_smoke
+
+# The sampled rows stay out of the first run, because the residue's 30
+# samples at five corners would take hours. The offset keeps its 30 samples.
+crossings: deps all
+	@mkdir -p build/crossings; status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) comparator_offset --corner $(CROSSING_CORNERS) \
+	  -j $(JOBS) --out build/crossings/offset > build/crossings/offset.log 2>&1 || status=1; \
+	grep -h "^row " build/crossings/blocks.log build/crossings/offset.log; exit $$status
 
 clean:
 	rm -rf build

@@ -8,9 +8,11 @@
 
 * tail
 * Both parts run in triode at VSG = VDD, and L 2 keeps them narrow enough to
-* set the pair current. The fast part is three times the slow one.
-XMT1  TAIL CLKB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT2  TAIL TAILB VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* set the pair current. The fast part is four times the slow one. The drawn
+* core carries about 14 fF of wiring on each output, so at W 0.5 and 1.5 the
+* extracted core took 17.9 ns at ss_cold in fast mode and 47 ns in slow mode.
+XMT1  TAIL CLKB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMT2  TAIL TAILB VDD  VDD  sky130_fd_pr__pfet_01v8 w=3    l=2 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * tail reset
 * Left floating in precharge, the tail settles near the lowest input seen
@@ -27,9 +29,9 @@ XMTD  TAIL CLKB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * latch decided on that common step. With the tail and drains at VSS and the
 * well at VDD in precharge, the gate charge is close to linear in the input.
 * At the trip point (outputs at 0.83 V, fast tail) each device carries
-* gm/ID 17.9 at L 1, 2.7 uA: gmid table pfet_01v8_lvt ss_cold
-* gm/ID 13.3 at L 1, 7.1 uA: gmid table pfet_01v8_lvt tt
-* gm/ID 10.5 at L 1, 11.2 uA: gmid table pfet_01v8_lvt ff_hot
+* gm/ID 17.1 at L 1, 4.5 uA: gmid table pfet_01v8_lvt ss_cold
+* gm/ID 11.7 at L 1, 12.0 uA: gmid table pfet_01v8_lvt tt
+* gm/ID 8.9 at L 1, 18.9 uA: gmid table pfet_01v8_lvt ff_hot
 XMA   OUTP INN   TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMB   OUTN INP   TAIL VDD  sky130_fd_pr__pfet_01v8_lvt w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
