@@ -12,9 +12,12 @@ VSUP     vdd    0      {vdd}
 * ---------------------------------------------------------------------------
 * Top-plate reset and load
 * ---------------------------------------------------------------------------
-* Every 300 ns window starts with 100 ns of tracking, and the sampling switch
-* then leaves TOP floating as in a conversion. Each window resets TOP half a
-* step away from 0.9 V, so that each step is centred on the common mode.
+* Every 300 ns window holds for 20 ns, tracks for 80 ns, and the sampling
+* switch then leaves TOP floating as in a conversion. Each window resets TOP
+* half a step away from 0.9 V, so that each step is centred on the common
+* mode. The run starts in hold because a switch that starts tracking at the
+* operating point has never charged its boot capacitor. Started that way,
+* TOP reached only 1.03 V of 1.31 V at ss and -40 C before the MSB step.
 * The lvt device stands in for the comparator input pair gate (W*L 27 um^2).
 * Its gate capacitance changes with TOP, which moves the MSB step by up to
 * 0.8% against the small steps, while a linear load gives 512 to 0.01%.
@@ -42,7 +45,7 @@ VCM      cmsrc  0      pwl(0 {level_b9}
 +                      2998n {level_b0} 2999n {level_dum}
 +                      3300n {level_dum})
 RCM      cmsrc  cm     1k
-VRESET   reset  0      pulse({vdd} 0 100n 0.5n 0.5n 199.5n 300n)
+VRESET   reset  0      pulse(0 {vdd} 20n 0.5n 0.5n 79.5n 300n)
 RRESET   reset  resetr 200
 XRSEB    resetr 0 0 vdd vdd seb sky130_fd_sc_hd__inv_2
 XRSE     seb    0 0 vdd vdd se  sky130_fd_sc_hd__inv_2

@@ -9,9 +9,11 @@
 * Main switch
 * ---------------------------------------------------------------------------
 * L 0.2 rather than 0.15 cuts the Vgs = 0 leakage at ff_hot about threefold
-* (switch table ff_hot, nfet_01v8, 17.6 pA/um at L 0.15). W 5 then keeps Ron
-* near 0.3 kOhm at every input and corner.
-XMS      IN    GATE  OUT   VSS  sky130_fd_pr__nfet_01v8 w=5    l=0.2  ad=1.45  as=1.45  pd=10.58 ps=10.58
+* (switch table ff_hot, nfet_01v8, 17.6 pA/um at L 0.15), to 49 pA at W 7.
+* The width is set by the resistance change over the input, which the body
+* effect makes worst at 1.71 V and 85 C: 121 Ohm at W 5 and 84 Ohm at W 7
+* (ss and ff), against the 100 Ohm of the tracking budget.
+XMS      IN    GATE  OUT   VSS  sky130_fd_pr__nfet_01v8 w=7    l=0.2  ad=2.03  as=2.03  pd=14.58 ps=14.58
 
 * ---------------------------------------------------------------------------
 * Boot capacitor and its hold-phase charge path

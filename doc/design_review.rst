@@ -12,7 +12,10 @@ pecsar design review
 The plan was reviewed against the specification by working concrete cases
 through it. The table gives each finding with its failing case, its severity,
 the fix taken into the design, and the bench, row or test that covers it.
-Findings 12 to 14 came from a second reading of the plan.
+Findings 12 to 14 came from a second reading of the plan, and findings 15
+to 21 from the review of the first whole-converter landing, which simulated
+it again with other options and ran the switches, arrays and comparator on
+the ideal SAR path of the held codes.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +61,8 @@ Findings 12 to 14 came from a second reading of the plan.
      - A switch resistance of 0.5 to 5.2 kOhm over the input range gives HD3
        near -36 dBc for a near-Nyquist sine
      - serious
-     - Bootstrapped switch with its resistance change below 300 Ohm at ss_cold
+     - Bootstrapped switch with its resistance change below 100 Ohm at
+       ss_cold (finding 19)
      - sample_switch prints ron_spread_ohm, held by the row
        switch_resistance_spread; the model's tracking term is not built yet
        and stands in the pending list
@@ -128,5 +132,73 @@ Findings 12 to 14 came from a second reading of the plan.
      - comparator_offset and comparator_noise also run in the configuration
        of the drawn core with the 4 mV and 1.0 mV limits, and the adc and
        model benches load the extracted core
-     - Not covered yet: the layout is not drawn and stands in the pending
-       list with this rule
+     - The comparator cell has its layout key in the converter's sign-off,
+       so comparator_offset, comparator_noise, comparator_decision, residue
+       and adc all simulate the extracted core; signoff/comparator.toml holds
+       DRC, LVS and decision_time on the extraction. The model is not built
+       and carries the rule in its pending row
+   * - 15
+     - The top plates carried an input-dependent residue of up to 2.7 mV
+       (0.8 LSB) at tt, odd about mid-scale, from two charges set at the
+       sampling edge: the lvt pair's gate charge, which followed the floating
+       tail, and a current drawn by the switch's boost path through the source
+       resistance as the switch turned off
+     - serious
+     - The tail is held at VSS in precharge with the pair's well on VDD, and
+       the boost-path device XM3 is weak (W 0.42 L 4); neither the pair's
+       area nor the array changed. Attempts and figures are in the design
+       failures, section 4
+     - The residue bench with the rows residue (every corner) and
+       residue_mismatch (30 fixed-seed samples at tt), and the conversion rows
+   * - 16
+     - The whole-converter run's numerics decided half-LSB residues wrongly
+       and showed a counter upset in a kit flip-flop under the damped
+       trapezoid with chgtol 1e-16; gear at the default reltol erred by
+       4.1 LSB
+     - serious
+     - Gear at reltol 1e-4 with KLU in the adc bench; the residue bench
+       checked against reltol 1e-5 (within 0.011 mV)
+     - The adc bench's schedule check refuses a run whose conversions are cut
+       or stretched; its options and their reason stand in the bench
+   * - 17
+     - Every slow-mode run read fewer than eight conversions, so the slow
+       mode was not shown to convert
+     - serious
+     - The same simulator settings; the slow tail is also held on its own by
+       a decision-time row
+     - adc in slow mode at tt, ss_cold and ff_hot under conversion and
+       conversion_tt; decision_time_slow (50 ns) at every corner
+   * - 18
+     - The noise estimate left out the latch and RS noise
+     - minor
+     - The noise bench refers the latch and RS noise to the input through the
+       preamplifier gain at the trip point and adds them
+     - comparator_noise under the row noise at every corner, on the extracted
+       core
+   * - 19
+     - The switch-resistance row allowed 300 Ohm while the SNDR budget's
+       tracking line needs about 100 Ohm at ss_cold
+     - minor
+     - The row is 100 Ohm, and the budget carries the residue's line
+     - switch_resistance_spread at every corner
+   * - 20
+     - A clean-clone CI run took 50 minutes on the review's machine, and gear
+       at reltol 1e-4 with every transistor costs 1.7 times more, beyond the
+       hour
+     - serious
+     - Outside the tt fast-mode run, which holds the power row and keeps every
+       transistor, the sequencer's registers and logic run in Icarus through
+       d_cosim and every cell at an analog block stays a kit transistor
+       netlist
+     - Each adc run prints its ngspice CPU time; the wall time of the CI run
+       is in the README
+   * - 21
+     - The latch's injection pair is mirrored about the core's axis rather
+       than drawn as a common-centroid group, so a gradient across the core
+       is not cancelled there
+     - minor
+     - Kept: it sits after the preamplifier, whose gain divides its offset;
+       the input pair is a common-centroid quad with dummies
+     - comparator_offset with 30 samples at every corner on the extracted
+       core; a gradient is not simulated
+

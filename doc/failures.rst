@@ -47,13 +47,21 @@ the fix are given briefly, and an open failure says so.
      - XM8 widened to 2 um and XM9 narrowed to 0.42 um, giving 2.0 V and a
        0.24 ns turn-off. Still open: the peak is above the 1.8 V rating, and
        a lower peak doubled the turn-off delay.
+   * - pecsar_sample_switch
+     - At 1.71 V and 85 C the body effect raised the resistance change over
+       the input to 120.7 Ohm at W 5 (ss) and 113.3 Ohm (ff), above the
+       100 Ohm of the tracking budget. The sign-off corners showed at most
+       81 Ohm, so only the crossing run found it.
+     - W 7, which gives 84.2 Ohm there and 48.7 pA of leakage at ff_hot. The
+       row switch_resistance_spread_low_supply keeps the case.
    * - pecsar_cdac
      - The comparator's input gate capacitance changes with the top-plate
        voltage, so the ratio of the MSB and LSB steps is 513.8 at tt and
        508.0 at ss_cold with an lvt gate as the load, against 512.0 with a
        linear load.
-     - Open. The converter's held-input codes show the resulting bow, which
-       is recorded with the conversion rows.
+     - Fixed with the top-plate residue (section 4): the pair's tail is held
+       at VSS in precharge and the pair's well sits on VDD, so its gate charge
+       is close to linear in the input.
 
 2 Benches and scripts
 =====================
@@ -89,6 +97,14 @@ the fix are given briefly, and an open failure says so.
      - The first bench pulled the top plate from 0.9 V to 0.04 V, which
        weighed the nonlinear gate load off-centre.
      - Each window resets the top plate to half a step from 0.9 V.
+   * - cdac_step
+     - The bench started tracking at the operating point, where the sampling
+       switch's boot capacitor had never been charged, so at ss and -40 C
+       the top plate reached only 1.03 V of 1.31 V before the MSB step, and
+       the MSB over bit 2 read 126.4 (seen at the crossing corners).
+     - Every window starts with 20 ns of hold, which charges the boot
+       capacitor first. The MSB over bit 2 is then 127.8 to 128.5 at every
+       sign-off and crossing corner.
    * - sequencer_smoke
      - ``>`` inside a control-block ``let`` is output redirection in ngspice.
        It wrote a file named ``threshold)`` and voided the run.
@@ -157,6 +173,13 @@ each with the bench's simulator options of the time.
    * - chgtol 1e-16, xmu 0.4, reltol 1e-4
      - tt fast, tt slow
      - Did not finish within the bench's 30 minutes
+   * - gear, reltol 1e-4, KLU; registers co-simulated except at tt fast;
+       tail reset, pair well on VDD, weak XM3; comparator extracted
+     - tt, ss_cold and ff_hot in both modes (working runs of 2026-12-24,
+       one ``signoff sim`` a corner and mode)
+     - Met: 0.44 LSB at tt in slow mode, 0.087 LSB at ss_cold and
+       0.399 LSB at ff_hot in both modes, eight conversions read in every
+       run, no counter upset. The CI run's figures are in the README
 
 The counter upset was traced in a run that saved the internal nodes of the
 flip-flop concerned (step_count_2, a dfstp_1). With its clock steady high and
@@ -169,3 +192,161 @@ tt, while the whole-converter runs show wrong decisions at residues of 1 to
 size, and a tighter reltol costs more than the bench's time. The bow from the
 voltage-dependent input capacitance of the comparator (finding in section 1)
 is the other part of the error.
+The counter upset was not seen again once the run integrated with gear at
+reltol 1e-4 (section 5), and no short sequencer bench with the old options was
+run to reproduce it, so its cause is not established beyond the trace above.
+
+4 Top-plate residue
+===================
+
+The residue bench (``signoff sim signoff/pecsar.toml residue``) steps the
+bottom plates along the ideal SAR path of the eight held codes with the
+switches, both arrays, their drivers and the comparator, and prints the worst
+top-plate residue error before bits 7 to 0 after a fit of sampling gain,
+attenuation and offset. One LSB at the top plate is about 3.4 mV. Figures are
+at tt unless a corner is named. Those marked as rerun come from runs of the
+bench on 2026-12-24 on the first landing's cells; the others from the
+bench's working runs of 2026-12-24 while the fix was chosen, whose folders
+were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Circuit
+     - Worst residue
+     - Outcome
+   * - First landing: tail floating in precharge, pair well on the tail,
+       boost-path device XM3 at W 2 L 0.15
+     - 0.509 LSB tt, 0.313 LSB ss_cold, 0.769 LSB ff_hot (rerun on
+       2026-12-24 with the current bench)
+     - Missed the 0.25 LSB row
+   * - Comparator replaced by a linear capacitance, switch unchanged
+     - 0.287 LSB
+     - Shows the switch's own part, larger than the row by itself
+   * - Sampling switch in an isolated p-well (the kit's pw2dn junction)
+     - 0.265 to 0.527 LSB over the corners
+     - Not taken: above the row, and it adds a deep n-well to each switch
+   * - XM3 narrowed to W 0.42 L 4, comparator unchanged
+     - 0.732 LSB (rerun on 2026-12-24)
+     - The switch's part is gone (the dip of IN under the closing switch,
+       see the switch netlist), but the pair's part is larger alone than
+       with the two parts partly cancelling
+   * - Tail pulled to VSS in precharge, pair well left on the tail
+     - 0.069 LSB
+     - Not taken: the well rose with the tail from VSS and lifted both
+       preamplifier outputs through the drain junctions, and the latch
+       decided on that common step rather than on the input
+   * - Tail reset to VSS (XMTD), pair well on VDD, XM3 at W 0.42 L 4
+     - 0.0108 LSB tt, 0.0175 LSB ss_cold, 0.0115 LSB ff_hot (first tail);
+       the same with the wider tail of section 6
+     - Taken. The row is met at every corner and with 30 mismatch samples
+       at tt
+   * - Same, 30 fixed-seed mismatch samples at tt
+     - 0.109 LSB worst sample (first tail)
+     - Met
+
+The cause of the first landing's error was two charges set at the sampling
+edge that depend on the input: the lvt pair's gate charge, which changed with
+the floating tail left by the previous decisions, and a current drawn through
+the source resistance by XM3 while the switch turned off. Neither the pair's
+area nor the array size was changed.
+
+5 Whole-converter run: numerics and cost
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - adc
+     - Gear at reltol 1e-4 with every sequencer transistor took about
+       3,100 to 3,500 s of CPU a run and outran the bench's time at ss_cold.
+       The sequencer is most of the run's transistors.
+     - Outside the tt fast-mode run, the sequencer's registers and logic run
+       in Icarus through ngspice's d_cosim, and every cell that drives or
+       reads an analog block stays a kit transistor netlist. KLU gave the
+       same residues to a microvolt in a quarter less time. The co-simulated
+       runs took 262 to 324 s of ngspice CPU.
+   * - adc, d_cosim
+     - With a d_cosim output delay of 1 ps, ngspice stepped back behind the
+       Icarus time and stopped with "time reversal".
+     - The 0.3 ns clock-to-output of the kit flip-flop is split between the
+       input bridge, a 0.1 ns Verilog delay and a 100 ps output delay.
+   * - adc, d_cosim
+     - The Icarus registers start at 0 before their reset takes effect, so
+       the bottom plates switched at once and the top plates, still floating
+       at their operating point, went past the rails before the first
+       sample. The top-plate rows failed on a state the converter never
+       holds after reset.
+     - The top-plate extremes are read from the first hold after the first
+       reset release on, which still includes the reset in mid-conversion.
+   * - logic bench
+     - With the kit's Verilog models, a unit delay of 1 ns equalled the
+       bench's sampling offset after each edge, so outputs were read as
+       they changed.
+     - UNIT_DELAY is 0.1 ns.
+   * - make convert
+     - ``signoff sim`` exits non-zero when any row of the run is missed (the
+       power and model rows among them), and make stopped before the codes
+       were printed.
+     - The target prints the codes and rows in every case and takes its exit
+       status from the two conversion rows alone.
+   * - comparator_decision, slow mode
+     - With a 1 ns maximum step the slow-mode decision bench decided wrongly
+       at 1 mV.
+     - The bench steps at most 0.1 ns in both modes.
+   * - comparator_offset
+     - The trim search's result moved with the time step: 2.42 mV of sigma
+       at a 0.2 ns step against 2.38 mV at 0.05 ns.
+     - The bench uses the finer step.
+   * - comparator_noise
+     - The first estimate left out the latch and RS noise, and the first
+       attempt at them biased the RS stage at a point it never holds.
+     - The latch and RS noise are referred to the input through the
+       preamplifier gain at the trip point, with each stage biased at its
+       own trip point.
+
+6 Comparator layout
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - layout/comparator.py
+     - Cut and shape edges computed off the kit's 5 nm manufacturing grid
+       were rounded when written, which opened spacing and enclosure errors.
+     - Every coordinate is snapped to 5 nm where it is computed.
+   * - layout/comparator.py
+     - The channel router found a cycle among the nets of one channel: each
+       of two nets had a stub that had to end above the other's track.
+     - That channel is routed in a stated track order, which the router
+       checks against the stubs.
+   * - layout/comparator.py
+     - The preamplifier's two output wires differed in length, an offset
+       the schematic does not have.
+     - The latch channel is drawn mirrored about the core's axis, so both
+       outputs see the same wiring. The injection pair is mirrored rather
+       than common-centroid.
+   * - layout/comparator.py
+     - The tail and the clock wires touched and merged into one net at LVS;
+       two via1 shapes on different nets merged likewise.
+     - The wires were moved apart and the vias given their own tracks.
+   * - layout/comparator.py
+     - A metal-1 pad broke rule m1.1.
+     - The pad was redrawn to the rule.
+   * - pecsar_preamp, extracted
+     - The drawn core carries about 14 fF of wiring on each preamplifier
+       output, so at tail widths 0.5 and 1.5 um the extracted core took
+       17.9 ns to decide at ss_cold in fast mode and 47 ns in slow mode,
+       close to the 20 ns and 50 ns rows.
+     - Both tail parts widened to 0.75 and 3 um at L 2: 12.6 ns at ss_cold on
+       the extraction (``signoff run signoff/comparator.toml``, 2026-12-24).
+
