@@ -244,6 +244,20 @@ def mixed_top(work):
     return top
 
 
+def simulate(work, name, note=""):
+    """Run name.sp in work with ngspice, log to name.log and print its CPU time;
+    exits on a failed simulation."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    print(f"ngspice CPU time {cpu:.1f} s, {note}log in {name}.log")
+    if result.returncode != 0:
+        sys.exit(f"{name} bench: ngspice exited with {result.returncode}")
+    if "Error" in result.stdout or "error:" in result.stderr.lower():
+        sys.exit(f"{name} bench: ngspice reported an error, see {name}.log")
+
+
 def main():
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
@@ -260,15 +274,7 @@ def main():
     else:
         print("sequencer: registers and logic in Icarus (d_cosim), cells at the analog blocks as transistors")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=work, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (work / "adc.log").write_text(result.stdout + result.stderr)
-    print(f"ngspice CPU time {cpu:.1f} s, {'fast' if period < 500e-9 else 'slow'} mode, log in adc.log")
-    if result.returncode != 0:
-        sys.exit(f"adc bench: ngspice exited with {result.returncode}")
-    if "Error" in result.stdout or "error:" in result.stderr.lower():
-        sys.exit("adc bench: ngspice reported an error, see adc.log")
+    simulate(work, "adc", f"{'fast' if period < 500e-9 else 'slow'} mode, ")
 
     # The co-simulated logic draws nothing from VDD, so only the whole run gives power
     try:

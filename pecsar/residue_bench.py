@@ -6,8 +6,6 @@
 bottom plates follow the ideal SAR path of the held codes of the adc bench,
 and the differential top-plate voltage is read just before each decision."""
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -185,15 +183,7 @@ def run(env, work, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
     (work / "residue.sp").write_text(text)
     (work / "waves.dat").unlink(missing_ok=True)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", "residue.sp"], cwd=work, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (work / "residue.log").write_text(result.stdout + result.stderr)
-    print(f"ngspice CPU time {cpu:.1f} s, log in residue.log")
-    if result.returncode != 0:
-        sys.exit(f"residue bench: ngspice exited with {result.returncode}")
-    if "Error" in result.stdout or "error:" in result.stderr.lower():
-        sys.exit("residue bench: ngspice reported an error, see residue.log")
+    adc_bench.simulate(work, "residue")
 
     try:
         time, signals = codes.read_waveforms(work / "waves.dat", WAVES)
