@@ -179,8 +179,11 @@ the ideal SAR path of the held codes.
      - The switch-resistance row allowed 300 Ohm while the SNDR budget's
        tracking line needs about 100 Ohm at ss_cold
      - minor
-     - The row is 100 Ohm, and the budget carries the residue's line
-     - switch_resistance_spread at every corner
+     - The row is 100 Ohm, and the budget carries the residue's line. The
+       crossing corners then showed 121 Ohm at 1.71 V and 85 C, and the
+       main switch was widened from W 5 to W 7
+     - switch_resistance_spread at every corner, and
+       switch_resistance_spread_low_supply at 1.71 V and -40 and 85 C
    * - 20
      - A clean-clone CI run took 50 minutes on the review's machine, and gear
        at reltol 1e-4 with every transistor costs 1.7 times more, beyond the

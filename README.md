@@ -26,65 +26,142 @@ conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-23 (`signoff run signoff/pecsar.toml`, report in
-`build/signoff/pecsar/`). Every figure is from the schematic with estimated
-wire loads; no block is drawn yet and the model is not built. The worst value
-over the corners tt, ss_cold and ff_hot is given.
+2026-12-24 (`signoff run` on signoff/comparator.toml and signoff/pecsar.toml,
+reports in `build/signoff/`). The comparator core is simulated from its
+extracted layout in every bench that contains it. The arrays, the sampling
+switches and the sequencer are simulated from their netlists with estimated
+wire loads, and the model is not built. The worst value over the corners tt,
+ss_cold and ff_hot is given.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, fast mode | at most 1 LSB | 1.38 LSB (tt), 1.19 LSB (ss_cold) | schematic | missed; ff_hot fast and all slow-mode runs refused by the bench |
-| Total supply power, fast mode, tt | at most 150 uW | 39.7 uW | schematic | met |
-| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.43 mV (ff_hot) | schematic | met, stretch missed |
-| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.28 mV (ff_hot) | schematic | met |
-| Decision time at 1 mV, fast mode | at most 20 ns | 7.26 ns (ss_cold) | schematic | met |
-| Comparator output changes during precharge | 0 | 0 | schematic | met |
-| Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 42.1 pA | schematic | met |
-| Sampling-switch resistance change over 0.1 to 1.7 V | at most 300 Ohm | 81 Ohm (ss_cold) | schematic | met |
-| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.29 V (ss_cold, fast) | schematic | met where the run completed |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.444 LSB (tt), 0.087 LSB (ss_cold), 0.399 LSB (ff_hot), eight conversions in each of the six runs | transistors, comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 45.2 uW | transistors, comparator extracted | met |
+| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 3.30 mV (ss_cold), 3.21 mV (tt), 3.19 mV (ff_hot) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.350 mV (ff_hot) | extracted | met |
+| Decision time at 1 mV, fast mode | at most 20 ns | 12.60 ns (ss_cold) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 37.4 ns (ss_cold) | extracted | met |
+| Comparator output changes during precharge, both modes | 0 | 0 | extracted | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.017 LSB (ss_cold); 0.105 LSB worst of 30 mismatch samples at tt | switches and arrays from netlists, comparator extracted | met |
+| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.43 V of margin below (ff_hot), 0.27 V above (tt, fast mode) | transistors, comparator extracted | met |
+| Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 48.7 pA | schematic | met |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 59.1 Ohm (ss_cold); 84.2 Ohm at 1.71 V and 85 C | schematic | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; core 22.26 x 38.26 um, 851.7 um^2 | layout | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus on the kit's Verilog models | met |
 | SNDR, DNL, INL, model agreement | see specification | not measured | model | model not built |
 | Sequencer setup and hold slack, routing violations | see specification | not measured | flow | flow not built |
 
 The noise figure is an estimate from .noise of the preamplifier over its
-measured integration window. It leaves out the latch and RS noise, referred
-through the preamplifier gain, as its testbench states. The open items and
-their reasons are listed in `signoff/pending`, which CI prints. The whole run took 26 min 42 s of wall time on 8 cores. The longest
-bench was the whole-converter run at ss_cold in fast mode, at 1,585 s of
-ngspice CPU time.
+measured integration window, with the latch and RS noise referred to the input
+through the preamplifier gain at the trip point. ngspice has no periodic noise
+analysis, so no transient noise figure exists. The open items and their
+reasons are listed in `signoff/pending`, which CI prints. The whole run took
+32 min 38 s of wall time on 8 cores. The longest bench was the
+whole-converter run at tt in fast mode, with every transistor, at 1,888 s of
+ngspice CPU time. The results at the crossing corners, run once outside CI,
+are in pecsar crossings, section 2.
 
-## 2 Commands
+## 2 Budgets
 
-Two commands cover normal use. Both install the Python packages they use.
+The noise and distortion budget holds the SNDR at the worst corner, 1.71 V,
+with a -0.5 dBFS sine near Nyquist and 0.95 attenuation (1.084 V rms). It is
+input referred and differential. The table below sets each allocation beside
+the figure used now, which is measured where its basis names a run and is
+held at the allocation where it does not.
 
-| Command        | Does |
-|----------------|------|
-| `make convert` | Builds the sequencer netlist and runs the whole converter on transistors at tt in fast mode, then prints its eight codes |
-| `make check`   | All of CI: builds everything from source, runs pytest, runs `signoff run signoff/pecsar.toml` whole and prints the open items |
+| Source | Allocation (mV rms) | Used now (mV rms) | Basis |
+|--------|---------------------|-------------------|------------------------------|
+| Quantisation | 0.96 | 0.96 | LSB/√12 at 1.71 V |
+| Comparator | 0.60 (row limit 1.00) | 0.350 | comparator_noise, worst corner of the CI run |
+| Sampling kT/C | 0.05 | 0.05 | not simulated; both arrays at 85 C |
+| Capacitor mismatch | 0.35 | 0.35 | not measured, the model is not built |
+| Tracking distortion | 0.37 | 0.32 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (84.2 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
+| Settling | 0.30 | 0.30 | not measured, the model is not built |
+| Top-plate residue | 0.64 | 0.27 | worst of 30 mismatch samples at tt (0.105 LSB), times 0.77 from peak to rms |
+| Total | 1.43 | 1.20 | SNDR 59.1 dB, 57.1 dB with the comparator at its row limit |
+
+On the first landing's cells the residue bench gave 0.51 LSB peak at tt and
+0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4). The lines held at
+their allocation are not measured yet and will come from the model, so the
+SNDR above is an estimate, not a figure of the sndr row.
+
+The power budget is for fast mode at the typical corner. The CI run measured
+45.2 uW on VDD, with the array switching, the comparator, the drivers, the
+switches and the sequencer together, against the 110 uW allocation and the
+specification's 150 uW.
+
+pecsar has no feedback amplifier and no self-biased block. The comparator is
+clocked and every bias comes from VDD through a switched device, so no
+stability or start-up row applies.
+
+## 3 Commands
+
+Three commands cover normal use. Each installs the Python packages it uses.
+
+| Command | Does |
+|---------|------|
+| `make convert` | Builds the sequencer netlist and runs the whole converter with every transistor at tt in fast mode, about 25 minutes on one core. It prints the eight codes and the rows' figures in every case, and exits non-zero when a conversion row is missed |
+| `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml and then on signoff/pecsar.toml, and prints the open items |
+| `make crossings` | Outside CI: each block's shortest bench at the crossing corners (slow and cold at 1.89 V, slow and fast hot at 1.71 V, passives against transistors); results in pecsar crossings |
 
 `.ci/run` calls `make check` on a clean tree. The sign-off command `signoff`
 is a required tool of this project and is installed on the build machine.
 Only its last line, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every
 failing item is on the list of open items in `signoff/pending`.
 
-## 3 Tools
+## 4 What each run simulates
 
-The build uses ngspice 45, Yosys with read_slang, OpenROAD, Icarus Verilog and
-the sky130A PDK under `$PDK_ROOT`, as installed on the build machine, and
-Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`).
+signoff/comparator.toml (kind analog) draws the comparator core from
+layout/comparator.py, runs DRC in KLayout and Magic and LVS in netgen, extracts
+it with its wiring capacitance and holds decision_time on the extraction. It
+also plants a missing contact, which LVS must catch.
 
-## 4 Files
+signoff/pecsar.toml (kind models) gives the comparator its layout, so every
+bench that contains the comparator (comparator_offset, comparator_noise,
+comparator_decision, residue and adc) simulates the extracted core. The arrays,
+the sampling switches and the sequencer stay on their netlists, with estimated
+wire loads. The row lines that `signoff` prints read "on the schematic" for
+these mixed netlists, and the line after them names the cells that stayed
+schematic.
+
+The adc bench runs the whole converter for 120 clocks, with eight held inputs
+through 1 kOhm, clocks through kit buffers on their own supply and outputs
+loaded by kit flip-flops, in gear at reltol 1e-4 with KLU. The table below
+gives what each of its six runs holds as transistors.
+
+| Run | Sequencer | CPU in the CI run |
+|-----|-----------|-------------------|
+| tt, fast mode (power row) | every transistor | 1,888 s |
+| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 296 to 325 s |
+
+The logic bench runs the RTL against the kit's own Verilog models of
+sky130_fd_sc_hd in Icarus. Three planted faults are applied to copies: a
+missing contact in the comparator layout must fail LVS, the slow tail part
+drawn at L 20 um instead of 2 um must fail decision_time_slow, and a
+step-count slip in the sequencer must fail the logic bench.
+
+## 5 Tools
+
+The build uses ngspice 45 (with d_cosim), Yosys with read_slang, OpenROAD,
+Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, as installed on the
+build machine, and Python 3 with numpy, scipy, pytest, matplotlib and gdstk
+(`requirements.txt`). The layout picture is drawn with the klayout module of
+`$PYTHON_EXE` (`make layout-png`).
+
+## 6 Files
 
 The sources are laid out as follows.
 
-| Folder      | Content |
-|-------------|---------|
-| `cells/`    | One SPICE subcircuit a block, and the top level `pecsar_adc.spice`. `pecsar_cdac.spice` is generated by `cells/gen_cdac.py` |
-| `rtl/`      | The sequencer in SystemVerilog |
-| `logic/`    | Synthesis, CDL export and the sequencer testbench |
-| `benches/`  | ngspice testbenches, one for each figure |
-| `pecsar/`   | The whole-converter bench and its code decoding |
-| `tables/`   | gm/ID and switch tables built in ngspice (`make tables`) |
-| `signoff/`  | Sign-off configuration, the copied locked limits and the open items |
-| `tests/`    | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/`      | Design review findings and the record of design failures |
+| Folder | Content |
+|--------|---------|
+| `cells/` | One SPICE subcircuit a block, and the top level `pecsar_adc.spice`. `pecsar_cdac.spice` is generated by `cells/gen_cdac.py` |
+| `rtl/` | The sequencer in SystemVerilog |
+| `logic/` | Synthesis, CDL export, the split for co-simulation and the sequencer testbench |
+| `layout/` | The comparator layout script and its picture |
+| `benches/` | ngspice testbenches, one for each figure |
+| `pecsar/` | The command benches (adc, residue, noise) and their decoding and fits |
+| `tables/` | gm/ID and switch tables built in ngspice (`make tables`) |
+| `signoff/` | Sign-off configurations, the copied locked limits and the open items |
+| `crossings/` | The crossing-corner configuration |
+| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | Design review, design failures, crossing results and the layout picture |
