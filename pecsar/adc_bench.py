@@ -8,15 +8,13 @@ held inputs after a reset in mid-conversion, and prints the figures of the
 conversion and power rows."""
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pecsar import codes
+from pecsar import codes, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -110,6 +108,55 @@ def pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
+def clock_source(vdd, period, edge_time):
+    """Clock with its rising edge centred on period/2 + k*period."""
+    return (f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} "
+            f"{period / 2 - edge_time:.6g} {period:.6g})")
+
+
+def held_inputs(first_code, moves, vdd):
+    """PWL points of VINP and VINN, at the centre of first_code from time 0 (mid-scale when
+    None) and then moved over 2 ns to the centre of each code of moves, a (time, code) list."""
+    start = 0.0 if first_code is None else codes.centre_input(first_code, vdd)
+    vinp, vinn = [(0, COMMON_MODE + start / 2)], [(0, COMMON_MODE - start / 2)]
+    for time, code in moves:
+        vdiff = codes.centre_input(code, vdd)
+        vinp += [(time, vinp[-1][1]), (time + 2e-9, COMMON_MODE + vdiff / 2)]
+        vinn += [(time, vinn[-1][1]), (time + 2e-9, COMMON_MODE - vdiff / 2)]
+    return vinp, vinn
+
+
+def source_lines(vdd, vinp, vinn):
+    """Supplies and the inputs through the source resistance."""
+    return [
+        "* Supplies: VDD feeds the converter alone",
+        f"vvdd vdd 0 {vdd}",
+        f"vclk vclk 0 {vdd}",
+        "",
+        "* Inputs through the source resistance",
+        f"vinp inp_src 0 pwl({pwl(vinp)})",
+        f"vinn inn_src 0 pwl({pwl(vinn)})",
+        f"rsrcp inp_src vinp {SOURCE_OHMS}",
+        f"rsrcn inn_src vinn {SOURCE_OHMS}",
+        "",
+    ]
+
+
+def run_lines(saves, options, period, stop):
+    """Transient to stop, stepping at most a twentieth of a clock, writing saves to waves.dat."""
+    return [
+        "",
+        f".save {' '.join(saves)}",
+        f".option {options}",
+        f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
+        ".control",
+        "run",
+        f"wrdata waves.dat {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+
+
 def deck(env, top):
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
@@ -118,17 +165,12 @@ def deck(env, top):
     release_1, fall_2, release_2, first_step0, step0, stop = schedule(period)
 
     # Input held through each conversion, moved a quarter clock after each step 0
-    vinp, vinn = [(0, COMMON_MODE)], [(0, COMMON_MODE)]
-    moves = [first_step0] + step0[:-1]
-    for time, code in zip(moves, HELD_CODES):
-        vdiff = codes.centre_input(code, vdd)
-        t = time + period / 4
-        vinp += [(t, vinp[-1][1]), (t + 2e-9, COMMON_MODE + vdiff / 2)]
-        vinn += [(t, vinn[-1][1]), (t + 2e-9, COMMON_MODE - vdiff / 2)]
+    moves = [time + period / 4 for time in [first_step0] + step0[:-1]]
+    vinp, vinn = held_inputs(None, zip(moves, HELD_CODES), vdd)
 
     rst = [(0, 0), (release_1, 0), (release_1 + edge_time, vdd),
            (fall_2, vdd), (fall_2 + edge_time, 0), (release_2, 0), (release_2 + edge_time, vdd)]
-    clock = f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} {period / 2 - edge_time:.6g} {period:.6g})"
+    clock = clock_source(vdd, period, edge_time)
     clock_fast = clock if fast else "0"
     clock_slow = "0" if fast else clock
     spd = vdd if fast else 0
@@ -142,16 +184,7 @@ def deck(env, top):
         f".include {top}",
         ".include bench_cells.spice",
         "",
-        "* Supplies: VDD feeds the converter alone",
-        f"vvdd vdd 0 {vdd}",
-        f"vclk vclk 0 {vdd}",
-        "",
-        "* Inputs through the source resistance",
-        f"vinp inp_src 0 pwl({pwl(vinp)})",
-        f"vinn inn_src 0 pwl({pwl(vinn)})",
-        f"rsrcp inp_src vinp {SOURCE_OHMS}",
-        f"rsrcn inn_src vinn {SOURCE_OHMS}",
-        "",
+        *source_lines(vdd, vinp, vinn),
         "* Clocks and controls through kit buffers on their own supply",
         f"vckf ckf_src 0 {clock_fast}",
         f"vcks cks_src 0 {clock_slow}",
@@ -170,17 +203,7 @@ def deck(env, top):
     for name in outputs.split() + ["EOC"]:
         lines.append(f"cload_{name.lower()} {name} 0 {OUTPUT_LOAD}")
     saves = ["v(EOC)"] + [f"v(D{i})" for i in range(9, -1, -1)] + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)"]
-    lines += [
-        "",
-        f".save {' '.join(saves)}",
-        f".option {SIMULATOR_OPTIONS}",
-        f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
-        ".control",
-        "run",
-        f"wrdata waves.dat {' '.join(saves)}",
-        ".endc",
-        ".end",
-    ]
+    lines += run_lines(saves, SIMULATOR_OPTIONS, period, stop)
     return "\n".join(lines) + "\n", period, step0, vdd
 
 
@@ -245,17 +268,12 @@ def mixed_top(work):
 
 
 def simulate(work, name, note=""):
-    """Run name.sp in work with ngspice, log to name.log and print its CPU time;
-    exits on a failed simulation."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    """Run name.sp in work and print its CPU time; exits on a failed simulation."""
+    try:
+        cpu = ngspice.run(work, f"{name}.sp")
+    except ngspice.SimulationError as error:
+        sys.exit(f"{name} bench: {error}")
     print(f"ngspice CPU time {cpu:.1f} s, {note}log in {name}.log")
-    if result.returncode != 0:
-        sys.exit(f"{name} bench: ngspice exited with {result.returncode}")
-    if "Error" in result.stdout or "error:" in result.stderr.lower():
-        sys.exit(f"{name} bench: ngspice reported an error, see {name}.log")
 
 
 def main():

@@ -23,13 +23,12 @@ each stage at its trip point, its window and the preamplifier gain. Three
 whose inner nets PREP, PREN, LATP and LATN are brought out as ports.
 """
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from pecsar import ngspice
 from pecsar.adc_bench import kit_cells
 
 COMMON_MODE = 0.9
@@ -295,11 +294,11 @@ def windowed(frequency, density_v, window):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def ngspice(deck_name, work):
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
-    (work / (Path(deck_name).stem + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|error:", result.stdout + result.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_name}, see {Path(deck_name).stem}.log")
+def simulate(deck_name, work):
+    try:
+        ngspice.run(work, deck_name)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
 
 
 def main():
@@ -317,12 +316,12 @@ def main():
         (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
 
         (work / "trip.sp").write_text(transient_deck(env, vdd, spd))
-        ngspice("trip.sp", work)
+        simulate("trip.sp", work)
         time, columns = read_columns(work / "trip.dat", 9)
         bias = trip_points(time, columns, vdd)
 
         (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias))
-        ngspice("noise.sp", work)
+        simulate("noise.sp", work)
         parts = {}
         for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
             frequency, (density,) = read_columns(work / f"{stage}.dat", 1)

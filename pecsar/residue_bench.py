@@ -15,8 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 HELD_CODES = adc_bench.HELD_CODES
 WARMUP_CODE = codes.MID_CODE
-COMMON_MODE = adc_bench.COMMON_MODE
-SOURCE_OHMS = adc_bench.SOURCE_OHMS
 
 # Register outputs of the sequencer: clock to Q, edge and output resistance
 CLOCK_TO_Q = 0.35e-9
@@ -111,16 +109,11 @@ def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
     stop = period / 2 + (len(table) - 2) * period + period / 4
 
     # Each input moves a quarter clock into the step 0 before its conversion
-    vinp = [(0, COMMON_MODE + codes.centre_input(WARMUP_CODE, vdd) / 2)]
-    vinn = [(0, COMMON_MODE - codes.centre_input(WARMUP_CODE, vdd) / 2)]
-    for number, code in enumerate(held_codes, start=1):
-        vdiff = codes.centre_input(code, vdd)
-        t = period / 2 + (number * residue.STEPS - 1) * period + period / 4
-        vinp += [(t, vinp[-1][1]), (t + 2e-9, COMMON_MODE + vdiff / 2)]
-        vinn += [(t, vinn[-1][1]), (t + 2e-9, COMMON_MODE - vdiff / 2)]
+    moves = [period / 2 + (number * residue.STEPS - 1) * period + period / 4
+             for number in range(1, len(held_codes) + 1)]
+    vinp, vinn = adc_bench.held_inputs(WARMUP_CODE, zip(moves, held_codes), vdd)
 
-    clock = (f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} "
-             f"{period / 2 - edge_time:.6g} {period:.6g})")
+    clock = adc_bench.clock_source(vdd, period, edge_time)
     outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
     lines = [
         f"pecsar top-plate residue, {'fast' if fast else 'slow'} mode",
@@ -129,16 +122,7 @@ def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
         f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
         ".include bench_cells.spice",
         "",
-        "* Supplies",
-        f"vvdd vdd 0 {vdd}",
-        f"vclk vclk 0 {vdd}",
-        "",
-        "* Inputs through the source resistance",
-        f"vinp inp_src 0 pwl({adc_bench.pwl(vinp)})",
-        f"vinn inn_src 0 pwl({adc_bench.pwl(vinn)})",
-        f"rsrcp inp_src vinp {SOURCE_OHMS}",
-        f"rsrcn inn_src vinn {SOURCE_OHMS}",
-        "",
+        *adc_bench.source_lines(vdd, vinp, vinn),
         "* Clocks and mode through kit buffers on their own supply",
         f"vckf ckf_src 0 {clock if fast else 0}",
         f"vcks cks_src 0 {0 if fast else clock}",
@@ -154,17 +138,7 @@ def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
     ]
     lines += sequencer(table, period, vdd)
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.CMPCLK)"]
-    lines += [
-        "",
-        f".save {' '.join(saves)}",
-        f".option {options}",
-        f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
-        ".control",
-        "run",
-        f"wrdata waves.dat {' '.join(saves)}",
-        ".endc",
-        ".end",
-    ]
+    lines += adc_bench.run_lines(saves, options, period, stop)
     return "\n".join(lines) + "\n", period, vdd
 
 
