@@ -82,7 +82,7 @@ test: deps
 # rows that this one run cannot hold (slow mode, other corners, the model).
 CONVERT_LOG = build/convert.log
 
-convert: deps logic
+convert: deps logic gds
 	@echo "Converting eight held inputs on the whole converter, every block and the"
 	@echo "sequencer as transistors, at tt in fast mode: 120 clocks in ngspice, about"
 	@echo "25 minutes on one core. Log in $(CONVERT_LOG), run in build/convert/spec/adc."

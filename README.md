@@ -100,7 +100,7 @@ Three commands cover normal use. Each installs the Python packages it uses.
 
 | Command | Does |
 |---------|------|
-| `make convert` | Builds the sequencer netlist and runs the whole converter with every transistor at tt in fast mode, about 25 minutes on one core. It prints the eight codes and the rows' figures in every case, and exits non-zero when a conversion row is missed |
+| `make convert` | Builds the sequencer netlist and the comparator layout, and runs the whole converter with every transistor at tt in fast mode, about 25 minutes on one core. It prints the eight codes and the rows' figures in every case, and exits non-zero when a conversion row is missed |
 | `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml and then on signoff/pecsar.toml, and prints the open items |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners (slow and cold at 1.89 V, slow and fast hot at 1.71 V, passives against transistors); results in pecsar crossings |
 
