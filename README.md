@@ -56,8 +56,8 @@ measured integration window, with the latch and RS noise referred to the input
 through the preamplifier gain at the trip point. ngspice has no periodic noise
 analysis, so no transient noise figure exists. The open items and their
 reasons are listed in `signoff/pending`, which CI prints. The whole run took
-32 min 38 s of wall time on 8 cores. The longest bench was the
-whole-converter run at tt in fast mode, with every transistor, at 1,888 s of
+26 min 33 s of wall time on 8 cores. The longest bench was the
+whole-converter run at tt in fast mode, with every transistor, at 1,532 s of
 ngspice CPU time. The results at the crossing corners, run once outside CI,
 are in pecsar crossings, section 2.
 
@@ -131,8 +131,8 @@ gives what each of its six runs holds as transistors.
 
 | Run | Sequencer | CPU in the CI run |
 |-----|-----------|-------------------|
-| tt, fast mode (power row) | every transistor | 1,888 s |
-| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 296 to 325 s |
+| tt, fast mode (power row) | every transistor | 1,532 s |
+| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 237 to 273 s |
 
 The logic bench runs the RTL against the kit's own Verilog models of
 sky130_fd_sc_hd in Icarus. Three planted faults are applied to copies: a
