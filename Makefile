@@ -12,7 +12,7 @@ TABLES        = build/tables/gmid_nfet_01v8_tt.csv
 COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
 
-.PHONY: all deps tools tables logic cells gds layout-png test convert signoff pending check crossings clean
+.PHONY: all deps tools tables logic cells gds layout-png test convert plots signoff pending check crossings clean
 
 all: tables logic cells gds
 
@@ -85,15 +85,26 @@ CONVERT_LOG = build/convert.log
 convert: deps logic gds
 	@echo "Converting eight held inputs on the whole converter, every block and the"
 	@echo "sequencer as transistors, at tt in fast mode: 120 clocks in ngspice, about"
-	@echo "25 minutes on one core. Log in $(CONVERT_LOG), run in build/convert/spec/adc."
+	@echo "25 minutes on one core, after about a minute of the model's block runs."
+	@echo "Log in $(CONVERT_LOG), run in build/convert/spec/adc."
 	@rm -rf build/convert; \
 	$(SIGNOFF) sim signoff/pecsar.toml adc --corner tt --at spd=1 --out build/convert > $(CONVERT_LOG) 2>&1; \
 	bench=$$(ls build/convert/spec/adc/*/command.log 2>/dev/null | head -1); \
 	if [ -z "$$bench" ]; then tail -n 20 $(CONVERT_LOG); \
-	elif grep -q "^input at code centre" $$bench; then grep -e "^ngspice CPU" -e "^input at code centre" $$bench; \
+	elif grep -q "^input at code centre" $$bench; then \
+	  grep -e "CPU time" -e "^input at code centre" -e "^model at code centre" -e "^model_error_lsb" $$bench; \
 	else grep -e "^ngspice CPU" -e "^EOC at" -e "^adc bench:" $$bench; fi; \
 	grep "^row " $(CONVERT_LOG); \
 	grep -q "^row conversion_tt, met" $(CONVERT_LOG) && grep -q "^row conversion, met" $(CONVERT_LOG)
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, from the sign-off run folders under PLOT_BUILD
+# ---------------------------------------------------------------------------
+PLOT_BUILD ?= build
+
+plots: deps
+	$(PYTHON) doc/plots/transfer.py $(PLOT_BUILD)
+	$(PYTHON) doc/plots/model.py $(PLOT_BUILD)
 
 # Both configurations run whatever the first one gives, and the open items
 # are printed after them in every case.

@@ -64,8 +64,9 @@ the ideal SAR path of the held codes.
      - Bootstrapped switch with its resistance change below 100 Ohm at
        ss_cold (finding 19)
      - sample_switch prints ron_spread_ohm, held by the row
-       switch_resistance_spread; the model's tracking term is not built yet
-       and stands in the pending list
+       switch_resistance_spread; the model bench measures the resistance at
+       five input levels at each corner and tracks a near-Nyquist sine
+       through it
    * - 6
      - A pfet_01v8 input pair is below threshold at ss_cold and needs about
        86 ns to trip the latch
@@ -78,13 +79,15 @@ the ideal SAR path of the held codes.
      - serious
      - The model bench switches mismatch on in its own deck of unit instances
        and fails when the sigma is zero
-     - Not covered yet: the model is not built and stands in the pending list
-       with this rule
+     - The model bench prints unit_sigma_pct from 200 unit instances with
+       the kit's mismatch switched on in their own deck, and a pytest case
+       makes it fail on a zero sigma
    * - 8
      - The SNDR budget used a full-scale sine and was 0.5 dB optimistic
      - minor
      - Budget restated at -0.5 dBFS with 0.95 attenuation
-     - Not covered yet: the model is not built
+     - The model bench prints sndr_db for a -0.5 dBFS sine at 384 kHz, held
+       by the rows sndr and sndr_stretch at every corner
    * - 9
      - EOC tied to a change of D never rises for a constant input
      - minor
@@ -97,8 +100,9 @@ the ideal SAR path of the held codes.
      - minor
      - Cp is measured at each corner and the held inputs lie between 10% and
        90% of the range
-     - adc prints its best-fit gain, which holds the attenuation; the model's
-       measured parasitic is not built yet
+     - adc prints its best-fit gain, which holds the attenuation; the model
+       bench measures the steps of both arrays on the converter's own top
+       plates and prints the attenuation
    * - 11
      - A 10 um pfet_01v8 on a top plate leaks about 37 nA at ff_hot and moves
        it by 66 mV over a slow-mode hold
@@ -122,8 +126,9 @@ the ideal SAR path of the held codes.
      - The model takes as its nominal weights the top-plate step of every
        group of both arrays, measured at each corner, and adds mismatch to
        them
-     - cdac_step prints the step of every group; the model is not built yet
-       and carries this rule in its pending row
+     - The model bench takes the measured step of every group of both arrays
+       as its weights; the planted fault swapped_group (groups 5 and 6)
+       must fail the row dnl at every corner
    * - 14
      - Offset and noise were judged only on the schematic, so an extracted
        core 0.7 mV worse would pass, and the adc bench would lose its wiring
@@ -135,8 +140,8 @@ the ideal SAR path of the held codes.
      - The comparator cell has its layout key in the converter's sign-off,
        so comparator_offset, comparator_noise, comparator_decision, residue
        and adc all simulate the extracted core; signoff/comparator.toml holds
-       DRC, LVS and decision_time on the extraction. The model is not built
-       and carries the rule in its pending row
+       DRC, LVS and decision_time on the extraction. The model bench and the
+       model runs of the adc bench load the extracted core too
    * - 15
      - The top plates carried an input-dependent residue of up to 2.7 mV
        (0.8 LSB) at tt, odd about mid-scale, from two charges set at the

@@ -292,14 +292,28 @@ def main():
     else:
         print("sequencer: registers and logic in Icarus (d_cosim), cells at the analog blocks as transistors")
 
+    # Model parameters from the block runs at this corner and mode, in a folder of their own.
+    # model_bench builds its decks from this module's parts, so it is imported here.
+    from pecsar import model, model_bench
+    try:
+        params, _ = model_bench.measure(env, work / "model", full=False)
+    except (model_bench.BenchError, codes.RecordError) as error:
+        sys.exit(f"adc bench: model runs: {error}")
+    inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
+    predicted = model.held_codes(params, inputs)
+
     simulate(work, "adc", f"{'fast' if period < 500e-9 else 'slow'} mode, ")
 
     # The co-simulated logic draws nothing from VDD, so only the whole run gives power
     try:
         time, signals = codes.read_waveforms(work / "waves.dat", WAVES)
         figures = evaluate(time, signals, period, step0, vdd, power=whole)
+        measured = [figures[f"code_{index}"] for index in range(len(HELD_CODES))]
+        figures["model_error_lsb"] = model.worst_difference(predicted, measured)
     except codes.RecordError as error:
         sys.exit(f"adc bench: {error}")
+    for code, word, guess in zip(HELD_CODES, measured, predicted):
+        print(f"model at code centre {code}: code {guess}, transistors {word}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

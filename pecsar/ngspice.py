@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # ngspice.py  batch ngspice runs for the command benches
 # ---------------------------------------------------------------------------
+import math
 import resource
 import subprocess
 from pathlib import Path
@@ -27,3 +28,28 @@ def run(work, deck_name):
     if failed(result.stdout, result.stderr):
         raise SimulationError(f"ngspice reported an error on {deck_name}, see {log}")
     return cpu
+
+
+def printed(path, names):
+    """Values of 'name = number' lines that a deck printed, the last of each name.
+    Raises SimulationError when one is missing or is not a number."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    values = {}
+    for line in lines:
+        words = line.split("=")
+        if len(words) != 2 or words[0].strip() not in names:
+            continue
+        try:
+            value = float(words[1].split()[0])
+        except (ValueError, IndexError) as error:
+            raise SimulationError(f"{path}: cannot read '{line.strip()}'") from error
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: '{line.strip()}' is not finite")
+        values[words[0].strip()] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{path}: {', '.join(missing)} not printed")
+    return values

@@ -301,48 +301,56 @@ def simulate(deck_name, work):
         raise BenchError(str(error)) from error
 
 
+def estimate(env, work):
+    """Run the trip transient and the .noise runs in work; returns the input-referred
+    noise in volts rms with its parts, windows and trip points."""
+    vdd = float(env["SIGNOFF_VDD"])
+    spd = 1.0 if float(env.get("SIGNOFF_SPD", "1")) >= 0.5 else 0.0
+    kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
+
+    (work / "trip.sp").write_text(transient_deck(env, vdd, spd))
+    simulate("trip.sp", work)
+    time, columns = read_columns(work / "trip.dat", 9)
+    bias = trip_points(time, columns, vdd)
+
+    (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias))
+    simulate("noise.sp", work)
+    parts = {}
+    for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
+        frequency, (density,) = read_columns(work / f"{stage}.dat", 1)
+        parts[stage] = windowed(frequency, density, bias[window])
+
+    # the RS threshold is where its input-referred noise is lowest
+    candidates = []
+    for k, level in enumerate(RS_LEVELS):
+        frequency, (density,) = read_columns(work / f"rs{k}.dat", 1)
+        window = bias["rs_window"](level * vdd)
+        candidates.append((windowed(frequency, density, window), level * vdd, window))
+    parts["rs"], bias["rs_trip"], bias["rs_window"] = min(candidates)
+
+    # latch and RS referred to the comparator input through the preamplifier
+    parts["latch"] /= bias["gain"]
+    parts["rs"] /= bias["gain"]
+    total = np.sqrt(parts["preamp"] ** 2 + parts["latch"] ** 2 + parts["rs"] ** 2)
+    return total, parts, bias
+
+
 def main():
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not env.get(key):
             sys.exit(f"noise bench: {key} is not set")
-    work = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    spd = 1.0 if float(env.get("SIGNOFF_SPD", "1")) >= 0.5 else 0.0
-
     try:
-        kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
-        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-        (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
-
-        (work / "trip.sp").write_text(transient_deck(env, vdd, spd))
-        simulate("trip.sp", work)
-        time, columns = read_columns(work / "trip.dat", 9)
-        bias = trip_points(time, columns, vdd)
-
-        (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias))
-        simulate("noise.sp", work)
-        parts = {}
-        for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
-            frequency, (density,) = read_columns(work / f"{stage}.dat", 1)
-            parts[stage] = windowed(frequency, density, bias[window])
-
-        # the RS threshold is where its input-referred noise is lowest
-        candidates = []
-        for k, level in enumerate(RS_LEVELS):
-            frequency, (density,) = read_columns(work / f"rs{k}.dat", 1)
-            window = bias["rs_window"](level * vdd)
-            candidates.append((windowed(frequency, density, window), level * vdd, window))
-        parts["rs"], bias["rs_trip"], bias["rs_window"] = min(candidates)
+        total, parts, bias = estimate(env, Path(env["SIGNOFF_DIR"]))
     except BenchError as error:
         sys.exit(f"noise bench: {error}")
 
-    # latch and RS referred to the comparator input through the preamplifier
-    total = np.sqrt(parts["preamp"] ** 2 + (parts["latch"] / bias["gain"]) ** 2 + (parts["rs"] / bias["gain"]) ** 2)
     print(f"noise_mv_rms = {total * 1e3:.6g}")
     print(f"preamp_mv_rms = {parts['preamp'] * 1e3:.6g}")
-    print(f"latch_mv_rms = {parts['latch'] / bias['gain'] * 1e3:.6g}")
-    print(f"rs_bound_mv_rms = {parts['rs'] / bias['gain'] * 1e3:.6g}")
+    print(f"latch_mv_rms = {parts['latch'] * 1e3:.6g}")
+    print(f"rs_bound_mv_rms = {parts['rs'] * 1e3:.6g}")
     print(f"window_ns = {bias['pre_window'] * 1e9:.6g}")
     print(f"latch_window_ns = {bias['latch_window'] * 1e9:.6g}")
     print(f"rs_window_ns = {bias['rs_window'] * 1e9:.6g}")

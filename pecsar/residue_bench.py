@@ -43,14 +43,14 @@ def register(levels, period, vdd):
 
 
 def step_table(conversions):
-    """Sequencer state in every step of the run: (sample, decide, P code)."""
+    """Sequencer state in every step of the run: (sample, decide, P code, N code)."""
     table = []
     for code in conversions:
         path = residue.sar_path(code)
         for step in range(residue.STEPS):
-            table.append((int(step in (1, 2)), int(step >= residue.SAMPLE_STEP), path[step]))
+            table.append((int(step in (1, 2)), int(step >= residue.SAMPLE_STEP), path[step], path[step]))
     # the run ends in the step 0 after the last conversion
-    table.append((0, 0, residue.PRESET))
+    table.append((0, 0, residue.PRESET, residue.PRESET))
     return table
 
 
@@ -74,10 +74,14 @@ def sequencer(table, period, vdd):
     lines.append(f"rsample  sample_q sample {REGISTER_OHMS}")
     lines.append(f"vdecide  decide_q VSS pwl({register(decide, period, vdd)})")
     lines.append(f"rdecide  decide_q decide {REGISTER_OHMS}")
-    for bit in range(9, -1, -1):
-        levels = [(row[2] >> bit) & 1 for row in table]
-        lines.append(f"vsar{bit}    sar{bit}_q VSS pwl({register(levels, period, vdd)})")
-        lines.append(f"rsar{bit}    sar{bit}_q sar{bit} {REGISTER_OHMS}")
+    # The N array takes the complement of its own register, which equals the
+    # P register in a conversion and differs only where the model bench steps
+    # one array alone.
+    for side, column in (("", 2), ("n", 3)):
+        for bit in range(9, -1, -1):
+            levels = [(row[column] >> bit) & 1 for row in table]
+            lines.append(f"vsar{side}{bit}   sar{side}{bit}_q VSS pwl({register(levels, period, vdd)})")
+            lines.append(f"rsar{side}{bit}   sar{side}{bit}_q sar{side}{bit} {REGISTER_OHMS}")
     lines += [
         "",
         "* output cells of the sequencer",
@@ -87,7 +91,7 @@ def sequencer(table, period, vdd):
     ]
     for bit in range(9, -1, -1):
         lines.append(f"xdacp{bit}   sar{bit} VSS VSS VDD VDD DACP{bit} sky130_fd_sc_hd__buf_2")
-        lines.append(f"xdacn{bit}   sar{bit} VSS VSS VDD VDD DACN{bit} sky130_fd_sc_hd__inv_2")
+        lines.append(f"xdacn{bit}   sarn{bit} VSS VSS VDD VDD DACN{bit} sky130_fd_sc_hd__inv_2")
     lines += [
         "",
         "* the decision is taken by a flip-flop input, and the unused outputs are held low",

@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model_bench.py  block runs at the corner, then the model
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pecsar import adc_bench, codes, model, ngspice, noise_bench, residue_bench
+from pecsar.codes import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------------------
+# Records and seeds
+# ---------------------------------------------------------------------------
+ARRAYS = 200
+ARRAY_SEED = 20261224
+NOISE_SEED = 7
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2047          # prime, just under Nyquist
+SINE_DBFS = -0.5
+RAMP_PER_CODE = 32
+SNDR_PERCENTILE = 1         # sndr_db is met by 99% of the arrays
+UNIT_COUNT = 200
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5"
+
+# Differential input levels of the residue windows, as fractions of VDD
+RESIDUE_LEVELS = [-0.8, -0.4, 0.4, 0.8]
+
+SWITCH_LEVELS = [0.1, 0.5, 0.9, 1.3, 1.7]
+PRESET = model.PRESET
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(work, name):
+    try:
+        cpu = ngspice.run(work, f"{name}.sp")
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
+    print(f"{name}: ngspice CPU time {cpu:.1f} s, log in {Path(work).name}/{name}.log")
+
+
+def printed(path, names):
+    try:
+        return ngspice.printed(path, names)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
+
+
+def plain_deck(env, deck, work, name, kit):
+    """A project deck with the sign-off header, netlist and kit cells in front of it.
+    Its own .param lines for values that the header sets are dropped."""
+    adc_bench.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", kit)
+    body = (ROOT / deck).read_text().split("\n")[1:]
+    body = [line for line in body if not re.match(r"\s*\.param\s+(spd|vdd)\s*=", line, re.I)]
+    lines = [f"{name} for the converter model",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             ".include kit_cells.spice"] + body
+    (work / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    simulate(work, name)
+
+
+# ---------------------------------------------------------------------------
+# Unit capacitor mismatch
+# ---------------------------------------------------------------------------
+def unit_capacitors(env, work):
+    """Mean and relative sigma of UNIT_COUNT unit instances with the kit's mismatch on.
+    Each is read from its current at 1 MHz, C = Im(I) / (2 pi f)."""
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    header, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", header)
+    if count != 1:
+        raise BenchError("the sign-off header has no '.param MC_MM_SWITCH=0' line to switch on")
+    (work / "unit_header.spice").write_text(header)
+    lines = ["pecsar unit capacitor mismatch",
+             ".include unit_header.spice",
+             "vdrive drive 0 dc 0 ac 1"]
+    for index in range(UNIT_COUNT):
+        lines.append(f"vprobe{index} drive plate{index} 0")
+        lines.append(f"xunit{index} plate{index} 0 {UNIT}")
+    probes = " ".join(f"imag(i(vprobe{index}))" for index in range(UNIT_COUNT))
+    lines += [".control", "ac lin 1 1meg 1meg", f"wrdata units.dat {probes}", ".endc", ".end"]
+    (work / "units.sp").write_text("\n".join(lines) + "\n")
+    simulate(work, "units")
+    row = np.loadtxt(work / "units.dat", ndmin=2)
+    if row.shape != (1, 2 * UNIT_COUNT):
+        raise BenchError(f"units.dat holds {row.shape} values, expected one row of {2 * UNIT_COUNT}")
+    return unit_statistics(np.abs(row[0, 1::2]) / (2 * np.pi * 1e6))
+
+
+def unit_statistics(capacitance):
+    """Mean and relative sigma of the unit instances; a zero sigma means mismatch was off."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.size < 2 or not np.all(np.isfinite(capacitance)):
+        raise BenchError(f"{capacitance.size} unit readings cannot give a sigma")
+    mean = float(np.mean(capacitance))
+    if not mean > 0:
+        raise BenchError("the unit capacitors read no capacitance")
+    sigma = float(np.std(capacitance, ddof=1) / mean)
+    if not sigma > 0:
+        raise BenchError("the unit capacitors show no mismatch, so the mismatch switch did not act")
+    return mean, sigma
+
+
+# ---------------------------------------------------------------------------
+# Group weights, sampling and residue on the converter's own top plates
+# ---------------------------------------------------------------------------
+def weight_schedule(vdd):
+    """Register rows (sample, decide, P code, N code), the input of each row, and the
+    rows to read: sampled levels, group toggles and residue codes."""
+    rows, inputs, reads = [], [], {"sampled": [], "toggles": [], "residues": []}
+
+    def window(level):
+        for sample in (0, 1, 1, 0):
+            rows.append((sample, 0, PRESET, PRESET))
+            inputs.append(level)
+        reads["sampled"].append((len(rows) - 1, level))
+
+    window(0.0)
+    for side in ("p", "n"):
+        for bit in range(model.BITS - 1, -1, -1):
+            toggled = PRESET ^ (1 << bit)
+            rows.append((0, 0, toggled, PRESET) if side == "p" else (0, 0, PRESET, toggled))
+            inputs.append(0.0)
+            rows.append((0, 0, PRESET, PRESET))
+            inputs.append(0.0)
+            reads["toggles"].append((len(rows) - 2, side, bit))
+
+    for fraction in RESIDUE_LEVELS:
+        level = fraction * vdd
+        window(level)
+        code = int(np.clip(np.floor(codes.ideal_code(level, vdd)), 0, codes.FULL_CODE - 1))
+        rows.append((0, 0, code, code))
+        inputs.append(level)
+        reads["residues"].append((len(rows) - 1, level, code))
+    rows.append((0, 0, PRESET, PRESET))
+    inputs.append(0.0)
+    return rows, inputs, reads
+
+
+def weight_deck(env, vdd, period, rows, inputs):
+    """The converter with the residue bench's stand-in sequencer on a 100 ns step in
+    either mode, since the comparator only precharges here."""
+    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+    edge_time = 1e-9
+    # Inputs move a quarter clock into the hold row that starts each window
+    points_p, points_n = [(0, 0.9 + inputs[0] / 2)], [(0, 0.9 - inputs[0] / 2)]
+    for row in range(1, len(rows)):
+        if inputs[row] != inputs[row - 1]:
+            time = period / 2 + (row - 1) * period + period / 4
+            points_p += [(time, points_p[-1][1]), (time + 2e-9, 0.9 + inputs[row] / 2)]
+            points_n += [(time, points_n[-1][1]), (time + 2e-9, 0.9 - inputs[row] / 2)]
+    stop = period / 2 + (len(rows) - 2) * period + period / 4
+    clock = adc_bench.clock_source(vdd, period, edge_time)
+    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
+    lines = [
+        "pecsar group weights, sampling and residue",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
+        ".include bench_cells.spice",
+        "",
+        *adc_bench.source_lines(vdd, points_p, points_n),
+        "* Clock and mode through kit buffers on their own supply; the comparator stays in precharge",
+        f"vckf ckf_src 0 {clock if fast else 0}",
+        f"vcks cks_src 0 {0 if fast else clock}",
+        f"vspd spd_src 0 {vdd if fast else 0}",
+        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
+        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
+        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
+        "rrst rst_n vclk 1k",
+        "",
+        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
+        "",
+    ]
+    lines += residue_bench.sequencer(rows, period, vdd)
+    saves = ["v(xadc.TOPP)", "v(xadc.TOPN)"]
+    lines += adc_bench.run_lines(saves, residue_bench.SIMULATOR_OPTIONS, period, stop)
+    return "\n".join(lines) + "\n"
+
+
+def without_subcircuit(text, name):
+    """A netlist with one subcircuit taken out, so that a bench can define its own."""
+    lines = text.split("\n")
+    kept, inside = [], False
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = True
+        if not inside:
+            kept.append(line)
+        if inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+    if inside:
+        raise BenchError(f"{name} has no .ends in the netlist")
+    return "\n".join(kept)
+
+
+def group_weights(env, work):
+    """Weights of both arrays, sampling gain and offset, residue and DAC settling.
+    The sequencer is the stand-in of the residue bench, so the sign-off netlist's
+    own sequencer, which the adc bench carries, is left out."""
+    vdd = float(env["SIGNOFF_VDD"])
+    period = 100e-9
+    netlist = work / "cells_without_sequencer.spice"
+    netlist.write_text(without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
+    adc_bench.kit_cells(netlist, work / "bench_cells.spice", residue_bench.KIT_CELLS)
+    rows, inputs, reads = weight_schedule(vdd)
+    (work / "weights.sp").write_text(weight_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), vdd, period, rows, inputs))
+    (work / "waves.dat").unlink(missing_ok=True)
+    simulate(work, "weights")
+    try:
+        time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN"])
+    except RecordError as error:
+        raise BenchError(str(error)) from error
+    return weights_from_record(time, signals["TOPP"] - signals["TOPN"], vdd, period, reads)
+
+
+def read_at(time, difference, row, period):
+    """Differential top-plate voltage at the decision instant of a row, the middle of its step."""
+    at = row * period
+    if at > time[-1]:
+        raise RecordError(f"record ends at {time[-1] * 1e9:.0f} ns, before row {row}")
+    return float(np.interp(at, time, difference))
+
+
+def weights_from_record(time, difference, vdd, period, reads):
+    weights = {"p": np.zeros(model.BITS), "n": np.zeros(model.BITS)}
+    settle = []
+    for row, side, bit in reads["toggles"]:
+        before = read_at(time, difference, row - 1, period)
+        toggled = read_at(time, difference, row, period)
+        after = read_at(time, difference, row + 1, period)
+        # bit 9 is cleared from the preset, the others are set, and a set bit lowers TOPP - TOPN
+        sign = -1.0 if bit == model.BITS - 1 else 1.0
+        weight = sign * ((before - toggled) + (after - toggled)) / 2
+        if weight <= 0:
+            raise RecordError(f"group {bit} of the {side.upper()} array moves the top plates the wrong way")
+        weights[side][model.BITS - 1 - bit] = weight
+        if bit == model.BITS - 1:
+            settle.append(settle_time(time, difference, row, period, toggled - before, vdd))
+
+    sampled = [(level, read_at(time, difference, row, period)) for row, level in reads["sampled"]]
+    levels, values = np.array(sampled).T
+    gain, offset = np.polyfit(levels, values, 1)
+
+    # residue against the linear top plate, e(v) = v_read - (g v + o - sum (b - p) w)
+    total = weights["p"] + weights["n"]
+    preset = np.array([(PRESET >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
+    residue_levels, residues = [0.0], [values[0] - offset]
+    for row, level, code in reads["residues"]:
+        bits = np.array([(code >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
+        linear = gain * level + offset - (bits - preset) @ total
+        residue_levels.append(level)
+        residues.append(read_at(time, difference, row, period) - linear)
+    basis = np.column_stack([np.array(residue_levels) ** power for power in (1, 2, 3)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.array(residues), rcond=None)
+
+    settle_ns, tau = max(settle)
+    return {
+        "weights_p": weights["p"], "weights_n": weights["n"],
+        "sampling_gain": float(gain), "sampling_offset": float(offset),
+        "residue": coefficients, "residue_points": list(zip(residue_levels, residues)),
+        "settling_tau": tau, "msb_settle_ns": settle_ns,
+        "settle_time": period / 2 - residue_bench.CLOCK_TO_Q,
+    }
+
+
+def settle_time(time, difference, row, period, step, vdd):
+    """Time from the register edge until the move stays within 0.25 LSB of its value at the
+    decision, and the time constant that gives, tau = t / ln(|dv| / 0.25 LSB)."""
+    edge = period / 2 + (row - 1) * period + residue_bench.CLOCK_TO_Q
+    final = read_at(time, difference, row, period)
+    window = (time >= edge) & (time <= row * period)
+    outside = np.abs(difference[window] - final) > 0.25 * 2 * vdd / codes.FULL_CODE
+    if not np.any(outside):
+        raise RecordError("the MSB move shows no settling in the record")
+    last = time[window][np.nonzero(outside)[0][-1]]
+    settle = last - edge
+    return settle * 1e9, settle / math.log(abs(step) / (0.25 * 2 * vdd / codes.FULL_CODE))
+
+
+# ---------------------------------------------------------------------------
+# Switch resistance and comparator
+# ---------------------------------------------------------------------------
+def switch_resistance(env, work):
+    plain_deck(env, "benches/sample_switch.sp", work, "switch", ["sky130_fd_sc_hd__inv_2"])
+    names = [f"ron_{str(level).replace('.', 'v')}_ohm" for level in SWITCH_LEVELS]
+    values = printed(work / "switch.log", names)
+    return np.array(SWITCH_LEVELS), np.array([values[name] for name in names])
+
+
+def comparator_offset(env, work):
+    kit = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
+    plain_deck(env, "benches/comparator_offset.sp", work, "offset", kit)
+    return printed(work / "offset.log", ["offset_mv"])["offset_mv"] * 1e-3
+
+
+def comparator_noise(env, work):
+    try:
+        total, parts, bias = noise_bench.estimate(env, work)
+    except noise_bench.BenchError as error:
+        raise BenchError(str(error)) from error
+    print(f"noise: {total * 1e3:.3f} mV rms over a {bias['pre_window'] * 1e9:.2f} ns window")
+    return total
+
+
+# ---------------------------------------------------------------------------
+# Parameters at the corner
+# ---------------------------------------------------------------------------
+def folder(work, name):
+    path = Path(work) / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def measure(env, work, full=True):
+    """Model parameters from the block runs at the corner in env. Without full, only
+    what a held-input conversion needs: weights, sampling, residue, settling and offset."""
+    vdd = float(env["SIGNOFF_VDD"])
+    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+    try:
+        found = group_weights(env, folder(work, "weights"))
+        offset = comparator_offset(env, folder(work, "offset"))
+    except RecordError as error:
+        raise BenchError(str(error)) from error
+    params = model.Parameters(
+        vdd=vdd,
+        temperature=float(env.get("SIGNOFF_TEMP", "27")) + 273.15,
+        clock_period=100e-9 if fast else 1000e-9,
+        weights_p=found["weights_p"],
+        weights_n=found["weights_n"],
+        sampling_gain=found["sampling_gain"],
+        sampling_offset=found["sampling_offset"],
+        residue=found["residue"],
+        comparator_offset=offset,
+        settling_tau=found["settling_tau"],
+        settle_time=found["settle_time"],
+    )
+    report = dict(found)
+    if full:
+        unit, sigma = unit_capacitors(env, folder(work, "units"))
+        levels, ohms = switch_resistance(env, folder(work, "switch"))
+        noise = comparator_noise(env, folder(work, "noise"))
+        attenuation = float(np.sum(found["weights_p"]) / (vdd * np.sum(model.UNITS) / 1024))
+        top = 1024 * unit / attenuation
+        params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
+                               source_ohms=adc_bench.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
+        report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms)
+    return params, report
+
+
+# ---------------------------------------------------------------------------
+# Figures of the model
+# ---------------------------------------------------------------------------
+def figures(params):
+    arrays = model.array_draws(params, ARRAYS, ARRAY_SEED)
+    rng = np.random.default_rng(NOISE_SEED)
+    dnl, inl, sndr = [], [], []
+    first = None
+    for array in arrays:
+        array_dnl, array_inl = model.dnl_inl(model.ramp_codes(array, RAMP_PER_CODE))
+        dnl.append(array_dnl)
+        inl.append(array_inl)
+        sine, frequency = model.sine_codes(array, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, rng)
+        sndr.append(model.sndr_db(sine, SINE_CYCLES, SINE_SAMPLES))
+        if first is None:
+            first = sine
+    nominal, _ = model.sine_codes(params, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, np.random.default_rng(NOISE_SEED))
+    quiet, _ = model.sine_codes(params.without_noise(), SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, None)
+    result = {
+        "sndr_db": float(np.percentile(sndr, SNDR_PERCENTILE)),
+        "sndr_median_db": float(np.median(sndr)),
+        "sndr_nominal_db": model.sndr_db(nominal, SINE_CYCLES, SINE_SAMPLES),
+        "sndr_noiseless_db": model.sndr_db(quiet, SINE_CYCLES, SINE_SAMPLES),
+        "dnl_p99_lsb": model.percentile_worst(dnl, 99),
+        "inl_p99_lsb": model.percentile_worst(inl, 99),
+        "sine_frequency_khz": frequency / 1e3,
+    }
+    curves = {"dnl": dnl, "inl": inl, "sine": first}
+    return result, curves
+
+
+def write_curves(work, curves):
+    dnl = np.array(curves["dnl"])
+    inl = np.array(curves["inl"])
+    table = np.column_stack([np.arange(1, codes.FULL_CODE - 1), dnl[0], inl[0],
+                             np.percentile(np.abs(dnl), 99, axis=0), np.percentile(np.abs(inl), 99, axis=0)])
+    np.savetxt(work / "model_dnl_inl.csv", table, delimiter=",", fmt=["%d", "%.5f", "%.5f", "%.5f", "%.5f"],
+               header="code,dnl_lsb,inl_lsb,dnl_p99_lsb,inl_p99_lsb", comments="")
+    power = model.spectrum_dbfs(curves["sine"])
+    frequency = np.arange(len(power)) / len(curves["sine"])
+    np.savetxt(work / "model_spectrum.csv", np.column_stack([frequency, power]), delimiter=",",
+               fmt=["%.6g", "%.3f"], header="frequency_fs,power_dbfs", comments="")
+
+
+def report_parameters(params, report):
+    lsb = 2 * params.vdd / codes.FULL_CODE
+    print("group weights in LSB of 2 VDD / 1024, bit 9 first")
+    print("  P " + " ".join(f"{w / lsb:8.3f}" for w in params.weights_p))
+    print("  N " + " ".join(f"{w / lsb:8.3f}" for w in params.weights_n))
+    print("residue e(v) at the measured levels in mV: "
+          + " ".join(f"{level:+.2f} V {1e3 * value:+.3f}" for level, value in report["residue_points"]))
+    values = {
+        "sampling_gain": params.sampling_gain,
+        "sampling_offset_mv": params.sampling_offset * 1e3,
+        "comparator_offset_mv": params.comparator_offset * 1e3,
+        "msb_settle_ns": report["msb_settle_ns"],
+        "settling_tau_ns": params.settling_tau * 1e9,
+    }
+    if "unit_sigma" in report:
+        values.update({
+            "unit_ff": report["unit_ff"],
+            "unit_sigma_pct": report["unit_sigma"] * 100,
+            "attenuation": report["attenuation"],
+            "top_capacitance_pf": params.top_capacitance * 1e12,
+            "comparator_noise_mv_rms": params.comparator_noise * 1e3,
+            "ktc_mv_rms": math.sqrt(2 * model.BOLTZMANN * params.temperature / params.top_capacitance) * 1e3,
+            "switch_spread_ohm": float(np.ptp(report["switch_ohms"])),
+        })
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if not env.get(key):
+            sys.exit(f"model bench: {key} is not set")
+    work = Path(env["SIGNOFF_DIR"])
+    try:
+        params, report = measure(env, work)
+        report_parameters(params, report)
+        result, curves = figures(params)
+        write_curves(work, curves)
+    except (BenchError, RecordError) as error:
+        sys.exit(f"model bench: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
