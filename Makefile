@@ -5,6 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export FLOW_HOME ?= /opt/orfs/flow
 
 LOGIC_NETLIST = build/logic/pecsar_sequencer.spice
 LOGIC_SPLIT   = build/logic/pecsar_sequencer_mixed.spice
@@ -12,7 +13,7 @@ TABLES        = build/tables/gmid_nfet_01v8_tt.csv
 COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
 
-.PHONY: all deps tools tables logic cells gds layout-png test convert plots signoff pending check crossings clean
+.PHONY: all deps tools tables logic cells gds layout-png test convert flow plots signoff pending check crossings clean
 
 all: tables logic cells gds
 
@@ -27,6 +28,7 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD flow: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Sizing tables
@@ -96,6 +98,12 @@ convert: deps logic gds
 	else grep -e "^ngspice CPU" -e "^EOC at" -e "^adc bench:" $$bench; fi; \
 	grep "^row " $(CONVERT_LOG); \
 	grep -q "^row conversion_tt, met" $(CONVERT_LOG) && grep -q "^row conversion, met" $(CONVERT_LOG)
+
+# ---------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, as the flow bench runs it
+# ---------------------------------------------------------------------------
+flow: deps
+	logic/flow.sh build/flow
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, from the sign-off run folders under PLOT_BUILD

@@ -1,0 +1,445 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  pecsar 10-bit SAR ADC datasheet
+.. ---------------------------------------------------------------------------
+
+================
+pecsar datasheet
+================
+
+1 Description and block diagram
+===============================
+
+pecsar is a 10-bit differential SAR ADC for SKY130, placed at the end of each
+readout channel of a sensor-interface chip. It runs from one supply VDD of
+1.71 to 1.89 V, which is also the reference, and takes a differential input
+at 0.9 V common mode over the junction range of -40 to 85 C. A conversion
+takes 13 clocks, which gives 769 kS/s from the 10 MHz clock (SPD = 1, fast
+mode) and 76.9 kS/s from the 1 MHz clock (SPD = 0, slow mode).
+
+The inputs are sampled on the top plates of two binary arrays of
+cap_mim_m3_1 through bootstrapped nfet_01v8 switches. Each array holds groups
+of 512 down to 1 unit capacitor and one dummy unit, with an inverter driver of
+nfet_01v8 and pfet_01v8 for each group. The bottom plates already hold the MSB
+test code while the inputs are tracked (MSB preset), so the first decision
+needs no switching. The two arrays then switch in complement, and the
+top-plate common mode stays at the input common mode for the whole
+conversion. The comparator is a clocked P-type dynamic preamplifier driving a
+Song-type N-latch with an RS output, so the latch offset is divided by the
+preamplifier gain. A sequencer in sky130_fd_sc_hd sets the steps, holds the
+SAR register and drives the arrays.
+
+The block diagram shows one conversion path.
+
+::
+
+   VINP ─[bootstrapped switch]─┬─ TOPP ─┐        ┌────────────── comparator core ──────────────┐
+                               │        ├────────┤ P-type dynamic preamp → Song N-latch → RS   ├── CMP
+   VINN ─[bootstrapped switch]─┼─ TOPN ─┘        └───────────── CMPCLK, SPD ───────────────────┘
+                               │                                  ▲                              │
+                   two binary MIM arrays                          │                              ▼
+                   (512C ... 1C + dummy per side)          ┌──────┴────────────────────────────────┐
+                   bottom-plate inverters ◄─ DACP/DACN ────┤ sequencer (SystemVerilog, sky130 hd)  ├── D[9:0], EOC
+                                             SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N        │
+                                                           └───────────────────────────────────────┘
+
+The comparator core is the only drawn block. The arrays, the switches and the
+sequencer are netlists, simulated with junction areas and estimated wire
+loads.
+
+2 Pins
+======
+
+The top cell pecsar_adc has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP
+     - input
+     - Positive analog input, 0.9 V common mode
+   * - VINN
+     - input
+     - Negative analog input
+   * - CLK_FAST
+     - input
+     - 10 MHz clock, 50% duty, used when SPD is high
+   * - CLK_SLOW
+     - input
+     - 1 MHz clock, 50% duty, used when SPD is low
+   * - SPD
+     - input
+     - Mode select, also switches the preamplifier tail width. Static, and
+       changed only while RST_N is low
+   * - RST_N
+     - input
+     - Reset, active low, asserted asynchronously and released through a
+       two-stage synchroniser
+   * - D[9:0]
+     - output
+     - Last result, offset binary, D9 is the MSB. 512 at zero differential
+       input
+   * - EOC
+     - output
+     - High for the step after every load of D, except the first load after
+       reset
+   * - VDD
+     - supply
+     - Supply and reference, 1.71 to 1.89 V
+   * - VSS
+     - supply
+     - Ground
+
+The differential full scale is ±VDD, reduced by the top-plate attenuation
+Ctot/(Ctot + Cp) that is given in section 5.2. One LSB of the ideal transfer
+is 2·VDD/1024 (3.34 mV at 1.71 V). The clock that SPD does not select may run
+or be held low.
+
+3 Timing
+========
+
+3.1 Clocks and steps
+--------------------
+
+A kit mux cell passes the clock that SPD selects, and the sequencer
+flip-flops take its rising edge. One step is one period of that clock. The
+bottom plates settle in the high half of a step. In the low half CMPCLK is
+high and the comparator decides, and its RS output holds the decision until
+the sequencer takes it at the next rising edge. CMPCLK is the inverted clock
+gated by an enable that changes only while the inverted clock is low, which
+keeps CMPCLK free of glitches.
+
+The clock figures of the two modes are given below.
+
+=================================  ===========  ===========
+Figure                             Fast mode    Slow mode
+=================================  ===========  ===========
+SPD                                1            0
+Clock                              10 MHz       1 MHz
+Step                               100 ns       1 us
+Conversion, 13 steps               1.3 us       13 us
+Conversion rate                    769 kS/s     76.9 kS/s
+Tracking, steps 1 and 2            200 ns       2 us
+Decision window, low half-step     50 ns        500 ns
+=================================  ===========  ===========
+
+The table gives the 13 steps of a conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 82
+
+   * - Step
+     - SE
+     - Action
+   * - 0
+     - 0
+     - D is loaded and EOC is raised. The bottom plates return to the preset
+       code while the sampling switches are still open
+   * - 1, 2
+     - 1
+     - The top plates track the inputs
+   * - 3
+     - 0
+     - The inputs are sampled at the rising edge that starts the step. The
+       MSB is decided with no switching
+   * - 4 to 12
+     - 0
+     - The previous bit is stored, the next bit is tested and decided
+
+Ten decisions are made in a conversion. Because the bottom plates are reset
+with the switches open, each floating top plate returns to its last sampled
+input and no node leaves the rails.
+
+3.2 EOC and D
+-------------
+
+D and EOC change together, one flip-flop delay after the rising edge that
+starts step 0. EOC stays high for that step, and D holds its value for the
+13 steps up to the next load, so D can be taken at the falling edge of EOC.
+The result on D belongs to the input sampled 10 clocks earlier, at the start
+of step 3.
+
+3.3 Reset
+---------
+
+While RST_N is low, SE, CMPCLK and EOC are low, D is 0 and the DAC register
+holds the preset code. The release of RST_N passes two synchroniser
+flip-flops. The third rising edge after the release is a step 0 that loads D
+without raising EOC. The first EOC follows at the 16th rising edge and
+publishes the first complete conversion. A step counter forced to a value
+outside the cycle returns to step 0 at the next edge, and a clock glitch
+therefore costs at most two conversions.
+
+The sequencer testbench in Icarus, on the kit's Verilog models, checks
+these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
+selected in reset). In the CI run on 17a330f, 2026-12-24 it made 415 checks
+with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
+also resets the converter in mid-conversion and then reads its eight
+conversions with each EOC at its scheduled edge.
+
+4 Electrical characteristics
+============================
+
+4.1 Corners
+-----------
+
+The figures are given at the three sign-off corners below.
+
+=========  =======  ======  ============  ========
+Corner     Devices  VDD     Temperature   Passives
+=========  =======  ======  ============  ========
+tt         tt       1.80 V  27 C          typical
+ss_cold    ss       1.71 V  -40 C         high
+ff_hot     ff       1.89 V  85 C          low
+=========  =======  ======  ============  ========
+
+In the tables of this datasheet the Netlist column says what was simulated.
+Extracted means the comparator core from its extracted layout. Schematic
+means the block's netlist with estimated wire loads. Mixed means the arrays,
+switches and sequencer as schematics together with the extracted comparator
+core. Where a row names both modes, its figure is the worse of the two. A
+stretch limit is given in parentheses after the binding one.
+
+4.2 Converter
+-------------
+
+The table gives the whole-converter figures of the CI run on 17a330f,
+2026-12-24 (adc bench, eight held inputs through 1 kOhm).
+
+========================================  ======  =======  ======  =============  =========  =======
+Figure                                    tt      ss_cold  ff_hot  Limit          Unit       Netlist
+========================================  ======  =======  ======  =============  =========  =======
+Code error after fit, both modes          0.444   0.087    0.399   at most 1      LSB        mixed
+Fitted gain, both modes                   1.026   1.022    1.032                  code/code  mixed
+Lowest top-plate voltage, both modes      0.169   0.184    0.131   above -0.3     V          mixed
+Highest top-plate voltage, both modes     1.830   1.702    1.799   below VDD+0.3  V          mixed
+========================================  ======  =======  ======  =============  =========  =======
+
+4.3 Comparator
+--------------
+
+The comparator figures below come from the CI run on 17a330f, 2026-12-24, on
+the extracted core. The noise is an estimate from .noise, because ngspice has
+no periodic noise analysis and its devices are silent in transient. The
+preamplifier noise is integrated over its measured window, and the latch and
+RS noise is referred to the input through the preamplifier gain at the latch
+trip point.
+
+==============================================  ======  =======  ======  =============  ======  ===================  =========
+Figure                                          tt      ss_cold  ff_hot  Limit          Unit    Bench                Netlist
+==============================================  ======  =======  ======  =============  ======  ===================  =========
+Offset sigma before trim, 30 samples, fast      3.21    3.30     3.19    at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                      0.282   0.258    0.350   at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point       5.74    6.11     5.36                   V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                     7.38    12.60    5.41    at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone          20.99   37.39    14.32   at most 50     ns      comparator_decision  extracted
+Output changes in precharge, both modes         0       0        0       0                      comparator_decision  extracted
+==============================================  ======  =======  ======  =============  ======  ===================  =========
+
+4.4 Sampling switch
+-------------------
+
+The sampling-switch figures below come from the CI run on 17a330f,
+2026-12-24 (sample_switch bench, schematic). The leakage row is run at ff_hot
+alone, where leakage is worst.
+
+===============================================  ======  =======  ======  ============  ====
+Figure                                           tt      ss_cold  ff_hot  Limit         Unit
+===============================================  ======  =======  ======  ============  ====
+Highest on-resistance, input 0.1 to 1.7 V        205     191      217                   Ohm
+On-resistance change, input 0.1 to 1.7 V         54.5    59.1     55.0    at most 100   Ohm
+Same, at 1.71 V, worst of -40 C and 85 C         80.2    84.1     84.2    at most 100   Ohm
+Tracking time constant, 1 kOhm source            9.56    11.09    8.07                  ns
+Off leakage, input at 0 V, top plate at 0.9 V                     48.7    at most 280   pA
+===============================================  ======  =======  ======  ============  ====
+
+5 Conversion and residue results
+================================
+
+5.1 Held-input conversions
+--------------------------
+
+The adc bench converts eight held differential inputs, each placed at the
+centre of a code of the ideal transfer, on the whole converter. The table
+gives the codes and the errors after a best-fit gain and offset of the CI run
+on 17a330f, 2026-12-24. Fast and slow mode gave the same codes at each
+corner. The tt fast-mode run keeps the whole sequencer as transistors. In the
+other five runs its registers are co-simulated in Icarus through d_cosim, and
+every cell that drives or reads an analog block stays a transistor netlist.
+
+=================  ====  ======  =======  ======  ======  ======
+Input at centre     tt           ss_cold          ff_hot
+-----------------  ------------  ---------------  --------------
+of code            Code  Error   Code     Error   Code    Error
+=================  ====  ======  =======  ======  ======  ======
+103                92    -0.24   94       +0.05   90      +0.15
+245                238   0.00    239      -0.08   236     -0.40
+380                377   +0.42   377      -0.05   376     +0.28
+511                511   -0.05   511      +0.06   511     +0.09
+512                512   -0.08   512      +0.04   512     +0.06
+648                652   +0.32   651      +0.04   652     -0.30
+790                797   -0.44   796      -0.09   799     +0.16
+921                932   +0.09   930      +0.03   934     -0.03
+Fitted offset            -13.49           -11.32          -16.44
+=================  ====  ======  =======  ======  ======  ======
+
+Errors are in LSB, and the worst error and the fitted gain are given in
+section 4.2. The fitted line is code = gain × centre + offset. It passes
+close to mid-scale, where the two inputs convert to 511 and 512 at all three
+corners, and with a gain above 1 its offset at code 0 is negative.
+
+.. figure:: adc_transfer.png
+   :width: 600px
+
+   Held-input codes and their error after the gain and offset fit at each
+   corner and mode (filled fast, open slow), CI run on 17a330f, 2026-12-24.
+
+5.2 Top-plate residue
+---------------------
+
+The residue bench steps the bottom plates along the ideal SAR path of the
+same eight codes with the switches, both arrays, their drivers and the
+comparator core. It reads the differential top-plate voltage before bits 7
+to 0 and fits sampling gain, attenuation and offset. The table gives its
+figures from the CI run on 17a330f, 2026-12-24 (fast mode, mixed netlist).
+
+=========================================  ======  =======  ======  ============  ====
+Figure                                     tt      ss_cold  ff_hot  Limit         Unit
+=========================================  ======  =======  ======  ============  ====
+Worst residue error                        0.0110  0.0167   0.0146  at most 0.25  LSB
+Worst residue error                        0.038   0.055    0.052                 mV
+Fitted top-plate attenuation               0.975   0.979    0.969
+Worst of 30 mismatch samples               0.105                    at most 0.25  LSB
+=========================================  ======  =======  ======  ============  ====
+
+The 30 fixed-seed samples at tt vary the switches, the arrays and the
+comparator together. The fitted gain of the
+held-input conversions is close to the inverse of this attenuation at each
+corner.
+
+6 Power
+=======
+
+The supply power is measured on VDD in the tt fast-mode run of the adc bench,
+with the whole converter as transistors. The bench's clock and control
+buffers have a separate supply and the input driver is excluded, so VDD
+carries the converter alone. The table gives the figures of the CI run
+on 17a330f, 2026-12-24.
+
+=================================================  ======  =======  ======  ===========  ====  ===================  =========
+Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
+=================================================  ======  =======  ======  ===========  ====  ===================  =========
+Total supply power, fast mode                      45.2                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  1.34    0.95     1.86                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  1.19    0.82     1.78                 pJ    comparator_decision  extracted
+=================================================  ======  =======  ======  ===========  ====  ===================  =========
+
+The total includes the array switching, the comparator, the drivers, the
+sampling switches and the sequencer. Power in slow mode and at ss_cold and
+ff_hot is not measured, because those runs co-simulate the sequencer's
+registers, which draw nothing from VDD.
+
+7 Model of errors and noise
+===========================
+
+Records too long for a transistor run (SNDR, DNL, INL) come from a Python
+model of the converter, whose parameters are measured by block runs at the
+same corner. The model contains the following.
+
+* Capacitor weights, measured as the top-plate step of every group of both
+  arrays, with the unit mismatch of a mismatch run of the unit capacitor
+  added.
+* The comparator offset and its noise as estimated from .noise, both from
+  the extracted core.
+* The kT/C noise of both arrays.
+* The top-plate parasitic, as an attenuation of the array steps.
+* The DAC settling at each step edge.
+* Tracking through the measured switch resistance over the input range.
+* The top-plate residue nonlinearity.
+
+The SNDR is taken from a coherent sine at -0.5 dBFS near Nyquist in fast
+mode. DNL and INL are taken from a slow ramp, and their row figures are the
+99th percentile over 200 fixed-seed arrays. The adc bench runs the model
+beside the held-input conversions, without noise and with the parasitic,
+offset and settling measured at the same corner, and prints the worst code
+difference between the model and the transistors.
+
+The table gives the model's figures. The model has not been run yet.
+
+==============================================  ===========  ===========  ===========  ================  ====  ===========
+Figure                                          tt           ss_cold      ff_hot       Limit             Unit  Bench
+==============================================  ===========  ===========  ===========  ================  ====  ===========
+SNDR, fast mode                                 not yet run  not yet run  not yet run  at least 55 (58)  dB    model
+DNL, 99th percentile of 200 arrays              not yet run  not yet run  not yet run  at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              not yet run  not yet run  not yet run  at most 1.0       LSB   model
+Unit capacitor sigma, mismatch run              not yet run  not yet run  not yet run                    \%    model
+Model against transistors, held inputs          not yet run  not yet run  not yet run  at most 1         LSB   adc
+==============================================  ===========  ===========  ===========  ================  ====  ===========
+
+The SNDR limit holds at the worst corner. The model against transistors is
+held in both modes.
+
+8 Layout of the comparator core
+===============================
+
+The comparator core (preamplifier, latch and RS output) is drawn by a gdstk
+script. The preamplifier input pair is common centroid, ABBA over BAAB with a
+dummy at each end. The latch injection pair sits on the axis between dummies
+and is mirrored rather than interleaved, and the two halves of the core are
+mirrored about that axis so that both preamplifier outputs see the same
+wiring.
+
+The layout figures of the CI run on 17a330f, 2026-12-24 are given below.
+
+===========================================  ==========================
+Figure                                       Value
+===========================================  ==========================
+Size                                         22.26 x 38.26 um
+Area                                         851.7 um^2
+DRC errors, KLayout and Magic                0
+LVS, netgen                                  match, 35 devices, 8 ports
+Extracted wiring capacitance                 155.2 fF, no resistors
+Decision time at 1 mV, fast, tt              7.38 ns
+Decision time at 1 mV, fast, ss_cold         12.61 ns
+Decision time at 1 mV, fast, ff_hot          5.42 ns
+===========================================  ==========================
+
+The decision times above come from the analog configuration, which holds the
+extracted core alone to its decision-time row. The planted missing contact
+was caught by LVS in the same run.
+
+.. figure:: comparator_layout.png
+   :width: 450px
+
+   Comparator core as drawn at commit c96e9ea (make layout-png), 1.5 um
+   shorter than the core of the CI run on 17a330f because its tail parts are
+   still W 0.5 and 1.5 um.
+
+9 Open items
+============
+
+The items below are open in the CI run on 17a330f, 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - State
+   * - SNDR, DNL and INL rows, model against transistors
+     - Not measured. The model of errors and noise and its bench are not
+       built, and the adc bench prints no model difference
+   * - Planted fault that swaps two capacitor groups
+     - Comes with the model, whose DNL it must move
+   * - Sequencer flow (setup and hold slack, derate, routing violations)
+     - Not measured. The script for the kit's OpenROAD flow and its bench
+       are not built
+   * - Sampling-switch turn-off stress
+     - At turn-off the bootstrap cascode XM8 sees 1.96 V from drain to
+       source for about 0.1 ns at ss_cold, above the 1.8 V rating
+   * - Comparator offset, stretch limit of 2 mV
+     - Missed at 3.30 mV (ss_cold). The stretch row gates nothing
