@@ -350,3 +350,38 @@ area nor the array size was changed.
      - Both tail parts widened to 0.75 and 3 um at L 2: 12.6 ns at ss_cold on
        the extraction (``signoff run signoff/comparator.toml``, 2026-12-24).
 
+
+7 Model and sequencer flow
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - adc bench, model runs
+     - The weight run inside the adc bench did not finish in ten minutes at
+       ss_cold, against 52 s in the model bench. The adc bench's netlist
+       holds the transistor sequencer, and the weight deck defined its own
+       stand-in under the same name, so ngspice simulated the wrong one.
+     - The weight run writes a copy of the sign-off netlist without
+       pecsar_sequencer and includes that copy. A pytest case checks the
+       cut.
+   * - doc/comparator_layout.png
+     - The committed layout picture still showed the core before the tail
+       was widened, 1.5 um longer than the drawn core.
+     - Drawn again from the current layout with ``make layout-png``.
+   * - logic/flow/config.mk
+     - The flow read the first number after -period in the SDC (100, in ns)
+       as ps for its synthesis target.
+     - ABC_CLOCK_PERIOD_IN_PS is set to 100000.
+   * - logic/flow/keep_cells.tcl
+     - With dont_touch on the RTL's kit cells, the power-grid step skipped
+       them (ODB-0383) and left their supplies unconnected.
+     - The mark is lifted for the power-grid step alone.
+   * - logic/flow/pre_cts.tcl
+     - A dont_touch on the CMPCLK gate stopped the clock tree builder
+       (ODB-0370).
+     - The tree builder may take the gate's clock input onto the tree.

@@ -160,7 +160,6 @@ def weight_deck(env, vdd, period, rows, inputs):
             points_n += [(time, points_n[-1][1]), (time + 2e-9, 0.9 - inputs[row] / 2)]
     stop = period / 2 + (len(rows) - 2) * period + period / 4
     clock = adc_bench.clock_source(vdd, period, edge_time)
-    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
     lines = [
         "pecsar group weights, sampling and residue",
         f".include {env['SIGNOFF_HEADER']}",
@@ -169,17 +168,7 @@ def weight_deck(env, vdd, period, rows, inputs):
         ".include bench_cells.spice",
         "",
         *adc_bench.source_lines(vdd, points_p, points_n),
-        "* Clock and mode through kit buffers on their own supply; the comparator stays in precharge",
-        f"vckf ckf_src 0 {clock if fast else 0}",
-        f"vcks cks_src 0 {0 if fast else clock}",
-        f"vspd spd_src 0 {vdd if fast else 0}",
-        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
-        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
-        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
-        "rrst rst_n vclk 1k",
-        "",
-        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
-        "",
+        *residue_bench.converter_lines(vdd, clock, fast),
     ]
     lines += residue_bench.sequencer(rows, period, vdd)
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)"]

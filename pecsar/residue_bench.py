@@ -103,6 +103,25 @@ def sequencer(table, period, vdd):
     return lines
 
 
+def converter_lines(vdd, clock, fast):
+    """Clock, mode and reset of the converter, whose sequencer is the stand-in below."""
+    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
+    return [
+        "* Clocks and mode through kit buffers on their own supply",
+        f"vckf ckf_src 0 {clock if fast else 0}",
+        f"vcks cks_src 0 {0 if fast else clock}",
+        f"vspd spd_src 0 {vdd if fast else 0}",
+        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
+        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
+        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
+        "rrst rst_n vclk 1k",
+        "",
+        "* Converter with its sequencer replaced by the stand-in below",
+        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
+        "",
+    ]
+
+
 def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
@@ -118,7 +137,6 @@ def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
     vinp, vinn = adc_bench.held_inputs(WARMUP_CODE, zip(moves, held_codes), vdd)
 
     clock = adc_bench.clock_source(vdd, period, edge_time)
-    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
     lines = [
         f"pecsar top-plate residue, {'fast' if fast else 'slow'} mode",
         f".include {env['SIGNOFF_HEADER']}",
@@ -127,18 +145,7 @@ def deck(env, held_codes=HELD_CODES, options=SIMULATOR_OPTIONS):
         ".include bench_cells.spice",
         "",
         *adc_bench.source_lines(vdd, vinp, vinn),
-        "* Clocks and mode through kit buffers on their own supply",
-        f"vckf ckf_src 0 {clock if fast else 0}",
-        f"vcks cks_src 0 {0 if fast else clock}",
-        f"vspd spd_src 0 {vdd if fast else 0}",
-        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
-        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
-        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
-        "rrst rst_n vclk 1k",
-        "",
-        "* Converter with its sequencer replaced by the stand-in below",
-        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
-        "",
+        *converter_lines(vdd, clock, fast),
     ]
     lines += sequencer(table, period, vdd)
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.CMPCLK)"]
