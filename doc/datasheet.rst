@@ -176,10 +176,39 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the kit's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on 17a330f, 2026-12-24 it made 415 checks
+selected in reset). In the CI run on de7f934, 2026-12-24 it made 415 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
+
+3.4 Sequencer implementation
+----------------------------
+
+The sequencer is taken through the PDK's stock OpenROAD flow (platform
+sky130hd) by logic/flow.sh, from the SystemVerilog to a routed layout. The
+flow places, repairs and times at the slow (ss, 1.60 V, -40 C) and fast (ff,
+1.95 V, 100 C) Liberty corners of sky130_fd_sc_hd, which bound the supply
+range, with a derate of 5% on early and late paths. Both clocks are
+constrained, as physically exclusive groups behind the clock mux. The
+outputs to the arrays must settle within 4 ns of the clock, CMPCLK must rise
+within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
+fast mode. The table gives the figures of the flow bench in the CI run on
+de7f934, 2026-12-24.
+
+===========================================  =======  ===========  ====
+Figure                                       Value    Limit        Unit
+===========================================  =======  ===========  ====
+Worst setup slack, slow corner, routed       0.478    at least 0   ns
+Worst hold slack, fast corner, routed        0.124    at least 0   ns
+Derate applied, early and late               5        at least 5   %
+Routing violations after detailed routing    0        0
+Flow run time                                109      (wall)       s
+===========================================  =======  ===========  ====
+
+The setup figure is the CMPCLK output at the slow corner and the hold figure
+the reset synchroniser at the fast corner. The transistor netlist that the
+converter benches simulate is synthesised separately for the tt corner by
+the project's own Yosys script, and is not the routed netlist of the flow.
 
 4 Electrical characteristics
 ============================
@@ -207,7 +236,7 @@ stretch limit is given in parentheses after the binding one.
 4.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on 17a330f,
+The table gives the whole-converter figures of the CI run on de7f934,
 2026-12-24 (adc bench, eight held inputs through 1 kOhm).
 
 ========================================  ======  =======  ======  =============  =========  =======
@@ -222,7 +251,7 @@ Highest top-plate voltage, both modes     1.830   1.702    1.799   below VDD+0.3
 4.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on 17a330f, 2026-12-24, on
+The comparator figures below come from the CI run on de7f934, 2026-12-24, on
 the extracted core. The noise is an estimate from .noise, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 preamplifier noise is integrated over its measured window, and the latch and
@@ -243,7 +272,7 @@ Output changes in precharge, both modes         0       0        0       0      
 4.4 Sampling switch
 -------------------
 
-The sampling-switch figures below come from the CI run on 17a330f,
+The sampling-switch figures below come from the CI run on de7f934,
 2026-12-24 (sample_switch bench, schematic). The leakage row is run at ff_hot
 alone, where leakage is worst.
 
@@ -266,7 +295,7 @@ Off leakage, input at 0 V, top plate at 0.9 V                     48.7    at mos
 The adc bench converts eight held differential inputs, each placed at the
 centre of a code of the ideal transfer, on the whole converter. The table
 gives the codes and the errors after a best-fit gain and offset of the CI run
-on 17a330f, 2026-12-24. Fast and slow mode gave the same codes at each
+on de7f934, 2026-12-24. Fast and slow mode gave the same codes at each
 corner. The tt fast-mode run keeps the whole sequencer as transistors. In the
 other five runs its registers are co-simulated in Icarus through d_cosim, and
 every cell that drives or reads an analog block stays a transistor netlist.
@@ -296,7 +325,7 @@ corners, and with a gain above 1 its offset at code 0 is negative.
    :width: 600px
 
    Held-input codes and their error after the gain and offset fit at each
-   corner and mode (filled fast, open slow), CI run on 17a330f, 2026-12-24.
+   corner and mode (filled fast, open slow), CI run on de7f934, 2026-12-24.
 
 5.2 Top-plate residue
 ---------------------
@@ -305,7 +334,7 @@ The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on 17a330f, 2026-12-24 (fast mode, mixed netlist).
+figures from the CI run on de7f934, 2026-12-24 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
@@ -328,7 +357,7 @@ The supply power is measured on VDD in the tt fast-mode run of the adc bench,
 with the whole converter as transistors. The bench's clock and control
 buffers have a separate supply and the input driver is excluded, so VDD
 carries the converter alone. The table gives the figures of the CI run
-on 17a330f, 2026-12-24.
+on de7f934, 2026-12-24.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
@@ -346,42 +375,131 @@ registers, which draw nothing from VDD.
 7 Model of errors and noise
 ===========================
 
+7.1 Model
+---------
+
 Records too long for a transistor run (SNDR, DNL, INL) come from a Python
 model of the converter, whose parameters are measured by block runs at the
-same corner. The model contains the following.
+same corner in the same bench. The model bench runs the following, with the
+comparator core from its extracted layout.
 
-* Capacitor weights, measured as the top-plate step of every group of both
-  arrays, with the unit mismatch of a mismatch run of the unit capacitor
-  added.
-* The comparator offset and its noise as estimated from .noise, both from
-  the extracted core.
-* The kT/C noise of both arrays.
-* The top-plate parasitic, as an attenuation of the array steps.
-* The DAC settling at each step edge.
-* Tracking through the measured switch resistance over the input range.
-* The top-plate residue nonlinearity.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-The SNDR is taken from a coherent sine at -0.5 dBFS near Nyquist in fast
-mode. DNL and INL are taken from a slow ramp, and their row figures are the
-99th percentile over 200 fixed-seed arrays. The adc bench runs the model
-beside the held-input conversions, without noise and with the parasitic,
-offset and settling measured at the same corner, and prints the worst code
-difference between the model and the transistors.
+   * - Run
+     - What it measures
+   * - Weights
+     - The converter's own top plates, arrays, switches and comparator (in
+       precharge), driven by the stand-in sequencer of the residue bench.
+       Each group of each array is toggled alone from the preset code, and
+       the differential top-plate step read at the decision instant is that
+       group's nominal weight. The same run samples five input levels for
+       the sampling gain and offset, converts four of them to their nearest
+       code for the input-referred residue e(v) = e1 v + e2 v^2 + e3 v^3, and
+       times the MSB move for the DAC settling constant
+   * - Units
+     - 200 separate cap_mim_m3_1 units (w = l = 1.5 um) with the kit's
+       mismatch switched on in their own deck, read at 1 MHz. The kit carries
+       a mismatch coefficient for the unit, so no published coefficient is
+       used. A zero sigma stops the bench
+   * - Switch
+     - The sampling switch's on-resistance at 0.1 to 1.7 V (the
+       sample_switch deck)
+   * - Offset, noise
+     - The comparator's own offset by bisection (the comparator_offset deck,
+       no mismatch) and its .noise estimate (the comparator_noise bench)
 
-The table gives the model's figures. The model has not been run yet.
+Each decision compares v = v_s - sum_k (b_k - p_k) w_k with the comparator
+offset, where v_s is the sampled value, b the tested code, p the preset code
+and w_k the sum of the two arrays' weights of group k. The sampled value is
+g (v_p - v_n) + o + e(v), where each side lags its input by tau(v) dv/dt with
+tau(v) = (1 kOhm + Ron(v)) Ctop, plus kT/C noise of sqrt(2kT/Ctop). Each
+decision also sees the unsettled part of the last move, e^(-t/tau_DAC), and
+the comparator noise. Capacitor mismatch draws each group of n units with a
+relative sigma of sigma_unit/sqrt(n), the attenuation following the array's
+total.
 
-==============================================  ===========  ===========  ===========  ================  ====  ===========
-Figure                                          tt           ss_cold      ff_hot       Limit             Unit  Bench
-==============================================  ===========  ===========  ===========  ================  ====  ===========
-SNDR, fast mode                                 not yet run  not yet run  not yet run  at least 55 (58)  dB    model
-DNL, 99th percentile of 200 arrays              not yet run  not yet run  not yet run  at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              not yet run  not yet run  not yet run  at most 1.0       LSB   model
-Unit capacitor sigma, mismatch run              not yet run  not yet run  not yet run                    \%    model
-Model against transistors, held inputs          not yet run  not yet run  not yet run  at most 1         LSB   adc
-==============================================  ===========  ===========  ===========  ================  ====  ===========
+The SNDR is taken from a coherent sine of 2047 cycles in 4096 conversions
+(384.4 kHz in fast mode) at -0.5 dBFS, with noise and mismatch, for each of
+200 fixed-seed arrays. The figure of the sndr row is the 1st percentile over
+the arrays, so that 99% of the arrays meet it. DNL and INL come from the code
+density of a slow ramp of 32 conversions a code without noise, with the two
+end codes left out and INL taken from the end-point line. Their row figures
+are the 99th percentile of each array's worst code over the 200 arrays.
 
-The SNDR limit holds at the worst corner. The model against transistors is
-held in both modes.
+The adc bench runs the weight and offset runs at its own corner and mode,
+predicts the eight held codes without noise or mismatch, and prints the
+worst difference from the transistor codes.
+
+7.2 Measured parameters
+-----------------------
+
+The table gives the parameters that the model bench measured in the CI run
+on de7f934, 2026-12-24 (fast mode, comparator extracted, arrays and switches
+schematic).
+
+==============================================  ======  =======  ======  ======
+Parameter                                       tt      ss_cold  ff_hot  Unit
+==============================================  ======  =======  ======  ======
+MSB weight, P array                             249.3   250.4    247.8   LSB
+MSB weight, N array                             249.7   250.8    248.3   LSB
+Top-plate attenuation, P array                  0.975   0.979    0.969
+Top-plate capacitance, each side                5.72    7.11     4.55    pF
+Unit capacitance                                5.446   6.792    4.305   fF
+Unit capacitor sigma                            0.293   0.277    0.311   %
+Sampling gain                                   1.0003  1.0002   1.0004
+Sampling offset                                 0.011   0.009    0.009   mV
+Comparator offset, no mismatch                  0.073   0.073    0.103   mV
+Comparator noise, .noise estimate               0.282   0.258    0.350   mV rms
+kT/C noise, differential                        0.038   0.030    0.047   mV rms
+MSB settling to 0.25 LSB                        13.0    17.3     9.5     ns
+DAC settling constant                           1.88    2.50     1.37    ns
+Switch resistance change, 0.1 to 1.7 V          54.5    59.1     55.0    Ohm
+==============================================  ======  =======  ======  ======
+
+Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue e(v)
+stayed below 0.34 mV (0.1 LSB) at every measured level and corner.
+
+7.3 Results
+-----------
+
+The table gives the model's figures and its agreement with the transistors
+in the CI run on de7f934, 2026-12-24.
+
+==============================================  ======  =======  ======  ================  ====  =====
+Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
+==============================================  ======  =======  ======  ================  ====  =====
+SNDR, fast mode, 1st percentile of 200 arrays   60.98   61.01    60.83   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.07   61.10    60.93                     dB    model
+SNDR, no noise, no mismatch                     61.39   61.37    61.39                     dB    model
+DNL, 99th percentile of 200 arrays              0.250   0.281    0.281   at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              0.249   0.250    0.234   at most 1.0       LSB   model
+Model against transistors, held inputs          1       0        0       at most 1         LSB   adc
+==============================================  ======  =======  ======  ================  ====  =====
+
+The agreement row holds in both modes, and its worst is one code at tt in
+both modes: the input at the centre of code 380 converts to 377 on the
+transistors and to 376 in the model. That input lies 0.08 LSB from a code
+edge on the transistors (its error after the fit is +0.42 LSB). Every other
+code agrees exactly. The ideal converter gives 61.46 dB at -0.5 dBFS, so
+noise, mismatch and distortion together cost about 0.6 dB.
+
+The planted fault that swaps the controls of groups 5 and 6 in the array
+netlist moved the model's DNL to 32.1 LSB at ff_hot in the same run, and the
+dnl row caught it at every corner.
+
+.. figure:: model_dnl_inl.png
+   :width: 600px
+
+   DNL and INL of the first array, and the 99th percentile of each code over
+   200 arrays, at ff_hot in fast mode (model), CI run on de7f934, 2026-12-24.
+
+.. figure:: model_spectrum.png
+   :width: 600px
+
+   Spectrum of the first array's -0.5 dBFS sine at 384.4 kHz, ff_hot, fast
+   mode (model), CI run on de7f934, 2026-12-24.
 
 8 Layout of the comparator core
 ===============================
@@ -393,7 +511,7 @@ and is mirrored rather than interleaved, and the two halves of the core are
 mirrored about that axis so that both preamplifier outputs see the same
 wiring.
 
-The layout figures of the CI run on 17a330f, 2026-12-24 are given below.
+The layout figures of the CI run on de7f934, 2026-12-24 are given below.
 
 ===========================================  ==========================
 Figure                                       Value
@@ -415,14 +533,14 @@ was caught by LVS in the same run.
 .. figure:: comparator_layout.png
    :width: 450px
 
-   Comparator core as drawn at commit c96e9ea (make layout-png), 1.5 um
-   shorter than the core of the CI run on 17a330f because its tail parts are
-   still W 0.5 and 1.5 um.
+   Comparator core as drawn by the layout script at de7f934 (make
+   layout-png), the layout of the CI run on de7f934, 2026-12-24.
 
 9 Open items
 ============
 
-The items below are open in the CI run on 17a330f, 2026-12-24.
+The items below are open after the CI run on de7f934, 2026-12-24, which gave
+SIGNOFF PASS on both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -430,16 +548,14 @@ The items below are open in the CI run on 17a330f, 2026-12-24.
 
    * - Item
      - State
-   * - SNDR, DNL and INL rows, model against transistors
-     - Not measured. The model of errors and noise and its bench are not
-       built, and the adc bench prints no model difference
-   * - Planted fault that swaps two capacitor groups
-     - Comes with the model, whose DNL it must move
-   * - Sequencer flow (setup and hold slack, derate, routing violations)
-     - Not measured. The script for the kit's OpenROAD flow and its bench
-       are not built
    * - Sampling-switch turn-off stress
      - At turn-off the bootstrap cascode XM8 sees 1.96 V from drain to
-       source for about 0.1 ns at ss_cold, above the 1.8 V rating
+       source for about 0.1 ns at ss_cold, above the 1.8 V rating. It is
+       listed in the open items and has no row yet
    * - Comparator offset, stretch limit of 2 mV
      - Missed at 3.30 mV (ss_cold). The stretch row gates nothing
+   * - Power outside tt fast mode
+     - Not measured, because the other runs co-simulate the sequencer's
+       registers
+   * - Bootstrapped switch, start-up offset calibration
+     - Not part of this release

@@ -25,13 +25,14 @@ conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
 
 ## 1 Results
 
-The figures below come from one run of `.ci/run` on a clean clone on
-2026-12-24 (`signoff run` on signoff/comparator.toml and signoff/pecsar.toml,
-reports in `build/signoff/`). The comparator core is simulated from its
-extracted layout in every bench that contains it. The arrays, the sampling
-switches and the sequencer are simulated from their netlists with estimated
-wire loads, and the model is not built. The worst value over the corners tt,
-ss_cold and ff_hot is given.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+de7f934 on 2026-12-24 (`signoff run` on signoff/comparator.toml and
+signoff/pecsar.toml, reports in `build/signoff/`), which gave SIGNOFF PASS on
+both. The comparator core is simulated from its extracted layout in every
+bench that contains it. The arrays, the sampling switches and the sequencer
+are simulated from their netlists with estimated wire loads. The worst value
+over the corners tt, ss_cold and ff_hot is given. The pecsar datasheet gives
+every figure at each corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
@@ -48,17 +49,26 @@ ss_cold and ff_hot is given.
 | Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 59.1 Ohm (ss_cold); 84.2 Ohm at 1.71 V and 85 C | schematic | met |
 | Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; core 22.26 x 38.26 um, 851.7 um^2 | layout | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus on the kit's Verilog models | met |
-| SNDR, DNL, INL, model agreement | see specification | not measured | model | model not built |
-| Sequencer setup and hold slack, routing violations | see specification | not measured | flow | flow not built |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.83 dB (ff_hot), 60.98 dB (tt), 61.01 dB (ss_cold) | model | met, stretch met |
+| DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.281 LSB (ff_hot and ss_cold) | model | met |
+| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.250 LSB (ss_cold) | model | met |
+| Model against transistors, held inputs, both modes | at most 1 LSB | 1 LSB (tt, one code of eight), 0 at ss_cold and ff_hot | model and transistors | met |
+| Unit capacitor sigma, 200 units with the kit's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.478 ns setup (slow), 0.124 ns hold (fast), derate 5% | OpenROAD flow | met |
+| Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
+| Planted faults | caught | swapped groups 5 and 6 (DNL 32.1 LSB), slow tail at L 20 um, sequencer step count, missing contact | model, extracted, RTL, layout | caught |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
 through the preamplifier gain at the trip point. ngspice has no periodic noise
 analysis, so no transient noise figure exists. The open items and their
 reasons are listed in `signoff/pending`, which CI prints. The whole run took
-26 min 33 s of wall time on 8 cores. The longest bench was the
-whole-converter run at tt in fast mode, with every transistor, at 1,532 s of
-ngspice CPU time. The results at the crossing corners, run once outside CI,
+34 min 49 s of wall time on 8 cores, above the aim of 30 minutes. The longest
+bench was the whole-converter run at tt in fast mode, with every transistor,
+at 1,725 s of ngspice CPU time after 96 s of the model's block runs, and the
+three planted faults of the converter ran after it for 222 s. The same
+converter run took 1,532 s in the previous clean-clone run, when fewer benches
+shared the machine. The results at the crossing corners, run once outside CI,
 are in pecsar crossings, section 2.
 
 ## 2 Budgets
@@ -73,17 +83,18 @@ held at the allocation where it does not.
 |--------|---------------------|-------------------|------------------------------|
 | Quantisation | 0.96 | 0.96 | LSB/√12 at 1.71 V |
 | Comparator | 0.60 (row limit 1.00) | 0.350 | comparator_noise, worst corner of the CI run |
-| Sampling kT/C | 0.05 | 0.05 | not simulated; both arrays at 85 C |
-| Capacitor mismatch | 0.35 | 0.35 | not measured, the model is not built |
+| Sampling kT/C | 0.05 | 0.047 | model bench, sqrt(2kT/Ctop) with the measured 4.55 pF at ff_hot |
+| Capacitor mismatch | 0.35 | 0.35 | held at the allocation; in the model the median SNDR of 200 arrays is 60.93 dB against 60.92 dB with nominal weights (ff_hot) |
 | Tracking distortion | 0.37 | 0.32 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (84.2 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
-| Settling | 0.30 | 0.30 | not measured, the model is not built |
+| Settling | 0.30 | 0.00 | model bench, DAC constant 2.50 ns at ss_cold, so e^-20 of a move is left at the decision |
 | Top-plate residue | 0.64 | 0.27 | worst of 30 mismatch samples at tt (0.105 LSB), times 0.77 from peak to rms |
-| Total | 1.43 | 1.20 | SNDR 59.1 dB, 57.1 dB with the comparator at its row limit |
+| Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.83 dB at ff_hot |
 
 On the first landing's cells the residue bench gave 0.51 LSB peak at tt and
-0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4). The lines held at
-their allocation are not measured yet and will come from the model, so the
-SNDR above is an estimate, not a figure of the sndr row.
+0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4).
+The budget's total is a sum of allocations and measured lines, so it is an
+estimate. The sndr row is held by the model, which simulates the conversion
+of each sample with every term at once.
 
 The power budget is for fast mode at the typical corner. The CI run measured
 45.2 uW on VDD, with the array switching, the comparator, the drivers, the
@@ -96,11 +107,13 @@ stability or start-up row applies.
 
 ## 3 Commands
 
-Three commands cover normal use. Each installs the Python packages it uses.
+Five commands cover normal use. Each installs the Python packages it uses.
 
 | Command | Does |
 |---------|------|
-| `make convert` | Builds the sequencer netlist and the comparator layout, and runs the whole converter with every transistor at tt in fast mode, about 25 minutes on one core. It prints the eight codes and the rows' figures in every case, and exits non-zero when a conversion row is missed |
+| `make convert` | Builds the sequencer netlist and the comparator layout, and runs the whole converter with every transistor at tt in fast mode, about 25 minutes on one core after a minute of the model's block runs. It says so before it starts, names its log, prints the eight codes, the model's codes and the rows' figures in every case, and exits non-zero when a conversion row is missed |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow, about two minutes on two cores |
+| `make plots` | Draws the datasheet's plots from the sign-off run folders under `build/` (or `PLOT_BUILD`) |
 | `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml and then on signoff/pecsar.toml, and prints the open items |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners (slow and cold at 1.89 V, slow and fast hot at 1.71 V, passives against transistors); results in pecsar crossings |
 
@@ -118,7 +131,7 @@ also plants a missing contact, which LVS must catch.
 
 signoff/pecsar.toml (kind models) gives the comparator its layout, so every
 bench that contains the comparator (comparator_offset, comparator_noise,
-comparator_decision, residue and adc) simulates the extracted core. The arrays,
+comparator_decision, residue, model and adc) simulates the extracted core. The arrays,
 the sampling switches and the sequencer stay on their netlists, with estimated
 wire loads. The row lines that `signoff` prints read "on the schematic" for
 these mixed netlists, and the line after them names the cells that stayed
@@ -131,20 +144,38 @@ gives what each of its six runs holds as transistors.
 
 | Run | Sequencer | CPU in the CI run |
 |-----|-----------|-------------------|
-| tt, fast mode (power row) | every transistor | 1,532 s |
-| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 237 to 273 s |
+| tt, fast mode (power row) | every transistor | 1,725 s |
+| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 312 to 411 s |
+
+Before the conversions, each adc run measures the group weights, the
+sampling gain and offset, the top-plate residue, the DAC settling and the
+comparator offset at its own corner and mode (96 to 145 s of CPU), predicts
+the eight codes with the model and prints model_error_lsb. The model bench
+runs the same block runs, the unit capacitor's mismatch in its own deck of
+200 units, the switch resistance and the comparator noise estimate at each
+corner in fast mode, and then the model over 200 fixed-seed arrays (about 80 s
+of CPU a corner). The pecsar datasheet, section 7, gives the model's
+equations and parameters.
+
+The flow bench runs logic/flow.sh in its own run folder: the stock OpenROAD
+flow with CORNERS = slow fast, the constraints in logic/flow/ and a 5% derate,
+and reads setup and hold slack, the derate the timer applied and the routing
+violations from the final reports.
 
 The logic bench runs the RTL against the kit's own Verilog models of
-sky130_fd_sc_hd in Icarus. Three planted faults are applied to copies: a
+sky130_fd_sc_hd in Icarus. Four planted faults are applied to copies: a
 missing contact in the comparator layout must fail LVS, the slow tail part
-drawn at L 20 um instead of 2 um must fail decision_time_slow, and a
-step-count slip in the sequencer must fail the logic bench.
+drawn at L 20 um instead of 2 um must fail decision_time_slow, a step-count
+slip in the sequencer must fail the logic bench, and the controls of groups 5
+and 6 swapped in the array's port list must move the model's DNL past the
+dnl row.
 
 ## 5 Tools
 
-The build uses ngspice 45 (with d_cosim), Yosys with read_slang, OpenROAD,
-Icarus Verilog and the sky130A PDK under `$PDK_ROOT`, as installed on the
-build machine, and Python 3 with numpy, scipy, pytest, matplotlib and gdstk
+The build uses ngspice 45 (with d_cosim), Yosys with read_slang, OpenROAD
+and OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, Magic, netgen,
+KLayout and the sky130A PDK under `$PDK_ROOT`, as installed on the build
+machine, and Python 3 with numpy, scipy, pytest, matplotlib and gdstk
 (`requirements.txt`). The layout picture is drawn with the klayout module of
 `$PYTHON_EXE` (`make layout-png`).
 
@@ -156,12 +187,12 @@ The sources are laid out as follows.
 |--------|---------|
 | `cells/` | One SPICE subcircuit a block, and the top level `pecsar_adc.spice`. `pecsar_cdac.spice` is generated by `cells/gen_cdac.py` |
 | `rtl/` | The sequencer in SystemVerilog |
-| `logic/` | Synthesis, CDL export, the split for co-simulation and the sequencer testbench |
+| `logic/` | Synthesis, CDL export, the split for co-simulation, the sequencer testbench, and the OpenROAD flow script with its settings and constraints (`logic/flow/`) |
 | `layout/` | The comparator layout script and its picture |
 | `benches/` | ngspice testbenches, one for each figure |
-| `pecsar/` | The command benches (adc, residue, noise) and their decoding and fits |
+| `pecsar/` | The converter model and the command benches (adc, residue, noise, model, flow) with their decoding and fits |
 | `tables/` | gm/ID and switch tables built in ngspice (`make tables`) |
 | `signoff/` | Sign-off configurations, the copied locked limits and the open items |
 | `crossings/` | The crossing-corner configuration |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review, design failures, crossing results and the layout picture |
+| `doc/` | The datasheet, design review, design failures and crossing results. Its PNG plots are drawn by `make layout-png` and by the scripts in `doc/plots/` (`make plots`) |
