@@ -114,16 +114,21 @@ def clock_source(vdd, period, edge_time):
             f"{period / 2 - edge_time:.6g} {period:.6g})")
 
 
-def held_inputs(first_code, moves, vdd):
-    """PWL points of VINP and VINN, at the centre of first_code from time 0 (mid-scale when
-    None) and then moved over 2 ns to the centre of each code of moves, a (time, code) list."""
-    start = 0.0 if first_code is None else codes.centre_input(first_code, vdd)
+def input_points(start, moves):
+    """PWL points of VINP and VINN about the common mode, at the differential input start
+    from time 0 and then moved over 2 ns to each level of moves, a (time, volts) list."""
     vinp, vinn = [(0, COMMON_MODE + start / 2)], [(0, COMMON_MODE - start / 2)]
-    for time, code in moves:
-        vdiff = codes.centre_input(code, vdd)
+    for time, vdiff in moves:
         vinp += [(time, vinp[-1][1]), (time + 2e-9, COMMON_MODE + vdiff / 2)]
         vinn += [(time, vinn[-1][1]), (time + 2e-9, COMMON_MODE - vdiff / 2)]
     return vinp, vinn
+
+
+def held_inputs(first_code, moves, vdd):
+    """Input points at the centre of first_code from time 0 (mid-scale when None), then
+    at the centre of each code of moves, a (time, code) list."""
+    start = 0.0 if first_code is None else codes.centre_input(first_code, vdd)
+    return input_points(start, [(time, codes.centre_input(code, vdd)) for time, code in moves])
 
 
 def source_lines(vdd, vinp, vinn):
@@ -297,7 +302,7 @@ def main():
     from pecsar import model, model_bench
     try:
         params, _ = model_bench.measure(env, work / "model", full=False)
-    except (model_bench.BenchError, codes.RecordError) as error:
+    except model_bench.ERRORS as error:
         sys.exit(f"adc bench: model runs: {error}")
     inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
     predicted = model.held_codes(params, inputs)

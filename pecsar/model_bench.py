@@ -40,19 +40,13 @@ class BenchError(RuntimeError):
     pass
 
 
+# Everything that stops the block runs or the model
+ERRORS = (BenchError, RecordError, ngspice.SimulationError, noise_bench.BenchError)
+
+
 def simulate(work, name):
-    try:
-        cpu = ngspice.run(work, f"{name}.sp")
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from error
+    cpu = ngspice.run(work, f"{name}.sp")
     print(f"{name}: ngspice CPU time {cpu:.1f} s, log in {Path(work).name}/{name}.log")
-
-
-def printed(path, names):
-    try:
-        return ngspice.printed(path, names)
-    except ngspice.SimulationError as error:
-        raise BenchError(str(error)) from error
 
 
 def plain_deck(env, deck, work, name, kit):
@@ -90,7 +84,10 @@ def unit_capacitors(env, work):
     lines += [".control", "ac lin 1 1meg 1meg", f"wrdata units.dat {probes}", ".endc", ".end"]
     (work / "units.sp").write_text("\n".join(lines) + "\n")
     simulate(work, "units")
-    row = np.loadtxt(work / "units.dat", ndmin=2)
+    try:
+        row = np.loadtxt(work / "units.dat", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"units.dat: {error}") from error
     if row.shape != (1, 2 * UNIT_COUNT):
         raise BenchError(f"units.dat holds {row.shape} values, expected one row of {2 * UNIT_COUNT}")
     return unit_statistics(np.abs(row[0, 1::2]) / (2 * np.pi * 1e6))
@@ -152,12 +149,9 @@ def weight_deck(env, vdd, period, rows, inputs):
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
     edge_time = 1e-9
     # Inputs move a quarter clock into the hold row that starts each window
-    points_p, points_n = [(0, 0.9 + inputs[0] / 2)], [(0, 0.9 - inputs[0] / 2)]
-    for row in range(1, len(rows)):
-        if inputs[row] != inputs[row - 1]:
-            time = period / 2 + (row - 1) * period + period / 4
-            points_p += [(time, points_p[-1][1]), (time + 2e-9, 0.9 + inputs[row] / 2)]
-            points_n += [(time, points_n[-1][1]), (time + 2e-9, 0.9 - inputs[row] / 2)]
+    moves = [(period / 2 + (row - 1) * period + period / 4, inputs[row])
+             for row in range(1, len(rows)) if inputs[row] != inputs[row - 1]]
+    points_p, points_n = adc_bench.input_points(inputs[0], moves)
     stop = period / 2 + (len(rows) - 2) * period + period / 4
     clock = adc_bench.clock_source(vdd, period, edge_time)
     lines = [
@@ -206,10 +200,7 @@ def group_weights(env, work):
     (work / "weights.sp").write_text(weight_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), vdd, period, rows, inputs))
     (work / "waves.dat").unlink(missing_ok=True)
     simulate(work, "weights")
-    try:
-        time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN"])
-    except RecordError as error:
-        raise BenchError(str(error)) from error
+    time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN"])
     return weights_from_record(time, signals["TOPP"] - signals["TOPN"], vdd, period, reads)
 
 
@@ -283,21 +274,18 @@ def settle_time(time, difference, row, period, step, vdd):
 def switch_resistance(env, work):
     plain_deck(env, "benches/sample_switch.sp", work, "switch", ["sky130_fd_sc_hd__inv_2"])
     names = [f"ron_{str(level).replace('.', 'v')}_ohm" for level in SWITCH_LEVELS]
-    values = printed(work / "switch.log", names)
+    values = ngspice.printed(work / "switch.log", names)
     return np.array(SWITCH_LEVELS), np.array([values[name] for name in names])
 
 
 def comparator_offset(env, work):
     kit = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
     plain_deck(env, "benches/comparator_offset.sp", work, "offset", kit)
-    return printed(work / "offset.log", ["offset_mv"])["offset_mv"] * 1e-3
+    return ngspice.printed(work / "offset.log", ["offset_mv"])["offset_mv"] * 1e-3
 
 
 def comparator_noise(env, work):
-    try:
-        total, parts, bias = noise_bench.estimate(env, work)
-    except noise_bench.BenchError as error:
-        raise BenchError(str(error)) from error
+    total, parts, bias = noise_bench.estimate(env, work)
     print(f"noise: {total * 1e3:.3f} mV rms over a {bias['pre_window'] * 1e9:.2f} ns window")
     return total
 
@@ -316,11 +304,8 @@ def measure(env, work, full=True):
     what a held-input conversion needs: weights, sampling, residue, settling and offset."""
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-    try:
-        found = group_weights(env, folder(work, "weights"))
-        offset = comparator_offset(env, folder(work, "offset"))
-    except RecordError as error:
-        raise BenchError(str(error)) from error
+    found = group_weights(env, folder(work, "weights"))
+    offset = comparator_offset(env, folder(work, "offset"))
     params = model.Parameters(
         vdd=vdd,
         temperature=float(env.get("SIGNOFF_TEMP", "27")) + 273.15,
@@ -329,6 +314,7 @@ def measure(env, work, full=True):
         weights_n=found["weights_n"],
         sampling_gain=found["sampling_gain"],
         sampling_offset=found["sampling_offset"],
+        common_mode=adc_bench.COMMON_MODE,
         residue=found["residue"],
         comparator_offset=offset,
         settling_tau=found["settling_tau"],
@@ -430,7 +416,7 @@ def main():
         report_parameters(params, report)
         result, curves = figures(params)
         write_curves(work, curves)
-    except (BenchError, RecordError) as error:
+    except ERRORS as error:
         sys.exit(f"model bench: {error}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -17,8 +17,8 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
 LINEARITY_HEADER = ["code", "dnl_lsb", "inl_lsb", "dnl_p99_lsb", "inl_p99_lsb"]
-# The frequency is in Hz, or in fractions of the sample rate
-SPECTRUM_HEADERS = [["frequency_hz", "power_dbfs"], ["frequency_fs", "power_dbfs"]]
+# The frequency is in fractions of the sample rate
+SPECTRUM_HEADERS = [["frequency_fs", "power_dbfs"]]
 DNL_LIMIT = 0.7
 INL_LIMIT = 1.0
 FLOOR_DBFS = -140.0
@@ -31,7 +31,7 @@ class InputError(Exception):
     pass
 
 
-def read_table(path, headers, allow_minus_infinity=()):
+def read_table(path, headers):
     """Columns of a CSV file with exactly one of the given headers, as float arrays."""
     try:
         lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
@@ -50,7 +50,7 @@ def read_table(path, headers, allow_minus_infinity=()):
         except ValueError as error:
             raise InputError(f"{path}:{number}: {error}") from error
         for name, value in zip(header, values):
-            if math.isnan(value) or value == math.inf or (value == -math.inf and name not in allow_minus_infinity):
+            if not math.isfinite(value):
                 raise InputError(f"{path}:{number}: {name} is {value}")
         rows.append(values)
     if len(rows) < 2:
@@ -71,15 +71,12 @@ def read_linearity(path):
 
 
 def read_spectrum(path):
-    # A bin with no power at all is written as -inf dBFS.
-    table = read_table(path, SPECTRUM_HEADERS, allow_minus_infinity=("power_dbfs",))
-    frequency = table.get("frequency_hz", table.get("frequency_fs"))
+    table = read_table(path, SPECTRUM_HEADERS)
+    frequency = table["frequency_fs"]
     if frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
         raise InputError(f"{path}: frequencies are not rising from 0 or above")
-    if "frequency_fs" in table and frequency[-1] > 0.5:
+    if frequency[-1] > 0.5:
         raise InputError(f"{path}: frequencies above half the sample rate")
-    if not np.any(np.isfinite(table["power_dbfs"])):
-        raise InputError(f"{path}: no bin has power")
     return table
 
 
@@ -155,12 +152,8 @@ def plot_linearity(table, corner, out):
 def plot_spectrum(table, corner, out):
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     power = table["power_dbfs"]
-    finite = power[np.isfinite(power)]
-    floor = max(FLOOR_DBFS, float(np.min(finite)) - 10)
-    if "frequency_hz" in table:
-        frequency, label = table["frequency_hz"] / 1e3, "frequency (kHz)"
-    else:
-        frequency, label = table["frequency_fs"], "frequency / sample rate"
+    floor = max(FLOOR_DBFS, float(np.min(power)) - 10)
+    frequency, label = table["frequency_fs"], "frequency / sample rate"
 
     axis.plot(frequency, np.maximum(power, floor), color="tab:blue", linewidth=0.6)
     axis.set_xlim(0, frequency[-1])
