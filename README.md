@@ -68,7 +68,10 @@ bench was the whole-converter run at tt in fast mode, with every transistor,
 at 1,725 s of ngspice CPU time after 96 s of the model's block runs, and the
 three planted faults of the converter ran after it for 222 s. The same
 converter run took 1,532 s in the previous clean-clone run, when fewer benches
-shared the machine. The results at the crossing corners, run once outside CI,
+shared the machine. A last clean-clone run on fafd46b, after a change to the
+model bench's error handling and input points that left every deck as it was,
+gave the same figures and SIGNOFF PASS on both configurations in 35 min 41 s,
+with 1,827 s for the tt fast-mode conversions after 78 s of block runs. The results at the crossing corners, run once outside CI,
 are in pecsar crossings, section 2.
 
 ## 2 Budgets
