@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pecsar import adc_bench, codes, model, ngspice, noise_bench, residue_bench
+from pecsar import codes, decks, model, ngspice, noise_bench
 from pecsar.codes import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +41,7 @@ class BenchError(RuntimeError):
 
 
 # Everything that stops the block runs or the model
-ERRORS = (BenchError, RecordError, ngspice.SimulationError, noise_bench.BenchError)
+ERRORS = (BenchError, RecordError, ngspice.SimulationError, noise_bench.BenchError, decks.DeckError)
 
 
 def simulate(work, name):
@@ -52,7 +52,7 @@ def simulate(work, name):
 def plain_deck(env, deck, work, name, kit):
     """A project deck with the sign-off header, netlist and kit cells in front of it.
     Its own .param lines for values that the header sets are dropped."""
-    adc_bench.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", kit)
+    decks.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", kit)
     body = (ROOT / deck).read_text().split("\n")[1:]
     body = [line for line in body if not re.match(r"\s*\.param\s+(spd|vdd)\s*=", line, re.I)]
     lines = [f"{name} for the converter model",
@@ -144,58 +144,26 @@ def weight_schedule(vdd):
 
 
 def weight_deck(env, vdd, period, rows, inputs):
-    """The converter with the residue bench's stand-in sequencer on a 100 ns step in
-    either mode, since the comparator only precharges here."""
-    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-    edge_time = 1e-9
+    """The converter with the stand-in sequencer on a 100 ns step in either mode,
+    since the comparator only precharges here."""
     # Inputs move a quarter clock into the hold row that starts each window
     moves = [(period / 2 + (row - 1) * period + period / 4, inputs[row])
              for row in range(1, len(rows)) if inputs[row] != inputs[row - 1]]
-    points_p, points_n = adc_bench.input_points(inputs[0], moves)
+    points_p, points_n = decks.input_points(inputs[0], moves)
     stop = period / 2 + (len(rows) - 2) * period + period / 4
-    clock = adc_bench.clock_source(vdd, period, edge_time)
-    lines = [
-        "pecsar group weights, sampling and residue",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
-        ".include bench_cells.spice",
-        "",
-        *adc_bench.source_lines(vdd, points_p, points_n),
-        *residue_bench.converter_lines(vdd, clock, fast),
-    ]
-    lines += residue_bench.sequencer(rows, period, vdd)
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)"]
-    lines += adc_bench.run_lines(saves, residue_bench.SIMULATOR_OPTIONS, period, stop)
-    return "\n".join(lines) + "\n"
-
-
-def without_subcircuit(text, name):
-    """A netlist with one subcircuit taken out, so that a bench can define its own."""
-    lines = text.split("\n")
-    kept, inside = [], False
-    for line in lines:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            inside = True
-        if not inside:
-            kept.append(line)
-        if inside and words[:1] and words[0].lower() == ".ends":
-            inside = False
-    if inside:
-        raise BenchError(f"{name} has no .ends in the netlist")
-    return "\n".join(kept)
+    return decks.stand_in_deck(env, "pecsar group weights, sampling and residue",
+                               points_p, points_n, rows, period, stop, saves)
 
 
 def group_weights(env, work):
     """Weights of both arrays, sampling gain and offset, residue and DAC settling.
-    The sequencer is the stand-in of the residue bench, so the sign-off netlist's
-    own sequencer, which the adc bench carries, is left out."""
+    The sign-off netlist's own sequencer is left out for the stand-in."""
     vdd = float(env["SIGNOFF_VDD"])
     period = 100e-9
     netlist = work / "cells_without_sequencer.spice"
-    netlist.write_text(without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
-    adc_bench.kit_cells(netlist, work / "bench_cells.spice", residue_bench.KIT_CELLS)
+    netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
+    decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
     rows, inputs, reads = weight_schedule(vdd)
     (work / "weights.sp").write_text(weight_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), vdd, period, rows, inputs))
     (work / "waves.dat").unlink(missing_ok=True)
@@ -250,14 +218,14 @@ def weights_from_record(time, difference, vdd, period, reads):
         "sampling_gain": float(gain), "sampling_offset": float(offset),
         "residue": coefficients, "residue_points": list(zip(residue_levels, residues)),
         "settling_tau": tau, "msb_settle_ns": settle_ns,
-        "settle_time": period / 2 - residue_bench.CLOCK_TO_Q,
+        "settle_time": period / 2 - decks.CLOCK_TO_Q,
     }
 
 
 def settle_time(time, difference, row, period, step, vdd):
     """Time from the register edge until the move stays within 0.25 LSB of its value at the
     decision, and the time constant that gives, tau = t / ln(|dv| / 0.25 LSB)."""
-    edge = period / 2 + (row - 1) * period + residue_bench.CLOCK_TO_Q
+    edge = period / 2 + (row - 1) * period + decks.CLOCK_TO_Q
     final = read_at(time, difference, row, period)
     window = (time >= edge) & (time <= row * period)
     outside = np.abs(difference[window] - final) > 0.25 * 2 * vdd / codes.FULL_CODE
@@ -314,7 +282,7 @@ def measure(env, work, full=True):
         weights_n=found["weights_n"],
         sampling_gain=found["sampling_gain"],
         sampling_offset=found["sampling_offset"],
-        common_mode=adc_bench.COMMON_MODE,
+        common_mode=decks.COMMON_MODE,
         residue=found["residue"],
         comparator_offset=offset,
         settling_tau=found["settling_tau"],
@@ -328,7 +296,7 @@ def measure(env, work, full=True):
         attenuation = float(np.sum(found["weights_p"]) / (vdd * np.sum(model.UNITS) / 1024))
         top = 1024 * unit / attenuation
         params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
-                               source_ohms=adc_bench.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
+                               source_ohms=decks.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
         report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms)
     return params, report
 

@@ -28,10 +28,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pecsar import ngspice
-from pecsar.adc_bench import kit_cells
+from pecsar import decks, ngspice
 
-COMMON_MODE = 0.9
+
+COMMON_MODE = decks.COMMON_MODE
 STEP = 1e-3
 PERIOD = 100e-9
 PROBES = ["PREP", "PREN", "LATP", "LATN"]
@@ -306,7 +306,10 @@ def estimate(env, work):
     noise in volts rms with its parts, windows and trip points."""
     vdd = float(env["SIGNOFF_VDD"])
     spd = 1.0 if float(env.get("SIGNOFF_SPD", "1")) >= 0.5 else 0.0
-    kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
+    try:
+        decks.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from error
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
 

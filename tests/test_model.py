@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from pecsar import codes, model, model_bench
+from pecsar import codes, decks, model, model_bench
 from pecsar.codes import RecordError
 
 VDD = 1.8
@@ -174,7 +174,7 @@ def weight_record(weights_p, weights_n, gain, offset, residue, tau, period=100e-
     level = 0.0
     previous = 0.0
     for row, (sample, _, code_p, code_n) in enumerate(rows):
-        start = 0 if row == 0 else period / 2 + (row - 1) * period + model_bench.residue_bench.CLOCK_TO_Q
+        start = 0 if row == 0 else period / 2 + (row - 1) * period + decks.CLOCK_TO_Q
         window = time >= start
         if sample:
             level = inputs[row]
@@ -235,7 +235,7 @@ def test_unit_statistics_without_mismatch_fail(values):
 
 def test_subcircuit_is_taken_out():
     text = ".subckt a x\nr1 x 0 1\n.ends a\n.subckt pecsar_sequencer p\nm1 p\n.ends pecsar_sequencer\n.subckt b y\n.ends b\n"
-    kept = model_bench.without_subcircuit(text, "pecsar_sequencer")
+    kept = decks.without_subcircuit(text, "pecsar_sequencer")
     assert "m1" not in kept and ".subckt a x" in kept and ".subckt b y" in kept
-    with pytest.raises(model_bench.BenchError):
-        model_bench.without_subcircuit(".subckt pecsar_sequencer p\nm1 p\n", "pecsar_sequencer")
+    with pytest.raises(decks.DeckError):
+        decks.without_subcircuit(".subckt pecsar_sequencer p\nm1 p\n", "pecsar_sequencer")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pecsar import codes, residue, residue_bench
+from pecsar import codes, decks, residue, residue_bench
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -194,10 +194,10 @@ def test_steps_follow_the_sequencer():
 
 
 def test_register_changes_after_its_clock_edge():
-    text = residue_bench.register([0, 1, 1, 0], PERIOD, VDD)
+    text = decks.register([0, 1, 1, 0], PERIOD, VDD)
     points = np.array(text.split(), dtype=float).reshape(-1, 2)
-    rise = PERIOD / 2 + residue_bench.CLOCK_TO_Q
-    fall = PERIOD / 2 + 2 * PERIOD + residue_bench.CLOCK_TO_Q
-    assert points[:, 0] == pytest.approx([0, rise, rise + residue_bench.REGISTER_EDGE,
-                                          fall, fall + residue_bench.REGISTER_EDGE])
+    rise = PERIOD / 2 + decks.CLOCK_TO_Q
+    fall = PERIOD / 2 + 2 * PERIOD + decks.CLOCK_TO_Q
+    assert points[:, 0] == pytest.approx([0, rise, rise + decks.REGISTER_EDGE,
+                                          fall, fall + decks.REGISTER_EDGE])
     assert points[:, 1] == pytest.approx([0, 0, VDD, VDD, 0])

@@ -1,0 +1,268 @@
+# ---------------------------------------------------------------------------
+# decks.py  deck parts shared by the converter benches
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+from pecsar import codes, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Held inputs at code centres, 10% to 90% of the range, two beside mid-scale
+HELD_CODES = [103, 245, 380, 511, 512, 648, 790, 921]
+COMMON_MODE = 0.9
+SOURCE_OHMS = 1000
+EDGE_TIME = 1e-9
+
+# ---------------------------------------------------------------------------
+# Run options
+# ---------------------------------------------------------------------------
+# Gear at reltol 1e-4 decides half-LSB residues right and keeps the
+# sequencer's flip-flops steady, where the damped trapezoid with chgtol 1e-16
+# and gear at the default reltol did neither. KLU gives the same residues to a
+# microvolt in a quarter less time.
+CONVERTER_OPTIONS = "method=gear reltol=1e-4 klu"
+
+# Gear at reltol 1e-4 read the residues within 0.011 mV of reltol 1e-5 at tt
+# and ss_cold, at under half its CPU time. ngspice's defaults were 0.084 mV off.
+BLOCK_OPTIONS = "method=gear reltol=1e-4"
+
+# ---------------------------------------------------------------------------
+# Stand-in sequencer outputs
+# ---------------------------------------------------------------------------
+# register outputs: clock to Q, edge and output resistance
+CLOCK_TO_Q = 0.35e-9
+REGISTER_EDGE = 0.2e-9
+REGISTER_OHMS = 500
+
+STAND_IN_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2",
+                  "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__and2b_4", "sky130_fd_sc_hd__mux2_1",
+                  "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
+
+
+class DeckError(RuntimeError):
+    """A netlist that a deck cannot be built from."""
+
+
+# ---------------------------------------------------------------------------
+# Kit cells and netlists
+# ---------------------------------------------------------------------------
+def kit_cells(netlist, target, cells):
+    """Write the kit cells that the sign-off netlist does not already hold."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    defined = set()
+    for line in Path(netlist).read_text().split("\n"):
+        if line.lower().startswith(".subckt"):
+            defined.add(line.split()[1].lower())
+    wanted = [c for c in cells if c.lower() not in defined]
+    copies, keep = [], False
+    for line in kit.read_text().split("\n"):
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in wanted:
+            keep = True
+            wanted.remove(words[1])
+        if keep:
+            copies.append(line)
+        if keep and words[:1] == [".ends"]:
+            keep = False
+    if wanted:
+        raise DeckError(f"kit cells not found: {' '.join(wanted)}")
+    Path(target).write_text("\n".join(copies) + "\n")
+
+
+def without_subcircuit(text, name):
+    """A netlist with one subcircuit taken out, so that a bench can define its own."""
+    kept, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = True
+        if not inside:
+            kept.append(line)
+        if inside and words[:1] and words[0].lower() == ".ends":
+            inside = False
+    if inside:
+        raise DeckError(f"{name} has no .ends in the netlist")
+    return "\n".join(kept)
+
+
+# ---------------------------------------------------------------------------
+# Sources and clocks
+# ---------------------------------------------------------------------------
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def clock_source(vdd, period, edge_time=EDGE_TIME):
+    """Clock with its rising edge centred on period/2 + k*period."""
+    return (f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} "
+            f"{period / 2 - edge_time:.6g} {period:.6g})")
+
+
+def input_points(start, moves):
+    """PWL points of VINP and VINN about the common mode, at the differential input start
+    from time 0 and then moved over 2 ns to each level of moves, a (time, volts) list."""
+    vinp, vinn = [(0, COMMON_MODE + start / 2)], [(0, COMMON_MODE - start / 2)]
+    for time, vdiff in moves:
+        vinp += [(time, vinp[-1][1]), (time + 2e-9, COMMON_MODE + vdiff / 2)]
+        vinn += [(time, vinn[-1][1]), (time + 2e-9, COMMON_MODE - vdiff / 2)]
+    return vinp, vinn
+
+
+def held_inputs(first_code, moves, vdd):
+    """Input points at the centre of first_code from time 0 (mid-scale when None), then
+    at the centre of each code of moves, a (time, code) list."""
+    start = 0.0 if first_code is None else codes.centre_input(first_code, vdd)
+    return input_points(start, [(time, codes.centre_input(code, vdd)) for time, code in moves])
+
+
+def source_lines(vdd, vinp, vinn):
+    """Supplies and the inputs through the source resistance."""
+    return [
+        "* Supplies: VDD feeds the converter alone",
+        f"vvdd vdd 0 {vdd}",
+        f"vclk vclk 0 {vdd}",
+        "",
+        "* Inputs through the source resistance",
+        f"vinp inp_src 0 pwl({pwl(vinp)})",
+        f"vinn inn_src 0 pwl({pwl(vinn)})",
+        f"rsrcp inp_src vinp {SOURCE_OHMS}",
+        f"rsrcn inn_src vinn {SOURCE_OHMS}",
+        "",
+    ]
+
+
+def converter_lines(vdd, clock, fast, reset=None):
+    """Clocks, mode and reset through kit buffers on their own supply, and the converter.
+    Without a reset waveform RST_N is tied high through 1 kOhm."""
+    outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
+    lines = [
+        "* Clocks and controls through kit buffers on their own supply",
+        f"vckf ckf_src 0 {clock if fast else 0}",
+        f"vcks cks_src 0 {0 if fast else clock}",
+        f"vspd spd_src 0 {vdd if fast else 0}",
+        "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
+        "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
+        "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
+    ]
+    if reset is None:
+        lines.append("rrst rst_n vclk 1k")
+    else:
+        lines += [f"vrst rst_src 0 pwl({pwl(reset)})",
+                  "xbufrst rst_src 0 0 vclk vclk rst_n sky130_fd_sc_hd__buf_2"]
+    return lines + [
+        "",
+        "* Converter",
+        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
+        "",
+    ]
+
+
+def run_lines(saves, options, period, stop):
+    """Transient to stop, stepping at most a twentieth of a clock, writing saves to waves.dat."""
+    return [
+        "",
+        f".save {' '.join(saves)}",
+        f".option {options}",
+        f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
+        ".control",
+        "run",
+        f"wrdata waves.dat {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+
+
+# ---------------------------------------------------------------------------
+# Stand-in sequencer
+# ---------------------------------------------------------------------------
+def register(levels, period, vdd):
+    """PWL of a register output that takes levels[k] after clock edge k - 1, levels[0] from time 0."""
+    points = [(0, levels[0] * vdd)]
+    for edge, (before, after) in enumerate(zip(levels, levels[1:])):
+        if before != after:
+            t = period / 2 + edge * period + CLOCK_TO_Q
+            points += [(t, before * vdd), (t + REGISTER_EDGE, after * vdd)]
+    return pwl(points)
+
+
+def stand_in_sequencer(table, period, vdd):
+    """pecsar_sequencer's output cells fed from register waveforms, one row of
+    (sample, decide, P code, N code) a step."""
+    ports = ("CLK_FAST CLK_SLOW SPD RST_N CMP SE SEB CMPCLK "
+             + " ".join(f"DACP{k}" for k in range(9, -1, -1)) + " "
+             + " ".join(f"DACN{k}" for k in range(9, -1, -1)) + " "
+             + " ".join(f"D{k}" for k in range(9, -1, -1)) + " EOC VDD VSS")
+    lines = [
+        f".subckt pecsar_sequencer {ports}",
+        "* clock selection",
+        "xmux     CLK_SLOW CLK_FAST SPD VSS VSS VDD VDD selected sky130_fd_sc_hd__mux2_1",
+        "xclkbuf  selected VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_4",
+        "",
+        "* register outputs",
+    ]
+    sample = [row[0] for row in table]
+    decide = [row[1] for row in table]
+    lines.append(f"vsample  sample_q VSS pwl({register(sample, period, vdd)})")
+    lines.append(f"rsample  sample_q sample {REGISTER_OHMS}")
+    lines.append(f"vdecide  decide_q VSS pwl({register(decide, period, vdd)})")
+    lines.append(f"rdecide  decide_q decide {REGISTER_OHMS}")
+    # The N array takes the complement of its own register, which equals the
+    # P register in a conversion and differs only where one array is stepped alone.
+    for side, column in (("", 2), ("n", 3)):
+        for bit in range(9, -1, -1):
+            levels = [(row[column] >> bit) & 1 for row in table]
+            lines.append(f"vsar{side}{bit}   sar{side}{bit}_q VSS pwl({register(levels, period, vdd)})")
+            lines.append(f"rsar{side}{bit}   sar{side}{bit}_q sar{side}{bit} {REGISTER_OHMS}")
+    lines += [
+        "",
+        "* output cells of the sequencer",
+        "xcmpclk  clock decide VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__and2b_4",
+        "xse      sample VSS VSS VDD VDD SE sky130_fd_sc_hd__buf_4",
+        "xseb     sample VSS VSS VDD VDD SEB sky130_fd_sc_hd__inv_4",
+    ]
+    for bit in range(9, -1, -1):
+        lines.append(f"xdacp{bit}   sar{bit} VSS VSS VDD VDD DACP{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xdacn{bit}   sarn{bit} VSS VSS VDD VDD DACN{bit} sky130_fd_sc_hd__inv_2")
+    lines += [
+        "",
+        "* the decision is taken by a flip-flop input, and the unused outputs are held low",
+        "xcapture clock CMP VSS VSS VDD VDD captured sky130_fd_sc_hd__dfxtp_1",
+    ]
+    for name in [f"D{k}" for k in range(9, -1, -1)] + ["EOC"]:
+        lines.append(f"r{name.lower():<7} {name} VSS 1meg")
+    lines.append(".ends pecsar_sequencer")
+    return lines
+
+
+def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BLOCK_OPTIONS):
+    """The converter with its sequencer replaced by the stand-in on the rows of table."""
+    vdd = float(env["SIGNOFF_VDD"])
+    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+    clock = clock_source(vdd, period)
+    lines = [
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'cells' / 'pecsar_adc.spice'}",
+        ".include bench_cells.spice",
+        "",
+        *source_lines(vdd, vinp, vinn),
+        *converter_lines(vdd, clock, fast),
+    ]
+    lines += stand_in_sequencer(table, period, vdd)
+    lines += run_lines(saves, options, period, stop)
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def simulate(work, name, note=""):
+    """Run name.sp in work and print its CPU time; exits on a failed simulation."""
+    try:
+        cpu = ngspice.run(work, f"{name}.sp")
+    except ngspice.SimulationError as error:
+        sys.exit(f"{name} bench: {error}")
+    print(f"ngspice CPU time {cpu:.1f} s, {note}log in {name}.log")
