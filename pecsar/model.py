@@ -146,6 +146,31 @@ def convert(params, top, rng=None):
     return (bits @ (2 ** np.arange(BITS - 1, -1, -1))).astype(int)
 
 
+def decision_voltages(params, top, code):
+    """Differential top-plate voltage before each of the ten decisions of conversions
+    that ended in code, bit 9 first, without comparator offset and noise.
+
+    Before bit k is decided the plates hold the bits of code above k, bit k set and
+    the bits below k cleared, v = v_s - sum_j (b_j - p_j) w_j + (v_moved - v_last) e^(-t/tau)."""
+    top = np.atleast_1d(np.asarray(top, dtype=float))
+    code = np.atleast_1d(np.asarray(code, dtype=int))
+    if top.shape != code.shape:
+        raise RecordError(f"{top.size} top-plate values and {code.size} codes")
+    if np.any((code < 0) | (code >= FULL_CODE)):
+        raise RecordError("a code is outside 0 to 1023")
+    shifts = np.arange(BITS - 1, -1, -1)
+    preset = (PRESET >> shifts) & 1
+    unsettled = math.exp(-params.settle_time / params.settling_tau) if params.settling_tau > 0 else 0.0
+    voltages = np.zeros((len(top), BITS))
+    dac = np.zeros_like(top)
+    for index, bit in enumerate(shifts):
+        tested = (code >> (bit + 1) << (bit + 1)) | (1 << bit)
+        moved = (((tested[:, None] >> shifts) & 1) - preset) @ params.weights
+        voltages[:, index] = top - moved + (moved - dac) * unsettled
+        dac = moved
+    return voltages
+
+
 def held_codes(params, inputs):
     """Codes of held differential inputs about the common mode, without noise."""
     inputs = np.asarray(inputs, dtype=float)
