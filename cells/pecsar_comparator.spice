@@ -6,7 +6,6 @@
 .subckt pecsar_comparator INP INN CLK SPD OUT OUTB VDD VSS
 
 * clock inverter
-* Minimum size. CLKB drives only the small tail part and two reset gates.
 XMKN  CLKB  CLK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMKP  CLKB  CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 

@@ -7,23 +7,18 @@
 .subckt pecsar_latch INP INN CLK OUTP OUTN VDD VSS
 
 * injection pair
-* W*L 1 um^2 gives 3.4 mV of threshold sigma a device, divided by the
-* preamplifier gain of 7 or more at the trip point.
+* 3.4 mV of threshold sigma a device, divided by the preamplifier gain
 XMIP  XN   INP  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN  XP   INN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled inverters
-* The NMOS are in series with the injection pair, so a decided side draws no
-* current when both preamplifier outputs reach VDD. L 0.3 halves the
-* threshold sigma of minimum length by 30% for little capacitance.
+* L 0.3 cuts the threshold sigma of minimum length by 30%.
 XMNP  OUTP OUTN XP   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNN  OUTN OUTP XN   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP  OUTP OUTN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN  OUTN OUTP VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge
-* The inner nodes are precharged too, so no charge from the last decision
-* is left on them.
+* precharge, outputs and inner nodes
 XMCP  OUTP CLK  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCN  OUTN CLK  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMXP  XP   CLK  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -8,16 +8,13 @@
 .subckt pecsar_rs INP INN OUT OUTB VDD VSS
 
 * input inverters
-* The weak PMOS puts the trip point low, so the common-mode dip of both latch
-* outputs early in a decision sets neither input.
+* A weak PMOS puts the trip point below the latch's early common-mode dip.
 XMSN  S    INN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMSP  S    INN  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN  R    INP  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMRP  R    INP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUT = NOR(R, OUTB)
-* Series PMOS at three times the NMOS width for a balanced edge into the
-* flip-flop input.
 XMQN1 OUT  R    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMQN2 OUT  OUTB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMQP1 QM   R    VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58

@@ -104,7 +104,7 @@ or be held low.
 3.1 Clocks and steps
 --------------------
 
-A kit mux cell passes the clock that SPD selects, and the sequencer
+A sky130_fd_sc_hd mux cell passes the clock that SPD selects, and the sequencer
 flip-flops take its rising edge. One step is one period of that clock. The
 bottom plates settle in the high half of a step. In the low half CMPCLK is
 high and the comparator decides, and its RS output holds the decision until
@@ -174,7 +174,7 @@ publishes the first complete conversion. A step counter forced to a value
 outside the cycle returns to step 0 at the next edge, and a clock glitch
 therefore costs at most two conversions.
 
-The sequencer testbench in Icarus, on the kit's Verilog models, checks
+The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
 selected in reset). In the CI run on de7f934, 2026-12-24 it made 415 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
@@ -399,8 +399,8 @@ comparator core from its extracted layout.
        code for the input-referred residue e(v) = e1 v + e2 v^2 + e3 v^3, and
        times the MSB move for the DAC settling constant
    * - Units
-     - 200 separate cap_mim_m3_1 units (w = l = 1.5 um) with the kit's
-       mismatch switched on in their own deck, read at 1 MHz. The kit carries
+     - 200 separate cap_mim_m3_1 units (w = l = 1.5 um) with the PDK's
+       mismatch switched on in their own deck, read at 1 MHz. The PDK carries
        a mismatch coefficient for the unit, so no published coefficient is
        used. A zero sigma stops the bench
    * - Switch

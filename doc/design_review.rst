@@ -13,7 +13,7 @@ The plan was reviewed against the specification by working concrete cases
 through it. The table gives each finding with its failing case, its severity,
 the fix taken into the design, and the bench, row or test that covers it.
 Findings 12 to 14 came from a second reading of the plan, and findings 15
-to 21 from the review of the first whole-converter landing, which simulated
+to 21 from the review of the first whole converter, which simulated
 it again with other options and ran the switches, arrays and comparator on
 the ideal SAR path of the held codes.
 
@@ -47,7 +47,7 @@ the ideal SAR path of the held codes.
      - A divide-by-ten slow mode makes nine slow conversions 1,170 clocks,
        over 30 minutes of CPU at each corner
      - serious
-     - SPD selects CLK_FAST or CLK_SLOW in a kit mux cell, and the slow run
+     - SPD selects CLK_FAST or CLK_SLOW in a sky130_fd_sc_hd mux cell, and the slow run
        scales its time step with its clock
      - adc in both modes within CI, each run's CPU time in its log
    * - 4
@@ -80,7 +80,7 @@ the ideal SAR path of the held codes.
      - The model bench switches mismatch on in its own deck of unit instances
        and fails when the sigma is zero
      - The model bench prints unit_sigma_pct from 200 unit instances with
-       the kit's mismatch switched on in their own deck, and a pytest case
+       the PDK's mismatch switched on in their own deck, and a pytest case
        makes it fail on a zero sigma
    * - 8
      - The SNDR budget used a full-scale sine and was 0.5 dB optimistic
@@ -157,7 +157,7 @@ the ideal SAR path of the held codes.
        residue_mismatch (30 fixed-seed samples at tt), and the conversion rows
    * - 16
      - The whole-converter run's numerics decided half-LSB residues wrongly
-       and showed a counter upset in a kit flip-flop under the damped
+       and showed a counter upset in a standard-cell flip-flop under the damped
        trapezoid with chgtol 1e-16; gear at the default reltol erred by
        4.1 LSB
      - serious
@@ -196,7 +196,7 @@ the ideal SAR path of the held codes.
      - serious
      - Outside the tt fast-mode run, which holds the power row and keeps every
        transistor, the sequencer's registers and logic run in Icarus through
-       d_cosim and every cell at an analog block stays a kit transistor
+       d_cosim and every cell at an analog block stays a standard-cell transistor
        netlist
      - Each adc run prints its ngspice CPU time; the wall time of the CI run
        is in the README

@@ -134,20 +134,20 @@ the fix are given briefly, and an open failure says so.
        runs a sequencer counter bit flipped at a falling clock edge, which
        cut or stretched a conversion (seen at tt in both modes and at ff_hot
        in slow mode).
-     - Open. The bench damps the trapezoidal rule (xmu = 0.4), which did not
-       remove the upset at ff_hot in fast mode, and the slow-mode runs still
-       read too few conversions. Section 3 traces one upset.
+     - Damping the trapezoidal rule (xmu = 0.4) did not remove the upset at
+       ff_hot in fast mode. Gear at reltol 1e-4 did (section 5), and no upset
+       has been seen since. Section 3 traces one upset.
    * - adc
-     - The bench's own kit cells (clock buffers, output flip-flops) are not
+     - The bench's own standard cells (clock buffers, output flip-flops) are not
        in the sign-off netlist of a command bench, so ngspice stopped on an
        unknown subcircuit.
-     - The bench copies the two kit cells it uses into its run folder.
+     - The bench copies the two standard cells it uses into its run folder.
 
 3 Conversion rows
 =================
 
-The held-input conversions miss the 1 LSB of the conversion rows. The runs
-below were made with ``signoff sim signoff/pecsar.toml adc`` on the schematic,
+The held-input conversions first missed the 1 LSB limit of the conversion
+rows. The runs below were made with ``signoff sim signoff/pecsar.toml adc`` on the schematic,
 each with the bench's simulator options of the time.
 
 .. list-table::
@@ -185,16 +185,15 @@ The counter upset was traced in a run that saved the internal nodes of the
 flip-flop concerned (step_count_2, a dfstp_1). With its clock steady high and
 its data steady, one time step of 0.24 ns moved its master node from 1.80 V
 to 0.28 V and an internal node of its keeper to -0.79 V, which no physical
-mechanism in the cell explains. It is taken as a simulator failure. The
-comparator alone, with floating 5.6 pF inputs, resolves 0.5 mV correctly at
+mechanism in the cell explains. No short bench reproduced it, so it is not
+called a simulator failure. The comparator alone, with floating 5.6 pF inputs, resolves 0.5 mV correctly at
 tt, while the whole-converter runs show wrong decisions at residues of 1 to
 2 mV. The Newton tolerance of reltol 1e-3 on 0.9 V top plates is of the same
 size, and a tighter reltol costs more than the bench's time. The bow from the
 voltage-dependent input capacitance of the comparator (finding in section 1)
 is the other part of the error.
 The counter upset was not seen again once the run integrated with gear at
-reltol 1e-4 (section 5), and no short sequencer bench with the old options was
-run to reproduce it, so its cause is not established beyond the trace above.
+reltol 1e-4 (section 5). Its cause is not established beyond the trace above.
 
 4 Top-plate residue
 ===================
@@ -205,7 +204,7 @@ switches, both arrays, their drivers and the comparator, and prints the worst
 top-plate residue error before bits 7 to 0 after a fit of sampling gain,
 attenuation and offset. One LSB at the top plate is about 3.4 mV. Figures are
 at tt unless a corner is named. Those marked as rerun come from runs of the
-bench on 2026-12-24 on the first landing's cells; the others from the
+bench on 2026-12-24 on the first whole-converter cells, the others from the
 bench's working runs of 2026-12-24 while the fix was chosen, whose folders
 were not kept.
 
@@ -216,7 +215,7 @@ were not kept.
    * - Circuit
      - Worst residue
      - Outcome
-   * - First landing: tail floating in precharge, pair well on the tail,
+   * - First whole converter: tail floating in precharge, pair well on the tail,
        boost-path device XM3 at W 2 L 0.15
      - 0.509 LSB tt, 0.313 LSB ss_cold, 0.769 LSB ff_hot (rerun on
        2026-12-24 with the current bench)
@@ -224,7 +223,7 @@ were not kept.
    * - Comparator replaced by a linear capacitance, switch unchanged
      - 0.287 LSB
      - Shows the switch's own part, larger than the row by itself
-   * - Sampling switch in an isolated p-well (the kit's pw2dn junction)
+   * - Sampling switch in an isolated p-well (the PDK's pw2dn junction)
      - 0.265 to 0.527 LSB over the corners
      - Not taken: above the row, and it adds a deep n-well to each switch
    * - XM3 narrowed to W 0.42 L 4, comparator unchanged
@@ -246,7 +245,7 @@ were not kept.
      - 0.109 LSB worst sample (first tail)
      - Met
 
-The cause of the first landing's error was two charges set at the sampling
+The cause of the first whole converter's error was two charges set at the sampling
 edge that depend on the input: the lvt pair's gate charge, which changed with
 the floating tail left by the previous decisions, and a current drawn through
 the source resistance by XM3 while the switch turned off. Neither the pair's
@@ -268,13 +267,13 @@ area nor the array size was changed.
        The sequencer is most of the run's transistors.
      - Outside the tt fast-mode run, the sequencer's registers and logic run
        in Icarus through ngspice's d_cosim, and every cell that drives or
-       reads an analog block stays a kit transistor netlist. KLU gave the
+       reads an analog block stays a standard-cell transistor netlist. KLU gave the
        same residues to a microvolt in a quarter less time. The co-simulated
        runs took 262 to 324 s of ngspice CPU.
    * - adc, d_cosim
      - With a d_cosim output delay of 1 ps, ngspice stepped back behind the
        Icarus time and stopped with "time reversal".
-     - The 0.3 ns clock-to-output of the kit flip-flop is split between the
+     - The 0.3 ns clock-to-output of the standard-cell flip-flop is split between the
        input bridge, a 0.1 ns Verilog delay and a 100 ps output delay.
    * - adc, d_cosim
      - The Icarus registers start at 0 before their reset takes effect, so
@@ -285,7 +284,7 @@ area nor the array size was changed.
      - The top-plate extremes are read from the first hold after the first
        reset release on, which still includes the reset in mid-conversion.
    * - logic bench
-     - With the kit's Verilog models, a unit delay of 1 ns equalled the
+     - With the PDK's Verilog models, a unit delay of 1 ns equalled the
        bench's sampling offset after each edge, so outputs were read as
        they changed.
      - UNIT_DELAY is 0.1 ns.
@@ -321,7 +320,7 @@ area nor the array size was changed.
      - Failure and cause
      - Fix
    * - layout/comparator.py
-     - Cut and shape edges computed off the kit's 5 nm manufacturing grid
+     - Cut and shape edges computed off the PDK's 5 nm manufacturing grid
        were rounded when written, which opened spacing and enclosure errors.
      - Every coordinate is snapped to 5 nm where it is computed.
    * - layout/comparator.py
@@ -378,7 +377,7 @@ area nor the array size was changed.
        as ps for its synthesis target.
      - ABC_CLOCK_PERIOD_IN_PS is set to 100000.
    * - logic/flow/keep_cells.tcl
-     - With dont_touch on the RTL's kit cells, the power-grid step skipped
+     - With dont_touch on the RTL's standard cells, the power-grid step skipped
        them (ODB-0383) and left their supplies unconnected.
      - The mark is lifted for the power-grid step alone.
    * - logic/flow/pre_cts.tcl

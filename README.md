@@ -48,12 +48,12 @@ every figure at each corner.
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 48.7 pA | schematic | met |
 | Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 59.1 Ohm (ss_cold); 84.2 Ohm at 1.71 V and 85 C | schematic | met |
 | Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; core 22.26 x 38.26 um, 851.7 um^2 | layout | met |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus on the kit's Verilog models | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus on the PDK's Verilog models | met |
 | SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.83 dB (ff_hot), 60.98 dB (tt), 61.01 dB (ss_cold) | model | met, stretch met |
 | DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.281 LSB (ff_hot and ss_cold) | model | met |
 | INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.250 LSB (ss_cold) | model | met |
 | Model against transistors, held inputs, both modes | at most 1 LSB | 1 LSB (tt, one code of eight), 0 at ss_cold and ff_hot | model and transistors | met |
-| Unit capacitor sigma, 200 units with the kit's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
+| Unit capacitor sigma, 200 units with the PDK's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.478 ns setup (slow), 0.124 ns hold (fast), derate 5% | OpenROAD flow | met |
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
 | Planted faults | caught | swapped groups 5 and 6 (DNL 32.1 LSB), slow tail at L 20 um, sequencer step count, missing contact | model, extracted, RTL, layout | caught |
@@ -93,7 +93,7 @@ held at the allocation where it does not.
 | Top-plate residue | 0.64 | 0.27 | worst of 30 mismatch samples at tt (0.105 LSB), times 0.77 from peak to rms |
 | Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.83 dB at ff_hot |
 
-On the first landing's cells the residue bench gave 0.51 LSB peak at tt and
+On the first whole converter's cells the residue bench gave 0.51 LSB peak at tt and
 0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4).
 The budget's total is a sum of allocations and measured lines, so it is an
 estimate. The sndr row is held by the model, which simulates the conversion
@@ -141,14 +141,14 @@ these mixed netlists, and the line after them names the cells that stayed
 schematic.
 
 The adc bench runs the whole converter for 120 clocks, with eight held inputs
-through 1 kOhm, clocks through kit buffers on their own supply and outputs
-loaded by kit flip-flops, in gear at reltol 1e-4 with KLU. The table below
+through 1 kOhm, clocks through standard-cell buffers on their own supply and outputs
+loaded by standard-cell flip-flops, in gear at reltol 1e-4 with KLU. The table below
 gives what each of its six runs holds as transistors.
 
 | Run | Sequencer | CPU in the CI run |
 |-----|-----------|-------------------|
 | tt, fast mode (power row) | every transistor | 1,725 s |
-| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as kit transistors | 312 to 411 s |
+| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as standard-cell transistors | 312 to 411 s |
 
 Before the conversions, each adc run measures the group weights, the
 sampling gain and offset, the top-plate residue, the DAC settling and the
@@ -165,7 +165,7 @@ flow with CORNERS = slow fast, the constraints in logic/flow/ and a 5% derate,
 and reads setup and hold slack, the derate the timer applied and the routing
 violations from the final reports.
 
-The logic bench runs the RTL against the kit's own Verilog models of
+The logic bench runs the RTL against the PDK's own Verilog models of
 sky130_fd_sc_hd in Icarus. Four planted faults are applied to copies: a
 missing contact in the comparator layout must fail LVS, the slow tail part
 drawn at L 20 um instead of 2 um must fail decision_time_slow, a step-count
