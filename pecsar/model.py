@@ -29,7 +29,7 @@ class Parameters:
     weights_n: np.ndarray           # V, the same for the N register
     sampling_gain: float
     sampling_offset: float          # V
-    residue: np.ndarray             # V, input-referred top-plate residue, coefficients of v, v^2, v^3
+    residue: np.ndarray             # V, input-referred top-plate residue, coefficients of 1, v, v^2, v^3
     comparator_offset: float        # V
     comparator_noise: float = 0.0   # V rms, .noise estimate
     top_capacitance: float = 0.0    # F on each top plate, array and parasitic
@@ -98,23 +98,31 @@ def tracking_tau(params, level):
     return (params.source_ohms + ohms) * params.top_capacitance
 
 
+def ktc_rms(params):
+    """Differential kT/C noise of the two top plates, sqrt(2 kT / Ctop)."""
+    if params.top_capacitance <= 0:
+        return 0.0
+    return math.sqrt(2 * BOLTZMANN * params.temperature / params.top_capacitance)
+
+
 def sampled(params, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None):
     """Differential top-plate voltage after the hold, with the MSB preset on the plates.
 
     Each side lags its input by tau(v) dv/dt while tracking, the hold gives
     g (vp - vn) + o plus the residue e(v) of the top-plate parasitic, and kT/C adds
-    sqrt(2 kT / Ctop) of differential noise."""
+    sqrt(2 kT / Ctop) of differential noise. e(v) is that of the nominal circuit, so
+    the part of the residue that mismatch of the switches, arrays and comparator adds
+    is left out of every array draw."""
     vinp = np.asarray(vinp, dtype=float)
     vinn = np.asarray(vinn, dtype=float)
     if params.switch_ohms is not None:
         vinp = vinp - tracking_tau(params, vinp) * slope_p
         vinn = vinn - tracking_tau(params, vinn) * slope_n
     vdiff = vinp - vinn
-    residue = np.polynomial.polynomial.polyval(vdiff, np.concatenate([[0.0], params.residue]))
+    residue = np.polynomial.polynomial.polyval(vdiff, params.residue)
     top = params.sampling_gain * vdiff + params.sampling_offset + residue
     if rng is not None and params.top_capacitance > 0:
-        ktc = math.sqrt(2 * BOLTZMANN * params.temperature / params.top_capacitance)
-        top = top + ktc * rng.standard_normal(top.shape)
+        top = top + ktc_rms(params) * rng.standard_normal(top.shape)
     return top
 
 

@@ -29,8 +29,15 @@ SNDR_PERCENTILE = 1         # sndr_db is met by 99% of the arrays
 UNIT_COUNT = 200
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5"
 
-# Differential input levels of the residue windows, as fractions of VDD
-RESIDUE_LEVELS = [-0.8, -0.4, 0.4, 0.8]
+# Differential input levels of the residue windows, as fractions of VDD. The
+# outer pair lies just past the -0.5 dBFS sine's peak, 0.944 of a full scale
+# that the attenuation puts at 0.97 to 0.98 VDD.
+RESIDUE_LEVELS = [-0.95, -0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8, 0.95]
+
+# The residue codes are chosen for this attenuation, so that the top plates
+# end within a few LSB of zero as they do at the last decisions.
+READ_ATTENUATION = 0.975
+RESIDUE_DEGREE = 3
 
 SWITCH_LEVELS = [0.1, 0.5, 0.9, 1.3, 1.7]
 PRESET = model.PRESET
@@ -49,11 +56,20 @@ def simulate(work, name):
     print(f"{name}: ngspice CPU time {cpu:.1f} s, log in {Path(work).name}/{name}.log")
 
 
-def plain_deck(env, deck, work, name, kit):
-    """A project deck with the sign-off header, netlist and kit cells in front of it.
-    Its own .param lines for values that the header sets are dropped."""
-    decks.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", kit)
+def kit_cells_used(lines):
+    """The sky130_fd_sc_hd cells that the lines of a deck instantiate, comments left out."""
+    names = set()
+    for line in lines:
+        if not line.lstrip().startswith("*"):
+            names.update(re.findall(r"\bsky130_fd_sc_hd__\w+", line.split(";")[0]))
+    return sorted(names)
+
+
+def plain_deck(env, deck, work, name):
+    """A project deck with the sign-off header, netlist and the kit cells it uses in
+    front of it. Its own .param lines for values that the header sets are dropped."""
     body = (ROOT / deck).read_text().split("\n")[1:]
+    decks.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", kit_cells_used(body))
     body = [line for line in body if not re.match(r"\s*\.param\s+(spd|vdd)\s*=", line, re.I)]
     lines = [f"{name} for the converter model",
              f".include {env['SIGNOFF_HEADER']}",
@@ -112,7 +128,11 @@ def unit_statistics(capacitance):
 # ---------------------------------------------------------------------------
 def weight_schedule(vdd):
     """Register rows (sample, decide, P code, N code), the input of each row, and the
-    rows to read: sampled levels, group toggles and residue codes."""
+    rows to read: sampled levels, group toggles and residue codes.
+
+    Every group is toggled in both arrays at once, as a conversion moves them. The
+    MSB is also toggled in each array alone, which shifts the top plates' common
+    mode, to compare the two reads."""
     rows, inputs, reads = [], [], {"sampled": [], "toggles": [], "residues": []}
 
     def window(level):
@@ -121,20 +141,24 @@ def weight_schedule(vdd):
             inputs.append(level)
         reads["sampled"].append((len(rows) - 1, level))
 
+    def toggle(code_p, code_n, side, bit):
+        rows.append((0, 0, code_p, code_n))
+        inputs.append(0.0)
+        rows.append((0, 0, PRESET, PRESET))
+        inputs.append(0.0)
+        reads["toggles"].append((len(rows) - 2, side, bit))
+
     window(0.0)
-    for side in ("p", "n"):
-        for bit in range(model.BITS - 1, -1, -1):
-            toggled = PRESET ^ (1 << bit)
-            rows.append((0, 0, toggled, PRESET) if side == "p" else (0, 0, PRESET, toggled))
-            inputs.append(0.0)
-            rows.append((0, 0, PRESET, PRESET))
-            inputs.append(0.0)
-            reads["toggles"].append((len(rows) - 2, side, bit))
+    for bit in range(model.BITS - 1, -1, -1):
+        toggle(PRESET ^ (1 << bit), PRESET ^ (1 << bit), "both", bit)
+    msb = PRESET ^ (1 << (model.BITS - 1))
+    toggle(msb, PRESET, "p", model.BITS - 1)
+    toggle(PRESET, msb, "n", model.BITS - 1)
 
     for fraction in RESIDUE_LEVELS:
         level = fraction * vdd
         window(level)
-        code = int(np.clip(np.floor(codes.ideal_code(level, vdd)), 0, codes.FULL_CODE - 1))
+        code = int(np.clip(np.floor(codes.ideal_code(level * READ_ATTENUATION, vdd)), 0, codes.FULL_CODE - 1))
         rows.append((0, 0, code, code))
         inputs.append(level)
         reads["residues"].append((len(rows) - 1, level, code))
@@ -181,8 +205,9 @@ def read_at(time, difference, row, period):
 
 
 def weights_from_record(time, difference, vdd, period, reads):
-    weights = {"p": np.zeros(model.BITS), "n": np.zeros(model.BITS)}
-    settle = []
+    both = np.zeros(model.BITS)
+    alone = {}
+    settle = None
     for row, side, bit in reads["toggles"]:
         before = read_at(time, difference, row - 1, period)
         toggled = read_at(time, difference, row, period)
@@ -191,35 +216,66 @@ def weights_from_record(time, difference, vdd, period, reads):
         sign = -1.0 if bit == model.BITS - 1 else 1.0
         weight = sign * ((before - toggled) + (after - toggled)) / 2
         if weight <= 0:
-            raise RecordError(f"group {bit} of the {side.upper()} array moves the top plates the wrong way")
-        weights[side][model.BITS - 1 - bit] = weight
-        if bit == model.BITS - 1:
-            settle.append(settle_time(time, difference, row, period, toggled - before, vdd))
+            name = "both arrays" if side == "both" else f"the {side.upper()} array"
+            raise RecordError(f"group {bit} of {name} moves the top plates the wrong way")
+        if side == "both":
+            both[model.BITS - 1 - bit] = weight
+            if bit == model.BITS - 1:
+                settle = settle_time(time, difference, row, period, toggled - before, vdd)
+        else:
+            alone[side] = weight
+    if settle is None or set(alone) != {"p", "n"} or not np.all(both > 0):
+        raise RecordError("the record lacks a group toggle of the weight run")
 
     sampled = [(level, read_at(time, difference, row, period)) for row, level in reads["sampled"]]
     levels, values = np.array(sampled).T
     gain, offset = np.polyfit(levels, values, 1)
 
     # residue against the linear top plate, e(v) = v_read - (g v + o - sum (b - p) w)
-    total = weights["p"] + weights["n"]
     preset = np.array([(PRESET >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-    residue_levels, residues = [0.0], [values[0] - offset]
+    residue_levels, residues, cleared = [0.0], [values[0] - offset], [0.0]
     for row, level, code in reads["residues"]:
         bits = np.array([(code >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-        linear = gain * level + offset - (bits - preset) @ total
+        linear = gain * level + offset - (bits - preset) @ both
         residue_levels.append(level)
         residues.append(read_at(time, difference, row, period) - linear)
-    basis = np.column_stack([np.array(residue_levels) ** power for power in (1, 2, 3)])
-    coefficients, *_ = np.linalg.lstsq(basis, np.array(residues), rcond=None)
+        cleared.append(float(preset[0] - bits[0]))
+    coefficients, msb_step, misfit = residue_fit(residue_levels, residues, cleared)
+    fitted = np.polynomial.polynomial.polyval(residue_levels, coefficients) + msb_step * np.array(cleared)
 
-    settle_ns, tau = max(settle)
+    # The MSB moves the plates from the sampled level in a conversion and from mid-scale
+    # in its toggle, so its weight in a conversion is the toggle's plus the fitted step.
+    # Each array is given half of the joint weight, since a toggle of one array alone
+    # also moves the top plates' common mode.
+    weights = both.copy()
+    weights[0] += msb_step
+    settle_ns, tau = settle
     return {
-        "weights_p": weights["p"], "weights_n": weights["n"],
+        "weights_p": weights / 2, "weights_n": weights / 2,
+        "msb_toggle": both[0], "msb_alone_p": alone["p"], "msb_alone_n": alone["n"], "msb_step": msb_step,
         "sampling_gain": float(gain), "sampling_offset": float(offset),
         "residue": coefficients, "residue_points": list(zip(residue_levels, residues)),
+        "residue_fitted": fitted, "residue_misfit": misfit,
         "settling_tau": tau, "msb_settle_ns": settle_ns,
         "settle_time": period / 2 - decks.CLOCK_TO_Q,
     }
+
+
+def residue_fit(levels, residues, cleared, degree=RESIDUE_DEGREE):
+    """Least-squares fit of residues = e(v) + s c, where c is 1 where the read's code has
+    the preset MSB cleared and s is the step of the MSB's weight. Returns the coefficients
+    of e(v), constant first, s and the worst misfit at the measured levels."""
+    levels, residues, cleared = (np.asarray(x, dtype=float) for x in (levels, residues, cleared))
+    if not levels.shape == residues.shape == cleared.shape or len(levels) < degree + 4:
+        raise RecordError(f"{len(residues)} residues at {len(levels)} levels cannot check a fit of degree {degree}")
+    if not np.all(np.isfinite(residues)):
+        raise RecordError("the residues are not finite")
+    if not 0 < np.sum(cleared) < len(cleared):
+        raise RecordError("the residue reads need codes with the MSB both set and cleared")
+    basis = np.column_stack([levels ** power for power in range(degree + 1)] + [cleared])
+    solution, *_ = np.linalg.lstsq(basis, residues, rcond=None)
+    misfit = residues - basis @ solution
+    return solution[:-1], float(solution[-1]), float(np.max(np.abs(misfit)))
 
 
 def settle_time(time, difference, row, period, step, vdd):
@@ -240,15 +296,14 @@ def settle_time(time, difference, row, period, step, vdd):
 # Switch resistance and comparator
 # ---------------------------------------------------------------------------
 def switch_resistance(env, work):
-    plain_deck(env, "benches/sample_switch.sp", work, "switch", ["sky130_fd_sc_hd__inv_2"])
+    plain_deck(env, "benches/sample_switch.sp", work, "switch")
     names = [f"ron_{str(level).replace('.', 'v')}_ohm" for level in SWITCH_LEVELS]
     values = ngspice.printed(work / "switch.log", names)
     return np.array(SWITCH_LEVELS), np.array([values[name] for name in names])
 
 
 def comparator_offset(env, work):
-    kit = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
-    plain_deck(env, "benches/comparator_offset.sp", work, "offset", kit)
+    plain_deck(env, "benches/comparator_offset.sp", work, "offset")
     return ngspice.printed(work / "offset.log", ["offset_mv"])["offset_mv"] * 1e-3
 
 
@@ -267,15 +322,12 @@ def folder(work, name):
     return path
 
 
-def measure(env, work, full=True):
-    """Model parameters from the block runs at the corner in env. Without full, only
-    what a held-input conversion needs: weights, sampling, residue, settling and offset."""
-    vdd = float(env["SIGNOFF_VDD"])
+def corner_parameters(env, found, offset):
+    """Parameters of a held-input conversion at the corner in env, from the weight run's
+    findings and the comparator offset."""
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-    found = group_weights(env, folder(work, "weights"))
-    offset = comparator_offset(env, folder(work, "offset"))
-    params = model.Parameters(
-        vdd=vdd,
+    return model.Parameters(
+        vdd=float(env["SIGNOFF_VDD"]),
         temperature=float(env.get("SIGNOFF_TEMP", "27")) + 273.15,
         clock_period=100e-9 if fast else 1000e-9,
         weights_p=found["weights_p"],
@@ -288,13 +340,30 @@ def measure(env, work, full=True):
         settling_tau=found["settling_tau"],
         settle_time=found["settle_time"],
     )
+
+
+def top_plate(weights_p, vdd, unit):
+    """Attenuation of the P array, a = sum w_p / (VDD 1023/1024), and the capacitance of
+    each top plate that gives it with 1024 units, Ctop = 1024 Cu / a."""
+    attenuation = float(np.sum(weights_p) / (vdd * np.sum(model.UNITS) / 1024))
+    if not 0 < attenuation <= 1:
+        raise BenchError(f"an attenuation of {attenuation:.3f} is not that of a capacitive array")
+    return attenuation, 1024 * unit / attenuation
+
+
+def measure(env, work, full=True):
+    """Model parameters from the block runs at the corner in env. Without full, only
+    what a held-input conversion needs: weights, sampling, residue, settling and offset."""
+    vdd = float(env["SIGNOFF_VDD"])
+    found = group_weights(env, folder(work, "weights"))
+    offset = comparator_offset(env, folder(work, "offset"))
+    params = corner_parameters(env, found, offset)
     report = dict(found)
     if full:
         unit, sigma = unit_capacitors(env, folder(work, "units"))
         levels, ohms = switch_resistance(env, folder(work, "switch"))
         noise = comparator_noise(env, folder(work, "noise"))
-        attenuation = float(np.sum(found["weights_p"]) / (vdd * np.sum(model.UNITS) / 1024))
-        top = 1024 * unit / attenuation
+        attenuation, top = top_plate(found["weights_p"], vdd, unit)
         params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
                                source_ohms=decks.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
         report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms)
@@ -304,8 +373,8 @@ def measure(env, work, full=True):
 # ---------------------------------------------------------------------------
 # Figures of the model
 # ---------------------------------------------------------------------------
-def figures(params):
-    arrays = model.array_draws(params, ARRAYS, ARRAY_SEED)
+def figures(params, arrays=ARRAYS):
+    arrays = model.array_draws(params, arrays, ARRAY_SEED)
     rng = np.random.default_rng(NOISE_SEED)
     dnl, inl, sndr = [], [], []
     first = None
@@ -319,17 +388,27 @@ def figures(params):
             first = sine
     nominal, _ = model.sine_codes(params, SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, np.random.default_rng(NOISE_SEED))
     quiet, _ = model.sine_codes(params.without_noise(), SINE_SAMPLES, SINE_CYCLES, SINE_DBFS, None)
-    result = {
-        "sndr_db": float(np.percentile(sndr, SNDR_PERCENTILE)),
-        "sndr_median_db": float(np.median(sndr)),
+    result = summary(dnl, inl, sndr)
+    result.update({
         "sndr_nominal_db": model.sndr_db(nominal, SINE_CYCLES, SINE_SAMPLES),
         "sndr_noiseless_db": model.sndr_db(quiet, SINE_CYCLES, SINE_SAMPLES),
-        "dnl_p99_lsb": model.percentile_worst(dnl, 99),
-        "inl_p99_lsb": model.percentile_worst(inl, 99),
         "sine_frequency_khz": frequency / 1e3,
-    }
+    })
     curves = {"dnl": dnl, "inl": inl, "sine": first}
     return result, curves
+
+
+def summary(dnl, inl, sndr):
+    """Row figures over the arrays: the SNDR that 99% of them meet, and the 99th
+    percentile of each array's worst DNL and INL."""
+    if not len(dnl) == len(inl) == len(sndr) > 0:
+        raise RecordError(f"{len(dnl)} DNL, {len(inl)} INL and {len(sndr)} SNDR records do not match")
+    return {
+        "sndr_db": float(np.percentile(sndr, SNDR_PERCENTILE)),
+        "sndr_median_db": float(np.median(sndr)),
+        "dnl_p99_lsb": model.percentile_worst(dnl, 99),
+        "inl_p99_lsb": model.percentile_worst(inl, 99),
+    }
 
 
 def write_curves(work, curves):
@@ -352,7 +431,17 @@ def report_parameters(params, report):
     print("  N " + " ".join(f"{w / lsb:8.3f}" for w in params.weights_n))
     print("residue e(v) at the measured levels in mV: "
           + " ".join(f"{level:+.2f} V {1e3 * value:+.3f}" for level, value in report["residue_points"]))
+    print("the fit with the MSB step in mV:           "
+          + " ".join(f"{level:+.2f} V {1e3 * value:+.3f}"
+                     for (level, _), value in zip(report["residue_points"], report["residue_fitted"])))
+    print("residue fit coefficients of 1, v, v^2, v^3: " + " ".join(f"{c:+.4e}" for c in params.residue))
     values = {
+        "msb_weight_lsb": params.weights[0] / lsb,
+        "msb_toggle_lsb": report["msb_toggle"] / lsb,
+        "msb_alone_sum_lsb": (report["msb_alone_p"] + report["msb_alone_n"]) / lsb,
+        "msb_step_lsb": report["msb_step"] / lsb,
+        "residue_misfit_mv": report["residue_misfit"] * 1e3,
+        "residue_misfit_lsb": report["residue_misfit"] / lsb,
         "sampling_gain": params.sampling_gain,
         "sampling_offset_mv": params.sampling_offset * 1e3,
         "comparator_offset_mv": params.comparator_offset * 1e3,
@@ -366,7 +455,7 @@ def report_parameters(params, report):
             "attenuation": report["attenuation"],
             "top_capacitance_pf": params.top_capacitance * 1e12,
             "comparator_noise_mv_rms": params.comparator_noise * 1e3,
-            "ktc_mv_rms": math.sqrt(2 * model.BOLTZMANN * params.temperature / params.top_capacitance) * 1e3,
+            "ktc_mv_rms": model.ktc_rms(params) * 1e3,
             "switch_spread_ohm": float(np.ptp(report["switch_ohms"])),
         })
     for name, value in values.items():

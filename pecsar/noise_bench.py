@@ -333,11 +333,18 @@ def estimate(env, work):
         candidates.append((windowed(frequency, density, window), level * vdd, window))
     parts["rs"], bias["rs_trip"], bias["rs_window"] = min(candidates)
 
-    # latch and RS referred to the comparator input through the preamplifier
-    parts["latch"] /= bias["gain"]
-    parts["rs"] /= bias["gain"]
-    total = np.sqrt(parts["preamp"] ** 2 + parts["latch"] ** 2 + parts["rs"] ** 2)
+    total, parts = input_referred(parts, bias["gain"])
     return total, parts, bias
+
+
+def input_referred(parts, gain):
+    """Total input noise and its parts, with the latch and RS parts referred to the
+    comparator input through the preamplifier gain and added in power."""
+    if not gain > 0 or set(parts) != {"preamp", "latch", "rs"}:
+        raise BenchError(f"parts {sorted(parts)} with a gain of {gain} cannot be referred to the input")
+    referred = {"preamp": parts["preamp"], "latch": parts["latch"] / gain, "rs": parts["rs"] / gain}
+    total = float(np.sqrt(sum(value ** 2 for value in referred.values())))
+    return total, referred
 
 
 def main():

@@ -18,7 +18,7 @@ def ideal(**changes):
     weight = VDD * model.UNITS / codes.FULL_CODE
     params = model.Parameters(vdd=VDD, temperature=300.0, clock_period=100e-9, weights_p=weight.copy(),
                               weights_n=weight.copy(), sampling_gain=1.0, sampling_offset=0.0,
-                              residue=np.zeros(3), comparator_offset=0.0)
+                              residue=np.zeros(4), comparator_offset=0.0)
     return model.replace(params, **changes)
 
 
@@ -166,9 +166,12 @@ def test_tracking_lag_follows_the_switch():
 
 # Weights from a record of the weight run
 
-def weight_record(weights_p, weights_n, gain, offset, residue, tau, period=100e-9):
+def weight_record(weights_p, weights_n, gain, offset, residue, tau, period=100e-9, msb_step=0.0):
+    """A record of the weight run whose residue reads see e(v), constant first, and an
+    MSB weight larger by msb_step than its toggles show."""
     rows, inputs, reads = model_bench.weight_schedule(VDD)
     preset = np.array([(model.PRESET >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
+    residue_rows = {row for row, _, _ in reads["residues"]}
     time = np.arange(0, period / 2 + len(rows) * period, 0.05e-9)
     difference = np.zeros_like(time)
     level = 0.0
@@ -180,8 +183,10 @@ def weight_record(weights_p, weights_n, gain, offset, residue, tau, period=100e-
             level = inputs[row]
         bits_p = np.array([(code_p >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
         bits_n = np.array([(code_n >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-        value = (gain * level + offset + np.polyval(np.append(residue[::-1], 0), level)
+        value = (gain * level + offset + np.polynomial.polynomial.polyval(level, residue)
                  - (bits_p - preset) @ weights_p - (bits_n - preset) @ weights_n)
+        if row in residue_rows:
+            value -= (bits_p[0] - preset[0]) * msb_step
         settled = value + (previous - value) * np.exp(-(time[window] - start) / tau)
         difference[window] = settled
         previous = value
@@ -192,14 +197,42 @@ def test_weights_are_read_back():
     lsb = 2 * VDD / codes.FULL_CODE
     weights_p = model.UNITS * lsb / 2 * 0.97
     weights_n = model.UNITS * lsb / 2 * 0.98
-    residue = np.array([0.002, 0.0, 1e-4])
-    time, difference, reads = weight_record(weights_p, weights_n, 1.001, 0.5e-3, residue, 2e-9)
+    residue = np.array([-2e-4, 0.002, 0.0, 1e-4])
+    time, difference, reads = weight_record(weights_p, weights_n, 1.001, 0.5e-3, residue, 2e-9, msb_step=0.3e-3)
     found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
-    assert found["weights_p"] == pytest.approx(weights_p, rel=1e-6)
-    assert found["weights_n"] == pytest.approx(weights_n, rel=1e-6)
-    assert found["sampling_gain"] + found["residue"][0] == pytest.approx(1.001 + 0.002, abs=1e-6)
-    assert found["residue"][2] == pytest.approx(1e-4, rel=1e-3)
+    joint = weights_p + weights_n
+    assert found["msb_toggle"] == pytest.approx(joint[0], rel=1e-6)
+    assert found["msb_alone_p"] == pytest.approx(weights_p[0], rel=1e-6)
+    assert found["msb_alone_n"] == pytest.approx(weights_n[0], rel=1e-6)
+    assert found["msb_step"] == pytest.approx(0.3e-3, rel=1e-3)
+    assert found["weights_p"] + found["weights_n"] == pytest.approx(joint + np.eye(model.BITS)[0] * 0.3e-3, rel=1e-6)
+    assert found["weights_p"] == pytest.approx(found["weights_n"])
+    assert found["sampling_gain"] + found["residue"][1] == pytest.approx(1.001 + 0.002, abs=1e-6)
+    assert found["sampling_offset"] + found["residue"][0] == pytest.approx(0.5e-3 - 2e-4, abs=1e-7)
+    assert found["residue"][3] == pytest.approx(1e-4, rel=1e-3)
+    assert found["residue_misfit"] < 1e-7
     assert found["settling_tau"] == pytest.approx(2e-9, rel=0.1)
+    # register edge a clock-to-Q after the clock, decision half a clock after the clock
+    assert found["settle_time"] == pytest.approx(50e-9 - 0.35e-9)
+
+
+def test_sampling_offset_is_read_with_its_sign():
+    weights = model.UNITS * VDD / codes.FULL_CODE
+    for offset in (0.4e-3, -0.4e-3):
+        time, difference, reads = weight_record(weights, weights, 1.0, offset, np.zeros(4), 2e-9)
+        found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
+        assert found["sampling_offset"] == pytest.approx(offset, abs=1e-7)
+        assert found["residue"][0] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_residue_is_read_with_its_sign():
+    weights = model.UNITS * VDD / codes.FULL_CODE
+    for cubic in (2e-4, -2e-4):
+        residue = np.array([1e-4, 0.0, 0.0, cubic])
+        time, difference, reads = weight_record(weights, weights, 1.0, 0.0, residue, 2e-9, msb_step=-cubic)
+        found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
+        assert found["residue"][3] == pytest.approx(cubic, rel=1e-3)
+        assert found["msb_step"] == pytest.approx(-cubic, rel=1e-3)
 
 
 def test_weights_of_the_wrong_sign_fail():
@@ -239,3 +272,10 @@ def test_subcircuit_is_taken_out():
     assert "m1" not in kept and ".subckt a x" in kept and ".subckt b y" in kept
     with pytest.raises(decks.DeckError):
         decks.without_subcircuit(".subckt pecsar_sequencer p\nm1 p\n", "pecsar_sequencer")
+
+
+def test_kit_cells_of_a_deck():
+    lines = ["* xold a b sky130_fd_sc_hd__buf_8", "xinv a b 0 0 vdd vdd c sky130_fd_sc_hd__inv_2",
+             "xbuf c 0 0 vdd vdd d sky130_fd_sc_hd__buf_4 ; sky130_fd_sc_hd__buf_1", "xagain d e sky130_fd_sc_hd__inv_2"]
+    assert model_bench.kit_cells_used(lines) == ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2"]
+    assert model_bench.kit_cells_used(["r1 a b 1k"]) == []
