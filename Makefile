@@ -13,7 +13,7 @@ TABLES        = build/tables/gmid_nfet_01v8_tt.csv
 COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
 
-.PHONY: all deps tools tables logic cells gds layout-png test convert flow plots signoff pending check crossings clean
+.PHONY: all deps tools tables logic cells gds layout-png test convert conversions flow plots signoff pending check crossings clean
 
 all: tables logic cells gds
 
@@ -83,21 +83,39 @@ test: deps
 # that of the two conversion rows alone, since signoff sim also fails on the
 # rows that this one run cannot hold (slow mode, other corners, the model).
 CONVERT_LOG = build/convert.log
+ADC_LINES   = -e "CPU time" -e "^input at code centre" -e "^model at code centre" -e "^top plate at" \
+              -e "^fractional code" -e "^sine point" -e "^power conversion" -e "^adc bench:" \
+              -e "^[a-z_]*_lsb =" -e "^power_uw ="
 
 convert: deps logic gds
-	@echo "Converting eight held inputs on the whole converter, every block and the"
-	@echo "sequencer as transistors, at tt in fast mode: 120 clocks in ngspice, about"
-	@echo "25 minutes on one core, after about a minute of the model's block runs."
-	@echo "Log in $(CONVERT_LOG), run in build/convert/spec/adc."
+	@echo "Converting eight held inputs on the whole converter at tt in fast mode, with"
+	@echo "the sequencer's registers co-simulated, beside eight points of a near-Nyquist"
+	@echo "sine and a short run of three conversions with every transistor for the power:"
+	@echo "three ngspice runs at once beside the model's block runs, about 10 minutes."
+	@echo "Log in $(CONVERT_LOG), runs in build/convert/spec/adc."
 	@rm -rf build/convert; \
 	$(SIGNOFF) sim signoff/pecsar.toml adc --corner tt --at spd=1 --out build/convert > $(CONVERT_LOG) 2>&1; \
 	bench=$$(ls build/convert/spec/adc/*/command.log 2>/dev/null | head -1); \
 	if [ -z "$$bench" ]; then tail -n 20 $(CONVERT_LOG); \
-	elif grep -q "^input at code centre" $$bench; then \
-	  grep -e "CPU time" -e "^input at code centre" -e "^model at code centre" -e "^model_error_lsb" $$bench; \
-	else grep -e "^ngspice CPU" -e "^EOC at" -e "^adc bench:" $$bench; fi; \
+	else grep $(ADC_LINES) $$bench; fi; \
 	grep "^row " $(CONVERT_LOG); \
 	grep -q "^row conversion_tt, met" $(CONVERT_LOG) && grep -q "^row conversion, met" $(CONVERT_LOG)
+
+# Outside CI: the held inputs with every transistor of the sequencer at the
+# three corners in both modes, six runs of about 30 minutes at once.
+CONVERSIONS_LOG = build/conversions.log
+
+conversions: deps logic gds
+	@echo "Converting eight held inputs with every transistor at tt, ss_cold and ff_hot in"
+	@echo "both modes: six runs of about 30 minutes on six cores, with the sine points at"
+	@echo "tt in fast mode. Log in $(CONVERSIONS_LOG), runs in build/conversions/spec/adc."
+	@rm -rf build/conversions; mkdir -p build; status=0; \
+	PECSAR_EVERY_TRANSISTOR=1 $(SIGNOFF) sim signoff/pecsar.toml adc --corner tt,ss_cold,ff_hot --at spd=0,1 \
+	  -j 6 --out build/conversions > $(CONVERSIONS_LOG) 2>&1 || status=1; \
+	for bench in build/conversions/spec/adc/*/command.log; do \
+	  echo "$$bench"; grep $(ADC_LINES) -e "^held inputs:" $$bench; \
+	done; \
+	grep "^row " $(CONVERSIONS_LOG); exit $$status
 
 # ---------------------------------------------------------------------------
 # Sequencer through the stock OpenROAD flow, as the flow bench runs it

@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# adc_bench.py  whole converter on transistors, held inputs
+# adc_bench.py  whole converter, held inputs, sine points and power
 # ---------------------------------------------------------------------------
-"""Command bench of the whole converter. It writes an ngspice deck around
+"""Command bench of the whole converter. It writes ngspice decks around
 cells/pecsar_adc.spice with the sign-off header and cell netlist, converts eight
 held inputs after a reset in mid-conversion, and prints the figures of the
-conversion and power rows."""
+conversion, top-plate and power rows. At tt in fast mode a sine run and a short
+power run go beside the held-input run."""
+import math
 import os
 import re
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from pecsar import codes, decks, model, model_bench
+from pecsar import codes, decks, model, model_bench, residue
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,42 +31,34 @@ MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
 TAIL_CLOCKS = 1
 
+# Sine points: one warm-up conversion, then eight compared. Consecutive samples
+# of the near-Nyquist sine step by nearly pi, so every point sits near the same
+# |phase|. At 45 degrees from the first compared hold they alternate between
+# +0.67 and -0.67 of full scale with the slope at 71% of its peak and its sign
+# following, so the level and the lag are both tested in both signs.
+SINE_WARMUP = 1
+SINE_POINTS = 8
+SINE_PHASE = math.pi / 4
+
+# Power: one warm-up conversion, then two measured at one held code
+POWER_CODE = 350
+POWER_WARMUP = 1
+POWER_MEASURED = 2
+
 # Co-simulated sequencer
 LOGIC = ROOT / "build" / "logic"
 MIXED_SEQUENCER = LOGIC / "pecsar_sequencer_mixed.spice"
 REGISTERS = LOGIC / "pecsar_sequencer_registers.vvp"
 
+# Set to 1 for the held-input run with every transistor of the sequencer
+EVERY_TRANSISTOR = "PECSAR_EVERY_TRANSISTOR"
+
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
-WAVES = ["EOC"] + [f"D{i}" for i in range(9, -1, -1)] + ["TOPP", "TOPN", "IVDD"]
-
-
-def schedule(period):
-    """Times of the reset edges and of the step-0 edges of every conversion.
-    The clock rises at period/2 + k*period."""
-    edge = lambda k: period / 2 + k * period
-    reset_release_1 = edge(RESET_CLOCKS) - period / 4
-    reset_fall_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET) - period / 4
-    reset_release_2 = edge(RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS) - period / 4
-    first = RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS + FIRST_STEP0 - 1
-    # The step 0 that ends each conversion
-    step0 = [edge(first + STEPS * (n + 1)) for n in range(len(HELD_CODES))]
-    stop = step0[-1] + TAIL_CLOCKS * period
-    return reset_release_1, reset_fall_2, reset_release_2, edge(first), step0, stop
-
-
-def first_hold(period):
-    """Rising edge that ends the first sampling after the first release."""
-    return period / 2 + (RESET_CLOCKS + FIRST_STEP0 + 2) * period
-
-
-# The tt fast-mode run holds the power row and keeps every transistor. The
-# other runs co-simulate the sequencer's registers and logic in Icarus, with
-# every cell that drives or reads an analog block kept as transistors, at a
-# sixth of the CPU time.
-def whole_transistors(env):
-    return env["SIGNOFF_CORNER"] == "tt" and float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-
+BITS = [f"D{i}" for i in range(9, -1, -1)]
+WAVES = ["EOC"] + BITS + ["TOPP", "TOPN", "IVDD", "CMPCLK"]
+SINE_WAVES = ["EOC"] + BITS + ["TOPP", "TOPN", "CMPCLK", "SE", "INP", "INN"]
+POWER_WAVES = ["EOC"] + BITS + ["IVDD"]
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 
@@ -72,47 +67,175 @@ KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 OUTPUT_LOAD = "1.68f"
 
 
-def deck(env, top):
+# ---------------------------------------------------------------------------
+# Schedules
+# ---------------------------------------------------------------------------
+def edge(period, k):
+    """Rising clock edge k; the clock rises at period/2 + k*period."""
+    return period / 2 + k * period
+
+
+def schedule(period):
+    """Times of the reset edges and of the step-0 edges of every held-input conversion."""
+    reset_release_1 = edge(period, RESET_CLOCKS) - period / 4
+    reset_fall_2 = edge(period, RESET_CLOCKS + RUN_BEFORE_RESET) - period / 4
+    reset_release_2 = edge(period, RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS) - period / 4
+    first = RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS + FIRST_STEP0 - 1
+    # The step 0 that ends each conversion
+    step0 = [edge(period, first + STEPS * (n + 1)) for n in range(len(HELD_CODES))]
+    stop = step0[-1] + TAIL_CLOCKS * period
+    return reset_release_1, reset_fall_2, reset_release_2, edge(period, first), step0, stop
+
+
+def held_starts(period):
+    """Step-0 edges that begin each held-input conversion."""
+    _, _, _, first_step0, step0, _ = schedule(period)
+    return [first_step0] + step0[:-1]
+
+
+def plain_schedule(period, conversions):
+    """Release of a single reset, the step-0 edges that begin and end each conversion, and the stop."""
+    release = edge(period, RESET_CLOCKS) - period / 4
+    first = RESET_CLOCKS + FIRST_STEP0 - 1
+    starts = [edge(period, first + STEPS * n) for n in range(conversions)]
+    ends = [edge(period, first + STEPS * (n + 1)) for n in range(conversions)]
+    return release, starts, ends, ends[-1] + TAIL_CLOCKS * period
+
+
+def first_hold(period):
+    """Rising edge that ends the first sampling after the first release."""
+    return period / 2 + (RESET_CLOCKS + FIRST_STEP0 + 2) * period
+
+
+def clock_period(env):
+    return 100e-9 if fast_mode(env) else 1000e-9
+
+
+def fast_mode(env):
+    return float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+
+
+# The held-input run co-simulates the sequencer's registers and logic in
+# Icarus, with every cell that drives or reads an analog block kept as
+# transistors, unless every transistor is asked for. The power row needs the
+# sequencer's own supply current, so its short run keeps every transistor.
+def whole_transistors(env):
+    return env.get(EVERY_TRANSISTOR, "") == "1"
+
+
+def typical_fast(env):
+    """The sine and power runs go with the held-input run at tt in fast mode."""
+    return env["SIGNOFF_CORNER"] == "tt" and fast_mode(env)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop):
     vdd = float(env["SIGNOFF_VDD"])
-    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-    period = 100e-9 if fast else 1000e-9
-    edge_time = decks.EDGE_TIME
+    period = clock_period(env)
+    clock = decks.clock_source(vdd, period, decks.EDGE_TIME)
+    lines = [
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *([f".include {MIXED_SEQUENCER}"] if mixed else []),
+        f".include {top}",
+        ".include bench_cells.spice",
+        "",
+        *decks.source_lines(vdd, vinp, vinn),
+        *decks.converter_lines(vdd, clock, fast_mode(env), reset),
+        "* Outputs loaded by the D pin of a kit flip-flop",
+    ]
+    for name in BITS + ["EOC"]:
+        lines.append(f"cload_{name.lower()} {name} 0 {OUTPUT_LOAD}")
+    lines += decks.run_lines(saves, decks.CONVERTER_OPTIONS, period, stop)
+    return "\n".join(lines) + "\n"
+
+
+def output_saves():
+    return ["v(EOC)"] + [f"v({name})" for name in BITS]
+
+
+def single_reset(release, vdd):
+    return [(0, 0), (release, 0), (release + decks.EDGE_TIME, vdd)]
+
+
+def held_deck(env, top, mixed):
+    vdd = float(env["SIGNOFF_VDD"])
+    period = clock_period(env)
     release_1, fall_2, release_2, first_step0, step0, stop = schedule(period)
 
     # Input held through each conversion, moved a quarter clock after each step 0
     moves = [time + period / 4 for time in [first_step0] + step0[:-1]]
     vinp, vinn = decks.held_inputs(None, zip(moves, HELD_CODES), vdd)
 
+    edge_time = decks.EDGE_TIME
     rst = [(0, 0), (release_1, 0), (release_1 + edge_time, vdd),
            (fall_2, vdd), (fall_2 + edge_time, 0), (release_2, 0), (release_2 + edge_time, vdd)]
-    clock = decks.clock_source(vdd, period, edge_time)
-
-    outputs = [f"D{i}" for i in range(9, -1, -1)] + ["EOC"]
-    lines = [
-        f"pecsar_adc held-input conversions, {'fast' if fast else 'slow'} mode",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        *([] if whole_transistors(env) else [f".include {MIXED_SEQUENCER}"]),
-        f".include {top}",
-        ".include bench_cells.spice",
-        "",
-        *decks.source_lines(vdd, vinp, vinn),
-        *decks.converter_lines(vdd, clock, fast, rst),
-        "* Outputs loaded by the D pin of a kit flip-flop",
-    ]
-    for name in outputs:
-        lines.append(f"cload_{name.lower()} {name} 0 {OUTPUT_LOAD}")
-    saves = ["v(EOC)"] + [f"v(D{i})" for i in range(9, -1, -1)] + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)"]
-    lines += decks.run_lines(saves, decks.CONVERTER_OPTIONS, period, stop)
-    return "\n".join(lines) + "\n", period, step0, vdd
+    saves = output_saves() + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)", "v(xadc.CMPCLK)"]
+    title = f"pecsar_adc held-input conversions, {'fast' if fast_mode(env) else 'slow'} mode"
+    return converter_deck(env, top, mixed, title, vinp, vinn, rst, saves, stop), period, step0, vdd
 
 
+@dataclass
+class Sine:
+    """Differential sine about the common mode: peak amplitude (V), frequency and phase at time 0."""
+    amplitude: float
+    frequency: float
+    phase: float
+
+    def inputs(self, time):
+        """VINP, VINN and their slopes at the instants of time."""
+        angle = 2 * np.pi * self.frequency * np.asarray(time, dtype=float) + self.phase
+        vdiff = self.amplitude * np.sin(angle)
+        slope = self.amplitude * 2 * np.pi * self.frequency * np.cos(angle)
+        return decks.COMMON_MODE + vdiff / 2, decks.COMMON_MODE - vdiff / 2, slope / 2, -slope / 2
+
+
+def model_sine(params, reference):
+    """The model's -0.5 dBFS near-Nyquist sine, at SINE_PHASE at the reference instant."""
+    rate = 1.0 / (STEPS * params.clock_period)
+    frequency = model_bench.SINE_CYCLES * rate / model_bench.SINE_SAMPLES
+    amplitude = params.full_scale * 10 ** (model_bench.SINE_DBFS / 20)
+    return Sine(amplitude, frequency, SINE_PHASE - 2 * np.pi * frequency * reference)
+
+
+def sine_schedule(period):
+    """Release, step-0 edges of every conversion, the instant of SINE_PHASE and the stop."""
+    release, starts, ends, stop = plain_schedule(period, SINE_WARMUP + SINE_POINTS)
+    # the hold at the start of step 3 of the first compared conversion
+    return release, starts, ends, starts[SINE_WARMUP] + 3 * period, stop
+
+
+def sine_deck(env, top, sine):
+    vdd = float(env["SIGNOFF_VDD"])
+    release, _, _, _, stop = sine_schedule(clock_period(env))
+    vinp, vinn = decks.sine_sources(sine.amplitude, sine.frequency, sine.phase)
+    saves = output_saves() + ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.CMPCLK)", "v(xadc.SE)",
+                              "v(inp_src)", "v(inn_src)"]
+    title = "pecsar_adc near-Nyquist sine points, fast mode"
+    return converter_deck(env, top, True, title, vinp, vinn, single_reset(release, vdd), saves, stop)
+
+
+def power_deck(env, top):
+    vdd = float(env["SIGNOFF_VDD"])
+    release, _, _, stop = plain_schedule(clock_period(env), POWER_WARMUP + POWER_MEASURED)
+    vinp, vinn = decks.held_inputs(POWER_CODE, [], vdd)
+    saves = output_saves() + ["i(vvdd)"]
+    title = "pecsar_adc supply power, every transistor, fast mode"
+    return converter_deck(env, top, False, title, vinp, vinn, single_reset(release, vdd), saves, stop)
+
+
+# ---------------------------------------------------------------------------
+# Held-input conversions
+# ---------------------------------------------------------------------------
 def evaluate(time, signals, period, step0, vdd, power=True):
-    """Figures of the run from its waveforms."""
+    """Figures of the held-input run from its waveforms."""
     words = codes.decode_words(time, signals, vdd, period / 2)
     eoc_edges = codes.rising_edges(time, signals["EOC"], vdd / 2)
-    for edge, word in zip(eoc_edges, words):
-        print(f"EOC at {edge * 1e9:.0f} ns: code {word}")
+    for eoc, word in zip(eoc_edges, words):
+        print(f"EOC at {eoc * 1e9:.0f} ns: code {word}")
     if len(words) < len(HELD_CODES):
         raise codes.RecordError(f"{len(words)} conversions read, {len(HELD_CODES)} expected")
     # Every EOC must fall at its scheduled step 0, or the inputs were not held
@@ -142,9 +265,7 @@ def evaluate(time, signals, period, step0, vdd, power=True):
 
     # Power over the whole conversions after the first
     if power:
-        window = (time >= eoc_edges[0]) & (time <= eoc_edges[-1])
-        charge = TRAPEZOID(-signals["IVDD"][window], time[window])
-        figures["power_uw"] = vdd * charge / (time[window][-1] - time[window][0]) * 1e6
+        figures["power_uw"] = supply_power(time, signals["IVDD"], eoc_edges[0], eoc_edges[-1], vdd)
 
     for index, (code, word, error) in enumerate(zip(HELD_CODES, measured, errors)):
         figures[f"code_{index}"] = word
@@ -152,6 +273,128 @@ def evaluate(time, signals, period, step0, vdd, power=True):
     return figures
 
 
+def held_readings(time, signals, period, vdd):
+    """Differential top plate before each of the 80 decisions, one row a held code, bit 9 first.
+    Every CMPCLK edge after the second release must be a scheduled decision."""
+    missing = [name for name in ("TOPP", "TOPN", "CMPCLK") if name not in signals]
+    if missing:
+        raise codes.RecordError(f"missing waveforms: {', '.join(missing)}")
+    release = schedule(period)[2]
+    expected = residue.conversion_decisions(held_starts(period), period)
+    after = time >= release
+    instants = residue.decision_times(time[after], signals["CMPCLK"][after], vdd, expected, period)
+    return residue.readings(time, signals["TOPP"] - signals["TOPN"], instants)
+
+
+def unit_weight(params):
+    """Top-plate LSB: the mean unit weight of the measured arrays."""
+    return float(np.sum(params.weights) / (codes.FULL_CODE - 1))
+
+
+def top_plate_figures(params, readings, words, vdd):
+    """Top plates against the model on the transistors' own bit paths, and the fractional codes."""
+    words = np.asarray(words, dtype=int)
+    inputs = np.array([codes.centre_input(code, vdd) for code in HELD_CODES])
+    if readings.shape != (len(HELD_CODES), model.BITS) or words.shape != (len(HELD_CODES),):
+        raise codes.RecordError(f"{readings.shape} readings and {words.shape} codes for "
+                                f"{len(HELD_CODES)} held inputs")
+    unit = unit_weight(params)
+    sampled = model.sampled(params, params.common_mode + inputs / 2, params.common_mode - inputs / 2)
+    predicted = model.decision_voltages(params, sampled, words)
+    worst, errors = residue.top_plate_error(readings, predicted, unit)
+    for code, word, row in zip(HELD_CODES, words, errors):
+        print(f"top plate at code centre {code} (code {word}): transistors less model in LSB, "
+              "bits 9 to 0 " + " ".join(f"{e:+.3f}" for e in row))
+
+    fractions = residue.fractional_codes(words, readings[:, -1], params.weights[-1], unit)
+    fraction_worst, fraction_errors, gain, offset = codes.best_fit_fraction(inputs, fractions, vdd)
+    for code, value, error in zip(HELD_CODES, fractions, fraction_errors):
+        print(f"fractional code at code centre {code}: {value:.3f}, error {error:+.3f} LSB")
+    return {
+        "top_plate_model_lsb": worst,
+        "fractional_code_error_lsb": fraction_worst,
+        "fraction_fit_gain": gain,
+        "top_plate_lsb_mv": unit * 1e3,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Sine points
+# ---------------------------------------------------------------------------
+def sine_figures(time, signals, period, vdd, sine, params):
+    """Sampled top plates of the sine points against the model at each hold, lag included."""
+    missing = [name for name in ("TOPP", "TOPN", "CMPCLK", "SE", "INP", "INN") if name not in signals]
+    if missing:
+        raise codes.RecordError(f"missing waveforms: {', '.join(missing)}")
+    release, starts, _, _, _ = sine_schedule(period)
+    after = time >= release
+    expected = residue.conversion_decisions(starts, period)
+    decisions = residue.decision_times(time[after], signals["CMPCLK"][after], vdd, expected, period)
+    holds = residue.sampling_instants(time[after], signals["SE"][after], vdd,
+                                      np.array(starts) + 3 * period, period)
+
+    # The sources must be the sine that the model is given
+    vinp, vinn, slope_p, slope_n = sine.inputs(time)
+    drift = max(np.max(np.abs(signals["INP"] - vinp)), np.max(np.abs(signals["INN"] - vinn)))
+    if drift > 1e-3:
+        raise codes.RecordError(f"the sine sources differ from the model's sine by {drift * 1e3:.2f} mV")
+
+    holds, first = holds[SINE_WARMUP:], decisions[SINE_WARMUP:, 0]
+    measured = residue.readings(time, signals["TOPP"] - signals["TOPN"], first)
+    vinp, vinn, slope_p, slope_n = sine.inputs(holds)
+    predicted = model.sampled(params, vinp, vinn, slope_p, slope_n)
+    still = model.sampled(params, vinp, vinn)
+    unit = unit_weight(params)
+    worst, errors = residue.top_plate_error(measured, predicted, unit)
+
+    angle = np.degrees(2 * np.pi * sine.frequency * holds + sine.phase) % 360
+    print(f"model tracking tau {model.tracking_tau(params, params.common_mode) * 1e9:.2f} ns at the common mode, "
+          f"top plate {params.top_capacitance * 1e12:.3f} pF, source {params.source_ohms:.0f} Ohm")
+    for number in range(len(holds)):
+        lag = (predicted[number] - still[number]) / unit
+        # the shift of the hold that would account for the difference
+        shift = (measured[number] - predicted[number]) / (params.sampling_gain * (slope_p[number] - slope_n[number]))
+        print(f"sine point {number} held at {holds[number] * 1e9:.2f} ns, {angle[number]:.1f} deg: "
+              f"input {(vinp[number] - vinn[number]) / unit:+.1f} LSB, model lag {lag:+.2f} LSB, "
+              f"top plate {measured[number] * 1e3:+.3f} mV against {predicted[number] * 1e3:+.3f} mV, "
+              f"{errors[number]:+.3f} LSB ({shift * 1e12:+.0f} ps of hold)")
+    return {
+        "top_plate_sine_lsb": worst,
+        "sine_lag_lsb": float(np.max(np.abs(predicted - still)) / unit),
+        "sine_frequency_khz": sine.frequency / 1e3,
+    }
+
+
+# ---------------------------------------------------------------------------
+# Power
+# ---------------------------------------------------------------------------
+def supply_power(time, ivdd, start, stop, vdd):
+    """Mean VDD power in uW between two instants."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise codes.RecordError(f"no record between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    charge = TRAPEZOID(-ivdd[window], time[window])
+    return vdd * charge / (time[window][-1] - time[window][0]) * 1e6
+
+
+def power_figures(time, signals, period, vdd):
+    """Power over the measured conversions, EOC edge to EOC edge, and over each one."""
+    _, _, ends, _ = plain_schedule(period, POWER_WARMUP + POWER_MEASURED)
+    eoc_edges = codes.rising_edges(time, signals["EOC"], vdd / 2)
+    if len(eoc_edges) != len(ends) or np.max(np.abs(eoc_edges - np.array(ends))) > period / 4:
+        raise codes.RecordError("power run EOC edges " + " ".join(f"{t * 1e9:.0f}" for t in eoc_edges)
+                                + " ns differ from the schedule " + " ".join(f"{t * 1e9:.0f}" for t in ends))
+    words = codes.decode_words(time, signals, vdd, period / 2)
+    for number, (start, stop) in enumerate(zip(eoc_edges[POWER_WARMUP - 1:-1], eoc_edges[POWER_WARMUP:])):
+        power = supply_power(time, signals["IVDD"], start, stop, vdd)
+        print(f"power conversion {number + 1} at code centre {POWER_CODE} (code {words[POWER_WARMUP + number]}): "
+              f"{power:.2f} uW")
+    return {"power_uw": supply_power(time, signals["IVDD"], eoc_edges[POWER_WARMUP - 1], eoc_edges[-1], vdd)}
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
 def mixed_top(work):
     """Top level with the co-simulated sequencer, and its registers in the run folder."""
     for path in (MIXED_SEQUENCER, REGISTERS):
@@ -167,41 +410,87 @@ def mixed_top(work):
     return top
 
 
+def run_folder(env, work):
+    work.mkdir(parents=True, exist_ok=True)
+    decks.kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice", KIT_CELLS)
+    (work / "waves.dat").unlink(missing_ok=True)
+    return work
+
+
+def collect(run, note):
+    cpu, wall = run.collect()
+    print(f"{run.name}: ngspice CPU time {cpu:.1f} s, wall {wall:.0f} s, {note}, log in {run.log}")
+
+
+def read(work, names):
+    return codes.read_waveforms(work / "waves.dat", names)
+
+
 def main():
     env = os.environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
         if not env.get(key):
             sys.exit(f"adc bench: {key} is not set")
     work = Path(env["SIGNOFF_DIR"])
-    try:
-        decks.kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice", KIT_CELLS)
-    except decks.DeckError as error:
-        sys.exit(f"adc bench: {error}")
     whole = whole_transistors(env)
-    top = ROOT / "cells" / "pecsar_adc.spice" if whole else mixed_top(work)
-    text, period, step0, vdd = deck(env, top)
-    (work / "adc.sp").write_text(text)
-    if whole:
-        print("sequencer: every transistor")
-    else:
-        print("sequencer: registers and logic in Icarus (d_cosim), cells at the analog blocks as transistors")
-
-    # model parameters from the block runs at this corner and mode
+    extra = typical_fast(env)
+    vdd = float(env["SIGNOFF_VDD"])
+    mode = "fast mode" if fast_mode(env) else "slow mode"
+    runs = []
     try:
-        params, _ = model_bench.measure(env, work / "model", full=False)
+        # Held inputs, started first since they need no model parameters
+        run_folder(env, work)
+        top = ROOT / "cells" / "pecsar_adc.spice" if whole else mixed_top(work)
+        text, period, step0, _ = held_deck(env, top, not whole)
+        (work / "adc.sp").write_text(text)
+        if whole:
+            print("held inputs: sequencer with every transistor")
+        else:
+            print("held inputs: sequencer registers and logic in Icarus (d_cosim), "
+                  "cells at the analog blocks as transistors")
+        runs.append(held := decks.Background(work, "adc"))
+
+        if extra and not whole:
+            power_work = run_folder(env, work / "power")
+            (power_work / "power.sp").write_text(power_deck(env, ROOT / "cells" / "pecsar_adc.spice"))
+            print(f"power: sequencer with every transistor, {POWER_WARMUP} warm-up and "
+                  f"{POWER_MEASURED} measured conversions")
+            runs.append(power_run := decks.Background(power_work, "power"))
+
+        # Model parameters from the block runs at this corner and mode
+        params, _ = model_bench.measure(env, work / "model", full=extra)
+
+        if extra:
+            sine_work = run_folder(env, work / "sine")
+            sine = model_sine(params, sine_schedule(period)[3])
+            (sine_work / "sine.sp").write_text(sine_deck(env, mixed_top(sine_work), sine))
+            print(f"sine: {sine.frequency / 1e3:.2f} kHz, {model_bench.SINE_DBFS} dBFS, "
+                  f"{SINE_POINTS} points at {math.degrees(SINE_PHASE):.0f} deg and "
+                  f"{math.degrees(SINE_PHASE) + 180:.0f} deg, co-simulated sequencer")
+            runs.append(sine_run := decks.Background(sine_work, "sine"))
+
+        collect(held, mode)
+        if extra and not whole:
+            collect(power_run, "every transistor")
+        if extra:
+            collect(sine_run, "co-simulated")
     except model_bench.ERRORS as error:
-        sys.exit(f"adc bench: model runs: {error}")
+        for run in runs:
+            run.stop()
+        sys.exit(f"adc bench: {error}")
+
     inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
     predicted = model.held_codes(params, inputs)
-
-    decks.simulate(work, "adc", f"{'fast' if period < 500e-9 else 'slow'} mode, ")
-
-    # The co-simulated logic draws nothing from VDD, so only the whole run gives power
     try:
-        time, signals = codes.read_waveforms(work / "waves.dat", WAVES)
-        figures = evaluate(time, signals, period, step0, vdd, power=whole)
+        time, signals = read(work, WAVES)
+        figures = evaluate(time, signals, period, step0, vdd, power=whole and extra)
         measured = [figures[f"code_{index}"] for index in range(len(HELD_CODES))]
         figures["model_error_lsb"] = model.worst_difference(predicted, measured)
+        figures.update(top_plate_figures(params, held_readings(time, signals, period, vdd), measured, vdd))
+        if extra and not whole:
+            figures.update(power_figures(*read(work / "power", POWER_WAVES), period, vdd))
+        if extra:
+            figures.update(sine_figures(*read(work / "sine", SINE_WAVES), period, vdd, sine, params))
     except codes.RecordError as error:
         sys.exit(f"adc bench: {error}")
     for code, word, guess in zip(HELD_CODES, measured, predicted):

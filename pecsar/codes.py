@@ -58,6 +58,11 @@ def rising_edges(time, signal, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_edges(time, signal, threshold):
+    """Times where the signal crosses the threshold downwards, linearly interpolated."""
+    return rising_edges(time, -np.asarray(signal), -threshold)
+
+
 def sample_word(time, bits, at, threshold):
     """Word formed from bit waveforms (MSB first) at one instant."""
     word = 0
@@ -83,17 +88,36 @@ def decode_words(time, signals, vdd, delay):
     return words
 
 
+def line_fit(ideal, values):
+    """Least-squares gain and offset of values against ideal codes, and what they leave."""
+    gain, offset = np.polyfit(ideal, values, 1)
+    if gain <= 0:
+        raise RecordError(f"codes fall as the input rises (gain {gain:.3f}): bit order or sign is wrong")
+    errors = values - (gain * ideal + offset)
+    return float(np.max(np.abs(errors))), errors, float(gain), float(offset)
+
+
+def checked_pairs(inputs, values):
+    inputs = np.asarray(inputs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != values.shape or len(values) < 3:
+        raise RecordError(f"need at least three codes with their inputs, got {values.size} and {inputs.size}")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(values))):
+        raise RecordError("codes or inputs are not finite")
+    return inputs, values
+
+
 def best_fit_error(inputs, codes, vdd):
     """Worst code error after a least-squares gain and offset against the ideal transfer.
     Returns (worst absolute error in LSB, errors, gain, offset)."""
-    inputs = np.asarray(inputs, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if len(inputs) != len(codes) or len(codes) < 3:
-        raise RecordError(f"need at least three codes with their inputs, got {len(codes)} and {len(inputs)}")
+    inputs, codes = checked_pairs(inputs, codes)
     # Code k covers inputs from k to k+1 of the ideal scale, so its centre is k + 0.5
-    ideal = ideal_code(inputs, vdd) - 0.5
-    gain, offset = np.polyfit(ideal, codes, 1)
-    if gain <= 0:
-        raise RecordError(f"codes fall as the input rises (gain {gain:.3f}): bit order or sign is wrong")
-    errors = codes - (gain * ideal + offset)
-    return float(np.max(np.abs(errors))), errors, float(gain), float(offset)
+    return line_fit(ideal_code(inputs, vdd) - 0.5, codes)
+
+
+def best_fit_fraction(inputs, fractions, vdd):
+    """Worst error of fractional codes after a least-squares gain and offset against the
+    ideal transfer, where code k + f stands for the input at k + f of the ideal scale.
+    Returns (worst absolute error in LSB, errors, gain, offset)."""
+    inputs, fractions = checked_pairs(inputs, fractions)
+    return line_fit(ideal_code(inputs, vdd), fractions)

@@ -1,16 +1,20 @@
 # ---------------------------------------------------------------------------
 # decks.py  deck parts shared by the converter benches
 # ---------------------------------------------------------------------------
+import math
 import os
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 from pecsar import codes, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Held inputs at code centres, 10% to 90% of the range, two beside mid-scale
-HELD_CODES = [103, 245, 380, 511, 512, 648, 790, 921]
+# Held inputs at code centres, 3% to 97% of the range, two beside mid-scale.
+# The ends reach the peaks of the model's -0.5 dBFS sine (94% of full scale).
+HELD_CODES = [31, 189, 350, 511, 512, 674, 835, 993]
 COMMON_MODE = 0.9
 SOURCE_OHMS = 1000
 EDGE_TIME = 1e-9
@@ -117,16 +121,26 @@ def held_inputs(first_code, moves, vdd):
     return input_points(start, [(time, codes.centre_input(code, vdd)) for time, code in moves])
 
 
+def sine_sources(amplitude, frequency, phase):
+    """VINP and VINN sources of a differential sine of peak amplitude about the common mode,
+    at phase (rad) at time 0."""
+    degrees = math.degrees(phase) % 360
+    return (f"sin({COMMON_MODE} {amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})",
+            f"sin({COMMON_MODE} {-amplitude / 2:.12g} {frequency:.12g} 0 0 {degrees:.12g})")
+
+
 def source_lines(vdd, vinp, vinn):
-    """Supplies and the inputs through the source resistance."""
+    """Supplies and the inputs through the source resistance. An input is a list of
+    PWL points or a source specification."""
+    vinp, vinn = (v if isinstance(v, str) else f"pwl({pwl(v)})" for v in (vinp, vinn))
     return [
         "* Supplies: VDD feeds the converter alone",
         f"vvdd vdd 0 {vdd}",
         f"vclk vclk 0 {vdd}",
         "",
         "* Inputs through the source resistance",
-        f"vinp inp_src 0 pwl({pwl(vinp)})",
-        f"vinn inn_src 0 pwl({pwl(vinn)})",
+        f"vinp inp_src 0 {vinp}",
+        f"vinn inn_src 0 {vinn}",
         f"rsrcp inp_src vinp {SOURCE_OHMS}",
         f"rsrcn inn_src vinn {SOURCE_OHMS}",
         "",
@@ -266,3 +280,36 @@ def simulate(work, name, note=""):
     except ngspice.SimulationError as error:
         sys.exit(f"{name} bench: {error}")
     print(f"ngspice CPU time {cpu:.1f} s, {note}log in {name}.log")
+
+
+class Background:
+    """An ngspice run started in its own folder, collected later with its own CPU time.
+    Its output goes to a log file, so that a full pipe never stalls it."""
+
+    def __init__(self, work, name):
+        self.work, self.name = Path(work), name
+        self.log = self.work / f"{name}.log"
+        self.started = time.monotonic()
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.work,
+                                            stdout=log, stderr=subprocess.STDOUT)
+
+    def stop(self):
+        if self.process.returncode is None:
+            self.process.kill()
+            self.process.wait()
+
+    def collect(self):
+        """Wait for the run and return its CPU and wall time in s; raises SimulationError."""
+        # wait4 reads this child's own usage, where RUSAGE_CHILDREN would also count
+        # every other run that finished meanwhile
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - self.started
+        text = self.log.read_text(errors="replace")
+        if self.process.returncode != 0:
+            raise ngspice.SimulationError(f"ngspice exited with {self.process.returncode} on "
+                                          f"{self.name}.sp, see {self.log}")
+        if ngspice.failed(text, ""):
+            raise ngspice.SimulationError(f"ngspice reported an error on {self.name}.sp, see {self.log}")
+        return usage.ru_utime, wall

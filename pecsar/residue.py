@@ -115,3 +115,71 @@ def worst_by_code(errors):
     errors = np.asarray(errors)
     index = np.argmax(np.abs(errors), axis=1)
     return errors[np.arange(len(errors)), index]
+
+
+# ---------------------------------------------------------------------------
+# Top plates of the whole converter
+# ---------------------------------------------------------------------------
+def conversion_decisions(starts, period):
+    """Times at which CMPCLK should rise in conversions whose step 0 begins at each of starts,
+    steps 3 to 12 a row. CMPCLK rises with the falling clock in the middle of each step."""
+    starts = np.asarray(starts, dtype=float)
+    steps = np.arange(SAMPLE_STEP, STEPS)
+    return starts[:, None] + steps[None, :] * period + period / 2
+
+
+def sampling_instants(time, se, vdd, expected, period):
+    """Falling SE crossings of half VDD, one a conversion, checked against the scheduled holds."""
+    edges = codes.falling_edges(time, se, vdd / 2)
+    expected = np.asarray(expected, dtype=float)
+    if len(edges) != len(expected):
+        raise RecordError(f"{len(edges)} holds read, {len(expected)} expected")
+    late = np.abs(edges - expected)
+    if np.max(late) > period / 8:
+        worst = int(np.argmax(late))
+        raise RecordError(f"hold {worst} at {edges[worst] * 1e9:.1f} ns, "
+                          f"scheduled at {expected[worst] * 1e9:.1f} ns")
+    return edges
+
+
+def readings(time, difference, instants):
+    """Differential top-plate voltage at each instant, which must lie within the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < time[0] or instants.max() > time[-1]:
+        raise RecordError("a reading instant lies outside the record")
+    values = np.interp(instants, time, difference)
+    if not np.all(np.isfinite(values)):
+        raise RecordError("top-plate readings are not finite")
+    return values
+
+
+def top_plate_error(measured, predicted, unit):
+    """Worst |measured - predicted| over unit, and every difference over unit with its sign."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.size == 0:
+        raise RecordError(f"{measured.size} readings against {predicted.size} predictions")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise RecordError("readings or predictions are not finite")
+    if not unit > 0:
+        raise RecordError(f"top-plate LSB of {unit} V")
+    errors = (measured - predicted) / unit
+    return float(np.max(np.abs(errors))), errors
+
+
+def fractional_codes(words, last, bit0_weight, unit):
+    """Codes extended by the residue left after bit 0.
+
+    last is the top plate before the bit-0 decision, with bit 0 on the plates. A kept bit
+    leaves that residue, a cleared one raises it by the bit-0 weight, and the residue over
+    the top-plate LSB is the fraction of the code."""
+    words = np.asarray(words)
+    last = np.asarray(last, dtype=float)
+    if words.shape != last.shape or words.size == 0:
+        raise RecordError(f"{words.size} codes against {last.size} residues")
+    if not np.all(np.isfinite(last)):
+        raise RecordError("residues are not finite")
+    if not (bit0_weight > 0 and unit > 0):
+        raise RecordError(f"bit-0 weight {bit0_weight} V and top-plate LSB {unit} V must be positive")
+    kept = words & 1
+    return words + (last + (1 - kept) * bit0_weight) / unit

@@ -173,10 +173,18 @@ def test_power_is_left_out_of_co_simulated_runs():
     assert figures["code_error_lsb"] < 1e-6
 
 
-@pytest.mark.parametrize("corner, spd, whole", [("tt", "1", True), ("tt", "0", False),
+@pytest.mark.parametrize("setting, whole", [(None, False), ("0", False), ("1", True)])
+def test_every_transistor_only_when_asked(setting, whole):
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_SPD": "1"}
+    if setting is not None:
+        env[adc_bench.EVERY_TRANSISTOR] = setting
+    assert adc_bench.whole_transistors(env) is whole
+
+
+@pytest.mark.parametrize("corner, spd, extra", [("tt", "1", True), ("tt", "0", False),
                                                 ("ss_cold", "1", False), ("ff_hot", "0", False)])
-def test_only_the_tt_fast_run_keeps_every_transistor(corner, spd, whole):
-    assert adc_bench.whole_transistors({"SIGNOFF_CORNER": corner, "SIGNOFF_SPD": spd}) is whole
+def test_sine_and_power_runs_only_at_tt_fast(corner, spd, extra):
+    assert adc_bench.typical_fast({"SIGNOFF_CORNER": corner, "SIGNOFF_SPD": spd}) is extra
 
 
 def test_missing_co_simulated_sequencer_fails(tmp_path, monkeypatch):
