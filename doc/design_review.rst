@@ -12,10 +12,14 @@ pecsar design review
 The plan was reviewed against the specification by working concrete cases
 through it. The table gives each finding with its failing case, its severity,
 the fix taken into the design, and the bench, row or test that covers it.
-Findings 12 to 14 came from a second reading of the plan, and findings 15
+Findings 12 to 14 came from a second reading of the plan, findings 15
 to 21 from the review of the first whole converter, which simulated
 it again with other options and ran the switches, arrays and comparator on
-the ideal SAR path of the held codes.
+the ideal SAR path of the held codes. Findings 22 to 28 came from the review
+of the first complete release, which simulated the sampling switch alone at
+every corner with inputs from 0.05 to 1.8 V and altered copies of the model,
+and findings 29 and 30 from the review of the plan for the device ratings,
+the drawn sampling network and the offset calibration.
 
 .. list-table::
    :header-rows: 1
@@ -209,4 +213,80 @@ the ideal SAR path of the held codes.
        the input pair is a common-centroid quad with dummies
      - comparator_offset with 30 samples at every corner on the extracted
        core; a gradient is not simulated
-
+   * - 22
+     - At turn-off with a 1.8 V input the bootstrap cascode XM8 takes 2.36 V
+       drain to source at tt and 2.45 V at ss, 1.89 V and -40 C, above the
+       1.95 V where the 1.8 V models hold, for 0.07 to 0.17 ns a sample
+     - serious
+     - XM8 is a thick-oxide nfet_g5v0d10v5 held to its own rating
+     - The sample_switch bench saves the nodes of every switch device and
+       holds the rows switch_stress_lv, switch_stress_thick and
+       switch_forward_bias at every corner
+   * - 23
+     - At every turn-on BOTTOM and DRIVE fall to -0.44 to -0.56 V, which
+       forward-biases their n+ junctions, and XM3, XM5 and XM7 see 2.24 to
+       2.45 V for up to 3.5 ns, because SEB releases XM1 before XM4 lifts
+       GATE
+     - serious
+     - XM1 has its own phase inside the switch, released late at turn-on and
+       applied at once at turn-off
+     - switch_forward_bias and switch_stress_lv at every corner
+   * - 24
+     - The held inputs spanned 10% to 90% of the range while the model's sine
+       reaches 94%, and the sample_switch bench turned off no input above
+       1.3 V, so findings 22 and 23 passed sign-off
+     - serious
+     - The stress rows, and held inputs at about 3% and 97% of the range
+     - The stress rows, the conversion rows and the residue rows on the new
+       held codes
+   * - 25
+     - The model's agreement row compares whole codes, so an MSB weight or a
+       comparator offset off by 0.9 LSB, a gain off by 0.3% or the residue
+       scaled by -10 all pass it
+     - serious
+     - The top-plate voltage before each of the 80 decisions of the
+       held-input run is compared with the model's prediction on the same
+       bit path
+     - The row top_plate_model_lsb (0.1 LSB) at every corner and mode
+   * - 26
+     - The held-input code error mostly measures quantisation. A perfectly
+       linear converter scores the published figures, and a missing code at
+       mid-scale scores 0.503 LSB and passes
+     - serious
+     - A fractional code for each held input from the residue left after the
+       last decision
+     - The row fractional_code_error_lsb (0.25 LSB) at every corner and mode
+   * - 27
+     - 16 of 24 altered copies of the model and its benches passed every
+       test, among them kT/C halved or taken in Celsius, the comparator noise
+       doubled, the residue's sign flipped and the 99th percentile replaced
+       by the median
+     - serious
+     - Known-answer pytest cases for each term, tight enough for a factor of
+       two or a flipped sign
+     - The model's pytest cases
+   * - 28
+     - The residue e(v) had no constant term and was fitted to five single
+       reads up to 0.8 VDD while the sine reaches 0.94, and the MSB read from
+       one array at a time was 0.053 LSB short
+     - minor
+     - More levels up to the sine's peak, a constant term, and the MSB read
+       with both arrays toggled together
+     - The model bench's printed fit, and top_plate_model_lsb
+   * - 29
+     - XM8 conducts only once CLAMP is a threshold below VDD while GATE still
+       holds VIN + Vboot, so no sequencing of a 1.8 V device there stays
+       within 1.95 V above mid-range inputs. The worst case, ss at 1.89 V and
+       -40 C, is on none of the three corners
+     - serious
+     - The thick-oxide cascode of finding 22
+     - The three stress rows again at ss, 1.89 V and -40 C
+   * - 30
+     - Held inputs leave the model's tracking lag, settling and noise terms at
+       zero, so a time constant off by a factor of two passes both top-plate
+       rows. The lag alone is about 11 LSB for the near-Nyquist sine at tt
+     - serious
+     - One co-simulated adc run at tt in fast mode samples eight points of the
+       model's -0.5 dBFS near-Nyquist sine and compares the sampled top
+       plates with the model's, lag included
+     - The row top_plate_sine_lsb (0.25 LSB) at tt in fast mode

@@ -45,8 +45,33 @@ the fix are given briefly, and an open failure says so.
      - At turn-off the cascode XM8 saw 2.32 V for about 0.1 ns at ss_cold,
        because its source fell ahead of its gate.
      - XM8 widened to 2 um and XM9 narrowed to 0.42 um, giving 2.0 V and a
-       0.24 ns turn-off. Still open: the peak is above the 1.8 V rating, and
-       a lower peak doubled the turn-off delay.
+       0.24 ns turn-off. That left the peak above the rating, and it was
+       fixed with the thick-oxide cascode of the next entry.
+   * - pecsar_sample_switch
+     - With inputs up to the top of the range, XM8 took 2.36 V drain to
+       source at turn-off at tt and 2.45 V at ss, 1.89 V and -40 C. At every
+       turn-on BOTTOM and DRIVE fell to -0.44 to -0.56 V, forward-biasing
+       their n+ junctions, and XM3, XM5 and XM7 saw 2.24 to 2.45 V for up to
+       3.5 ns, because SEB released BOTTOM before XM4 had lifted GATE. The
+       sample_switch bench had turned off no input above 1.3 V, and it saved
+       the nodes of XM8 alone.
+     - XM8 became a thick-oxide nfet_g5v0d10v5 (W 4, L 0.5). XM11 holds
+       BOTTOM at ground for about 1.6 ns after SE rises (tt), from a delayed
+       copy of SEB inside the cell, while XM5 and XM12 pull DRIVE down and
+       XM4 lifts GATE to VDD; XM7 is driven from CLAMP. The bench now turns
+       the switch on and off at both ends of the range, saves every device's
+       nodes at a 10 ps step and prints the three stress figures. In the
+       sample_switch runs of 2026-12-24 the worst 1.8 V figure is 1.942 V
+       (XM7 VGD at ss, 1.89 V, -40 C), the thick-oxide figure 3.51 V and the
+       largest forward bias 0.218 V (ff_hot).
+   * - pecsar_sample_switch
+     - With the release fixed, the turn-off at ss, 1.89 V and -40 C still
+       took XM3 to 1.99 V VGS under the sharp SE and SEB edges of the
+       sequencer's drivers, and XM7 to 1.97 V VGD as CLAMP fell.
+     - About 25 fF on SE and on SEB and about 18 fF on CLAMP, inside the
+       cell, which keep both at 1.942 V or less. Taking out the SE and SEB
+       capacitors gave 1.99 V, and taking out the CLAMP capacitor 1.97 V
+       (sample_switch runs of 2026-12-24 at that crossing).
    * - pecsar_sample_switch
      - At 1.71 V and 85 C the body effect raised the resistance change over
        the input to 120.7 Ohm at W 5 (ss) and 113.3 Ohm (ff), above the
@@ -372,6 +397,46 @@ area nor the array size was changed.
      - The committed layout picture still showed the core before the tail
        was widened, 1.5 um longer than the drawn core.
      - Drawn again from the current layout with ``make layout-png``.
+   * - model bench, switch run
+     - The switch run stopped on an unknown subcircuit,
+       sky130_fd_sc_hd__buf_4, once the sample_switch bench drove its
+       stress instance through buf_4 and inv_4, because the model bench
+       listed the standard cells of that deck by hand.
+     - The model bench takes the standard cells from the deck that it runs.
+   * - model bench, residue fit
+     - A cubic e(v) with a constant term still misfit the top-plate residue
+       by 0.141 mV at tt. The reads jump by about 0.29 mV between -0.36 V and
+       +0.36 V, where the MSB is cleared on one side and kept on the other.
+       Toggling both arrays together read the MSB 499.047 LSB, the same as
+       the sum of the one-sided toggles to 0.0001 LSB, so the shortfall is
+       not the common-mode shift of a one-sided toggle.
+     - The fit gains a step on every read whose code clears the preset MSB,
+       which is added to the MSB weight of the model (+0.080 LSB at tt,
+       +0.099 LSB at ss_cold). The worst misfit falls to 0.033 mV at tt and
+       0.036 mV at ss_cold (model bench runs of 2026-12-24).
+   * - adc bench, sine points
+     - The sampled top plates of the eight near-Nyquist sine points differed
+       from the model's by 1.51 LSB at tt, against 0.25, while the model's
+       tracking lag alone was 5.6 LSB there. The model took the hold at the
+       SE fall, and the ramps below show the switches holding their inputs
+       about 1.8 ns after it.
+     - The model bench ramps each input through five levels in both
+       directions on the converter and fits that hold delay as a quadratic
+       in the input, less the tracking lag (1.76 ns at mid-range, 0.11 ns
+       worst misfit at tt); the model adds it to the lag. The sine row gave
+       0.150 LSB at tt in fast mode (adc bench run of 2026-12-24).
+   * - adc bench, held inputs at the ends
+     - With held inputs at 3% and 97% of the range, the top plates before
+       the decisions differed from the model's by 0.101 LSB at ss_cold,
+       against 0.1, largest before bit 9. The residue e(v) is read with the
+       plates moved back near the common mode, while the first decisions see
+       the plates near their sampled level, where their nonlinear charge
+       differs.
+     - The model bench fits that plate charge h(x) from the sampled windows
+       against the residue reads, as x^2 and x^3 terms (0.10 LSB at the top
+       of the range at tt), and the model takes it off the sampled level and
+       returns it as the plates move. The row gave 0.013 LSB at tt and
+       0.012 LSB at ss_cold, fast mode (adc bench runs of 2026-12-24).
    * - logic/flow/config.mk
      - The flow read the first number after -period in the SDC (100, in ns)
        as ps for its synthesis target.

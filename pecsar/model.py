@@ -40,6 +40,8 @@ class Parameters:
     settling_tau: float = 0.0       # s, DAC time constant
     settle_time: float = 0.0        # s, from the register edge to the decision
     common_mode: float = 0.9
+    hold_delay: np.ndarray = None   # s, hold past the SE fall, coefficients of 1, v - VCM, (v - VCM)^2
+    plate_charge: np.ndarray = None  # V, h(x) of the differential top plate x, coefficients of 1, x, x^2, x^3
 
     @property
     def weights(self):
@@ -98,6 +100,21 @@ def tracking_tau(params, level):
     return (params.source_ohms + ohms) * params.top_capacitance
 
 
+def hold_delay(params, level):
+    """Delay d(v) of the effective hold past the SE fall on one side at its input level."""
+    if params.hold_delay is None:
+        return np.zeros_like(level)
+    return np.polynomial.polynomial.polyval(level - params.common_mode, params.hold_delay)
+
+
+def plate_charge(params, top):
+    """Nonlinear charge h(x) of the top plates at the differential voltage x, in volts of
+    the linear top capacitance."""
+    if params.plate_charge is None:
+        return np.zeros_like(top)
+    return np.polynomial.polynomial.polyval(top, params.plate_charge)
+
+
 def ktc_rms(params):
     """Differential kT/C noise of the two top plates, sqrt(2 kT / Ctop)."""
     if params.top_capacitance <= 0:
@@ -108,19 +125,26 @@ def ktc_rms(params):
 def sampled(params, vinp, vinn, slope_p=0.0, slope_n=0.0, rng=None):
     """Differential top-plate voltage after the hold, with the MSB preset on the plates.
 
-    Each side lags its input by tau(v) dv/dt while tracking, the hold gives
-    g (vp - vn) + o plus the residue e(v) of the top-plate parasitic, and kT/C adds
-    sqrt(2 kT / Ctop) of differential noise. e(v) is that of the nominal circuit, so
-    the part of the residue that mismatch of the switches, arrays and comparator adds
-    is left out of every array draw."""
+    Each side lags its input by tau(v) dv/dt while tracking and is held d(v) after the
+    SE fall, so it samples v - (tau(v) + d(v)) dv/dt. The hold gives g (vp - vn) + o
+    plus the residue e(v) read with the plates back near the common mode, less the
+    plates' own nonlinear charge h(g v) that the conversion has not yet moved them
+    out of. kT/C adds sqrt(2 kT / Ctop) of differential noise. e(v) and h are those of
+    the nominal circuit, so the part that mismatch of the switches, arrays and
+    comparator adds is left out of every array draw."""
     vinp = np.asarray(vinp, dtype=float)
     vinn = np.asarray(vinn, dtype=float)
+    lag_p = hold_delay(params, vinp)
+    lag_n = hold_delay(params, vinn)
     if params.switch_ohms is not None:
-        vinp = vinp - tracking_tau(params, vinp) * slope_p
-        vinn = vinn - tracking_tau(params, vinn) * slope_n
+        lag_p = lag_p + tracking_tau(params, vinp)
+        lag_n = lag_n + tracking_tau(params, vinn)
+    vinp = vinp - lag_p * slope_p
+    vinn = vinn - lag_n * slope_n
     vdiff = vinp - vinn
     residue = np.polynomial.polynomial.polyval(vdiff, params.residue)
-    top = params.sampling_gain * vdiff + params.sampling_offset + residue
+    linear = params.sampling_gain * vdiff
+    top = linear + params.sampling_offset + residue - plate_charge(params, linear)
     if rng is not None and params.top_capacitance > 0:
         top = top + ktc_rms(params) * rng.standard_normal(top.shape)
     return top
@@ -133,19 +157,20 @@ def convert(params, top, rng=None):
     """Codes of sampled top-plate voltages.
 
     Bit k is tested with the decided bits and bit k on the bottom plates,
-    v = v_s - sum_j (b_j - p_j) w_j, and kept when v plus the comparator noise
-    exceeds its offset. The last move settles as e^(-t/tau), so the decision
-    sees v + dv e^(-t/tau) of a move dv."""
+    v = v_s - m - h(v_s - m) + h(v_s) with m = sum_j (b_j - p_j) w_j, and kept when v
+    plus the comparator noise exceeds its offset. The last move settles as e^(-t/tau),
+    so the decision sees v + dv e^(-t/tau) of a move dv."""
     top = np.atleast_1d(np.asarray(top, dtype=float))
     weights = params.weights
     preset = np.array([(PRESET >> bit) & 1 for bit in range(BITS - 1, -1, -1)], dtype=float)
     bits = np.tile(preset, (len(top), 1))
     unsettled = math.exp(-params.settle_time / params.settling_tau) if params.settling_tau > 0 else 0.0
+    charge = plate_charge(params, top)
     dac = np.zeros_like(top)
     for index in range(BITS):
         bits[:, index] = 1.0
         moved = (bits - preset) @ weights
-        seen = top - moved + (moved - dac) * unsettled
+        seen = top - moved - plate_charge(params, top - moved) + charge + (moved - dac) * unsettled
         if rng is not None and params.comparator_noise > 0:
             seen = seen + params.comparator_noise * rng.standard_normal(top.shape)
         keep = seen > params.comparator_offset
@@ -159,7 +184,8 @@ def decision_voltages(params, top, code):
     that ended in code, bit 9 first, without comparator offset and noise.
 
     Before bit k is decided the plates hold the bits of code above k, bit k set and
-    the bits below k cleared, v = v_s - sum_j (b_j - p_j) w_j + (v_moved - v_last) e^(-t/tau)."""
+    the bits below k cleared, v = v_s - m - h(v_s - m) + h(v_s) + (m - m_last) e^(-t/tau)
+    with m = sum_j (b_j - p_j) w_j."""
     top = np.atleast_1d(np.asarray(top, dtype=float))
     code = np.atleast_1d(np.asarray(code, dtype=int))
     if top.shape != code.shape:
@@ -169,12 +195,13 @@ def decision_voltages(params, top, code):
     shifts = np.arange(BITS - 1, -1, -1)
     preset = (PRESET >> shifts) & 1
     unsettled = math.exp(-params.settle_time / params.settling_tau) if params.settling_tau > 0 else 0.0
+    charge = plate_charge(params, top)
     voltages = np.zeros((len(top), BITS))
     dac = np.zeros_like(top)
     for index, bit in enumerate(shifts):
         tested = (code >> (bit + 1) << (bit + 1)) | (1 << bit)
         moved = (((tested[:, None] >> shifts) & 1) - preset) @ params.weights
-        voltages[:, index] = top - moved + (moved - dac) * unsettled
+        voltages[:, index] = top - moved - plate_charge(params, top - moved) + charge + (moved - dac) * unsettled
         dac = moved
     return voltages
 

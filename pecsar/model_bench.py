@@ -38,6 +38,7 @@ RESIDUE_LEVELS = [-0.95, -0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8, 0.95]
 # end within a few LSB of zero as they do at the last decisions.
 READ_ATTENUATION = 0.975
 RESIDUE_DEGREE = 3
+PLATE_CHARGE_POWERS = (2, 3)
 
 SWITCH_LEVELS = [0.1, 0.5, 0.9, 1.3, 1.7]
 PRESET = model.PRESET
@@ -242,6 +243,7 @@ def weights_from_record(time, difference, vdd, period, reads):
         cleared.append(float(preset[0] - bits[0]))
     coefficients, msb_step, misfit = residue_fit(residue_levels, residues, cleared)
     fitted = np.polynomial.polynomial.polyval(residue_levels, coefficients) + msb_step * np.array(cleared)
+    charge, charge_misfit = plate_charge_fit(levels, values, gain, offset, coefficients)
 
     # The MSB moves the plates from the sampled level in a conversion and from mid-scale
     # in its toggle, so its weight in a conversion is the toggle's plus the fitted step.
@@ -256,6 +258,7 @@ def weights_from_record(time, difference, vdd, period, reads):
         "sampling_gain": float(gain), "sampling_offset": float(offset),
         "residue": coefficients, "residue_points": list(zip(residue_levels, residues)),
         "residue_fitted": fitted, "residue_misfit": misfit,
+        "plate_charge": charge, "plate_charge_misfit": charge_misfit,
         "settling_tau": tau, "msb_settle_ns": settle_ns,
         "settle_time": period / 2 - decks.CLOCK_TO_Q,
     }
@@ -278,6 +281,28 @@ def residue_fit(levels, residues, cleared, degree=RESIDUE_DEGREE):
     return solution[:-1], float(solution[-1]), float(np.max(np.abs(misfit)))
 
 
+def plate_charge_fit(levels, sampled, gain, offset, residue, powers=PLATE_CHARGE_POWERS):
+    """Nonlinear charge h(x) of the top plates from the sampled windows.
+
+    A sampled window is read at the first decision with the plates at their sampled
+    level x = g v, while e(v) was read with the plates moved back near the common mode,
+    so e(v) = e_s(v) + h(g v) and each window gives h(g v) = e(v) - (v_s - g v - o).
+    The weights are read near zero, so h has no constant or linear term. Returns the
+    coefficients of 1, x, x^2 and x^3 and the worst misfit in V."""
+    levels, sampled = (np.asarray(x, dtype=float) for x in (levels, sampled))
+    if levels.shape != sampled.shape or len(levels) < len(powers) + 2:
+        raise RecordError(f"{len(sampled)} sampled windows cannot give a plate charge of {len(powers)} terms")
+    if not np.all(np.isfinite(sampled)):
+        raise RecordError("the sampled windows are not finite")
+    plate = gain * levels
+    charge = np.polynomial.polynomial.polyval(levels, residue) - (sampled - plate - offset)
+    basis = np.column_stack([plate ** power for power in powers])
+    solution, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    coefficients = np.zeros(max(powers) + 1)
+    coefficients[list(powers)] = solution
+    return coefficients, float(np.max(np.abs(charge - basis @ solution)))
+
+
 def settle_time(time, difference, row, period, step, vdd):
     """Time from the register edge until the move stays within 0.25 LSB of its value at the
     decision, and the time constant that gives, tau = t / ln(|dv| / 0.25 LSB)."""
@@ -290,6 +315,142 @@ def settle_time(time, difference, row, period, step, vdd):
     last = time[window][np.nonzero(outside)[0][-1]]
     settle = last - edge
     return settle * 1e9, settle / math.log(abs(step) / (0.25 * 2 * vdd / codes.FULL_CODE))
+
+
+# ---------------------------------------------------------------------------
+# Hold instant on input ramps
+# ---------------------------------------------------------------------------
+# Differential levels of the ramp windows as fractions of VDD, out to those of
+# the model's sine points (0.67 of full scale). One side ramps at
+# a time through each level in both directions while the other is held.
+APERTURE_LEVELS = [-0.65, -0.325, 0.0, 0.325, 0.65]
+APERTURE_DEGREE = 2
+APERTURE_PERIOD = 100e-9
+APERTURE_LEAD = 180e-9      # ramp start before the scheduled hold
+APERTURE_TAIL = 10e-9       # ramp end after the read
+
+
+def sine_point_slope(params):
+    """Single-ended slope of the model's -0.5 dBFS near-Nyquist sine at 45 degrees in fast mode."""
+    rate = 1.0 / (model.STEPS * APERTURE_PERIOD)
+    frequency = SINE_CYCLES * rate / SINE_SAMPLES
+    amplitude = params.full_scale * 10 ** (SINE_DBFS / 20)
+    return amplitude * 2 * np.pi * frequency * math.cos(math.pi / 4) / 2
+
+
+def aperture_schedule(vdd, slope):
+    """Register rows, single-ended input points of both sides and the windows to read.
+
+    Every level has one held window and four ramp windows (P up, P down, N up, N down).
+    A window samples for two rows and is read in the row after its hold, 50 ns after
+    it as in a conversion. Each ramp passes the held level at the scheduled hold."""
+    period = APERTURE_PERIOD
+    rows = [(0, 0, PRESET, PRESET)]
+    points = {"p": [(0.0, decks.COMMON_MODE)], "n": [(0.0, decks.COMMON_MODE)]}
+    windows = []
+
+    def move(side, time, value):
+        points[side] += [(time, points[side][-1][1]), (time + 2e-9, value)]
+
+    for fraction in APERTURE_LEVELS:
+        level = fraction * vdd
+        held = {"p": decks.COMMON_MODE + level / 2, "n": decks.COMMON_MODE - level / 2}
+        for side, direction in ((None, 0), ("p", 1), ("p", -1), ("n", 1), ("n", -1)):
+            first = len(rows)
+            rows += [(1, 0, PRESET, PRESET), (1, 0, PRESET, PRESET), (0, 0, PRESET, PRESET),
+                     (0, 0, PRESET, PRESET)]
+            hold = period / 2 + (first + 1) * period + decks.CLOCK_TO_Q
+            start = hold - APERTURE_LEAD
+            for name in ("p", "n"):
+                if name == side:
+                    move(name, start - 2e-9, held[name] - direction * slope * APERTURE_LEAD)
+                    stop = (first + 2) * period + APERTURE_TAIL
+                    points[name].append((stop, held[name] + direction * slope * (stop - hold)))
+                elif points[name][-1][1] != held[name]:
+                    move(name, start - 2e-9, held[name])
+            windows.append({"row": first + 2, "side": side, "direction": direction,
+                            "level": level, "held": held, "hold": hold})
+    rows.append((0, 0, PRESET, PRESET))
+    return rows, points, windows
+
+
+def aperture_run(env, work, slope):
+    """Top plates and SE of the ramp windows on the converter with the stand-in sequencer."""
+    vdd = float(env["SIGNOFF_VDD"])
+    netlist = work / "cells_without_sequencer.spice"
+    netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
+    decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
+    rows, points, windows = aperture_schedule(vdd, slope)
+    stop = (len(rows) - 1) * APERTURE_PERIOD
+    saves = ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.SE)"]
+    text = decks.stand_in_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), "pecsar hold instant on input ramps",
+                               points["p"], points["n"], rows, APERTURE_PERIOD, stop, saves)
+    (work / "aperture.sp").write_text(text)
+    (work / "waves.dat").unlink(missing_ok=True)
+    simulate(work, "aperture")
+    time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN", "SE"])
+    return aperture_lags(time, signals, vdd, points, windows)
+
+
+def aperture_lags(time, signals, vdd, points, windows):
+    """Lag of each ramp window's sampled top plate behind its held window, in s.
+
+    The held read is moved by the input's own offset at the SE fall (a ramp that
+    crosses its level before or after it), so that what is left is the lag of the
+    sampled value, lag = -(v_ramp - v_held - g dv) / (g dv/dt) on the P side and the
+    negative of that on the N side. Returns rows (side, single-ended level, slope, lag)."""
+    missing = [name for name in ("TOPP", "TOPN", "SE") if name not in signals]
+    if missing:
+        raise RecordError(f"missing waveforms: {', '.join(missing)}")
+    difference = signals["TOPP"] - signals["TOPN"]
+    falls = codes.falling_edges(time, signals["SE"], vdd / 2)
+    if len(falls) != len(windows):
+        raise RecordError(f"{len(falls)} holds read, {len(windows)} expected")
+    late = np.abs(falls - np.array([w["hold"] for w in windows]))
+    if np.max(late) > APERTURE_PERIOD / 8:
+        raise RecordError(f"a hold falls {np.max(late) * 1e9:.1f} ns from its schedule")
+    reads = [read_at(time, difference, w["row"], APERTURE_PERIOD) for w in windows]
+    held = {w["level"]: value for w, value in zip(windows, reads) if w["side"] is None}
+    levels = sorted(held)
+    if len(levels) < 2:
+        raise RecordError("the ramp run needs held windows at two levels at least")
+    gain = float(np.polyfit(levels, [held[level] for level in levels], 1)[0])
+    lags = []
+    for window, value, fall in zip(windows, reads, falls):
+        side = window["side"]
+        if side is None:
+            continue
+        if window["level"] not in held:
+            raise RecordError(f"no held window at {window['level']:+.3f} V")
+        course = np.array(points[side])
+        at_fall = float(np.interp(fall, course[:, 0], course[:, 1]))
+        slope = float(np.interp(fall + 1e-9, course[:, 0], course[:, 1]) - at_fall) / 1e-9
+        if slope == 0:
+            raise RecordError(f"the {side.upper()} input does not move at the hold of {fall * 1e9:.1f} ns")
+        sign = 1.0 if side == "p" else -1.0
+        shift = sign * (at_fall - window["held"][side])
+        lag = -sign * (value - held[window["level"]] - gain * shift) / (gain * slope)
+        lags.append((side, window["held"][side], slope, lag))
+    return lags
+
+
+def aperture_fit(lags, tau, degree=APERTURE_DEGREE):
+    """Hold delay past the SE fall, d(v) as a polynomial in v - VCM of the single-ended
+    input, from the ramp lags less the tracking lag tau(v). Rising and falling ramps
+    share the fit, and their difference shows in the misfit. Returns the coefficients,
+    constant first, and the worst misfit in s."""
+    table = np.array([(level, slope, lag) for _, level, slope, lag in lags], dtype=float)
+    if table.ndim != 2 or len(table) < degree + 3:
+        raise RecordError(f"{len(table)} ramp lags cannot give a hold delay of degree {degree}")
+    if not np.all(np.isfinite(table)):
+        raise RecordError("the ramp lags are not finite")
+    level, slope, lag = table.T
+    if not (np.any(slope > 0) and np.any(slope < 0)) or len(np.unique(level)) < degree + 2:
+        raise RecordError("the ramps need both directions and more levels than the fit's terms")
+    delay = lag - tau(level)
+    coefficients = np.polynomial.polynomial.polyfit(level - decks.COMMON_MODE, delay, degree)
+    misfit = delay - np.polynomial.polynomial.polyval(level - decks.COMMON_MODE, coefficients)
+    return coefficients, float(np.max(np.abs(misfit)))
 
 
 # ---------------------------------------------------------------------------
@@ -339,6 +500,7 @@ def corner_parameters(env, found, offset):
         comparator_offset=offset,
         settling_tau=found["settling_tau"],
         settle_time=found["settle_time"],
+        plate_charge=found["plate_charge"],
     )
 
 
@@ -366,7 +528,11 @@ def measure(env, work, full=True):
         attenuation, top = top_plate(found["weights_p"], vdd, unit)
         params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
                                source_ohms=decks.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
-        report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms)
+        lags = aperture_run(env, folder(work, "aperture"), sine_point_slope(params))
+        delay, delay_misfit = aperture_fit(lags, lambda level: model.tracking_tau(params, level))
+        params = model.replace(params, hold_delay=delay)
+        report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms,
+                      ramp_lags=lags, hold_delay_misfit=delay_misfit)
     return params, report
 
 
@@ -435,6 +601,14 @@ def report_parameters(params, report):
           + " ".join(f"{level:+.2f} V {1e3 * value:+.3f}"
                      for (level, _), value in zip(report["residue_points"], report["residue_fitted"])))
     print("residue fit coefficients of 1, v, v^2, v^3: " + " ".join(f"{c:+.4e}" for c in params.residue))
+    print("plate charge h(x) coefficients of 1, x, x^2, x^3: " + " ".join(f"{c:+.4e}" for c in params.plate_charge))
+    if "ramp_lags" in report:
+        for side, level, slope, lag in report["ramp_lags"]:
+            print(f"ramp {side.upper()} at {level:.3f} V, {slope * 1e-6:+.3f} V/us: lag {lag * 1e9:.3f} ns, "
+                  f"tracking {model.tracking_tau(params, level) * 1e9:.3f} ns, "
+                  f"hold {model.hold_delay(params, np.array(level)) * 1e9:.3f} ns")
+        print("hold delay coefficients of 1, v - VCM, (v - VCM)^2 in ns: "
+              + " ".join(f"{c * 1e9:+.4f}" for c in params.hold_delay))
     values = {
         "msb_weight_lsb": params.weights[0] / lsb,
         "msb_toggle_lsb": report["msb_toggle"] / lsb,
@@ -442,6 +616,9 @@ def report_parameters(params, report):
         "msb_step_lsb": report["msb_step"] / lsb,
         "residue_misfit_mv": report["residue_misfit"] * 1e3,
         "residue_misfit_lsb": report["residue_misfit"] / lsb,
+        "plate_charge_top_lsb": float(model.plate_charge(params, np.array(params.vdd))) / lsb,
+        "plate_charge_bottom_lsb": float(model.plate_charge(params, np.array(-params.vdd))) / lsb,
+        "plate_charge_misfit_lsb": report["plate_charge_misfit"] / lsb,
         "sampling_gain": params.sampling_gain,
         "sampling_offset_mv": params.sampling_offset * 1e3,
         "comparator_offset_mv": params.comparator_offset * 1e3,
@@ -457,6 +634,8 @@ def report_parameters(params, report):
             "comparator_noise_mv_rms": params.comparator_noise * 1e3,
             "ktc_mv_rms": model.ktc_rms(params) * 1e3,
             "switch_spread_ohm": float(np.ptp(report["switch_ohms"])),
+            "hold_delay_ns": float(model.hold_delay(params, np.array(params.common_mode))) * 1e9,
+            "hold_delay_misfit_ns": report["hold_delay_misfit"] * 1e9,
         })
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -44,7 +44,8 @@ def test_ktc_of_5pf_at_300k():
 def test_corner_temperature_is_in_kelvin(celsius, kelvin):
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": str(celsius), "SIGNOFF_SPD": "1"}
     found = {"weights_p": ideal().weights_p, "weights_n": ideal().weights_n, "sampling_gain": 1.0,
-             "sampling_offset": 0.0, "residue": np.zeros(4), "settling_tau": 1e-9, "settle_time": 50e-9}
+             "sampling_offset": 0.0, "residue": np.zeros(4), "settling_tau": 1e-9, "settle_time": 50e-9,
+             "plate_charge": np.zeros(4)}
     params = model_bench.corner_parameters(env, found, 0.0)
     assert params.temperature == pytest.approx(kelvin)
     assert params.clock_period == pytest.approx(100e-9)
@@ -255,3 +256,166 @@ def test_summary_of_unequal_records_fails():
         model_bench.summary([np.zeros(3)], [np.zeros(3), np.zeros(3)], [60.0])
     with pytest.raises(RecordError):
         model_bench.summary([], [], [])
+
+
+# ---------------------------------------------------------------------------
+# Plate charge
+# ---------------------------------------------------------------------------
+CHARGE = np.array([0.0, 0.0, 2e-5, 6e-5])
+
+
+def charge_case(misfit=0.0):
+    levels = np.array([0.0, -1.7, -1.4, -1.1, -0.7, -0.4, 0.4, 0.7, 1.1, 1.4, 1.7])
+    gain, offset = 1.01, 1e-4
+    residue = np.array([1e-5, 4e-5, -2e-5, 3e-5])
+    sampled = (gain * levels + offset + np.polynomial.polynomial.polyval(levels, residue)
+               - np.polynomial.polynomial.polyval(gain * levels, CHARGE))
+    sampled[2] += misfit
+    return levels, sampled, gain, offset, residue
+
+
+def test_plate_charge_fit_finds_its_terms():
+    found, misfit = model_bench.plate_charge_fit(*charge_case())
+    assert found == pytest.approx(CHARGE, abs=1e-10)
+    assert misfit < 1e-10
+
+
+def test_plate_charge_fit_shows_a_misfit():
+    found, misfit = model_bench.plate_charge_fit(*charge_case(0.1e-3))
+    assert 0.03e-3 < misfit < 0.1e-3
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "unequal"])
+def test_plate_charge_fit_without_enough_reads_fails(change):
+    levels, sampled, gain, offset, residue = charge_case()
+    if change == "short":
+        levels, sampled = levels[:3], sampled[:3]
+    elif change == "nan":
+        sampled[5] = np.nan
+    else:
+        sampled = sampled[:-1]
+    with pytest.raises(RecordError):
+        model_bench.plate_charge_fit(levels, sampled, gain, offset, residue)
+
+
+def test_plate_charge_acts_before_the_moves():
+    # h(x) = 1e-3 x^3 takes 3.375 mV off a 1.5 V sample, and the moves back near zero return it
+    params = ideal(plate_charge=np.array([0.0, 0.0, 0.0, 1e-3]))
+    top = model.sampled(params, 1.65, 0.15)
+    assert top == pytest.approx(1.5 - 3.375e-3, abs=1e-9)
+    code = model.convert(params, top)
+    voltages = model.decision_voltages(params, top, code)
+    assert voltages[0, 0] == pytest.approx(1.5 - 3.375e-3, abs=1e-9)
+    tested = (code[0] >> 1 << 1) | 1
+    moved = (((tested >> np.arange(model.BITS - 1, -1, -1)) & 1) - ((model.PRESET >> np.arange(model.BITS - 1, -1, -1)) & 1)) @ params.weights
+    assert voltages[0, -1] == pytest.approx(1.5 - moved, abs=5e-5)
+    plain = model.decision_voltages(ideal(), model.sampled(ideal(), 1.65, 0.15), code)
+    assert voltages[0, -1] - plain[0, -1] == pytest.approx(0.0, abs=5e-5)
+
+
+@pytest.mark.parametrize("charge", [np.array([0.0, 0.0, 1e-4, 2e-4]), np.array([0.0, 0.0, -1e-4, -2e-4])])
+def test_decision_voltages_follow_the_decisions_with_plate_charge(charge):
+    params = ideal(plate_charge=charge, residue=np.array([1e-4, 0.0, 0.0, 2e-3]))
+    inputs = np.linspace(-1.7, 1.7, 301) + 0.3 * LSB
+    top = model.sampled(params, 0.9 + inputs / 2, 0.9 - inputs / 2)
+    found = model.convert(params, top)
+    voltages = model.decision_voltages(params, top, found)
+    kept = (found[:, None] >> np.arange(model.BITS - 1, -1, -1)) & 1
+    assert np.all((voltages > 0) == (kept == 1))
+
+
+# ---------------------------------------------------------------------------
+# Hold delay
+# ---------------------------------------------------------------------------
+DELAY = np.array([1.5e-9, 0.2e-9, -0.5e-9])
+
+
+def test_hold_delay_lags_each_side():
+    # P at VCM + 0.5 V is held 1.475 ns late and N at VCM - 0.5 V 1.275 ns late
+    params = ideal(hold_delay=DELAY)
+    assert model.sampled(params, 1.4, 0.4, 1e6, -1e6) == pytest.approx(1.0 - 2.75e-3, abs=1e-9)
+    assert model.sampled(params, 1.4, 0.4, -1e6, 1e6) == pytest.approx(1.0 + 2.75e-3, abs=1e-9)
+    assert model.sampled(params, 1.4, 0.4) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_hold_delay_adds_to_the_tracking_lag():
+    params = ideal(top_capacitance=5e-12, source_ohms=1000.0, switch_levels=np.array([0.1, 1.7]),
+                   switch_ohms=np.array([100.0, 200.0]), hold_delay=np.array([1e-9]))
+    top = model.sampled(params, 1.7, 0.1, 1e6, -1e6)
+    assert top == pytest.approx(1.6 - 7e-3 - 6.5e-3)
+
+
+def ramp_lags(delay=DELAY, directions=(1, -1)):
+    def tau(level):
+        return 6e-9 + 0.2e-9 * (level - 0.9)
+    lags = []
+    for level in (0.315, 0.6, 0.9, 1.2, 1.485):
+        for side in ("p", "n"):
+            for direction in directions:
+                lag = tau(level) + np.polynomial.polynomial.polyval(level - 0.9, delay)
+                lags.append((side, level, direction * 1.4e6, lag))
+    return lags, tau
+
+
+def test_aperture_fit_finds_the_hold_delay():
+    lags, tau = ramp_lags()
+    found, misfit = model_bench.aperture_fit(lags, tau)
+    assert found == pytest.approx(DELAY, abs=1e-13)
+    assert misfit < 1e-13
+
+
+def test_aperture_fit_shows_a_misfit():
+    lags, tau = ramp_lags()
+    side, level, slope, lag = lags[3]
+    lags[3] = (side, level, slope, lag + 0.1e-9)
+    found, misfit = model_bench.aperture_fit(lags, tau)
+    assert 0.03e-9 < misfit < 0.1e-9
+
+
+@pytest.mark.parametrize("change", ["one direction", "nan", "short"])
+def test_aperture_fit_without_enough_ramps_fails(change):
+    lags, tau = ramp_lags(directions=(1,) if change == "one direction" else (1, -1))
+    if change == "nan":
+        lags[2] = (lags[2][0], lags[2][1], lags[2][2], np.nan)
+    elif change == "short":
+        lags = lags[:4]
+    with pytest.raises(RecordError):
+        model_bench.aperture_fit(lags, tau)
+
+
+def ramp_record(lag, gain=1.01, late=0.3e-9, drop=None):
+    """Top plates and SE of the ramp run, every side held lag after a SE fall that comes
+    late after its schedule."""
+    slope = 1.4e6
+    rows, points, windows = model_bench.aperture_schedule(VDD, slope)
+    period = model_bench.APERTURE_PERIOD
+    time = np.arange(0, len(rows) * period, 0.1e-9)
+    difference = np.zeros_like(time)
+    se = np.full_like(time, VDD)
+    for number, window in enumerate(windows):
+        fall = window["hold"] + late
+        if number != drop:
+            se[(time > fall) & (time < fall + period)] = 0.0
+        course = {side: np.array(points[side]) for side in ("p", "n")}
+        held = {side: np.interp(fall - lag, course[side][:, 0], course[side][:, 1]) for side in ("p", "n")}
+        read = window["row"] * period
+        difference[(time > read - 20e-9) & (time < read + 20e-9)] = gain * (held["p"] - held["n"])
+    return time, {"TOPP": difference, "TOPN": np.zeros_like(time), "SE": se}, points, windows
+
+
+def test_ramp_lags_are_read_on_both_sides():
+    time, signals, points, windows = ramp_record(8e-9)
+    lags = model_bench.aperture_lags(time, signals, VDD, points, windows)
+    assert len(lags) == 4 * len(model_bench.APERTURE_LEVELS)
+    assert {side for side, *_ in lags} == {"p", "n"}
+    assert {np.sign(slope) for *_, slope, _ in lags} == {1.0, -1.0}
+    assert [lag for *_, lag in lags] == pytest.approx([8e-9] * len(lags), abs=2e-12)
+
+
+@pytest.mark.parametrize("change", ["no SE", "lost hold"])
+def test_ramp_record_without_its_holds_fails(change):
+    time, signals, points, windows = ramp_record(8e-9, drop=3 if change == "lost hold" else None)
+    if change == "no SE":
+        del signals["SE"]
+    with pytest.raises(RecordError):
+        model_bench.aperture_lags(time, signals, VDD, points, windows)
