@@ -17,7 +17,8 @@ takes 13 clocks, which gives 769 kS/s from the 10 MHz clock (SPD = 1, fast
 mode) and 76.9 kS/s from the 1 MHz clock (SPD = 0, slow mode).
 
 The inputs are sampled on the top plates of two binary arrays of
-cap_mim_m3_1 through bootstrapped nfet_01v8 switches. Each array holds groups
+cap_mim_m3_1 through bootstrapped nfet_01v8 switches, whose gate-discharge
+cascode is a thick-oxide nfet_g5v0d10v5. Each array holds groups
 of 512 down to 1 unit capacitor and one dummy unit, with an inverter driver of
 nfet_01v8 and pfet_01v8 for each group. The bottom plates already hold the MSB
 test code while the inputs are tracked (MSB preset), so the first decision
@@ -230,7 +231,7 @@ In the tables of this datasheet the Netlist column says what was simulated.
 Extracted means the comparator core from its extracted layout. Schematic
 means the block's netlist with estimated wire loads. Mixed means the arrays,
 switches and sequencer as schematics together with the extracted comparator
-core. Where a row names both modes, its figure is the worse of the two. A
+core. Where a figure names both modes, it is the worse of the two. A
 stretch limit is given in parentheses after the binding one.
 
 4.2 Converter
@@ -527,7 +528,7 @@ Decision time at 1 mV, fast, ff_hot          5.42 ns
 ===========================================  ==========================
 
 The decision times above come from the analog configuration, which holds the
-extracted core alone to its decision-time row. The planted missing contact
+extracted core alone to its decision-time limit. The planted missing contact
 was caught by LVS in the same run.
 
 .. figure:: comparator_layout.png

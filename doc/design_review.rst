@@ -219,17 +219,18 @@ the drawn sampling network and the offset calibration.
        1.95 V where the 1.8 V models hold, for 0.07 to 0.17 ns a sample
      - serious
      - XM8 is a thick-oxide nfet_g5v0d10v5 held to its own rating
-     - The sample_switch bench saves the nodes of every switch device and
-       holds the rows switch_stress_lv, switch_stress_thick and
-       switch_forward_bias at every corner
+     - The switch_stress bench saves the nodes of every switch device at a
+       10 ps step and holds the rows switch_stress_lv, switch_stress_thick
+       and switch_forward_bias at every corner
    * - 23
      - At every turn-on BOTTOM and DRIVE fall to -0.44 to -0.56 V, which
        forward-biases their n+ junctions, and XM3, XM5 and XM7 see 2.24 to
        2.45 V for up to 3.5 ns, because SEB releases XM1 before XM4 lifts
        GATE
      - serious
-     - XM1 has its own phase inside the switch, released late at turn-on and
-       applied at once at turn-off
+     - A second bottom-plate device, XM11, has its own phase inside the
+       switch, released about 1.6 ns after SE rises (tt) and applied at once
+       at turn-off, while DRIVE is pulled down from SE
      - switch_forward_bias and switch_stress_lv at every corner
    * - 24
      - The held inputs spanned 10% to 90% of the range while the model's sine

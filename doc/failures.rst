@@ -58,10 +58,10 @@ the fix are given briefly, and an open failure says so.
      - XM8 became a thick-oxide nfet_g5v0d10v5 (W 4, L 0.5). XM11 holds
        BOTTOM at ground for about 1.6 ns after SE rises (tt), from a delayed
        copy of SEB inside the cell, while XM5 and XM12 pull DRIVE down and
-       XM4 lifts GATE to VDD; XM7 is driven from CLAMP. The bench now turns
-       the switch on and off at both ends of the range, saves every device's
-       nodes at a 10 ps step and prints the three stress figures. In the
-       sample_switch runs of 2026-12-24 the worst 1.8 V figure is 1.942 V
+       XM4 lifts GATE to VDD; XM7 is driven from CLAMP. A bench of its own,
+       switch_stress, turns the switch on and off at both ends of the range,
+       saves every device's nodes at a 10 ps step and prints the three stress
+       figures. In the stress runs of 2026-12-24 the worst 1.8 V figure is 1.942 V
        (XM7 VGD at ss, 1.89 V, -40 C), the thick-oxide figure 3.51 V and the
        largest forward bias 0.218 V (ff_hot).
    * - pecsar_sample_switch
@@ -71,7 +71,7 @@ the fix are given briefly, and an open failure says so.
      - About 25 fF on SE and on SEB and about 18 fF on CLAMP, inside the
        cell, which keep both at 1.942 V or less. Taking out the SE and SEB
        capacitors gave 1.99 V, and taking out the CLAMP capacitor 1.97 V
-       (sample_switch runs of 2026-12-24 at that crossing).
+       (switch_stress runs of 2026-12-24 at that crossing).
    * - pecsar_sample_switch
      - At 1.71 V and 85 C the body effect raised the resistance change over
        the input to 120.7 Ohm at W 5 (ss) and 113.3 Ohm (ff), above the
