@@ -395,15 +395,23 @@ comparator core from its extracted layout.
        precharge), driven by the stand-in sequencer of the residue bench.
        Each group of each array is toggled alone from the preset code, and
        the differential top-plate step read at the decision instant is that
-       group's nominal weight. The same run samples five input levels for
-       the sampling gain and offset, converts four of them to their nearest
-       code for the input-referred residue e(v) = e1 v + e2 v^2 + e3 v^3, and
-       times the MSB move for the DAC settling constant
+       group's nominal weight; the MSB is toggled in both arrays together.
+       The same run samples input levels from -0.95 to +0.95 VDD for the
+       sampling gain and offset, moves each to its nearest code and reads
+       what is left for the input-referred residue e(v), reads the plates'
+       nonlinear charge h(x) from the sampled levels against the residue,
+       and times the MSB move for the DAC settling constant
    * - Units
      - 200 separate cap_mim_m3_1 units (w = l = 1.5 um) with the PDK's
        mismatch switched on in their own deck, read at 1 MHz. The PDK carries
        a mismatch coefficient for the unit, so no published coefficient is
        used. A zero sigma stops the bench
+   * - Ramps
+     - The same converter with each input ramped through five levels in
+       both directions, at the slope of the model's sine at 45 degrees, in
+       fast mode. The sampled top plate against the held one at the same
+       level gives the lag, and less the tracking lag it gives the hold
+       delay d(v) after the SE fall, fitted as a quadratic in the input
    * - Switch
      - The sampling switch's on-resistance at 0.1 to 1.7 V (the
        sample_switch deck)
@@ -411,11 +419,16 @@ comparator core from its extracted layout.
      - The comparator's own offset by bisection (the comparator_offset deck,
        no mismatch) and its .noise estimate (the comparator_noise bench)
 
-Each decision compares v = v_s - sum_k (b_k - p_k) w_k with the comparator
-offset, where v_s is the sampled value, b the tested code, p the preset code
-and w_k the sum of the two arrays' weights of group k. The sampled value is
-g (v_p - v_n) + o + e(v), where each side lags its input by tau(v) dv/dt with
-tau(v) = (1 kOhm + Ron(v)) Ctop, plus kT/C noise of sqrt(2kT/Ctop). Each
+Each decision compares v = v_s - m - h(v_s - m) + h(v_s) with the comparator
+offset, where v_s is the sampled value, m = sum_k (b_k - p_k) w_k the move of
+the bottom plates, b the tested code, p the preset code and w_k the sum of the
+two arrays' weights of group k. The sampled value is
+g (v_p - v_n) + o + e(v) - h(g (v_p - v_n)), where each side is taken
+(tau(v) + d(v)) dv/dt behind its input with tau(v) = (1 kOhm + Ron(v)) Ctop,
+plus kT/C noise of sqrt(2kT/Ctop). The residue e(v) is a cubic with a
+constant term, fitted by least squares together with a step on every read
+whose code clears the preset MSB; the step is added to the MSB weight. The
+plate charge h(x) has x^2 and x^3 terms. Each
 decision also sees the unsettled part of the last move, e^(-t/tau_DAC), and
 the comparator noise. Capacitor mismatch draws each group of n units with a
 relative sigma of sigma_unit/sqrt(n), the attenuation following the array's
@@ -431,7 +444,11 @@ are the 99th percentile of each array's worst code over the 200 arrays.
 
 The adc bench runs the weight and offset runs at its own corner and mode,
 predicts the eight held codes without noise or mismatch, and prints the
-worst difference from the transistor codes.
+worst difference from the transistor codes. It also predicts the top-plate
+voltage before each of the 80 decisions of the held inputs on the bit path
+that the transistors took, and at tt in fast mode the sampled top plates of
+eight points of the near-Nyquist sine with the tracking lag and hold delay,
+and prints the worst differences in LSB.
 
 7.2 Measured parameters
 -----------------------

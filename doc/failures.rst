@@ -437,6 +437,17 @@ area nor the array size was changed.
        of the range at tt), and the model takes it off the sampled level and
        returns it as the plates move. The row gave 0.013 LSB at tt and
        0.012 LSB at ss_cold, fast mode (adc bench runs of 2026-12-24).
+   * - adc bench, slow mode
+     - In the held-input runs with every transistor (make conversions on
+       b18ad7a), the top plates differed from the model's by 0.237 LSB at
+       ff_hot in slow mode, against 0.1, as a gain: -0.21 LSB at code 31 and
+       +0.22 LSB at code 993, already before bit 9. The weight run that gives
+       the model its sampling gain tracked for 200 ns in either mode, and at
+       ff_hot a 2 us track gave a gain of 1.000816 against 1.000446 (weight
+       runs of 2026-12-24 on that netlist, one at each step).
+     - The weight run takes the step of its mode. The same run with the
+       sequencer co-simulated gave 0.037 LSB at ff_hot in slow mode (adc
+       bench run of 2026-12-24).
    * - logic/flow/config.mk
      - The flow read the first number after -period in the SDC (100, in ns)
        as ps for its synthesis target.

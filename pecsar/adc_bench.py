@@ -107,14 +107,6 @@ def first_hold(period):
     return period / 2 + (RESET_CLOCKS + FIRST_STEP0 + 2) * period
 
 
-def clock_period(env):
-    return 100e-9 if fast_mode(env) else 1000e-9
-
-
-def fast_mode(env):
-    return float(env.get("SIGNOFF_SPD", "1")) >= 0.5
-
-
 # The held-input run co-simulates the sequencer's registers and logic in
 # Icarus, with every cell that drives or reads an analog block kept as
 # transistors, unless every transistor is asked for. The power row needs the
@@ -125,7 +117,7 @@ def whole_transistors(env):
 
 def typical_fast(env):
     """The sine and power runs go with the held-input run at tt in fast mode."""
-    return env["SIGNOFF_CORNER"] == "tt" and fast_mode(env)
+    return env["SIGNOFF_CORNER"] == "tt" and decks.fast_mode(env)
 
 
 # ---------------------------------------------------------------------------
@@ -133,7 +125,7 @@ def typical_fast(env):
 # ---------------------------------------------------------------------------
 def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop):
     vdd = float(env["SIGNOFF_VDD"])
-    period = clock_period(env)
+    period = decks.clock_period(env)
     clock = decks.clock_source(vdd, period, decks.EDGE_TIME)
     lines = [
         title,
@@ -144,7 +136,7 @@ def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop):
         ".include bench_cells.spice",
         "",
         *decks.source_lines(vdd, vinp, vinn),
-        *decks.converter_lines(vdd, clock, fast_mode(env), reset),
+        *decks.converter_lines(vdd, clock, decks.fast_mode(env), reset),
         "* Outputs loaded by the D pin of a kit flip-flop",
     ]
     for name in BITS + ["EOC"]:
@@ -163,7 +155,7 @@ def single_reset(release, vdd):
 
 def held_deck(env, top, mixed):
     vdd = float(env["SIGNOFF_VDD"])
-    period = clock_period(env)
+    period = decks.clock_period(env)
     release_1, fall_2, release_2, first_step0, step0, stop = schedule(period)
 
     # Input held through each conversion, moved a quarter clock after each step 0
@@ -174,7 +166,7 @@ def held_deck(env, top, mixed):
     rst = [(0, 0), (release_1, 0), (release_1 + edge_time, vdd),
            (fall_2, vdd), (fall_2 + edge_time, 0), (release_2, 0), (release_2 + edge_time, vdd)]
     saves = output_saves() + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)", "v(xadc.CMPCLK)"]
-    title = f"pecsar_adc held-input conversions, {'fast' if fast_mode(env) else 'slow'} mode"
+    title = f"pecsar_adc held-input conversions, {'fast' if decks.fast_mode(env) else 'slow'} mode"
     return converter_deck(env, top, mixed, title, vinp, vinn, rst, saves, stop), period, step0, vdd
 
 
@@ -210,7 +202,7 @@ def sine_schedule(period):
 
 def sine_deck(env, top, sine):
     vdd = float(env["SIGNOFF_VDD"])
-    release, _, _, _, stop = sine_schedule(clock_period(env))
+    release, _, _, _, stop = sine_schedule(decks.clock_period(env))
     vinp, vinn = decks.sine_sources(sine.amplitude, sine.frequency, sine.phase)
     saves = output_saves() + ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.CMPCLK)", "v(xadc.SE)",
                               "v(inp_src)", "v(inn_src)"]
@@ -220,7 +212,7 @@ def sine_deck(env, top, sine):
 
 def power_deck(env, top):
     vdd = float(env["SIGNOFF_VDD"])
-    release, _, _, stop = plain_schedule(clock_period(env), POWER_WARMUP + POWER_MEASURED)
+    release, _, _, stop = plain_schedule(decks.clock_period(env), POWER_WARMUP + POWER_MEASURED)
     vinp, vinn = decks.held_inputs(POWER_CODE, [], vdd)
     saves = output_saves() + ["i(vvdd)"]
     title = "pecsar_adc supply power, every transistor, fast mode"
@@ -435,7 +427,7 @@ def main():
     whole = whole_transistors(env)
     extra = typical_fast(env)
     vdd = float(env["SIGNOFF_VDD"])
-    mode = "fast mode" if fast_mode(env) else "slow mode"
+    mode = "fast mode" if decks.fast_mode(env) else "slow mode"
     runs = []
     try:
         # Held inputs, started first since they need no model parameters

@@ -98,6 +98,15 @@ def pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
+def fast_mode(env):
+    return float(env.get("SIGNOFF_SPD", "1")) >= 0.5
+
+
+def clock_period(env):
+    """Step of the mode in env: 100 ns in fast mode (SPD = 1), 1 us in slow mode."""
+    return 100e-9 if fast_mode(env) else 1000e-9
+
+
 def clock_source(vdd, period, edge_time=EDGE_TIME):
     """Clock with its rising edge centred on period/2 + k*period."""
     return (f"pulse(0 {vdd} {period / 2 - edge_time / 2:.6g} {edge_time} {edge_time} "

@@ -169,8 +169,7 @@ def weight_schedule(vdd):
 
 
 def weight_deck(env, vdd, period, rows, inputs):
-    """The converter with the stand-in sequencer on a 100 ns step in either mode,
-    since the comparator only precharges here."""
+    """The converter with the stand-in sequencer on the step of the mode."""
     # Inputs move a quarter clock into the hold row that starts each window
     moves = [(period / 2 + (row - 1) * period + period / 4, inputs[row])
              for row in range(1, len(rows)) if inputs[row] != inputs[row - 1]]
@@ -185,7 +184,7 @@ def group_weights(env, work):
     """Weights of both arrays, sampling gain and offset, residue and DAC settling.
     The sign-off netlist's own sequencer is left out for the stand-in."""
     vdd = float(env["SIGNOFF_VDD"])
-    period = 100e-9
+    period = decks.clock_period(env)
     netlist = work / "cells_without_sequencer.spice"
     netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
     decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
@@ -486,11 +485,10 @@ def folder(work, name):
 def corner_parameters(env, found, offset):
     """Parameters of a held-input conversion at the corner in env, from the weight run's
     findings and the comparator offset."""
-    fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
     return model.Parameters(
         vdd=float(env["SIGNOFF_VDD"]),
         temperature=float(env.get("SIGNOFF_TEMP", "27")) + 273.15,
-        clock_period=100e-9 if fast else 1000e-9,
+        clock_period=decks.clock_period(env),
         weights_p=found["weights_p"],
         weights_n=found["weights_n"],
         sampling_gain=found["sampling_gain"],

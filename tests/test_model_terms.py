@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from pecsar import codes, model, model_bench, noise_bench
+from pecsar import codes, decks, model, model_bench, noise_bench
 from pecsar.codes import RecordError
 
 VDD = 1.8
@@ -49,6 +49,18 @@ def test_corner_temperature_is_in_kelvin(celsius, kelvin):
     params = model_bench.corner_parameters(env, found, 0.0)
     assert params.temperature == pytest.approx(kelvin)
     assert params.clock_period == pytest.approx(100e-9)
+
+
+@pytest.mark.parametrize("spd, period", [("1", 100e-9), ("0", 1000e-9)])
+def test_weight_run_takes_the_step_of_its_mode(spd, period):
+    # the sampled windows track for two steps, so a slow-mode run tracks for 2 us
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_SPD": spd, "SIGNOFF_HEADER": "header.spice",
+           "SIGNOFF_NETLIST": "cells.spice"}
+    rows, inputs, _ = model_bench.weight_schedule(1.8)
+    deck = model_bench.weight_deck(env, 1.8, decks.clock_period(env), rows, inputs)
+    assert decks.clock_period(env) == pytest.approx(period)
+    stop = period / 2 + (len(rows) - 2) * period + period / 4
+    assert f"{stop:g}" in deck or f"{stop * 1e9:g}n" in deck
 
 
 def test_sndr_of_quantisation_and_white_noise():
