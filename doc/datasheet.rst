@@ -351,6 +351,49 @@ comparator together. The fitted gain of the
 held-input conversions is close to the inverse of this attenuation at each
 corner.
 
+5.4 Held inputs with every transistor
+-------------------------------------
+
+``make conversions`` converts the eight held inputs with every transistor
+of the sequencer at the three corners in both modes, six ngspice runs at
+once outside CI. It was run once, on b18ad7a on 2026-12-24, and each run
+took 1,359 to 1,642 s of ngspice CPU time. Fast and slow mode gave the same
+codes at ss_cold and ff_hot; at tt, slow mode gave 181 and 843 for the
+inputs at the centres of codes 189 and 835, where fast mode gave 180 and
+844.
+
+==================================  ======  ======  =======  =======  ======  ======  =============  =========
+Figure                              tt              ss_cold           ff_hot          Limit          Unit
+----------------------------------  --------------  ----------------  --------------  -------------  ---------
+Mode                                fast    slow    fast     slow     fast    slow
+==================================  ======  ======  =======  =======  ======  ======  =============  =========
+Code error after fit                0.393   0.468   0.385    0.385    0.402   0.402   at most 1      LSB
+Fitted gain                         1.027   1.026   1.021    1.021    1.033   1.033                  code/code
+Lowest top-plate voltage            0.038   0.038   0.083    -0.205   -0.007  -0.007  above -0.3     V
+Highest top-plate voltage           1.896   1.897   1.758    2.007    1.948   1.949   below VDD+0.3  V
+Model against transistors, codes    1       0       1        0        1       1       at most 1      LSB
+Top plates against the model        0.012   0.013   0.011    0.011    0.017   0.237   at most 0.1    LSB
+Fractional code error               0.018   0.019   0.022    0.023    0.020   0.057   at most 0.25   LSB
+Supply power                        45.4                                              at most 150    uW
+==================================  ======  ======  =======  =======  ======  ======  =============  =========
+
+Two results of this run are failures or open. The top plates missed the
+model by 0.237 LSB at ff_hot in slow mode, because the weight run that gave
+the model its sampling gain tracked for 200 ns in either mode; it now runs
+on the step of its mode, and the co-simulated run at that corner and mode
+then gave 0.037 LSB (adc bench run of 2026-12-24 on 262fe3a). At ss_cold in
+slow mode both top plates moved by about 0.84 V, in opposite directions, for
+the half step of the first decision of the sixth conversion and came back to
+their former course at the next edge, which set the lowest and highest
+top-plate figures of that run (2.007 V is 3 mV inside its limit) and changed
+no code. The same deck run again up to that decision, with the DAC lines and
+the comparator output saved, showed no such move, so its cause is not found;
+it is listed in section 9.
+
+The supply power with every transistor over the conversions of the eight
+held inputs is 45.4 uW at tt in fast mode. CI measures power on a short run
+of one warm-up and two measured conversions at code 346 (section 6).
+
 6 Power
 =======
 
@@ -557,8 +600,7 @@ was caught by LVS in the same run.
 9 Open items
 ============
 
-The items below are open after the CI run on de7f934, 2026-12-24, which gave
-SIGNOFF PASS on both configurations.
+The items below are open after the CI run on 262fe3a, 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -566,14 +608,17 @@ SIGNOFF PASS on both configurations.
 
    * - Item
      - State
-   * - Sampling-switch turn-off stress
-     - At turn-off the bootstrap cascode XM8 sees 1.96 V from drain to
-       source for about 0.1 ns at ss_cold, above the 1.8 V rating. It is
-       listed in the open items and has no row yet
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at 3.30 mV (ss_cold). The stretch row gates nothing
+     - Missed at @OFFSET_SS@ mV (ss_cold). The stretch limit gates nothing. A
+       start-up offset calibration is planned (pecsar architecture,
+       section 8.4)
    * - Power outside tt fast mode
-     - Not measured, because the other runs co-simulate the sequencer's
-       registers
-   * - Bootstrapped switch, start-up offset calibration
-     - Not part of this release
+     - Not measured in CI, because those runs co-simulate the sequencer's
+       registers. The make conversions run gives tt fast mode alone
+       (section 5.4)
+   * - Top-plate move at ss_cold in slow mode
+     - Seen once with every transistor (section 5.4) and not reproduced;
+       cause not found
+   * - Layout of the switches and arrays
+     - Not drawn. They are simulated from their netlists with estimated
+       wire loads

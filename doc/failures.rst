@@ -98,6 +98,12 @@ the fix are given briefly, and an open failure says so.
    * - Bench
      - Failure and cause
      - Fix
+   * - slow_tail_length fault
+     - In the clean-clone CI run on 262fe3a the planted fault did not apply,
+       because the comments above the tail devices of pecsar_preamp had
+       been shortened and the patch still held the old ones as context. The
+       faults check failed on it, and every specification row was met.
+     - The patch was made again against the current cell.
    * - comparator_noise
      - ``meas ... deriv`` is not supported by ngspice 45 and voided the run.
      - The slope is taken from two ``find`` measures 0.2 ns apart.
@@ -448,6 +454,19 @@ area nor the array size was changed.
      - The weight run takes the step of its mode. The same run with the
        sequencer co-simulated gave 0.037 LSB at ff_hot in slow mode (adc
        bench run of 2026-12-24).
+   * - adc bench, every transistor
+     - Open. In the same make conversions run at ss_cold in slow mode, both
+       top plates moved by about 0.84 V in opposite directions (2.006 V and
+       -0.184 V) for the half step of the first decision of the sixth
+       conversion, 83.0 to 83.5 us, and were back on their former course
+       after the next rising edge. The highest top plate of that run, 2.007
+       V, is 3 mV inside its limit, and no code changed. The same deck run
+       again to 84.2 us, with the DAC lines, SE, CMP and the clock saved,
+       showed no such move, and the DAC lines held the preset code through
+       that decision.
+     - Not found. The make conversions run at ss_cold in slow mode is to be
+       repeated with the DAC lines saved; the CI runs co-simulate the
+       sequencer and did not show it.
    * - logic/flow/config.mk
      - The flow read the first number after -period in the SDC (100, in ns)
        as ps for its synthesis target.

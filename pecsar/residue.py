@@ -44,18 +44,23 @@ def decision_schedule(conversions, period):
     return np.array(times)
 
 
-def decision_times(time, cmpclk, vdd, expected, period):
-    """Rising CMPCLK crossings of a tenth of VDD, checked one by one against the schedule."""
-    edges = codes.rising_edges(time, cmpclk, 0.1 * vdd)
-    flat = expected.ravel()
+def on_schedule(edges, expected, period, what):
+    """Edges checked one by one against the scheduled instants, within an eighth of a step."""
+    flat = np.asarray(expected, dtype=float).ravel()
     if len(edges) != len(flat):
-        raise RecordError(f"{len(edges)} decisions read, {len(flat)} expected")
+        raise RecordError(f"{len(edges)} {what}s read, {len(flat)} expected")
     late = np.abs(edges - flat)
     if np.max(late) > period / 8:
         worst = int(np.argmax(late))
-        raise RecordError(f"decision {worst} at {edges[worst] * 1e9:.1f} ns, "
+        raise RecordError(f"{what} {worst} at {edges[worst] * 1e9:.1f} ns, "
                           f"scheduled at {flat[worst] * 1e9:.1f} ns")
-    return edges.reshape(expected.shape)
+    return edges
+
+
+def decision_times(time, cmpclk, vdd, expected, period):
+    """Rising CMPCLK crossings of a tenth of VDD, one a scheduled decision."""
+    edges = on_schedule(codes.rising_edges(time, cmpclk, 0.1 * vdd), expected, period, "decision")
+    return edges.reshape(np.shape(expected))
 
 
 def residue_fit(vin, vdac, vres):
@@ -129,17 +134,8 @@ def conversion_decisions(starts, period):
 
 
 def sampling_instants(time, se, vdd, expected, period):
-    """Falling SE crossings of half VDD, one a conversion, checked against the scheduled holds."""
-    edges = codes.falling_edges(time, se, vdd / 2)
-    expected = np.asarray(expected, dtype=float)
-    if len(edges) != len(expected):
-        raise RecordError(f"{len(edges)} holds read, {len(expected)} expected")
-    late = np.abs(edges - expected)
-    if np.max(late) > period / 8:
-        worst = int(np.argmax(late))
-        raise RecordError(f"hold {worst} at {edges[worst] * 1e9:.1f} ns, "
-                          f"scheduled at {expected[worst] * 1e9:.1f} ns")
-    return edges
+    """Falling SE crossings of half VDD, one a scheduled hold."""
+    return on_schedule(codes.falling_edges(time, se, vdd / 2), expected, period, "hold")
 
 
 def readings(time, difference, instants):

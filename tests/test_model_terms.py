@@ -8,6 +8,7 @@ import pytest
 
 from pecsar import codes, decks, model, model_bench, noise_bench
 from pecsar.codes import RecordError
+from test_model import ideal
 
 VDD = 1.8
 LSB = 2 * VDD / codes.FULL_CODE
@@ -16,12 +17,6 @@ CYCLES = 2047
 PEAK_LSB = 512 * 10 ** (-0.5 / 20)
 
 
-def ideal(**changes):
-    weight = VDD * model.UNITS / codes.FULL_CODE
-    params = model.Parameters(vdd=VDD, temperature=300.0, clock_period=100e-9, weights_p=weight.copy(),
-                              weights_n=weight.copy(), sampling_gain=1.0, sampling_offset=0.0,
-                              residue=np.zeros(4), comparator_offset=0.0)
-    return model.replace(params, **changes)
 
 
 def normal_cdf(x):
@@ -181,8 +176,10 @@ def test_unsettled_move_falls_short_of_its_step():
     assert voltages[0, 1] == pytest.approx(0.25 * weight)
 
 
-def test_decision_voltages_follow_the_decisions():
-    params = ideal(settling_tau=10e-9, settle_time=20e-9, residue=np.array([1e-4, 0.0, 0.0, 2e-3]))
+@pytest.mark.parametrize("charge", [None, np.array([0.0, 0.0, 1e-4, 2e-4]), np.array([0.0, 0.0, -1e-4, -2e-4])])
+def test_decision_voltages_follow_the_decisions(charge):
+    params = ideal(settling_tau=10e-9, settle_time=20e-9, residue=np.array([1e-4, 0.0, 0.0, 2e-3]),
+                   plate_charge=charge)
     inputs = np.linspace(-1.7, 1.7, 301) + 0.3 * LSB
     top = model.sampled(params, 0.9 + inputs / 2, 0.9 - inputs / 2)
     found = model.convert(params, top)
@@ -325,15 +322,6 @@ def test_plate_charge_acts_before_the_moves():
     assert voltages[0, -1] - plain[0, -1] == pytest.approx(0.0, abs=5e-5)
 
 
-@pytest.mark.parametrize("charge", [np.array([0.0, 0.0, 1e-4, 2e-4]), np.array([0.0, 0.0, -1e-4, -2e-4])])
-def test_decision_voltages_follow_the_decisions_with_plate_charge(charge):
-    params = ideal(plate_charge=charge, residue=np.array([1e-4, 0.0, 0.0, 2e-3]))
-    inputs = np.linspace(-1.7, 1.7, 301) + 0.3 * LSB
-    top = model.sampled(params, 0.9 + inputs / 2, 0.9 - inputs / 2)
-    found = model.convert(params, top)
-    voltages = model.decision_voltages(params, top, found)
-    kept = (found[:, None] >> np.arange(model.BITS - 1, -1, -1)) & 1
-    assert np.all((voltages > 0) == (kept == 1))
 
 
 # ---------------------------------------------------------------------------
