@@ -177,7 +177,7 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on de7f934, 2026-12-24 it made 415 checks
+selected in reset). In the CI run on 262fe3a, 2026-12-24 it made 415 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
@@ -194,7 +194,7 @@ constrained, as physically exclusive groups behind the clock mux. The
 outputs to the arrays must settle within 4 ns of the clock, CMPCLK must rise
 within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
 fast mode. The table gives the figures of the flow bench in the CI run on
-de7f934, 2026-12-24.
+262fe3a, 2026-12-24.
 
 ===========================================  =======  ===========  ====
 Figure                                       Value    Limit        Unit
@@ -203,7 +203,7 @@ Worst setup slack, slow corner, routed       0.478    at least 0   ns
 Worst hold slack, fast corner, routed        0.124    at least 0   ns
 Derate applied, early and late               5        at least 5   %
 Routing violations after detailed routing    0        0
-Flow run time                                109      (wall)       s
+Flow run time                                166      (wall)       s
 ===========================================  =======  ===========  ====
 
 The setup figure is the CMPCLK output at the slow corner and the hold figure
@@ -237,23 +237,28 @@ stretch limit is given in parentheses after the binding one.
 4.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on de7f934,
-2026-12-24 (adc bench, eight held inputs through 1 kOhm).
+The table gives the whole-converter figures of the CI run on 262fe3a, 2026-12-24 (adc bench, eight
+held inputs through 1 kOhm). The top-plate figures compare the transistors
+with the model of section 7 on the same bit path, in LSB of the mean unit
+weight.
 
 ========================================  ======  =======  ======  =============  =========  =======
 Figure                                    tt      ss_cold  ff_hot  Limit          Unit       Netlist
 ========================================  ======  =======  ======  =============  =========  =======
-Code error after fit, both modes          0.444   0.087    0.399   at most 1      LSB        mixed
-Fitted gain, both modes                   1.026   1.022    1.032                  code/code  mixed
-Lowest top-plate voltage, both modes      0.169   0.184    0.131   above -0.3     V          mixed
-Highest top-plate voltage, both modes     1.830   1.702    1.799   below VDD+0.3  V          mixed
+Code error after fit, both modes          0.468   0.385    0.402   at most 1      LSB        mixed
+Fitted gain, fast mode                    1.027   1.021    1.033                  code/code  mixed
+Lowest top-plate voltage, both modes      0.038   0.082    -0.007  above -0.3     V          mixed
+Highest top-plate voltage, both modes     1.896   1.757    1.951   below VDD+0.3  V          mixed
+Top plates against the model, both modes  0.014   0.012    0.037   at most 0.1    LSB        mixed
+Sine top plates against the model, fast   0.150                    at most 0.25   LSB        mixed
+Fractional code error, both modes         0.019   0.022    0.060   at most 0.25   LSB        mixed
 ========================================  ======  =======  ======  =============  =========  =======
 
 4.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on de7f934, 2026-12-24, on
-the extracted core. The noise is an estimate from .noise, because ngspice has
+The comparator figures below come from the CI run on 262fe3a, 2026-12-24, on the
+extracted core. The noise is an estimate from .noise, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 preamplifier noise is integrated over its measured window, and the latch and
 RS noise is referred to the input through the preamplifier gain at the latch
@@ -273,19 +278,49 @@ Output changes in precharge, both modes         0       0        0       0      
 4.4 Sampling switch
 -------------------
 
-The sampling-switch figures below come from the CI run on de7f934,
-2026-12-24 (sample_switch bench, schematic). The leakage row is run at ff_hot
-alone, where leakage is worst.
+Each input is sampled through an nfet_01v8 (W 7, L 0.2) whose gate is lifted
+to the input plus VDD by a 0.3 pF MIM boot capacitor while SE is high. The
+gate is discharged through a thick-oxide nfet_g5v0d10v5 cascode, because the
+gate reaches VIN + VDD and no 1.8 V device there stays within 1.95 V at
+turn-off above mid-range inputs. At turn-on the boot capacitor's bottom plate
+is held at ground for about 1.6 ns (tt) while the gate is lifted to VDD, and
+is released only then, so that no node of the switch starts below ground.
+SE and SEB each carry about 25 fF inside the cell, which slows the
+sequencer's edges enough to keep the boost devices within their rating.
+
+Every 1.8 V device of the switch must stay within 1.95 V on VGS, VDS, VGD,
+VBS and VBD, the thick-oxide cascode within its 5.5 V gate rating, and no
+junction may be forward biased by more than 0.3 V (SKY130 PDK
+documentation, device details). The switch_stress bench turns the switch on
+and off at both ends of the input range and at six levels between, with
+every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
+-40 C, where the boosted gate is highest.
+
+The sampling-switch figures below come from the CI run on 262fe3a, 2026-12-24
+(sample_switch and switch_stress benches, schematic). The leakage is run at
+ff_hot alone, where it is worst.
 
 ===============================================  ======  =======  ======  ============  ====
 Figure                                           tt      ss_cold  ff_hot  Limit         Unit
 ===============================================  ======  =======  ======  ============  ====
-Highest on-resistance, input 0.1 to 1.7 V        205     191      217                   Ohm
-On-resistance change, input 0.1 to 1.7 V         54.5    59.1     55.0    at most 100   Ohm
-Same, at 1.71 V, worst of -40 C and 85 C         80.2    84.1     84.2    at most 100   Ohm
-Tracking time constant, 1 kOhm source            9.56    11.09    8.07                  ns
+Highest on-resistance, input 0.1 to 1.7 V        209     194      222                   Ohm
+On-resistance change, input 0.1 to 1.7 V         56.4    61.5     57.2    at most 100   Ohm
+Same, at 1.71 V, worst of -40 C and 85 C         82.6    85.6     87.9    at most 100   Ohm
+Tracking time constant, 1 kOhm source            9.97    12.42    8.12                  ns
 Off leakage, input at 0 V, top plate at 0.9 V                     48.7    at most 280   pA
+Highest voltage on a 1.8 V device                1.861   1.863    1.938   at most 1.95  V
+Same, at ss, 1.89 V and -40 C                            1.942            at most 1.95  V
+Highest voltage on the thick-oxide cascode       3.36    3.26     3.45    at most 5.5   V
+Same, at ss, 1.89 V and -40 C                            3.51             at most 5.5   V
+Largest junction forward bias                    0.202   0.194    0.218   at most 0.3   V
+Same, at ss, 1.89 V and -40 C                            0.214            at most 0.3   V
+Gate within 0.5 V of the input after SE falls    0.39    0.54     0.34                  ns
 ===============================================  ======  =======  ======  ============  ====
+
+The highest 1.8 V figure is XM7's gate to drain at turn-off at the bottom of
+the range at ff_hot and at the crossing, and XM3 or XM5 drain to source at
+tt and ss_cold. The turn-off time is the worse of the bottom and the top of
+the range.
 
 5 Conversion and residue results
 ================================
@@ -294,27 +329,28 @@ Off leakage, input at 0 V, top plate at 0.9 V                     48.7    at mos
 --------------------------
 
 The adc bench converts eight held differential inputs, each placed at the
-centre of a code of the ideal transfer, on the whole converter. The table
-gives the codes and the errors after a best-fit gain and offset of the CI run
-on de7f934, 2026-12-24. Fast and slow mode gave the same codes at each
-corner. The tt fast-mode run keeps the whole sequencer as transistors. In the
-other five runs its registers are co-simulated in Icarus through d_cosim, and
-every cell that drives or reads an analog block stays a transistor netlist.
+centre of a code of the ideal transfer from about 3% to 97% of the range, on
+the whole converter. The sequencer's registers and logic are co-simulated in
+Icarus through d_cosim, and every cell that drives or reads an analog block
+stays a transistor netlist. The table gives the codes and the errors after a
+best-fit gain and offset of the CI run on 262fe3a, 2026-12-24, in fast mode. Slow mode gave the
+same codes at ss_cold and ff_hot, and at tt it gave 181 and 843 for the
+inputs at the centres of codes 189 and 835 (errors +0.46 and -0.47 LSB).
 
 =================  ====  ======  =======  ======  ======  ======
 Input at centre     tt           ss_cold          ff_hot
 -----------------  ------------  ---------------  --------------
 of code            Code  Error   Code     Error   Code    Error
 =================  ====  ======  =======  ======  ======  ======
-103                92    -0.24   94       +0.05   90      +0.15
-245                238   0.00    239      -0.08   236     -0.40
-380                377   +0.42   377      -0.05   376     +0.28
-511                511   -0.05   511      +0.06   511     +0.09
-512                512   -0.08   512      +0.04   512     +0.06
-648                652   +0.32   651      +0.04   652     -0.30
-790                797   -0.44   796      -0.09   799     +0.16
-921                932   +0.09   930      +0.03   934     -0.03
-Fitted offset            -13.49           -11.32          -16.44
+31                 18    +0.03   21       +0.04   15      +0.02
+189                180   -0.25   182      -0.26   178     -0.24
+350                346   +0.39   347      +0.38   345     +0.39
+511                511   +0.02   511      +0.02   511     +0.03
+512                512   -0.00   512      -0.00   512     -0.00
+674                678   -0.39   677      -0.39   679     -0.40
+835                844   +0.24   842      +0.25   846     +0.23
+993                1006  -0.04   1003     -0.05   1009    -0.03
+Fitted offset            -13.87           -10.69          -17.05
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
@@ -326,30 +362,43 @@ corners, and with a gain above 1 its offset at code 0 is negative.
    :width: 600px
 
    Held-input codes and their error after the gain and offset fit at each
-   corner and mode (filled fast, open slow), CI run on de7f934, 2026-12-24.
+   corner and mode (filled fast, open slow), CI run on 262fe3a, 2026-12-24.
 
-5.2 Top-plate residue
+5.2 Top plates and fractional codes
+-----------------------------------
+
+The adc bench reads the differential top-plate voltage at each of the 80
+decisions of the held inputs and compares it with the model's prediction on
+the bit path that the transistors took (section 7). The worst difference is
+0.037 LSB, at ff_hot in slow mode, and at most 0.014 LSB at tt and ss_cold.
+At tt in fast mode a second co-simulated run samples eight points of the
+model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
+is 7.1 LSB, and its sampled top plates differ from the model's by at most
+0.150 LSB. The residue left after the last decision, divided by the mean
+unit weight, extends each held code to a fractional code. Its worst error
+after a best-fit gain and offset is 0.060 LSB (ff_hot, slow mode), against
+the 0.4 LSB of the whole codes, which mostly measure quantisation. All
+figures are from the CI run on 262fe3a, 2026-12-24.
+
+5.3 Top-plate residue
 ---------------------
 
 The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on de7f934, 2026-12-24 (fast mode, mixed netlist).
+figures from the CI run on 262fe3a, 2026-12-24 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0110  0.0167   0.0146  at most 0.25  LSB
-Worst residue error                        0.038   0.055    0.052                 mV
-Fitted top-plate attenuation               0.975   0.979    0.969
-Worst of 30 mismatch samples               0.105                    at most 0.25  LSB
+Worst residue error                        0.0193  0.0245   0.0223  at most 0.25  LSB
+Worst of 30 mismatch samples               0.109                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
-comparator together. The fitted gain of the
-held-input conversions is close to the inverse of this attenuation at each
-corner.
+comparator together. The fitted gain of the held-input conversions is close
+to the inverse of the top-plate attenuation at each corner (section 7.2).
 
 5.4 Held inputs with every transistor
 -------------------------------------
@@ -397,24 +446,28 @@ of one warm-up and two measured conversions at code 346 (section 6).
 6 Power
 =======
 
-The supply power is measured on VDD in the tt fast-mode run of the adc bench,
-with the whole converter as transistors. The bench's clock and control
-buffers have a separate supply and the input driver is excluded, so VDD
-carries the converter alone. The table gives the figures of the CI run
-on de7f934, 2026-12-24.
+The supply power is measured on VDD at tt in fast mode, with the whole
+converter as transistors, over two conversions of the input at the centre of
+code 350 (code 346) after one warm-up conversion. The bench's clock and
+control buffers have a separate supply and the input driver is excluded, so
+VDD carries the converter alone. The table gives the figures of the CI run on 262fe3a, 2026-12-24.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      45.2                     at most 150  uW    adc                  mixed
+Total supply power, fast mode                      54.8                     at most 150  uW    adc                  mixed
 Comparator energy per decision at 1 mV, fast mode  1.34    0.95     1.86                 pJ    comparator_decision  extracted
 Comparator energy per decision at 1 mV, slow mode  1.19    0.82     1.78                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. Power in slow mode and at ss_cold and
-ff_hot is not measured, because those runs co-simulate the sequencer's
-registers, which draw nothing from VDD.
+sampling switches and the sequencer. The two measured conversions gave 54.81
+and 54.77 uW. Over the eight held inputs with every transistor (section 5.4)
+the same converter drew 45.4 uW, and the first release gave 45.2 uW over its
+own eight held inputs. The share of the code converted in that difference
+has not been separated. Power in
+slow mode and at ss_cold and ff_hot is not measured, because those runs
+co-simulate the sequencer's registers, which draw nothing from VDD.
 
 7 Model of errors and noise
 ===========================
@@ -496,71 +549,79 @@ and prints the worst differences in LSB.
 7.2 Measured parameters
 -----------------------
 
-The table gives the parameters that the model bench measured in the CI run
-on de7f934, 2026-12-24 (fast mode, comparator extracted, arrays and switches
-schematic).
+The table gives the parameters that the model bench measured in the CI run on 262fe3a, 2026-12-24
+(fast mode, comparator extracted, arrays and switches schematic).
 
 ==============================================  ======  =======  ======  ======
 Parameter                                       tt      ss_cold  ff_hot  Unit
 ==============================================  ======  =======  ======  ======
-MSB weight, P array                             249.3   250.4    247.8   LSB
-MSB weight, N array                             249.7   250.8    248.3   LSB
+MSB weight, both arrays                         499.1   501.3    496.2   LSB
+MSB step of the residue fit, in that weight     0.092   0.110    0.088   LSB
 Top-plate attenuation, P array                  0.975   0.979    0.969
-Top-plate capacitance, each side                5.72    7.11     4.55    pF
+Top-plate capacitance, each side                5.72    7.10     4.55    pF
 Unit capacitance                                5.446   6.792    4.305   fF
 Unit capacitor sigma                            0.293   0.277    0.311   %
-Sampling gain                                   1.0003  1.0002   1.0004
-Sampling offset                                 0.011   0.009    0.009   mV
+Sampling gain                                   1.0003  1.0003   1.0004
+Sampling offset                                 0.013   0.012    0.014   mV
+Residue fit, worst misfit                       0.018   0.016    0.026   mV
+Plate charge at the top of the range            0.103   0.117    0.104   LSB
+Hold delay after the SE fall, mid-range         1.76    2.30     1.28    ns
+Hold delay fit, worst misfit                    0.115   0.119    0.115   ns
 Comparator offset, no mismatch                  0.073   0.073    0.103   mV
 Comparator noise, .noise estimate               0.282   0.258    0.350   mV rms
 kT/C noise, differential                        0.038   0.030    0.047   mV rms
-MSB settling to 0.25 LSB                        13.0    17.3     9.5     ns
-DAC settling constant                           1.88    2.50     1.37    ns
-Switch resistance change, 0.1 to 1.7 V          54.5    59.1     55.0    Ohm
+MSB settling to 0.25 LSB                        12.8    17.4     9.6     ns
+DAC settling constant                           1.69    2.29     1.27    ns
+Switch resistance change, 0.1 to 1.7 V          56.4    61.5     57.2    Ohm
 ==============================================  ======  =======  ======  ======
 
-Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue e(v)
-stayed below 0.34 mV (0.1 LSB) at every measured level and corner.
+Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
+from mismatch of the switches, arrays and comparator is left out of the
+model. The residue bench puts it at 0.109 LSB, the worst of 30 samples at tt
+(section 5.3).
 
 7.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on de7f934, 2026-12-24.
+in the CI run on 262fe3a, 2026-12-24.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   60.98   61.01    60.83   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.07   61.10    60.93                     dB    model
-SNDR, no noise, no mismatch                     61.39   61.37    61.39                     dB    model
-DNL, 99th percentile of 200 arrays              0.250   0.281    0.281   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.249   0.250    0.234   at most 1.0       LSB   model
-Model against transistors, held inputs          1       0        0       at most 1         LSB   adc
+SNDR, fast mode, 1st percentile of 200 arrays   61.04   61.07    60.86   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.12   61.16    60.97                     dB    model
+SNDR, no noise, no mismatch                     61.49   61.46    61.47                     dB    model
+DNL, 99th percentile of 200 arrays              0.156   0.156    0.187   at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              0.125   0.125    0.133   at most 1.0       LSB   model
+Model against transistors, held inputs          1       1        1       at most 1         LSB   adc
+Top plates against the model, both modes        0.014   0.012    0.037   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
-The agreement row holds in both modes, and its worst is one code at tt in
-both modes: the input at the centre of code 380 converts to 377 on the
-transistors and to 376 in the model. That input lies 0.08 LSB from a code
-edge on the transistors (its error after the fit is +0.42 LSB). Every other
-code agrees exactly. The ideal converter gives 61.46 dB at -0.5 dBFS, so
-noise, mismatch and distortion together cost about 0.6 dB.
+The code agreement holds in both modes. Slow mode agrees exactly at every
+corner, and fast mode differs by one code on one or two inputs at each
+corner. At tt the inputs at the centres of codes 189 and 835 convert to 180
+and 844 on the transistors and to 181 and 843 in the model. Their
+fractional codes with every transistor are 181.06 and 843.97 (section 5.4),
+so both lie within 0.07 LSB of a code edge, where the top plates agree to
+0.014 LSB. The ideal converter gives 61.46 dB at -0.5 dBFS, so noise,
+mismatch and distortion together cost about 0.6 dB.
 
 The planted fault that swaps the controls of groups 5 and 6 in the array
-netlist moved the model's DNL to 32.1 LSB at ff_hot in the same run, and the
-dnl row caught it at every corner.
+netlist moved the model's DNL to 32.1 LSB at every corner in the same run,
+and the DNL limit caught it.
 
 .. figure:: model_dnl_inl.png
    :width: 600px
 
    DNL and INL of the first array, and the 99th percentile of each code over
-   200 arrays, at ff_hot in fast mode (model), CI run on de7f934, 2026-12-24.
+   200 arrays, at ff_hot in fast mode (model), CI run on 262fe3a, 2026-12-24.
 
 .. figure:: model_spectrum.png
    :width: 600px
 
    Spectrum of the first array's -0.5 dBFS sine at 384.4 kHz, ff_hot, fast
-   mode (model), CI run on de7f934, 2026-12-24.
+   mode (model), CI run on 262fe3a, 2026-12-24.
 
 8 Layout of the comparator core
 ===============================
@@ -572,7 +633,7 @@ and is mirrored rather than interleaved, and the two halves of the core are
 mirrored about that axis so that both preamplifier outputs see the same
 wiring.
 
-The layout figures of the CI run on de7f934, 2026-12-24 are given below.
+The layout figures of the CI run on 262fe3a, 2026-12-24 are given below.
 
 ===========================================  ==========================
 Figure                                       Value
@@ -594,8 +655,8 @@ was caught by LVS in the same run.
 .. figure:: comparator_layout.png
    :width: 450px
 
-   Comparator core as drawn by the layout script at de7f934 (make
-   layout-png), the layout of the CI run on de7f934, 2026-12-24.
+   Comparator core as drawn by the layout script (make layout-png). The
+   layout has not changed since de7f934.
 
 9 Open items
 ============
@@ -609,13 +670,17 @@ The items below are open after the CI run on 262fe3a, 2026-12-24.
    * - Item
      - State
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at @OFFSET_SS@ mV (ss_cold). The stretch limit gates nothing. A
+     - Missed at 3.30 mV (ss_cold). The stretch limit gates nothing. A
        start-up offset calibration is planned (pecsar architecture,
        section 8.4)
    * - Power outside tt fast mode
      - Not measured in CI, because those runs co-simulate the sequencer's
        registers. The make conversions run gives tt fast mode alone
        (section 5.4)
+   * - Comparator device ratings
+     - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
+       source and forward-biases the drain of the tail reset device XMTD by
+       0.45 V (schematic). The comparator has no stress limit yet
    * - Top-plate move at ss_cold in slow mode
      - Seen once with every transistor (section 5.4) and not reproduced;
        cause not found

@@ -72,6 +72,15 @@ the fix are given briefly, and an open failure says so.
        cell, which keep both at 1.942 V or less. Taking out the SE and SEB
        capacitors gave 1.99 V, and taking out the CLAMP capacitor 1.97 V
        (switch_stress runs of 2026-12-24 at that crossing).
+   * - pecsar_comparator
+     - Open. At ff_hot the clock edge lifts the latch nodes XP and XN to
+       2.19 V, so XMIP and XMIN take more than 1.95 V drain to source, and
+       LATP and LATN to 2.00 V. It also pulls the preamplifier tail to
+       -0.45 V, which forward-biases the drain of XMTD by more than 0.3 V.
+       No bench judged the comparator's device ratings (comparator decision
+       deck on the schematic at 1.89 V with these nodes saved, 2026-12-24).
+     - Not fixed yet. It stands in the open items (signoff/pending) until
+       the comparator has stress rows of its own.
    * - pecsar_sample_switch
      - At 1.71 V and 85 C the body effect raised the resistance change over
        the input to 120.7 Ohm at W 5 (ss) and 113.3 Ohm (ff), above the

@@ -26,53 +26,69 @@ conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-de7f934 on 2026-12-24 (`signoff run` on signoff/comparator.toml and
-signoff/pecsar.toml, reports in `build/signoff/`), which gave SIGNOFF PASS on
-both. The comparator core is simulated from its extracted layout in every
-bench that contains it. The arrays, the sampling switches and the sequencer
-are simulated from their netlists with estimated wire loads. The worst value
-over the corners tt, ss_cold and ff_hot is given. The pecsar datasheet gives
-every figure at each corner.
+262fe3a on 2026-12-24 (`signoff run` on signoff/comparator.toml and
+signoff/pecsar.toml, reports in `build/signoff/`). It met every row of both
+configurations, and comparator.toml gave SIGNOFF PASS. pecsar.toml gave
+SIGNOFF FAIL on its faults check alone, because the planted slow-tail patch
+no longer applied to the preamplifier's shortened comments (pecsar design
+failures, section 2). The patch was made again on 66ed9b1, whose clean-clone
+run is given at the end of this section. The comparator core is simulated
+from its extracted layout in every bench that contains it. The arrays, the
+sampling switches and the sequencer are simulated from their netlists with
+estimated wire loads. The worst value over the corners tt, ss_cold and
+ff_hot is given. The pecsar datasheet gives every figure at each corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.444 LSB (tt), 0.087 LSB (ss_cold), 0.399 LSB (ff_hot), eight conversions in each of the six runs | transistors, comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 45.2 uW | transistors, comparator extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.468 LSB (tt, slow mode), 0.385 LSB (ss_cold), 0.402 LSB (ff_hot), eight conversions from 3% to 97% of the range in each of the six runs | transistors, comparator extracted | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.037 LSB (ff_hot, slow mode), 0.014 LSB (tt), 0.012 LSB (ss_cold) | transistors and model | met |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.150 LSB, with 7.1 LSB of tracking lag | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.060 LSB (ff_hot, slow mode) | transistors, comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 54.8 uW over two conversions at code 346 | transistors, comparator extracted | met |
 | Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 3.30 mV (ss_cold), 3.21 mV (tt), 3.19 mV (ff_hot) | extracted | met, stretch missed |
 | Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.350 mV (ff_hot) | extracted | met |
 | Decision time at 1 mV, fast mode | at most 20 ns | 12.60 ns (ss_cold) | extracted | met |
 | Decision time at 1 mV, slow tail alone | at most 50 ns | 37.4 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes | 0 | 0 | extracted | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.017 LSB (ss_cold); 0.105 LSB worst of 30 mismatch samples at tt | switches and arrays from netlists, comparator extracted | met |
-| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.43 V of margin below (ff_hot), 0.27 V above (tt, fast mode) | transistors, comparator extracted | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.024 LSB (ss_cold); 0.109 LSB worst of 30 mismatch samples at tt | switches and arrays from netlists, comparator extracted | met |
+| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.29 V of margin below (ff_hot), 0.20 V above (tt) | transistors, comparator extracted | met |
+| Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.942 V at ss, 1.89 V, -40 C | schematic | met |
+| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.45 V (ff_hot); 3.51 V at ss, 1.89 V, -40 C | schematic | met |
+| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.218 V (ff_hot); 0.214 V at ss, 1.89 V, -40 C | schematic | met |
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 48.7 pA | schematic | met |
-| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 59.1 Ohm (ss_cold); 84.2 Ohm at 1.71 V and 85 C | schematic | met |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 61.5 Ohm (ss_cold); 87.9 Ohm at 1.71 V and 85 C (ff) | schematic | met |
 | Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; core 22.26 x 38.26 um, 851.7 um^2 | layout | met |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.83 dB (ff_hot), 60.98 dB (tt), 61.01 dB (ss_cold) | model | met, stretch met |
-| DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.281 LSB (ff_hot and ss_cold) | model | met |
-| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.250 LSB (ss_cold) | model | met |
-| Model against transistors, held inputs, both modes | at most 1 LSB | 1 LSB (tt, one code of eight), 0 at ss_cold and ff_hot | model and transistors | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 415 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.86 dB (ff_hot), 61.04 dB (tt), 61.07 dB (ss_cold) | model | met, stretch met |
+| DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.187 LSB (ff_hot) | model | met |
+| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.133 LSB (ff_hot) | model | met |
+| Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB in fast mode at each corner, 0 in slow mode | model and transistors | met |
 | Unit capacitor sigma, 200 units with the PDK's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.478 ns setup (slow), 0.124 ns hold (fast), derate 5% | OpenROAD flow | met |
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
-| Planted faults | caught | swapped groups 5 and 6 (DNL 32.1 LSB), slow tail at L 20 um, sequencer step count, missing contact | model, extracted, RTL, layout | caught |
+| Planted faults | caught | swapped groups 5 and 6 (DNL 32.1 LSB), sequencer step count, missing contact; the slow tail at L 20 um did not apply in this run | model, RTL, layout | 3 of 4 caught |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
 through the preamplifier gain at the trip point. ngspice has no periodic noise
 analysis, so no transient noise figure exists. The open items and their
-reasons are listed in `signoff/pending`, which CI prints. The whole run took
-34 min 49 s of wall time on 8 cores, above the aim of 30 minutes. The longest
-bench was the whole-converter run at tt in fast mode, with every transistor,
-at 1,725 s of ngspice CPU time after 96 s of the model's block runs, and the
-three planted faults of the converter ran after it for 222 s. The same
-converter run took 1,532 s in the previous clean-clone run, when fewer benches
-shared the machine. A last clean-clone run on fafd46b, after a change to the
-model bench's error handling and input points that left every deck as it was,
-gave the same figures and SIGNOFF PASS on both configurations in 35 min 41 s,
-with 1,827 s for the tt fast-mode conversions after 78 s of block runs. The results at the crossing corners, run once outside CI,
-are in pecsar crossings, section 2.
+reasons are listed in `signoff/pending`, which CI prints. It holds one item:
+the comparator core has no device-stress rows yet, and on its schematic at
+ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases the
+drain of XMTD (datasheet, section 9).
+
+The run on 262fe3a took 34 min 31 s of wall time on 8 cores, above the aim of
+30 minutes. The specification rows took 27 min 12 s and the planted faults
+6 min 41 s after them. The longest bench was the whole-converter run at tt in
+fast mode, 13 min 54 s of wall time: its held-input run (318 s of ngspice
+CPU time), the sine points (293 s) and the every-transistor power run (590 s)
+went in parallel after 246 s of the model's block runs. The five other adc
+runs took 8 to 9 minutes each. The residue bench's 30 mismatch samples took
+the most CPU of any row, about 88 minutes. For the last 35 minutes of the
+run, other work shared the machine and used up to three of its cores.
+
+The results at the crossing corners, run once outside CI, are in pecsar
+crossings, section 2.
 
 ## 2 Budgets
 
@@ -87,11 +103,11 @@ held at the allocation where it does not.
 | Quantisation | 0.96 | 0.96 | LSB/√12 at 1.71 V |
 | Comparator | 0.60 (row limit 1.00) | 0.350 | comparator_noise, worst corner of the CI run |
 | Sampling kT/C | 0.05 | 0.047 | model bench, sqrt(2kT/Ctop) with the measured 4.55 pF at ff_hot |
-| Capacitor mismatch | 0.35 | 0.35 | held at the allocation; in the model the median SNDR of 200 arrays is 60.93 dB against 60.92 dB with nominal weights (ff_hot) |
-| Tracking distortion | 0.37 | 0.32 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (84.2 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
-| Settling | 0.30 | 0.00 | model bench, DAC constant 2.50 ns at ss_cold, so e^-20 of a move is left at the decision |
-| Top-plate residue | 0.64 | 0.27 | worst of 30 mismatch samples at tt (0.105 LSB), times 0.77 from peak to rms |
-| Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.83 dB at ff_hot |
+| Capacitor mismatch | 0.35 | 0.35 | held at the allocation; in the model the median SNDR of 200 arrays is 60.97 dB against 60.99 dB with nominal weights (ff_hot) |
+| Tracking distortion | 0.37 | 0.33 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (87.9 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
+| Settling | 0.30 | 0.00 | model bench, DAC constant 2.29 ns at ss_cold, so e^-21 of a move is left at the decision |
+| Top-plate residue | 0.64 | 0.28 | worst of 30 mismatch samples at tt (0.109 LSB), times 0.77 from peak to rms |
+| Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.86 dB at ff_hot |
 
 On the first whole converter's cells the residue bench gave 0.51 LSB peak at tt and
 0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4).
@@ -100,9 +116,9 @@ estimate. The sndr row is held by the model, which simulates the conversion
 of each sample with every term at once.
 
 The power budget is for fast mode at the typical corner. The CI run measured
-45.2 uW on VDD, with the array switching, the comparator, the drivers, the
-switches and the sequencer together, against the 110 uW allocation and the
-specification's 150 uW.
+54.8 uW on VDD over two conversions, with the array switching, the
+comparator, the drivers, the switches and the sequencer together, against
+the 110 uW allocation and the specification's 150 uW.
 
 pecsar has no feedback amplifier and no self-biased block. The comparator is
 clocked and every bias comes from VDD through a switched device, so no
@@ -143,28 +159,42 @@ schematic.
 
 The adc bench runs the whole converter for 120 clocks, with eight held inputs
 through 1 kOhm, clocks through standard-cell buffers on their own supply and outputs
-loaded by standard-cell flip-flops, in gear at reltol 1e-4 with KLU. The table below
-gives what each of its six runs holds as transistors.
+loaded by standard-cell flip-flops, in gear at reltol 1e-4 with KLU. In each of
+its six runs the sequencer's registers and logic are co-simulated in Icarus
+through ngspice's d_cosim, while the clock mux, CMPCLK gate, SE and SEB drivers
+and DAC buffers stay standard-cell transistors. At tt in fast mode two more
+ngspice runs go beside the held inputs: eight points of the model's
+near-Nyquist sine, also co-simulated, and a short run with every transistor
+(one warm-up and two measured conversions) for the power row. The table gives
+the ngspice CPU time of each in the CI run on 262fe3a.
 
 | Run | Sequencer | CPU in the CI run |
 |-----|-----------|-------------------|
-| tt, fast mode (power row) | every transistor | 1,725 s |
-| tt slow, ss_cold and ff_hot in both modes | registers and logic in Icarus through ngspice's d_cosim; the clock mux, CMPCLK gate, SE and SEB drivers and DAC buffers as standard-cell transistors | 312 to 411 s |
+| held inputs, every corner and mode | co-simulated | 315 to 359 s |
+| sine points, tt fast mode | co-simulated | 293 s |
+| power, tt fast mode | every transistor | 590 s |
 
 Before the conversions, each adc run measures the group weights, the
-sampling gain and offset, the top-plate residue, the DAC settling and the
-comparator offset at its own corner and mode (96 to 145 s of CPU), predicts
-the eight codes with the model and prints model_error_lsb. The model bench
-runs the same block runs, the unit capacitor's mismatch in its own deck of
-200 units, the switch resistance and the comparator noise estimate at each
-corner in fast mode, and then the model over 200 fixed-seed arrays (about 80 s
-of CPU a corner). The pecsar datasheet, section 7, gives the model's
-equations and parameters.
+sampling gain and offset, the top-plate residue and plate charge, the DAC
+settling and the comparator offset at its own corner and mode, on the step
+of that mode (136 to 144 s of CPU). At tt in fast mode it also measures the
+hold delay on input ramps, the switch resistance, the unit capacitors and the
+comparator noise. It then predicts the codes and the top plate before every
+decision with the model and prints model_error_lsb and top_plate_model_lsb.
+The model bench runs the same block runs at each corner in fast mode, and
+then the model over 200 fixed-seed arrays (about 280 s of wall time a
+corner). The pecsar datasheet, section 7, gives the model's equations and
+parameters.
 
 The flow bench runs logic/flow.sh in its own run folder: the stock OpenROAD
 flow with CORNERS = slow fast, the constraints in logic/flow/ and a 5% derate,
 and reads setup and hold slack, the derate the timer applied and the routing
 violations from the final reports.
+
+The sample_switch bench holds the switch's resistance and leakage rows, and
+the switch_stress bench the device-rating rows, on two switches of the pair
+driven by the sequencer's own SE and SEB cells and turned on and off at both
+ends of the input range at a 10 ps step.
 
 The logic bench runs the RTL against the PDK's own Verilog models of
 sky130_fd_sc_hd in Icarus. Four planted faults are applied to copies: a
