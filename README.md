@@ -87,6 +87,15 @@ runs took 8 to 9 minutes each. The residue bench's 30 mismatch samples took
 the most CPU of any row, about 88 minutes. For the last 35 minutes of the
 run, other work shared the machine and used up to three of its cores.
 
+The next run, on 0b73a25 from a clean clone with an empty HOME, passed every
+check: SIGNOFF PASS for the comparator and for the converter, 34 of 34
+specification rows and 3 of 3 planted faults. It took 45 min 50 s of wall
+time, of which 39 min 32 s for the specification rows and 5 min 32 s for the
+faults, but other simulations shared the machine for most of the run, so the
+figure is above what the run needs alone. Its longest bench was again the
+whole-converter run at tt in fast mode, about 13 min 16 s by its files, of
+which the every-transistor power run took 794 s of wall time (545 s of CPU).
+
 The results at the crossing corners, run once outside CI, are in pecsar
 crossings, section 2.
 
