@@ -12,6 +12,8 @@ LOGIC_SPLIT   = build/logic/pecsar_sequencer_mixed.spice
 TABLES        = build/tables/gmid_nfet_01v8_tt.csv
 COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
+CDAC_GDS      = build/gds/pecsar_cdac.gds
+SWITCH_GDS    = build/gds/pecsar_sample_switch.gds
 
 .PHONY: all deps tools tables logic cells gds layout-png test convert conversions flow plots signoff pending check crossings clean
 
@@ -63,15 +65,23 @@ cells/pecsar_cdac.spice: cells/gen_cdac.py
 	$(PYTHON) cells/gen_cdac.py --out $@
 
 # ---------------------------------------------------------------------------
-# Comparator layout
+# Layouts
 # ---------------------------------------------------------------------------
-gds: $(GDS)
+gds: $(GDS) $(CDAC_GDS) $(SWITCH_GDS)
 
-$(GDS): layout/comparator.py $(COMPARATOR)
+$(GDS): layout/comparator.py layout/rules.py $(COMPARATOR)
 	$(PYTHON) layout/comparator.py --out $@
 
-layout-png: $(GDS)
+$(CDAC_GDS): layout/cdac.py layout/rules.py cells/pecsar_cdac.spice
+	$(PYTHON) layout/cdac.py --out $@
+
+$(SWITCH_GDS): layout/sample_switch.py layout/rules.py cells/pecsar_sample_switch.spice
+	$(PYTHON) layout/sample_switch.py --out $@
+
+layout-png: $(GDS) $(CDAC_GDS) $(SWITCH_GDS)
 	$(KLAYOUT_PYTHON) layout/plot.py --gds $(GDS) --out doc/comparator_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py --gds $(CDAC_GDS) --out doc/cdac_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py --gds $(SWITCH_GDS) --out doc/sample_switch_layout.png
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -137,6 +147,8 @@ plots: deps
 signoff: deps all
 	@status=0; \
 	$(SIGNOFF) run signoff/comparator.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/sample_switch.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/cdac.toml -j $(JOBS) || status=1; \
 	$(SIGNOFF) run signoff/pecsar.toml -j $(JOBS) || status=1; \
 	exit $$status
 

@@ -13,11 +13,6 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5"
 NMOS_WIDTH = {9: 1.0, 8: 0.5, 7: 0.42, 6: 0.42, 5: 0.42, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
 PMOS_WIDTH = {9: 5.0, 8: 2.5, 7: 1.26, 6: 0.64, 5: 0.42, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
 
-# Wiring estimates
-PLATE_FF_PER_UNIT = 0.3
-PLATE_ROUTE_FF = 3.0
-TOP_ROUTE_FF = 60.0
-
 # Triode resistance at |Vgs| = VDD, switch table ss_cold
 NMOS_OHM_UM = 784.0
 PMOS_OHM_UM = 4361.0
@@ -75,14 +70,6 @@ def netlist():
     lines.append(f"XCDUM TOP DUM {UNIT}")
     lines.append("")
 
-    lines += ruled("Estimated wiring")
-    for bit in range(BITS - 1, -1, -1):
-        load = (1 << bit) * PLATE_FF_PER_UNIT + PLATE_ROUTE_FF
-        lines.append(f"* estimate, bottom plates of group {bit} and route to driver")
-        lines.append(f"CWBOT{bit:<3} BOT{bit:<3} VSS {load:g}f")
-    lines.append("* estimate, top-plate routing across the array")
-    lines.append(f"CWTOP    TOP    VSS {TOP_ROUTE_FF:g}f")
-    lines.append("")
     lines.append(".ends pecsar_cdac")
     return "\n".join(lines) + "\n"
 
@@ -91,6 +78,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path(__file__).with_name("pecsar_cdac.spice"))
     args = parser.parse_args()
+    args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(netlist())
 
 

@@ -22,15 +22,16 @@ xseq CLK_FAST CLK_SLOW SPD RST_N CMP SE SEB CMPCLK
 + DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC VDD VSS pecsar_sequencer
 
-* Wire loads between blocks, all estimates for a floorplan with the arrays
-* beside the comparator and the sequencer above them
-cwtopp   TOPP   VSS 20f  $ estimate: 150 um of met2 from array to comparator
-cwtopn   TOPN   VSS 20f  $ estimate: 150 um of met2 from array to comparator
+* Wire loads between blocks, estimates for a floorplan with the arrays
+* mirrored about the comparator axis, their top-plate buses facing it, and
+* the sequencer beside them. The switches, arrays and comparator are extracted.
+cwtopp   TOPP   VSS 5f   $ estimate: 30 um of met4 from the top-plate bus to the comparator
+cwtopn   TOPN   VSS 5f   $ estimate: 30 um of met4 from the top-plate bus to the comparator
 cwcmpclk CMPCLK VSS 15f  $ estimate: 100 um from sequencer to comparator
 cwcmp    CMP    VSS 10f  $ estimate: 100 um from comparator to sequencer
-cwse     SE     VSS 15f  $ estimate: both switches
-cwseb    SEB    VSS 15f  $ estimate: both switches
-cwp9 DACP9 VSS 10f  $ estimate: control lines of 60 um each
+cwse     SE     VSS 15f  $ estimate: 100 um from sequencer to both switches
+cwseb    SEB    VSS 15f  $ estimate: 100 um from sequencer to both switches
+cwp9 DACP9 VSS 10f  $ estimate: control lines of 60 um each, sequencer to drivers
 cwp8 DACP8 VSS 10f
 cwp7 DACP7 VSS 10f
 cwp6 DACP6 VSS 10f

@@ -78,16 +78,4 @@ XM16     RELEASE LATE VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  a
 XCSE     SE    VSS   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCSEB    SEB   VSS   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* ---------------------------------------------------------------------------
-* Estimated wiring
-* ---------------------------------------------------------------------------
-* estimate, local routing of GATE
-CWGATE   GATE   VSS  4f
-* estimate, local routing of BOOT and its well
-CWBOOT   BOOT   VSS  6f
-* estimate, MIM bottom plate and routing of BOTTOM
-CWBOTTOM BOTTOM VSS  15f
-* estimate, OUT stub to the top plate
-CWOUT    OUT    VSS  3f
-
 .ends pecsar_sample_switch

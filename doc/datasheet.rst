@@ -43,8 +43,9 @@ The block diagram shows one conversion path.
                                              SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N        │
                                                            └───────────────────────────────────────┘
 
-The comparator core is the only drawn block. The arrays, the switches and the
-sequencer are netlists, simulated with junction areas and estimated wire
+The comparator core, the sampling switches and the arrays are drawn, and the
+converter is simulated on their extracted layouts (section 8). The sequencer
+is a netlist of kit cells, and the wires between the blocks are estimated
 loads.
 
 2 Pins
@@ -228,10 +229,10 @@ ff_hot     ff       1.89 V  85 C          low
 =========  =======  ======  ============  ========
 
 In the tables of this datasheet the Netlist column says what was simulated.
-Extracted means the comparator core from its extracted layout. Schematic
-means the block's netlist with estimated wire loads. Mixed means the arrays,
-switches and sequencer as schematics together with the extracted comparator
-core. Where a figure names both modes, it is the worse of the two. A
+Extracted means the block from its extracted layout. Schematic means the
+block's netlist without its wiring. Mixed means the extracted switches,
+arrays and comparator core together with the sequencer's netlist and the
+estimated wires between the blocks. Where a figure names both modes, it is the worse of the two. A
 stretch limit is given in parentheses after the binding one.
 
 4.2 Converter
@@ -623,40 +624,153 @@ and the DNL limit caught it.
    Spectrum of the first array's -0.5 dBFS sine at 384.4 kHz, ff_hot, fast
    mode (model), CI run on 262fe3a, 2026-12-24.
 
-8 Layout of the comparator core
-===============================
+8 Layout
+========
 
-The comparator core (preamplifier, latch and RS output) is drawn by a gdstk
-script. The preamplifier input pair is common centroid, ABBA over BAAB with a
-dummy at each end. The latch injection pair sits on the axis between dummies
-and is mirrored rather than interleaved, and the two halves of the core are
-mirrored about that axis so that both preamplifier outputs see the same
-wiring.
+The comparator core, the sampling switch and the array are drawn, each by a
+short gdstk script that places its devices and draws its wires explicitly:
+layout/comparator.py, layout/sample_switch.py and layout/cdac.py. The scripts
+share one module of SKY130 layers, design rules and drawing helpers (a box, a
+via, a via stack, an implant and a label), layout/rules.py, and none holds a
+router. Each block has a configuration of its own (signoff/comparator.toml,
+signoff/sample_switch.toml, signoff/cdac.toml) that runs DRC in KLayout and
+Magic, LVS in netgen and a capacitance-only extraction, and holds the block
+alone to its rows. The converter's benches (signoff/pecsar.toml) run on the
+three extractions. The sequencer is placed and routed by the OpenROAD flow
+(section 3.4), and its transistor netlist is simulated as a schematic. The
+converter has no top-level layout: the wires between the blocks are
+estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
+mirrored about the comparator axis and their top-plate buses facing it.
 
-The layout figures of the CI run on 262fe3a, 2026-12-24 are given below.
+The figures of this section come from ``signoff run`` on the three block
+configurations, 2026-12-24, on the layouts as committed with this section.
+
+8.1 Comparator core
+-------------------
+
+The preamplifier input pair is common centroid, ABBA over BAAB with a dummy
+at each end. The latch injection pair sits on the axis between dummies and
+is mirrored rather than interleaved, and the two halves of the core are
+mirrored about that axis, so that both preamplifier outputs see the same
+wiring. Each cross-coupled latch net runs on its own row in one half and on
+its partner's row in the other, swapping at the axis, so that both see the
+clock wires alike.
 
 ===========================================  ==========================
 Figure                                       Value
 ===========================================  ==========================
-Size                                         22.26 x 38.26 um
-Area                                         851.7 um^2
+Size                                         17.56 x 32.74 um
+Area                                         575.0 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match, 35 devices, 8 ports
-Extracted wiring capacitance                 155.2 fF, no resistors
-Decision time at 1 mV, fast, tt              7.38 ns
-Decision time at 1 mV, fast, ss_cold         12.61 ns
-Decision time at 1 mV, fast, ff_hot          5.42 ns
+LVS, netgen                                  match
+Extracted wiring capacitance                 127.3 fF, no resistors
+Decision time at 1 mV, fast, tt              7.02 ns
+Decision time at 1 mV, fast, ss_cold         11.94 ns
+Decision time at 1 mV, fast, ff_hot          5.15 ns
 ===========================================  ==========================
 
-The decision times above come from the analog configuration, which holds the
-extracted core alone to its decision-time limit. The planted missing contact
-was caught by LVS in the same run.
+The planted missing contact (one via1 cut left out on a latch gate) was
+caught by LVS in the same run. The earlier drawing of the core, 22.26 x
+38.26 um with 155.2 fF of wiring, gave 12.61 ns at ss_cold.
 
 .. figure:: comparator_layout.png
    :width: 450px
 
-   Comparator core as drawn by the layout script (make layout-png). The
-   layout has not changed since de7f934.
+   Comparator core as drawn by layout/comparator.py (make layout-png).
+
+8.2 Sampling switch
+-------------------
+
+The 22 devices of the switch stand in two rows under the 12 x 12 um boot
+capacitor, whose bottom plate BOTTOM and top plate BOOT reach their devices
+directly. GATE and BOOT run on tracks of their own, away from OUT, which
+leaves the cell at its lower left on a short met1 column. The thick-oxide
+cascode XM8 has its own hvi region with the PDK's thick-oxide spacing. The
+SE and SEB capacitors sit beside the VSS rail at the bottom.
+
+===========================================  ==========================
+Figure                                       Value
+===========================================  ==========================
+Size                                         22.53 x 38.01 um
+Area                                         856.3 um^2
+DRC errors, KLayout and Magic                0
+LVS, netgen                                  match, 22 devices
+Extracted wiring capacitance                 79.4 fF, no resistors
+Highest 1.8 V device voltage, three corners  1.938 V (ff_hot)
+Same at ss, 1.89 V, -40 C                    1.945 V
+Highest thick-oxide terminal voltage         3.506 V (ss, 1.89 V, -40 C)
+Largest junction forward bias                0.227 V (ff_hot)
+Resistance change over 0.1 to 1.7 V          62.7 Ohm (ss_cold)
+Same at 1.71 V, -40 and 85 C                 87.4 Ohm (ff_hot, 85 C)
+Off leakage, ff_hot                          49.7 pA
+===========================================  ==========================
+
+.. figure:: sample_switch_layout.png
+   :width: 350px
+
+   Sampling switch as drawn by layout/sample_switch.py (make layout-png).
+
+8.3 Array
+---------
+
+One array is drawn and placed twice in the converter. Its 1,024 units (the
+ten binary groups and the dummy unit DUM) fill a 32 x 32 core inside a full
+ring of 132 dummy units whose plates are both on VSS. Every binary group of
+two or more units has its centroid at the array centre in both axes; group 0
+and DUM, one unit each, sit half a pitch from it. Each unit's bottom plate is
+its own met3 plate, and the top plate is a met4 strip over each column,
+joined by a bus beyond the north ring that faces the comparator. The
+bottom-plate tracks run in met1 in the channels between the columns, under a
+met4 VSS shield, and reach buses along the south edge, where the ten drivers
+stand in a row. No bottom-plate or digital line runs under or beside the
+top-plate strips.
+
+===========================================  ==========================
+Figure                                       Value
+===========================================  ==========================
+Size                                         176.10 x 121.60 um
+Area                                         21,414 um^2
+DRC errors, KLayout and Magic                0
+LVS, netgen                                  match
+Extracted wiring capacitance                 1,526.7 fF, no resistors
+Of which TOP to VSS                          350 fF
+Systematic DNL of the nominal group weights  0.012 (tt), 0.010 (ss_cold), 0.015 LSB (ff_hot)
+Binary share of the top plate, 50 fF load    0.935 (tt), 0.947 (ss_cold), 0.920 (ff_hot)
+===========================================  ==========================
+
+The weights are read by an AC run on the extraction with each bottom plate
+driven in turn and the top plate loaded by 50 fF for the comparator and the
+wire to it (cdac_weights bench). The TOP to VSS capacitance is mostly the
+side coupling of the top plates to the met4 shield beside them; it sets the
+attenuation of section 7.2. Two planted faults were caught in the same run:
+the top-plate via3 of one group 9 unit left out (LVS), and the channel
+shields of the right half of the array left out, so that the bottom-plate
+tracks there run unshielded beside the top-plate strips (weight_dnl).
+
+.. figure:: cdac_layout.png
+   :width: 500px
+
+   Array as drawn by layout/cdac.py (make layout-png): drivers at the bottom,
+   top-plate bus at the top.
+
+8.4 Converter area
+------------------
+
+The table adds up the blocks of one converter. Without a top-level layout it
+leaves out the wiring between the blocks and any space between them.
+
+===========================================  =========  =========
+Block                                        Count      Area, um^2
+===========================================  =========  =========
+Array                                        2          42,828
+Sampling switch                              2          1,713
+Comparator core                              1          575
+Sequencer, routed die at 40% utilisation     1          3,828
+Sum                                                     48,943
+===========================================  =========  =========
+
+The sequencer's cells cover 1,697 um^2 of its 61.87 x 61.87 um die.
+
 
 9 Open items
 ============
@@ -684,6 +798,6 @@ The items below are open after the CI run on 262fe3a, 2026-12-24.
    * - Top-plate move at ss_cold in slow mode
      - Seen once with every transistor (section 5.4) and not reproduced;
        cause not found
-   * - Layout of the switches and arrays
-     - Not drawn. They are simulated from their netlists with estimated
-       wire loads
+   * - Top-level layout
+     - Not drawn. The blocks are extracted, and the wires between them are
+       estimated loads in cells/pecsar_adc.spice

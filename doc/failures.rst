@@ -388,9 +388,84 @@ area nor the array size was changed.
        close to the 20 ns and 50 ns rows.
      - Both tail parts widened to 0.75 and 3 um at L 2: 12.6 ns at ss_cold on
        the extraction (``signoff run signoff/comparator.toml``, 2026-12-24).
+   * - layout/comparator.py, redrawn
+     - The script was rewritten without its channel router. Its first cut was
+       clean in DRC and LVS but decided 0 at every 1 mV input, a built-in
+       offset: the cross-coupled latch nets ran on different rows so that
+       only LATN lay beside the CLK row (0.275 fF against 0.471 fF to CLK),
+       and the PREP and PREN wires crossed different wires on each side.
+     - Each cross-coupled net takes its own row in one half and its
+       partner's row in the other, swapping at the axis. PREP and PREN run
+       down over the pair's tail columns in a corridor kept clear on both
+       sides, and the CLK wires moved out to 3.3 um from the axis. The
+       largest remaining difference between the two sides is about 0.08 fF.
+   * - layout/comparator.py, redrawn
+     - LVS failed because the OUT and OUTB labels stood past the ends of
+       their tracks, and KLayout found four via.1a errors where two via1
+       cuts 0.03 um apart merged into one.
+     - The labels sit on the OUT columns, and XMTN moved by 0.03 um so the
+       two cuts coincide.
+
+7 Sampling switch and array layout
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - signoff/sample_switch.toml, signoff/cdac.toml
+     - LVS refused the cells' netlists, because their estimated wire loads
+       are ideal capacitors that cannot be drawn.
+     - make gds writes each netlist again without its estimates (the array
+       by ``cells/gen_cdac.py --drawn``), and LVS compares the layout with
+       that copy.
+   * - layout/sample_switch.py
+     - KLayout found nsdm.1 and psdm.1 gaps of 0.35 um between implants drawn
+       a strip at a time, and via.1a errors where two via1 cuts of GATE and
+       VDD stood 0.07 to 0.11 um apart.
+     - One implant over each row or well, and close stubs of one net share
+       a via.
+   * - layout/sample_switch.py
+     - On the first extraction the highest 1.8 V figure was 1.983 V at ff_hot
+       and 2.011 V at ss, 1.89 V and -40 C, on XM15, because RELEASE ran
+       beside the CLAMP and DRIVE tracks.
+     - The tracks were reordered, VSS shield tracks added and the gate heads
+       of XM7, XM9, XM10, XM11 and XM16 moved farther from their columns.
+       The crossing figure is 1.945 V on the extraction, 5 mV under its
+       limit.
+   * - layout/cdac.py
+     - Lone via3 pads of 0.36 um broke m3.6 (area) and via3.5 (enclosure).
+     - The pads are 0.50 um, which the rules module now gives as VIA3_M3.
+   * - pecsar/cdac_bench.py
+     - A transient toggle of each group left TOP 65 uV from its baseline
+       after group 8 (about 0.04 LSB), a charge error of the solver. Driven
+       through the drivers at ff_hot, the off pfets let 0.15% of VDD onto
+       the held plates, more than group 0's weight.
+     - The weights are read in an AC run with each bottom plate driven by an
+       ideal source in turn.
+   * - Converter on the drawn arrays
+     - With the arrays extracted, the top-plate attenuation fell from 0.975
+       to 0.933 at tt (model bench, 2026-12-24). The met4 VSS shield that
+       covers each channel of bottom-plate tracks stands 0.5 um from the top
+       plates of the units beside it, and gives 350 fF from TOP to VSS, where
+       60 fF had been estimated. The held input at the centre of ideal code
+       993 then lies past the converter's full scale (code 1028 at tt), and
+       code 31 below it.
+     - The shield stays, since it keeps the bottom-plate tracks off the top
+       plate. The held inputs moved to the centres of ideal codes 62 and 961,
+       which the attenuation of 0.933 spreads to codes near 30 and 993, the
+       3% and 97% of the range that the held inputs are meant to reach.
+   * - tests/faults/missing_contact.patch
+     - The patch no longer applied once the three layout scripts took their
+       via helpers from the shared rules module (git apply --check).
+     - The patch was made again against the script as it now stands. The
+       rewritten scripts draw the same GDS as before, shape for shape.
 
 
-7 Model and sequencer flow
+8 Model and sequencer flow
 ==========================
 
 .. list-table::

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot.py  PNG picture of the drawn comparator core
+# plot.py  PNG picture of a drawn block
 # ---------------------------------------------------------------------------
 import argparse
 import struct
@@ -22,10 +22,14 @@ STYLE = [
     (67, 20,  0xa060c8, 5),    # li
     (68, 20,  0x3060e0, 9),    # met1
     (69, 20,  0xe08020, 10),   # met2
+    (75, 20,  0xf0a0a0, 1),    # hvi
     (70, 20,  0x20a0a0, 11),   # met3
+    (89, 44,  0x806040, 3),    # capm
+    (71, 20,  0x9050a0, 12),   # met4
     (68, 5,   0x000000, 0),    # labels
     (69, 5,   0x000000, 0),
     (70, 5,   0x000000, 0),
+    (71, 5,   0x000000, 0),
 ]
 
 
@@ -39,7 +43,7 @@ def add_text_chunk(path, key, text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator layout as a PNG.")
+    parser = argparse.ArgumentParser(description="Draw a block layout as a PNG.")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/pecsar_comparator.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/comparator_layout.png")
     parser.add_argument("--width", type=int, default=700)

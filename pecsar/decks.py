@@ -12,9 +12,11 @@ from pecsar import codes, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Held inputs at code centres, 3% to 97% of the range, two beside mid-scale.
-# The ends reach the peaks of the model's -0.5 dBFS sine (94% of full scale).
-HELD_CODES = [31, 189, 350, 511, 512, 674, 835, 993]
+# Held inputs at centres of codes of the ideal transfer (LSB 2 VDD / 1024), two
+# beside mid-scale. The drawn arrays' top-plate attenuation of about 0.933
+# spreads the ends to about 3% and 97% of the converter's range (codes near 30
+# and 993), past the peaks of the model's -0.5 dBFS sine (94% of full scale).
+HELD_CODES = [62, 189, 350, 511, 512, 674, 835, 961]
 COMMON_MODE = 0.9
 SOURCE_OHMS = 1000
 EDGE_TIME = 1e-9

@@ -31,7 +31,7 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5"
 
 # Differential input levels of the residue windows, as fractions of VDD. The
 # outer pair lies just past the -0.5 dBFS sine's peak, 0.944 of a full scale
-# that the attenuation puts at 0.97 to 0.98 VDD.
+# that the drawn arrays' attenuation puts at about 0.93 VDD.
 RESIDUE_LEVELS = [-0.95, -0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8, 0.95]
 
 # The residue codes are chosen for this attenuation, so that the top plates

@@ -138,8 +138,8 @@ def test_gain_off_by_a_percent_is_seen_at_the_top_plates():
     words = model.held_codes(params, [codes.centre_input(code, VDD) for code in HELD])
     readings = model_readings(replace(params, sampling_gain=params.sampling_gain * 1.01), words)
     figures = adc_bench.top_plate_figures(params, readings, words, VDD)
-    # 1% of 481 LSB at the ends of the range
-    assert figures["top_plate_model_lsb"] == pytest.approx(4.8, abs=0.1)
+    # 1% of 449.5 LSB at the ends of the range
+    assert figures["top_plate_model_lsb"] == pytest.approx(4.5, abs=0.1)
 
 
 def test_readings_of_the_wrong_shape_fail():

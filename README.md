@@ -143,7 +143,8 @@ Six commands cover normal use. Each installs the Python packages it uses.
 | `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, section 5.3 |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow, about two minutes on two cores |
 | `make plots` | Draws the datasheet's plots from the sign-off run folders under `build/` (or `PLOT_BUILD`) |
-| `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml and then on signoff/pecsar.toml, and prints the open items |
+| `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and then signoff/pecsar.toml, and prints the open items |
+| `make gds`, `make layout-png` | Draw the three layouts into build/gds, and their pictures into doc/ |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners (slow and cold at 1.89 V, slow and fast hot at 1.71 V, passives against transistors); results in pecsar crossings |
 
 `.ci/run` calls `make check` on a clean tree. The sign-off command `signoff`
@@ -153,18 +154,23 @@ failing item is on the list of open items in `signoff/pending`.
 
 ## 4 What each run simulates
 
-signoff/comparator.toml (kind analog) draws the comparator core from
-layout/comparator.py, runs DRC in KLayout and Magic and LVS in netgen, extracts
-it with its wiring capacitance and holds decision_time on the extraction. It
-also plants a missing contact, which LVS must catch.
+Three configurations of kind analog hold the drawn blocks alone. Each draws
+its block from its script in layout/ (all three share layout/rules.py), runs
+DRC in KLayout and Magic and LVS in netgen, and extracts it with its wiring
+capacitance. signoff/comparator.toml holds decision_time on the extracted
+core and plants a missing contact, which LVS must catch.
+signoff/sample_switch.toml holds the switch's device-stress, resistance and
+leakage rows on the extracted switch. signoff/cdac.toml holds the systematic
+DNL of the extracted array's nominal group weights, read by an AC run with
+each bottom plate driven in turn, and plants a missing top-plate via3 (LVS)
+and channel shields left out over half the array (weight_dnl).
 
-signoff/pecsar.toml (kind models) gives the comparator its layout, so every
-bench that contains the comparator (comparator_offset, comparator_noise,
-comparator_decision, residue, model and adc) simulates the extracted core. The arrays,
-the sampling switches and the sequencer stay on their netlists, with estimated
-wire loads. The row lines that `signoff` prints read "on the schematic" for
-these mixed netlists, and the line after them names the cells that stayed
-schematic.
+signoff/pecsar.toml (kind models) gives the comparator, the sampling switch
+and the array their layouts, so every bench that contains them simulates
+their extractions. The sequencer stays on its netlist, and the wires between
+the blocks are estimated loads in cells/pecsar_adc.spice. The row lines that
+`signoff` prints read "on the schematic" for these mixed netlists, and the
+line after them names the cells that stayed schematic.
 
 The adc bench runs the whole converter for 120 clocks, with eight held inputs
 through 1 kOhm, clocks through standard-cell buffers on their own supply and outputs
