@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from rules import (CAPM_M3, CAPM_M3_SPACE, CAPM_SPACE, CUT, DIFF_CUT, ENDCAP, GATE_CUT, IMPLANT, LI_CUT_END,
-                   LI_LENGTH, LICON_SPACE, M1_CUT, M1_CUT_END, MCON_SPACE, MET3_AREA, TAP_CUT, VIA2, VIA2_M2,
-                   VIA2_M3, VIA3, VIA3_M3_END, VIA_PAD, WELL_DIFF, Canvas, LayoutError, cut_centres, snap)
+                   LI_LENGTH, LICON_SPACE, M1_CUT, MET3_AREA, TAP_CUT, VIA2, VIA2_M2, VIA2_M3, VIA3,
+                   VIA3_M3_END, VIA_PAD, WELL_DIFF, Canvas, LayoutError, cut_centres, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "pecsar_cdac"
@@ -176,22 +176,6 @@ def via_stack(canvas, x, y):
 # ---------------------------------------------------------------------------
 # Drivers
 # ---------------------------------------------------------------------------
-def diff_column(canvas, x, y0, y1):
-    """licon, li, mcon and met1 on a diffusion column from y0 to y1; returns the met1 span."""
-    centres = cut_centres(y0 + DIFF_CUT, y1 - DIFF_CUT, CUT, LICON_SPACE)
-    for y in centres:
-        canvas.box("licon", x, y, CUT, CUT)
-    low = min(centres[0] - CUT / 2 - LI_CUT_END, (y0 + y1) / 2 - 0.175)
-    high = max(centres[-1] + CUT / 2 + LI_CUT_END, (y0 + y1) / 2 + 0.175)
-    canvas.rect("li", x - CUT / 2, low, x + CUT / 2, high)
-    contacts = cut_centres(low, high, CUT, MCON_SPACE)
-    for y in contacts:
-        canvas.box("mcon", x, y, CUT, CUT)
-    bottom, top = contacts[0] - CUT / 2 - M1_CUT_END, contacts[-1] + CUT / 2 + M1_CUT_END
-    canvas.rect("met1", x - CUT / 2 - M1_CUT, bottom, x + CUT / 2 + M1_CUT, top)
-    return bottom, top
-
-
 def driver(canvas, gate_x, n_width, p_width):
     """One inverter: nfet below the VSS rail, pfet above the VDD rail, gate contact between them."""
     source_x = gate_x - GATE_CUT - CUT / 2
@@ -199,8 +183,8 @@ def driver(canvas, gate_x, n_width, p_width):
     left, right = source_x - CUT / 2 - DIFF_CUT, drain_x + CUT / 2 + DIFF_CUT
     for top, width in ((N_TOP, n_width), (P_TOP, p_width)):
         canvas.rect("diff", left, top - width, right, top)
-        diff_column(canvas, source_x, top - width, top)
-        diff_column(canvas, drain_x, top - width, top)
+        canvas.contact_column(source_x, top - width, top, CUT + 2 * M1_CUT)
+        canvas.contact_column(drain_x, top - width, top, CUT + 2 * M1_CUT)
     canvas.rect("poly", gate_x, P_TOP - p_width - ENDCAP, gate_x + 0.15, N_TOP + ENDCAP)
 
     # sources to the rails, drains joined

@@ -7,9 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rules import (CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LI_CUT_END, LI_LENGTH, LICON_SPACE,
-                   LVTN_GATE, M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT, VIA2_M3, WELL_DIFF,
-                   Canvas, LayoutError, cut_centres, snap)
+from rules import (CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LI_LENGTH, LICON_SPACE, LVTN_GATE,
+                   M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT, VIA2_M3, WELL_DIFF, Canvas,
+                   LayoutError, cut_centres, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "pecsar_comparator"
@@ -70,21 +70,6 @@ def read_sizes(paths=SCHEMATIC):
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-def column(canvas, x, y, w):
-    licons = cut_centres(y + DIFF_CUT, y + w - DIFF_CUT, CUT, LICON_SPACE)
-    for cy in licons:
-        canvas.box("licon", x, cy, CUT, CUT)
-    low, high = licons[0] - CUT / 2 - LI_CUT_END, licons[-1] + CUT / 2 + LI_CUT_END
-    if high - low < LI_LENGTH:
-        low, high = (low + high - LI_LENGTH) / 2, (low + high + LI_LENGTH) / 2
-    canvas.rect("li", x - CUT / 2, low, x + CUT / 2, high)
-    mcons = cut_centres(low, high, CUT, MCON_SPACE)
-    for cy in mcons:
-        canvas.box("mcon", x, cy, CUT, CUT)
-    end = CUT / 2 + M1_CUT_END
-    canvas.rect("met1", x - STUB / 2, mcons[0] - end, x + STUB / 2, mcons[-1] + end)
-
-
 def strip(canvas, x, y, w, l, nets, gates, gap=GATE_CUT):
     """One diffusion from (x, y), w high, its columns and gates left to right.
 
@@ -99,7 +84,7 @@ def strip(canvas, x, y, w, l, nets, gates, gap=GATE_CUT):
             at += OPEN
         else:
             cx = snap(at + (DIFF_CUT if index == 0 else gap) + CUT / 2)
-            column(canvas, cx, y, w)
+            canvas.contact_column(cx, y, y + w, STUB)
             pins.append((net, cx, snap(y + w / 2)))
             at = cx + CUT / 2 + (DIFF_CUT if index == len(nets) - 1 else gap)
         if index < len(gates):

@@ -146,6 +146,25 @@ class Canvas:
         self.rect(layer, x0, min(b[1] for b in boxes) - IMPLANT,
                   max(b[2] for b in boxes) + IMPLANT, max(b[3] for b in boxes) + IMPLANT)
 
+    def contact_column(self, x, low, high, width, length=0.0):
+        """licon, li, mcon and a met1 strip of the given width on a diffusion from low to
+        high at x, the met1 at least length long; returns the met1's two ends."""
+        licons = cut_centres(low + DIFF_CUT, high - DIFF_CUT, CUT, LICON_SPACE)
+        for y in licons:
+            self.box("licon", x, y, CUT, CUT)
+        li_low, li_high = licons[0] - CUT / 2 - LI_CUT_END, licons[-1] + CUT / 2 + LI_CUT_END
+        if li_high - li_low < LI_LENGTH:
+            li_low, li_high = (li_low + li_high - LI_LENGTH) / 2, (li_low + li_high + LI_LENGTH) / 2
+        self.rect("li", x - CUT / 2, li_low, x + CUT / 2, li_high)
+        mcons = cut_centres(li_low, li_high, CUT, MCON_SPACE)
+        for y in mcons:
+            self.box("mcon", x, y, CUT, CUT)
+        m1_low, m1_high = mcons[0] - CUT / 2 - M1_CUT_END, mcons[-1] + CUT / 2 + M1_CUT_END
+        if m1_high - m1_low < length:
+            m1_low, m1_high = (m1_low + m1_high - length) / 2, (m1_low + m1_high + length) / 2
+        self.rect("met1", x - width / 2, m1_low, x + width / 2, m1_high)
+        return m1_low, m1_high
+
     def via_stack(self, x, y, low, high):
         """Cuts and pads from metal low up to metal high at (x, y), each cut alone."""
         stack = [("li", "mcon", "met1", CUT, 0.0, M1_CUT_END),

@@ -9,10 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rules import (CAPM_M3, CAPM_M3_SPACE, CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LI_CUT_END,
-                   LI_LENGTH, LICON_SPACE, M1_CUT, M1_CUT_END, MCON_SPACE, MET1_AREA, MET1_SPACE, MET3_AREA,
-                   MET4_AREA, NPC_CUT, POLY_CUT, TAP_CUT, VIA3, VIA3_M3_END, VIA_PAD, WELL_DIFF, WELL_SPACE,
-                   Canvas, LayoutError, cut_centres, snap)
+from rules import (CAPM_M3, CAPM_M3_SPACE, CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LICON_SPACE,
+                   M1_CUT, M1_CUT_END, MCON_SPACE, MET1_AREA, MET1_SPACE, MET3_AREA, MET4_AREA, NPC_CUT,
+                   POLY_CUT, TAP_CUT, VIA3, VIA3_M3_END, VIA_PAD, WELL_DIFF, WELL_SPACE, Canvas, LayoutError,
+                   cut_centres, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "pecsar_sample_switch"
@@ -145,20 +145,7 @@ def strip(canvas, devices, spec, x, y_edge, face):
     # contacted columns
     pins = []
     for net, cx in zip(nets, columns):
-        cuts = cut_centres(low + DIFF_CUT, high - DIFF_CUT, CUT, LICON_SPACE)
-        for cy in cuts:
-            canvas.box("licon", cx, cy, CUT, CUT)
-        li_low, li_high = cuts[0] - CUT / 2 - LI_CUT_END, cuts[-1] + CUT / 2 + LI_CUT_END
-        if li_high - li_low < LI_LENGTH:
-            li_low, li_high = (li_low + li_high - LI_LENGTH) / 2, (li_low + li_high + LI_LENGTH) / 2
-        canvas.rect("li", cx - CUT / 2, li_low, cx + CUT / 2, li_high)
-        mcons = cut_centres(li_low, li_high, CUT, MCON_SPACE)
-        for cy in mcons:
-            canvas.box("mcon", cx, cy, CUT, CUT)
-        m1_low, m1_high = mcons[0] - CUT / 2 - M1_CUT_END, mcons[-1] + CUT / 2 + M1_CUT_END
-        if m1_high - m1_low < M1_LENGTH:
-            m1_low, m1_high = (m1_low + m1_high - M1_LENGTH) / 2, (m1_low + m1_high + M1_LENGTH) / 2
-        canvas.rect("met1", cx - STUB / 2, m1_low, cx + STUB / 2, m1_high)
+        m1_low, m1_high = canvas.contact_column(cx, low, high, STUB, M1_LENGTH)
         near, far = (m1_high, m1_low) if face > 0 else (m1_low, m1_high)
         pins.append(Pin(net, cx, snap(near), snap(far)))
 

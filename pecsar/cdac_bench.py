@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pecsar import ngspice
+from pecsar import decks, ngspice
 
 BITS = 10
 CELL = "pecsar_cdac"
@@ -41,34 +41,14 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 def plate_copy(netlist_text, cell=CELL):
     """The cell's subcircuit renamed CELL_plates, with the bottom plates as ports."""
-    lines = netlist_text.split("\n")
-    heads = [index for index, line in enumerate(lines)
-             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
-    if len(heads) != 1:
-        raise BenchError(f"{len(heads)} subcircuits named {cell} in the netlist")
-    start = heads[0]
-    end = next((index for index in range(start, len(lines))
-                if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise BenchError(f"{cell} has no .ends")
-
-    header_end = start + 1
-    while header_end < end and lines[header_end].startswith("+"):
-        header_end += 1
-    header = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:header_end]]).split()
-    body = lines[header_end:end]
-    nets = set()
-    for line in body:
-        if line.strip() and not line.lstrip().startswith("*"):
-            nets.update(word.lower() for word in line.split()[1:])
-    missing = [plate for plate in PLATES if plate.lower() not in nets]
-    if missing:
-        raise BenchError(f"{cell} has no net {', '.join(missing)}")
-    ports = [port.lower() for port in header[2:]]
-    if ports[:1] != ["top"] or "dum" not in ports or "vss" not in ports:
-        raise BenchError(f"{cell} has ports {' '.join(header[2:])}, not TOP ... DUM VDD VSS")
-    return "\n".join([" ".join([".subckt", f"{cell}_plates"] + header[2:] + PLATES)] + body
-                     + [f".ends {cell}_plates"]) + "\n"
+    try:
+        text, ports = decks.with_ports(netlist_text, cell, f"{cell}_plates", PLATES)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from error
+    names = [port.lower() for port in ports]
+    if names[:1] != ["top"] or "dum" not in names or "vss" not in names:
+        raise BenchError(f"{cell} has ports {' '.join(ports)}, not TOP ... DUM VDD VSS")
+    return text
 
 
 # ---------------------------------------------------------------------------

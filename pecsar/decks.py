@@ -93,6 +93,34 @@ def without_subcircuit(text, name):
     return "\n".join(kept)
 
 
+def with_ports(text, cell, name, nets):
+    """The subcircuit cell of a netlist renamed name, with the inner nets as more ports,
+    and the ports it had."""
+    lines = text.split("\n")
+    heads = [index for index, line in enumerate(lines)
+             if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
+    if len(heads) != 1:
+        raise DeckError(f"{len(heads)} subcircuits named {cell} in the netlist")
+    start = heads[0]
+    end = next((index for index in range(start, len(lines))
+                if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise DeckError(f"{cell} has no .ends")
+    header_end = start + 1
+    while header_end < end and lines[header_end].startswith("+"):
+        header_end += 1
+    ports = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:header_end]]).split()[2:]
+    body = lines[header_end:end]
+    found = set()
+    for line in body:
+        if line.strip() and not line.lstrip().startswith("*"):
+            found.update(word.lower() for word in line.split()[1:])
+    missing = [net for net in nets if net.lower() not in found]
+    if missing:
+        raise DeckError(f"{cell} has no net {', '.join(missing)}")
+    return "\n".join([" ".join([".subckt", name] + ports + list(nets))] + body + [f".ends {name}"]) + "\n", ports
+
+
 # ---------------------------------------------------------------------------
 # Sources and clocks
 # ---------------------------------------------------------------------------

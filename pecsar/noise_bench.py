@@ -49,34 +49,10 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------------------
 def probe_copy(netlist_text, cell="pecsar_comparator"):
     """The cell's subcircuit renamed CELL_probe with the PROBES nets as ports."""
-    lines = netlist_text.split("\n")
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            start = index
-            break
-    if start is None:
-        raise BenchError(f"{cell} is not in the netlist")
-    end = next((i for i in range(start, len(lines)) if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise BenchError(f"{cell} has no .ends")
-
-    # continuation lines belong to the .subckt line
-    header_end = start + 1
-    while header_end < end and lines[header_end].startswith("+"):
-        header_end += 1
-    header = " ".join([lines[start]] + [l[1:] for l in lines[start + 1:header_end]]).split()
-    body = lines[header_end:end]
-    nets = set()
-    for line in body:
-        if line.strip() and not line.lstrip().startswith("*"):
-            nets.update(word.lower() for word in line.split()[1:])
-    missing = [net for net in PROBES if net.lower() not in nets]
-    if missing:
-        raise BenchError(f"{cell} has no net {', '.join(missing)} to probe")
-    header = [".subckt", f"{cell}_probe"] + header[2:] + PROBES
-    return "\n".join([" ".join(header)] + body + [f".ends {cell}_probe"]) + "\n"
+    try:
+        return decks.with_ports(netlist_text, cell, f"{cell}_probe", PROBES)[0]
+    except decks.DeckError as error:
+        raise BenchError(f"{error} to probe") from error
 
 
 # ---------------------------------------------------------------------------
