@@ -45,6 +45,10 @@ XM4      BOOT  DRIVE GATE  BOOT sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  a
 * BOTTOM. XM7 lifts DRIVE to VDD when CLAMP falls at turn-off.
 XM5      DRIVE RELEASE KICK VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XM12     KICK  SE    VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* KICK floats while both are off. Without XCK the SE fall at turn-off kicked
+* it to -0.19 V under a DRIVE still at the input, 1.955 V across XM5 at ss,
+* 1.89 V, -40 C; about 3 fF holds it above -0.07 V.
+XCK      KICK  VSS   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XM6      DRIVE GATE  BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XM7      DRIVE CLAMP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 

@@ -287,7 +287,9 @@ turn-off above mid-range inputs. At turn-on the boot capacitor's bottom plate
 is held at ground for about 1.6 ns (tt) while the gate is lifted to VDD, and
 is released only then, so that no node of the switch starts below ground.
 SE and SEB each carry about 25 fF inside the cell, which slows the
-sequencer's edges enough to keep the boost devices within their rating.
+sequencer's edges enough to keep the boost devices within their rating, and
+a 1 x 1 um MIM capacitor holds the node between XM5 and XM12, which floats
+in hold, against the kick of the SE fall.
 
 Every 1.8 V device of the switch must stay within 1.95 V on VGS, VDS, VGD,
 VBS and VBD, the thick-oxide cascode within its 5.5 V gate rating, and no
@@ -681,12 +683,14 @@ caught by LVS in the same run. The earlier drawing of the core, 22.26 x
 8.2 Sampling switch
 -------------------
 
-The 22 devices of the switch stand in two rows under the 12 x 12 um boot
+The 23 devices of the switch stand in two rows under the 12 x 12 um boot
 capacitor, whose bottom plate BOTTOM and top plate BOOT reach their devices
 directly. GATE and BOOT run on tracks of their own, away from OUT, which
 leaves the cell at its lower left on a short met1 column. The thick-oxide
 cascode XM8 has its own hvi region with the PDK's thick-oxide spacing. The
-SE and SEB capacitors sit beside the VSS rail at the bottom.
+five small capacitors (CLAMP, LATE, SE, SEB and KICK) share one VSS plate
+under the VSS rail, and the KICK capacitor's strap stands beside the SEB
+capacitor's rather than the SE capacitor's.
 
 ===========================================  ==========================
 Figure                                       Value

@@ -458,6 +458,39 @@ area nor the array size was changed.
        plate. The held inputs moved to the centres of ideal codes 62 and 961,
        which the attenuation of 0.933 spreads to codes near 30 and 993, the
        3% and 97% of the range that the held inputs are meant to reach.
+   * - Sampling switch in the converter configuration
+     - In the CI run on 0f8f952, switch_stress_lv_crossing gave 1.955 V on
+       XM5 drain to source at turn-off at the top of the range (ss, 1.89 V,
+       -40 C), where the switch's own configuration gave 1.945 V. The two
+       differ only in the kit cells that drive SE and SEB, which the switch's
+       configuration extracts with their wiring and the converter's
+       simulates from their netlists, with faster edges. A short bench of
+       that instant showed the cause: KICK, between XM5 and XM12, floats
+       while both are off, and the SE fall kicked it to -0.19 V through
+       XM12's gate overlap while DRIVE still held the input. Three tries:
+       (1) XM12 moved to DRIVE's side and XM5 to ground: XM12's gate then
+       saw SE's overshoot against an input at -0.045 V, 1.957 V; (2) a
+       1 x 1 um MIM capacitor XCK on KICK, its strap beside the SE
+       capacitor's: 0.77 fF from SE to KICK, 1.963 V; (3) XCK with its
+       strap beside the SEB capacitor's, whose rise at turn-off lifts KICK.
+     - The third: KICK stays above -0.07 V, and the highest 1.8 V figure is
+       XM7's gate to drain, 1.946 V at the crossing in the converter's
+       configuration and 1.945 V in the switch's (switch_stress runs of
+       2026-12-25). The KICK track runs between VSS shields. The cell grew
+       from 22.53 x 38.01 to 24.37 x 39.01 um.
+   * - layout/comparator.py and the slow_tail_length fault
+     - In the same run the planted slow-tail fault (L 20 where 2 was meant)
+       was not caught: the redrawn script placed XMT1 at a fixed place in
+       its row, so its 20 um gate ran over XMKP and the VDD strap, and the
+       extraction stopped on CLK shorted to VDD instead of simulating the
+       slow tail.
+     - XMT1 stands last in its row with its head at most 1 um from the left
+       end of its gate, and the well, the implant and the upper VDD bar
+       follow its right end. At L 20 the core is 33.90 um wide, clean in DRC
+       and LVS, and slow mode decides in 321 ns at ss_cold, which the
+       decision_time_slow row catches. At L 2 the core keeps its size and
+       decides in 12.10 ns at ss_cold in fast mode (comparator
+       configuration, 2026-12-25).
    * - tests/faults/missing_contact.patch
      - The patch no longer applied once the three layout scripts took their
        via helpers from the shared rules module (git apply --check).

@@ -37,6 +37,8 @@ SWAP_X      = 0.50    # bridge ends of the nets that swap halves at the axis
 IN_X        = 7.20    # input trunks beside the pair
 VDD_X       = 8.30    # supply straps from the bottom rail to the well of the pair
 EDGE        = 8.60
+DIFF_SPACE  = 0.27    # difftap.3
+TAIL_HEAD   = 1.00    # slow tail's head from the left end of its gate, at most
 
 # Devices drawn alike: mirror twins, and devices that share a diffusion
 ALIKE = [("XMA", "XMB"), ("XMIN", "XMIP"), ("XMRB", "XMRA"), ("XMNP", "XMNN"), ("XMRN", "XMSN"),
@@ -292,10 +294,16 @@ def build(size):
     sn_parts = [sn_row(-4.95, "XMTN2", ["VSS", None, "TAILB"], [("SPD", 1, -SHIFT), ("CLK", 1, -SHIFT)]),
                 sn_row(0.20, "XMTD", ["TAIL", "VSS"], [("CLKB", 1, SHIFT)]),
                 sn_row(6.17, "XMKN", ["CLKB", "VSS"], [("CLK", 1, SHIFT)])]
+    # The slow tail XMT1 stands last in its row, with its head near the left
+    # end of its gate, so that a longer gate only runs on to the right past the
+    # edge, where the well, the implant and the upper VDD bar follow it.
     sp_parts = [sp_row(-4.35, "XMTP1", ["VDD", "TAILB", "VDD"], [("CLK", -1, -SHIFT), ("SPD", -1, SHIFT)]),
                 sp_row(-1.285, "XMT2", ["VDD", "TAIL"], [("TAILB", -1, 0)]),
-                sp_row(3.20, "XMT1", ["TAIL", "VDD"], [("CLKB", -1, 0)]),
-                sp_row(6.17, "XMKP", ["CLKB", "VDD"], [("CLK", -1, SHIFT)])]
+                sp_row(3.20, "XMKP", ["CLKB", "VDD"], [("CLK", -1, SHIFT)])]
+    l_tail = size["XMT1"][1]
+    sp_parts.append(sp_row(snap(sp_parts[-1][2][2] + DIFF_SPACE), "XMT1", ["TAIL", "VDD"],
+                           [("CLKB", -1, snap(min(0.0, TAIL_HEAD - l_tail / 2)))]))
+    right = max(EDGE, sp_parts[-1][2][2] + WELL_DIFF)
     service_pins = [pin for part in sn_parts + sp_parts for pin in part[0] + part[1]]
     npc_bands(canvas, [pin for part in sn_parts + sp_parts for pin in part[1]])
     canvas.implant("nsdm", [part[2] for part in sn_parts])
@@ -359,14 +367,14 @@ def build(size):
 
     tap_bar(canvas, "n", -EDGE, EDGE, y_vdd)
     tap_bar(canvas, "p", -EDGE, EDGE, y_vss)
-    tap_bar(canvas, "n", -EDGE, EDGE, y_upper_vdd)
+    tap_bar(canvas, "n", -EDGE, right, y_upper_vdd)
     for x in (-VDD_X, VDD_X):
         canvas.via1(x, y_vdd)
         canvas.via1(x, y_upper_vdd)
         canvas.rect("met2", x - 0.25, y_vdd, x + 0.25, y_upper_vdd)
     well = EDGE + WELL_DIFF
     canvas.rect("nwell", -well, y_vdd - TAP_HEIGHT / 2 - WELL_DIFF, well, p_top + WELL_DIFF)
-    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, well, y_r1 + w + WELL_DIFF)
+    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, max(well, right + WELL_DIFF), y_r1 + w + WELL_DIFF)
 
     canvas.label("met1", "VDD", 0.0, y_vdd)
     canvas.label("met1", "VSS", 0.0, y_vss)

@@ -53,7 +53,7 @@ class Device:
 
 
 def read_schematic(path=SCHEMATIC):
-    """Transistors and MIM capacitors of the cell; the estimated wire loads CW* are left to extraction."""
+    """Transistors and MIM capacitors of the cell."""
     lines = []
     for raw in path.read_text().splitlines():
         text = raw.strip()
@@ -186,7 +186,7 @@ def mim(canvas, device, x0, y0, plate=True):
 # The NMOS row hangs from the channel of met2 tracks, its tops in line, over
 # the VSS tap bar. The PMOS row hangs under its tap bars above the channel, the
 # BOOT well over the main switch and the VDD well to its right. The boot
-# capacitor sits over the BOOT well, and the four small capacitors share
+# capacitor sits over the BOOT well, and the five small capacitors share
 # one VSS plate under the VSS bar.
 N_ROW = [(0.00, ["OUT", "XMS", "IN"]),
          (0.60, ["IN", "XM3", "BOTTOM"]),
@@ -207,13 +207,15 @@ WIDE = {"XM7": 0.70, "XM9": 0.70, "XM10": 0.70, "XM11": 0.70, "XM16": 0.70}
 
 # Channel tracks from the NMOS row upwards. RELEASE, DRIVE, CLAMP and LATE
 # run between VSS shields, away from SE and SEB, because their coupled edges
-# took XM15, XM7 and XM13 past 1.95 V at ss, 1.89 V and -40 C. A shield
+# took XM15, XM7 and XM13 past 1.95 V at ss, 1.89 V and -40 C. The KICK track,
+# which runs to XCK, has shields of its own on both sides. A shield
 # spans the channel and is fed by every VSS column under it.
-TRACKS = ["RELEASE", "VSS", "IN", "BOTTOM", "GATE", "VDD", "DRIVE", "VSS", "CLAMP", "VSS", "SE", "SEB", "VSS", "LATE"]
+TRACKS = ["RELEASE", "VSS", "KICK", "VSS", "IN", "BOTTOM", "GATE", "VDD", "DRIVE", "VSS", "CLAMP", "VSS", "SE", "SEB",
+          "VSS", "LATE"]
 SHIELDS = {"VSS"}
 
 # small capacitors left to right from SMALL_CAPS_X, each strapped up near its right end
-SMALL_CAPS = ["XCC", "XCL", "XCSEB", "XCSE"]
+SMALL_CAPS = ["XCC", "XCL", "XCSE", "XCSEB", "XCK"]
 SMALL_CAPS_X = 4.0
 
 
