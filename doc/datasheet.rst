@@ -96,7 +96,7 @@ The top cell pecsar_adc has the following pins.
      - Ground
 
 The differential full scale is ±VDD, reduced by the top-plate attenuation
-Ctot/(Ctot + Cp) that is given in section 5.2. One LSB of the ideal transfer
+Ctot/(Ctot + Cp) that is given in section 7.2. One LSB of the ideal transfer
 is 2·VDD/1024 (3.34 mV at 1.71 V). The clock that SPD does not select may run
 or be held low.
 
@@ -178,7 +178,7 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on 262fe3a, 2026-12-24 it made 415 checks
+selected in reset). In the CI run on 3c6b0dc, 2026-12-25 it made 415 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
@@ -195,7 +195,7 @@ constrained, as physically exclusive groups behind the clock mux. The
 outputs to the arrays must settle within 4 ns of the clock, CMPCLK must rise
 within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
 fast mode. The table gives the figures of the flow bench in the CI run on
-262fe3a, 2026-12-24.
+3c6b0dc, 2026-12-25.
 
 ===========================================  =======  ===========  ====
 Figure                                       Value    Limit        Unit
@@ -204,7 +204,7 @@ Worst setup slack, slow corner, routed       0.478    at least 0   ns
 Worst hold slack, fast corner, routed        0.124    at least 0   ns
 Derate applied, early and late               5        at least 5   %
 Routing violations after detailed routing    0        0
-Flow run time                                166      (wall)       s
+Flow run time                                146      (wall)       s
 ===========================================  =======  ===========  ====
 
 The setup figure is the CMPCLK output at the slow corner and the hold figure
@@ -238,29 +238,29 @@ stretch limit is given in parentheses after the binding one.
 4.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on 262fe3a, 2026-12-24 (adc bench, eight
-held inputs through 1 kOhm). The top-plate figures compare the transistors
-with the model of section 7 on the same bit path, in LSB of the mean unit
-weight.
+The table gives the whole-converter figures of the CI run on 3c6b0dc,
+2026-12-25 (adc bench, eight held inputs through 1 kOhm). The top-plate
+figures compare the transistors with the model of section 7 on the same bit
+path, in LSB of the mean unit weight.
 
 ========================================  ======  =======  ======  =============  =========  =======
 Figure                                    tt      ss_cold  ff_hot  Limit          Unit       Netlist
 ========================================  ======  =======  ======  =============  =========  =======
-Code error after fit, both modes          0.468   0.385    0.402   at most 1      LSB        mixed
-Fitted gain, fast mode                    1.027   1.021    1.033                  code/code  mixed
-Lowest top-plate voltage, both modes      0.038   0.082    -0.007  above -0.3     V          mixed
-Highest top-plate voltage, both modes     1.896   1.757    1.951   below VDD+0.3  V          mixed
-Top plates against the model, both modes  0.014   0.012    0.037   at most 0.1    LSB        mixed
-Sine top plates against the model, fast   0.150                    at most 0.25   LSB        mixed
-Fractional code error, both modes         0.019   0.022    0.060   at most 0.25   LSB        mixed
+Code error after fit, both modes          0.509   0.294    0.338   at most 1      LSB        mixed
+Fitted gain, fast mode                    1.073   1.059    1.090                  code/code  mixed
+Lowest top-plate voltage, both modes      0.099   0.140    0.058   above -0.3     V          mixed
+Highest top-plate voltage, both modes     1.738   1.681    1.791   below VDD+0.3  V          mixed
+Top plates against the model, both modes  0.016   0.013    0.048   at most 0.1    LSB        mixed
+Sine top plates against the model, fast   0.173                    at most 0.25   LSB        mixed
+Fractional code error, both modes         0.010   0.018    0.033   at most 0.25   LSB        mixed
 ========================================  ======  =======  ======  =============  =========  =======
 
 4.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on 262fe3a, 2026-12-24, on the
-extracted core. The noise is an estimate from .noise, because ngspice has
-no periodic noise analysis and its devices are silent in transient. The
+The comparator figures below come from the CI run on 3c6b0dc, 2026-12-25,
+on the extracted core. The noise is an estimate from .noise, because ngspice
+has no periodic noise analysis and its devices are silent in transient. The
 preamplifier noise is integrated over its measured window, and the latch and
 RS noise is referred to the input through the preamplifier gain at the latch
 trip point.
@@ -268,11 +268,11 @@ trip point.
 ==============================================  ======  =======  ======  =============  ======  ===================  =========
 Figure                                          tt      ss_cold  ff_hot  Limit          Unit    Bench                Netlist
 ==============================================  ======  =======  ======  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast      3.21    3.30     3.19    at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                      0.282   0.258    0.350   at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point       5.74    6.11     5.36                   V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                     7.38    12.60    5.41    at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone          20.99   37.39    14.32   at most 50     ns      comparator_decision  extracted
+Offset sigma before trim, 30 samples, fast      2.90    2.95     2.87    at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                      0.285   0.218    0.357   at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point       8.21    9.75     7.39                   V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                     7.10    12.11    5.23    at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone          20.09   35.69    13.73   at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes         0       0        0       0                      comparator_decision  extracted
 ==============================================  ======  =======  ======  =============  ======  ===================  =========
 
@@ -299,25 +299,26 @@ and off at both ends of the input range and at six levels between, with
 every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
 -40 C, where the boosted gate is highest.
 
-The sampling-switch figures below come from the CI run on 262fe3a, 2026-12-24
-(sample_switch and switch_stress benches, schematic). The leakage is run at
-ff_hot alone, where it is worst.
+The sampling-switch figures below come from the CI run on 3c6b0dc, 2026-12-25
+(sample_switch and switch_stress benches, extracted switch, with its SE and SEB
+driver cells from their netlists). The leakage is run at ff_hot alone, where
+it is worst.
 
 ===============================================  ======  =======  ======  ============  ====
 Figure                                           tt      ss_cold  ff_hot  Limit         Unit
 ===============================================  ======  =======  ======  ============  ====
-Highest on-resistance, input 0.1 to 1.7 V        209     194      222                   Ohm
-On-resistance change, input 0.1 to 1.7 V         56.4    61.5     57.2    at most 100   Ohm
-Same, at 1.71 V, worst of -40 C and 85 C         82.6    85.6     87.9    at most 100   Ohm
-Tracking time constant, 1 kOhm source            9.97    12.42    8.12                  ns
-Off leakage, input at 0 V, top plate at 0.9 V                     48.7    at most 280   pA
-Highest voltage on a 1.8 V device                1.861   1.863    1.938   at most 1.95  V
-Same, at ss, 1.89 V and -40 C                            1.942            at most 1.95  V
-Highest voltage on the thick-oxide cascode       3.36    3.26     3.45    at most 5.5   V
-Same, at ss, 1.89 V and -40 C                            3.51             at most 5.5   V
-Largest junction forward bias                    0.202   0.194    0.218   at most 0.3   V
-Same, at ss, 1.89 V and -40 C                            0.214            at most 0.3   V
-Gate within 0.5 V of the input after SE falls    0.39    0.54     0.34                  ns
+Highest on-resistance, input 0.1 to 1.7 V        211     197      224                   Ohm
+On-resistance change, input 0.1 to 1.7 V         57.9    63.1     57.9    at most 100   Ohm
+Same, at 1.71 V, worst of -40 C and 85 C         84.0    86.6     88.8    at most 100   Ohm
+Tracking time constant, 1 kOhm source            10.59   13.32    8.57                  ns
+Off leakage, input at 0 V, top plate at 0.9 V                     49.7    at most 280   pA
+Highest voltage on a 1.8 V device                1.846   1.802    1.939   at most 1.95  V
+Same, at ss, 1.89 V and -40 C                            1.946            at most 1.95  V
+Highest voltage on the thick-oxide cascode       3.36    3.25     3.44    at most 5.5   V
+Same, at ss, 1.89 V and -40 C                            3.50             at most 5.5   V
+Largest junction forward bias                    0.218   0.202    0.234   at most 0.3   V
+Same, at ss, 1.89 V and -40 C                            0.226            at most 0.3   V
+Gate within 0.5 V of the input after SE falls    0.57    0.77     0.52                  ns
 ===============================================  ======  =======  ======  ============  ====
 
 The highest 1.8 V figure is XM7's gate to drain at turn-off at the bottom of
@@ -331,29 +332,31 @@ the range.
 5.1 Held-input conversions
 --------------------------
 
-The adc bench converts eight held differential inputs, each placed at the
-centre of a code of the ideal transfer from about 3% to 97% of the range, on
-the whole converter. The sequencer's registers and logic are co-simulated in
-Icarus through d_cosim, and every cell that drives or reads an analog block
-stays a transistor netlist. The table gives the codes and the errors after a
-best-fit gain and offset of the CI run on 262fe3a, 2026-12-24, in fast mode. Slow mode gave the
-same codes at ss_cold and ff_hot, and at tt it gave 181 and 843 for the
-inputs at the centres of codes 189 and 835 (errors +0.46 and -0.47 LSB).
+The adc bench converts eight held differential inputs on the whole
+converter, each placed at the centre of a code of the ideal transfer from
+code 62 to code 961. The drawn arrays' top-plate attenuation (section 7.2)
+spreads them to codes 30 to 994 at tt, about 3% to 97% of the range. The
+sequencer's registers and logic are co-simulated in Icarus through d_cosim,
+and every cell that drives or reads an analog block stays a transistor
+netlist. The table gives the codes and the errors after a best-fit gain and
+offset of the CI run on 3c6b0dc, 2026-12-25, in fast mode. Slow mode gave the
+same codes at ss_cold and ff_hot, and at tt it gave 858 for the input at the
+centre of code 835 (error -0.43 LSB).
 
 =================  ====  ======  =======  ======  ======  ======
 Input at centre     tt           ss_cold          ff_hot
 -----------------  ------------  ---------------  --------------
 of code            Code  Error   Code     Error   Code    Error
 =================  ====  ======  =======  ======  ======  ======
-31                 18    +0.03   21       +0.04   15      +0.02
-189                180   -0.25   182      -0.26   178     -0.24
-350                346   +0.39   347      +0.38   345     +0.39
-511                511   +0.02   511      +0.02   511     +0.03
-512                512   -0.00   512      -0.00   512     -0.00
-674                678   -0.39   677      -0.39   679     -0.40
-835                844   +0.24   842      +0.25   846     +0.23
-993                1006  -0.04   1003     -0.05   1009    -0.03
-Fitted offset            -13.87           -10.69          -17.05
+62                 30    +0.39   36       +0.24   22      +0.21
+189                166   +0.18   170      -0.24   160     -0.22
+350                338   -0.51   341      +0.28   336     +0.30
+511                511   -0.20   511      -0.21   511     -0.18
+512                512   -0.27   512      -0.26   512     -0.27
+674                686   -0.03   684      +0.20   689     +0.16
+835                859   +0.29   854      -0.29   864     -0.33
+961                994   +0.14   988      +0.29   1002    +0.34
+Fitted offset            -36.90           -29.89          -45.78
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
@@ -365,7 +368,9 @@ corners, and with a gain above 1 its offset at code 0 is negative.
    :width: 600px
 
    Held-input codes and their error after the gain and offset fit at each
-   corner and mode (filled fast, open slow), CI run on 262fe3a, 2026-12-24.
+   corner and mode (filled fast, open slow), CI run on 262fe3a, 2026-12-24,
+   with the switches and arrays on their netlists and the held inputs at the
+   centres of ideal codes 31 to 993.
 
 5.2 Top plates and fractional codes
 -----------------------------------
@@ -373,15 +378,15 @@ corners, and with a gain above 1 its offset at code 0 is negative.
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
 the bit path that the transistors took (section 7). The worst difference is
-0.037 LSB, at ff_hot in slow mode, and at most 0.014 LSB at tt and ss_cold.
+0.048 LSB, at ff_hot in slow mode, and at most 0.016 LSB at tt and ss_cold.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
-is 7.1 LSB, and its sampled top plates differ from the model's by at most
-0.150 LSB. The residue left after the last decision, divided by the mean
+is 7.5 LSB, and its sampled top plates differ from the model's by at most
+0.173 LSB. The residue left after the last decision, divided by the mean
 unit weight, extends each held code to a fractional code. Its worst error
-after a best-fit gain and offset is 0.060 LSB (ff_hot, slow mode), against
-the 0.4 LSB of the whole codes, which mostly measure quantisation. All
-figures are from the CI run on 262fe3a, 2026-12-24.
+after a best-fit gain and offset is 0.033 LSB (ff_hot, slow mode), against
+the 0.29 to 0.51 LSB of the whole codes, which mostly measure quantisation.
+All figures are from the CI run on 3c6b0dc, 2026-12-25.
 
 5.3 Top-plate residue
 ---------------------
@@ -390,13 +395,13 @@ The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on 262fe3a, 2026-12-24 (fast mode, mixed netlist).
+figures from the CI run on 3c6b0dc, 2026-12-25 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0193  0.0245   0.0223  at most 0.25  LSB
-Worst of 30 mismatch samples               0.109                    at most 0.25  LSB
+Worst residue error                        0.0181  0.0203   0.0174  at most 0.25  LSB
+Worst of 30 mismatch samples               0.088                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
@@ -409,7 +414,9 @@ to the inverse of the top-plate attenuation at each corner (section 7.2).
 ``make conversions`` converts the eight held inputs with every transistor
 of the sequencer at the three corners in both modes, six ngspice runs at
 once outside CI. It was run once, on b18ad7a on 2026-12-24, and each run
-took 1,359 to 1,642 s of ngspice CPU time. Fast and slow mode gave the same
+took 1,359 to 1,642 s of ngspice CPU time. That run simulated the switches
+and arrays from their netlists, before they were drawn, with the held inputs
+at the centres of ideal codes 31 to 993. Fast and slow mode gave the same
 codes at ss_cold and ff_hot; at tt, slow mode gave 181 and 843 for the
 inputs at the centres of codes 189 and 835, where fast mode gave 180 and
 844.
@@ -444,31 +451,34 @@ it is listed in section 9.
 
 The supply power with every transistor over the conversions of the eight
 held inputs is 45.4 uW at tt in fast mode. CI measures power on a short run
-of one warm-up and two measured conversions at code 346 (section 6).
+of one warm-up and two measured conversions of the input at the centre of
+code 350 (section 6).
 
 6 Power
 =======
 
 The supply power is measured on VDD at tt in fast mode, with the whole
 converter as transistors, over two conversions of the input at the centre of
-code 350 (code 346) after one warm-up conversion. The bench's clock and
+code 350 (code 338) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
-VDD carries the converter alone. The table gives the figures of the CI run on 262fe3a, 2026-12-24.
+VDD carries the converter alone. The table gives the figures of the CI run
+on 3c6b0dc, 2026-12-25.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      54.8                     at most 150  uW    adc                  mixed
-Comparator energy per decision at 1 mV, fast mode  1.34    0.95     1.86                 pJ    comparator_decision  extracted
-Comparator energy per decision at 1 mV, slow mode  1.19    0.82     1.78                 pJ    comparator_decision  extracted
+Total supply power, fast mode                      60.4                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  1.27    0.89     1.78                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  1.11    0.76     1.70                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 54.81
-and 54.77 uW. Over the eight held inputs with every transistor (section 5.4)
-the same converter drew 45.4 uW, and the first release gave 45.2 uW over its
-own eight held inputs. The share of the code converted in that difference
-has not been separated. Power in
+sampling switches and the sequencer. The two measured conversions gave 60.42
+and 60.39 uW. Over the eight held inputs with every transistor (section 5.4),
+with the switches and arrays on their netlists, the converter drew 45.4 uW,
+and the first release gave 45.2 uW over its own eight held inputs. The shares
+of the code converted and of the extracted wiring in these differences have
+not been separated. Power in
 slow mode and at ss_cold and ff_hot is not measured, because those runs
 co-simulate the sequencer's registers, which draw nothing from VDD.
 
@@ -481,7 +491,8 @@ co-simulate the sequencer's registers, which draw nothing from VDD.
 Records too long for a transistor run (SNDR, DNL, INL) come from a Python
 model of the converter, whose parameters are measured by block runs at the
 same corner in the same bench. The model bench runs the following, with the
-comparator core from its extracted layout.
+comparator core, the sampling switches and the arrays from their extracted
+layouts.
 
 .. list-table::
    :header-rows: 1
@@ -552,63 +563,66 @@ and prints the worst differences in LSB.
 7.2 Measured parameters
 -----------------------
 
-The table gives the parameters that the model bench measured in the CI run on 262fe3a, 2026-12-24
-(fast mode, comparator extracted, arrays and switches schematic).
+The table gives the parameters that the model bench measured in the CI run
+on 3c6b0dc, 2026-12-25 (fast mode, comparator core, switches and arrays
+extracted).
 
 ==============================================  ======  =======  ======  ======
 Parameter                                       tt      ss_cold  ff_hot  Unit
 ==============================================  ======  =======  ======  ======
-MSB weight, both arrays                         499.1   501.3    496.2   LSB
-MSB step of the residue fit, in that weight     0.092   0.110    0.088   LSB
-Top-plate attenuation, P array                  0.975   0.979    0.969
-Top-plate capacitance, each side                5.72    7.10     4.55    pF
+MSB weight, both arrays                         477.7   483.6    470.2   LSB
+MSB step of the residue fit, in that weight     0.074   0.092    0.058   LSB
+Top-plate attenuation, P array                  0.933   0.945    0.918
+Top-plate capacitance, each side                5.98    7.36     4.80    pF
 Unit capacitance                                5.446   6.792    4.305   fF
 Unit capacitor sigma                            0.293   0.277    0.311   %
 Sampling gain                                   1.0003  1.0003   1.0004
-Sampling offset                                 0.013   0.012    0.014   mV
-Residue fit, worst misfit                       0.018   0.016    0.026   mV
-Plate charge at the top of the range            0.103   0.117    0.104   LSB
-Hold delay after the SE fall, mid-range         1.76    2.30     1.28    ns
-Hold delay fit, worst misfit                    0.115   0.119    0.115   ns
-Comparator offset, no mismatch                  0.073   0.073    0.103   mV
-Comparator noise, .noise estimate               0.282   0.258    0.350   mV rms
-kT/C noise, differential                        0.038   0.030    0.047   mV rms
-MSB settling to 0.25 LSB                        12.8    17.4     9.6     ns
-DAC settling constant                           1.69    2.29     1.27    ns
-Switch resistance change, 0.1 to 1.7 V          56.4    61.5     57.2    Ohm
+Sampling offset                                 0.004   0.004    0.003   mV
+Residue fit, worst misfit                       0.019   0.016    0.025   mV
+Plate charge at the top of the range            0.100   0.114    0.099   LSB
+Hold delay after the SE fall, mid-range         2.04    2.53     1.57    ns
+Hold delay fit, worst misfit                    0.120   0.125    0.123   ns
+Comparator offset, no mismatch                  -0.396  -0.249   -0.571  mV
+Comparator noise, .noise estimate               0.285   0.218    0.357   mV rms
+kT/C noise, differential                        0.037   0.030    0.045   mV rms
+MSB settling to 0.25 LSB                        15.3    20.1     11.7    ns
+DAC settling constant                           2.02    2.66     1.55    ns
+Switch resistance change, 0.1 to 1.7 V          57.9    63.1     57.9    Ohm
 ==============================================  ======  =======  ======  ======
 
 Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
 from mismatch of the switches, arrays and comparator is left out of the
-model. The residue bench puts it at 0.109 LSB, the worst of 30 samples at tt
+model. The residue bench puts it at 0.088 LSB, the worst of 30 samples at tt
 (section 5.3).
 
 7.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on 262fe3a, 2026-12-24.
+in the CI run on 3c6b0dc, 2026-12-25.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   61.04   61.07    60.86   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.12   61.16    60.97                     dB    model
-SNDR, no noise, no mismatch                     61.49   61.46    61.47                     dB    model
+SNDR, fast mode, 1st percentile of 200 arrays   61.02   61.16    60.82   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.09   61.23    60.93                     dB    model
+SNDR, no noise, no mismatch                     61.46   61.46    61.48                     dB    model
 DNL, 99th percentile of 200 arrays              0.156   0.156    0.187   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.125   0.125    0.133   at most 1.0       LSB   model
-Model against transistors, held inputs          1       1        1       at most 1         LSB   adc
-Top plates against the model, both modes        0.014   0.012    0.037   at most 0.1       LSB   adc
+INL, 99th percentile of 200 arrays              0.122   0.119    0.125   at most 1.0       LSB   model
+Model against transistors, held inputs          1       0        1       at most 1         LSB   adc
+Top plates against the model, both modes        0.016   0.013    0.048   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
 The code agreement holds in both modes. Slow mode agrees exactly at every
-corner, and fast mode differs by one code on one or two inputs at each
-corner. At tt the inputs at the centres of codes 189 and 835 convert to 180
-and 844 on the transistors and to 181 and 843 in the model. Their
-fractional codes with every transistor are 181.06 and 843.97 (section 5.4),
-so both lie within 0.07 LSB of a code edge, where the top plates agree to
-0.014 LSB. The ideal converter gives 61.46 dB at -0.5 dBFS, so noise,
-mismatch and distortion together cost about 0.6 dB.
+corner, and fast mode agrees exactly at ss_cold and differs by one code on
+one input at tt and at ff_hot. At tt the input at the centre of code 835
+converts to 859 on the transistors and to 858 in the model, and at ff_hot
+the input at the centre of code 961 converts to 1002 and 1001. Their
+fractional codes in the same run are 858.86 and 1001.74 (section 5.2), below
+the transistors' codes by about 0.15 and 0.26 LSB, and the top plates of
+those runs agree with the model's to 0.016 and 0.024 LSB. The ideal
+converter gives 61.46 dB at -0.5 dBFS, so noise, mismatch and distortion
+together cost at most about 0.6 dB.
 
 The planted fault that swaps the controls of groups 5 and 6 in the array
 netlist moved the model's DNL to 32.1 LSB at every corner in the same run,
@@ -618,13 +632,15 @@ and the DNL limit caught it.
    :width: 600px
 
    DNL and INL of the first array, and the 99th percentile of each code over
-   200 arrays, at ff_hot in fast mode (model), CI run on 262fe3a, 2026-12-24.
+   200 arrays, at ff_hot in fast mode (model), CI run on 262fe3a, 2026-12-24,
+   with the switches and arrays on their netlists.
 
 .. figure:: model_spectrum.png
    :width: 600px
 
    Spectrum of the first array's -0.5 dBFS sine at 384.4 kHz, ff_hot, fast
-   mode (model), CI run on 262fe3a, 2026-12-24.
+   mode (model), CI run on 262fe3a, 2026-12-24, with the switches and arrays
+   on their netlists.
 
 8 Layout
 ========
@@ -644,8 +660,9 @@ converter has no top-level layout: the wires between the blocks are
 estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
 mirrored about the comparator axis and their top-plate buses facing it.
 
-The figures of this section come from ``signoff run`` on the three block
-configurations, 2026-12-24, on the layouts as committed with this section.
+The figures of this section come from the CI run on 3c6b0dc, 2026-12-25
+(``signoff run`` on the three block configurations), on the layouts as
+committed with this section.
 
 8.1 Comparator core
 -------------------
@@ -664,16 +681,17 @@ Figure                                       Value
 Size                                         17.56 x 32.74 um
 Area                                         575.0 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match
-Extracted wiring capacitance                 127.3 fF, no resistors
-Decision time at 1 mV, fast, tt              7.02 ns
-Decision time at 1 mV, fast, ss_cold         11.94 ns
-Decision time at 1 mV, fast, ff_hot          5.15 ns
+LVS, netgen                                  match, 35 devices
+Extracted wiring capacitance                 127.9 fF, no resistors
+Decision time at 1 mV, fast, tt              7.11 ns
+Decision time at 1 mV, fast, ss_cold         12.10 ns
+Decision time at 1 mV, fast, ff_hot          5.22 ns
 ===========================================  ==========================
 
 The planted missing contact (one via1 cut left out on a latch gate) was
 caught by LVS in the same run. The earlier drawing of the core, 22.26 x
-38.26 um with 155.2 fF of wiring, gave 12.61 ns at ss_cold.
+38.26 um with 155.2 fF of wiring, gave 12.61 ns at ss_cold in the CI run on
+0b73a25, 2026-12-24.
 
 .. figure:: comparator_layout.png
    :width: 450px
@@ -695,17 +713,17 @@ capacitor's rather than the SE capacitor's.
 ===========================================  ==========================
 Figure                                       Value
 ===========================================  ==========================
-Size                                         22.53 x 38.01 um
-Area                                         856.3 um^2
+Size                                         24.37 x 39.01 um
+Area                                         950.4 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match, 22 devices
-Extracted wiring capacitance                 79.4 fF, no resistors
+LVS, netgen                                  match, 23 devices
+Extracted wiring capacitance                 86.7 fF, no resistors
 Highest 1.8 V device voltage, three corners  1.938 V (ff_hot)
 Same at ss, 1.89 V, -40 C                    1.945 V
-Highest thick-oxide terminal voltage         3.506 V (ss, 1.89 V, -40 C)
-Largest junction forward bias                0.227 V (ff_hot)
-Resistance change over 0.1 to 1.7 V          62.7 Ohm (ss_cold)
-Same at 1.71 V, -40 and 85 C                 87.4 Ohm (ff_hot, 85 C)
+Highest thick-oxide terminal voltage         3.502 V (ss, 1.89 V, -40 C)
+Largest junction forward bias                0.234 V (ff_hot)
+Resistance change over 0.1 to 1.7 V          62.8 Ohm (ss_cold)
+Same at 1.71 V, -40 and 85 C                 88.4 Ohm (ff_hot, 85 C)
 Off leakage, ff_hot                          49.7 pA
 ===========================================  ==========================
 
@@ -735,7 +753,7 @@ Figure                                       Value
 Size                                         176.10 x 121.60 um
 Area                                         21,414 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match
+LVS, netgen                                  match, 1,044 devices
 Extracted wiring capacitance                 1,526.7 fF, no resistors
 Of which TOP to VSS                          350 fF
 Systematic DNL of the nominal group weights  0.012 (tt), 0.010 (ss_cold), 0.015 LSB (ff_hot)
@@ -767,19 +785,102 @@ leaves out the wiring between the blocks and any space between them.
 Block                                        Count      Area, um^2
 ===========================================  =========  =========
 Array                                        2          42,828
-Sampling switch                              2          1,713
+Sampling switch                              2          1,901
 Comparator core                              1          575
 Sequencer, routed die at 40% utilisation     1          3,828
-Sum                                                     48,943
+Sum                                                     49,131
 ===========================================  =========  =========
 
 The sequencer's cells cover 1,697 um^2 of its 61.87 x 61.87 um die.
 
+8.5 What the extraction moved
+-----------------------------
+
+The table compares the figures of this datasheet, from the CI run on
+3c6b0dc, 2026-12-25 (run C), with those of the CI run on 0b73a25, 2026-12-24
+(run A). Run A simulated the comparator core from the extraction of its
+earlier drawing and the sampling switches and the arrays from their netlists
+with estimated wire loads, with the held inputs at the centres of ideal codes
+31 to 993. The table lists each figure of sections 4 to 8 whose worst value
+over the three corners moved by more than one step of its last digit, once
+where two tables give it. The worst value is the highest of the three, or
+the lowest for the top-plate voltage at the bottom of the range, the
+preamplifier gain, the fitted offset, the MSB weight, the attenuation and the
+SNDR, or the largest in magnitude for the comparator offset. The held-input
+codes of section 5.1 are left out, because the inputs moved.
+
+=======  ================================================  =======  =======  ========  =========
+Section  Figure                                            Run A    Run C    Change    Unit
+=======  ================================================  =======  =======  ========  =========
+4.2      Code error after fit, both modes                  0.468    0.509    +0.041    LSB
+4.2      Fitted gain, fast mode                            1.033    1.090    +0.057    code/code
+4.2      Lowest top-plate voltage, both modes              -0.007   0.058    +0.065    V
+4.2      Highest top-plate voltage, both modes             1.951    1.791    -0.160    V
+4.2      Top plates against the model, both modes          0.037    0.048    +0.011    LSB
+4.2      Sine top plates against the model, fast           0.150    0.173    +0.023    LSB
+4.2      Fractional code error, both modes                 0.060    0.033    -0.027    LSB
+4.3      Offset sigma before trim, 30 samples, fast        3.30     2.95     -0.35     mV
+4.3      Input-referred noise, fast                        0.350    0.357    +0.007    mV rms
+4.3      Preamplifier gain at the latch trip point         5.36     7.39     +2.03     V/V
+4.3      Decision time at 1 mV, fast                       12.60    12.11    -0.49     ns
+4.3      Decision time at 1 mV, slow tail alone            37.39    35.69    -1.70     ns
+4.4      Highest on-resistance, input 0.1 to 1.7 V         222      224      +2        Ohm
+4.4      On-resistance change, input 0.1 to 1.7 V          61.5     63.1     +1.6      Ohm
+4.4      Same, at 1.71 V, worst of -40 C and 85 C          87.9     88.8     +0.9      Ohm
+4.4      Tracking time constant, 1 kOhm source             12.42    13.32    +0.90     ns
+4.4      Off leakage, ff_hot                               48.7     49.7     +1.0      pA
+4.4      Highest 1.8 V device voltage, ss, 1.89 V, -40 C   1.942    1.946    +0.004    V
+4.4      Largest junction forward bias                     0.218    0.234    +0.016    V
+4.4      Same, at ss, 1.89 V and -40 C                     0.214    0.226    +0.012    V
+4.4      Gate within 0.5 V of the input after SE falls     0.54     0.77     +0.23     ns
+5.1      Fitted offset, fast mode                          -17.05   -45.78   -28.73    LSB
+5.3      Worst residue error                               0.0245   0.0203   -0.0042   LSB
+5.3      Worst of 30 mismatch samples                      0.109    0.088    -0.021    LSB
+6        Total supply power, fast mode, tt                 54.8     60.4     +5.6      uW
+6        Comparator energy per decision, fast mode         1.86     1.78     -0.08     pJ
+6        Comparator energy per decision, slow mode         1.78     1.70     -0.08     pJ
+7.2      MSB weight, both arrays                           496.2    470.2    -26.0     LSB
+7.2      MSB step of the residue fit, in that weight       0.110    0.092    -0.018    LSB
+7.2      Top-plate attenuation, P array                    0.969    0.918    -0.051
+7.2      Top-plate capacitance, each side                  7.10     7.36     +0.26     pF
+7.2      Sampling offset                                   0.014    0.004    -0.010    mV
+7.2      Plate charge at the top of the range              0.117    0.114    -0.003    LSB
+7.2      Hold delay after the SE fall, mid-range           2.30     2.53     +0.23     ns
+7.2      Hold delay fit, worst misfit                      0.119    0.125    +0.006    ns
+7.2      Comparator offset, no mismatch                    0.103    -0.571   -0.674    mV
+7.2      kT/C noise, differential                          0.047    0.045    -0.002    mV rms
+7.2      MSB settling to 0.25 LSB                          17.4     20.1     +2.7      ns
+7.2      DAC settling constant                             2.29     2.66     +0.37     ns
+7.3      SNDR, fast mode, 1st percentile of 200 arrays     60.86    60.82    -0.04     dB
+7.3      SNDR, fast mode, median of 200 arrays             60.97    60.93    -0.04     dB
+7.3      INL, 99th percentile of 200 arrays                0.133    0.125    -0.008    LSB
+8.1      Comparator core area                              851.7    575.0    -276.7    um^2
+8.1      Comparator extracted wiring capacitance           155.2    127.9    -27.3     fF
+8.1      Decision time at 1 mV, fast, block alone          12.61    12.10    -0.51     ns
+=======  ================================================  =======  =======  ========  =========
+
+Run C differs from run A in three ways at once: the switches and the arrays
+are extracted, the held inputs moved to the centres of ideal codes 62 to 961
+for the drawn arrays' attenuation, and the comparator core was redrawn
+(17.56 x 32.74 um, against 22.26 x 38.26 um). The comparator figures of
+sections 4.3, 6, 7.2 and 8.1 come from benches of the core alone and move with
+the redraw. The code and top-plate-voltage figures (code error, fitted
+offset, top-plate voltages and their agreement with the model, fractional
+code error, residue error) move with the inputs. The figures that follow the
+attenuation are the attenuation itself; the top-plate capacitance, 0.26 pF
+higher; the fitted gain, within 0.001 of the inverse of the attenuation at
+each corner; the MSB weight, 512 times the attenuation within 0.1 LSB; the
+supply power, about 10% higher, in which the shares of the extracted wiring
+and of the code converted (338 against 346) have not been separated; and the
+SNDR, 0.04 dB lower at the 1st percentile and the median, while the SNDR
+without noise or mismatch moved by at most 0.03 dB at any corner. The switch
+figures of section 4.4 and the hold delay and DAC settling of section 7.2
+move with the extracted switches and arrays.
 
 9 Open items
 ============
 
-The items below are open after the CI run on 262fe3a, 2026-12-24.
+The items below are open after the CI run on 3c6b0dc, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -788,7 +889,7 @@ The items below are open after the CI run on 262fe3a, 2026-12-24.
    * - Item
      - State
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at 3.30 mV (ss_cold). The stretch limit gates nothing. A
+     - Missed at 2.95 mV (ss_cold). The stretch limit gates nothing. A
        start-up offset calibration is planned (pecsar architecture,
        section 8.4)
    * - Power outside tt fast mode
@@ -798,7 +899,8 @@ The items below are open after the CI run on 262fe3a, 2026-12-24.
    * - Comparator device ratings
      - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
        source and forward-biases the drain of the tail reset device XMTD by
-       0.45 V (schematic). The comparator has no stress limit yet
+       0.45 V (comparator decision deck on the schematic at 1.89 V with the
+       nodes saved, 2026-12-24). The comparator has no stress limit yet
    * - Top-plate move at ss_cold in slow mode
      - Seen once with every transistor (section 5.4) and not reproduced;
        cause not found

@@ -204,9 +204,10 @@ the drawn sampling network and the offset calibration.
        netlist
      - Each adc run prints its ngspice CPU time; the wall time of the CI run
        is in the README. Open while CI runs over 30 minutes: the clean-clone
-       run on 262fe3a took 34 min 31 s, with the tt fast-mode adc run at
-       13 min 54 s and the residue bench's 30 mismatch samples at about 88
-       minutes of CPU
+       run on 3c6b0dc took 35 min 53 s, held back by the tt fast-mode adc
+       run (its every-transistor power run took 610 s of ngspice CPU) and the
+       residue bench's 30 mismatch samples; the run on 262fe3a took
+       34 min 31 s, with the tt fast-mode adc run at 13 min 54 s
    * - 21
      - The latch's injection pair is mirrored about the core's axis rather
        than drawn as a common-centroid group, so a gradient across the core

@@ -26,47 +26,52 @@ conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-262fe3a on 2026-12-24 (`signoff run` on signoff/comparator.toml and
-signoff/pecsar.toml, reports in `build/signoff/`). It met every row of both
-configurations, and comparator.toml gave SIGNOFF PASS. pecsar.toml gave
-SIGNOFF FAIL on its faults check alone, because the planted slow-tail patch
-no longer applied to the preamplifier's shortened comments (pecsar design
-failures, section 2). The patch was made again on 66ed9b1, whose clean-clone
-run is given at the end of this section. The comparator core is simulated
-from its extracted layout in every bench that contains it. The arrays, the
-sampling switches and the sequencer are simulated from their netlists with
-estimated wire loads. The worst value over the corners tt, ss_cold and
-ff_hot is given. The pecsar datasheet gives every figure at each corner.
+3c6b0dc with an empty HOME on 2026-12-25 (`signoff run` on
+signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
+signoff/pecsar.toml, reports in `build/signoff/`). All four gave SIGNOFF
+PASS: the comparator with 2 of 2 specification rows and 1 of 1 planted
+fault, the sampling switch with 10 of 10 rows, the array with 2 of 2 rows and
+2 of 2 planted faults, and the converter with 34 of 34 rows and 3 of 3
+planted faults. The comparator core, the sampling switches and the arrays are
+simulated from their extracted layouts in every bench that contains them. The
+sequencer is simulated from its netlist, and the wires between the blocks are
+estimated loads. The held inputs sit at the centres of ideal codes 62 to 961,
+placed for the drawn arrays' top-plate attenuation (pecsar design failures,
+section 7). The worst value over the corners tt, ss_cold and ff_hot is given.
+The pecsar datasheet gives every figure at each corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.468 LSB (tt, slow mode), 0.385 LSB (ss_cold), 0.402 LSB (ff_hot), eight conversions from 3% to 97% of the range in each of the six runs | transistors, comparator extracted | met |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.037 LSB (ff_hot, slow mode), 0.014 LSB (tt), 0.012 LSB (ss_cold) | transistors and model | met |
-| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.150 LSB, with 7.1 LSB of tracking lag | transistors and model | met |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.060 LSB (ff_hot, slow mode) | transistors, comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 54.8 uW over two conversions at code 346 | transistors, comparator extracted | met |
-| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 3.30 mV (ss_cold), 3.21 mV (tt), 3.19 mV (ff_hot) | extracted | met, stretch missed |
-| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.350 mV (ff_hot) | extracted | met |
-| Decision time at 1 mV, fast mode | at most 20 ns | 12.60 ns (ss_cold) | extracted | met |
-| Decision time at 1 mV, slow tail alone | at most 50 ns | 37.4 ns (ss_cold) | extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.509 LSB (tt, fast mode), 0.294 LSB (ss_cold), 0.338 LSB (ff_hot), eight conversions from about 3% to 97% of the range in each of the six runs | transistors, switches, arrays and comparator extracted | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.048 LSB (ff_hot, slow mode), 0.016 LSB (tt), 0.013 LSB (ss_cold) | transistors and model | met |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.173 LSB, with 7.5 LSB of tracking lag | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.033 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 60.4 uW over two conversions at code 338 | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.95 mV (ss_cold), 2.90 mV (tt), 2.87 mV (ff_hot) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.357 mV (ff_hot) | extracted | met |
+| Decision time at 1 mV, fast mode | at most 20 ns | 12.11 ns (ss_cold) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 35.7 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes | 0 | 0 | extracted | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.024 LSB (ss_cold); 0.109 LSB worst of 30 mismatch samples at tt | switches and arrays from netlists, comparator extracted | met |
-| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.29 V of margin below (ff_hot), 0.20 V above (tt) | transistors, comparator extracted | met |
-| Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.942 V at ss, 1.89 V, -40 C | schematic | met |
-| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.45 V (ff_hot); 3.51 V at ss, 1.89 V, -40 C | schematic | met |
-| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.218 V (ff_hot); 0.214 V at ss, 1.89 V, -40 C | schematic | met |
-| Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 48.7 pA | schematic | met |
-| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 61.5 Ohm (ss_cold); 87.9 Ohm at 1.71 V and 85 C (ff) | schematic | met |
-| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match; core 22.26 x 38.26 um, 851.7 um^2 | layout | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.020 LSB (ss_cold); 0.088 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
+| Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.939 V (ff_hot); 1.946 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.44 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.234 V (ff_hot); 0.226 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 49.7 pA | switch extracted | met |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 63.1 Ohm (ss_cold); 88.8 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
+| Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot), 0.012 LSB (tt), 0.010 LSB (ss_cold) | extracted | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (35 devices); core 17.56 x 32.74 um, 575.0 um^2 | layout | met |
+| Sampling-switch DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (23 devices); 24.37 x 39.01 um, 950.4 um^2 | layout | met |
+| Array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (1,044 devices); 176.10 x 121.60 um, 21,414 um^2 | layout | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 415 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.86 dB (ff_hot), 61.04 dB (tt), 61.07 dB (ss_cold) | model | met, stretch met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.82 dB (ff_hot), 61.02 dB (tt), 61.16 dB (ss_cold) | model | met, stretch met |
 | DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.187 LSB (ff_hot) | model | met |
-| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.133 LSB (ff_hot) | model | met |
-| Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB in fast mode at each corner, 0 in slow mode | model and transistors | met |
+| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.125 LSB (ff_hot) | model | met |
+| Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB in fast mode at tt and ff_hot, 0 at ss_cold and in slow mode | model and transistors | met |
 | Unit capacitor sigma, 200 units with the PDK's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.478 ns setup (slow), 0.124 ns hold (fast), derate 5% | OpenROAD flow | met |
 | Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
-| Planted faults | caught | swapped groups 5 and 6 (DNL 32.1 LSB), sequencer step count, missing contact; the slow tail at L 20 um did not apply in this run | model, RTL, layout | 3 of 4 caught |
+| Planted faults | caught | pecsar.toml: groups 5 and 6 swapped (dnl, 32.1 LSB), sequencer step count (logic_failures, 454 failures), slow tail at L 20 um (decision_time_slow, 321 ns at ss_cold); comparator.toml: missing contact (LVS, 24 nets against 22); cdac.toml: missing top-plate via3 (LVS, 25 nets against 24), channel shields left out over half the array (weight_dnl, 0.215 LSB at ff_hot) | model, RTL, transistors, layout | 6 of 6 caught |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
@@ -77,24 +82,22 @@ the comparator core has no device-stress rows yet, and on its schematic at
 ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases the
 drain of XMTD (datasheet, section 9).
 
-The run on 262fe3a took 34 min 31 s of wall time on 8 cores, above the aim of
-30 minutes. The specification rows took 27 min 12 s and the planted faults
-6 min 41 s after them. The longest bench was the whole-converter run at tt in
-fast mode, 13 min 54 s of wall time: its held-input run (318 s of ngspice
-CPU time), the sine points (293 s) and the every-transistor power run (590 s)
-went in parallel after 246 s of the model's block runs. The five other adc
-runs took 8 to 9 minutes each. The residue bench's 30 mismatch samples took
-the most CPU of any row, about 88 minutes. For the last 35 minutes of the
-run, other work shared the machine and used up to three of its cores.
+The run on 3c6b0dc from a clean clone with an empty HOME, which gave the
+figures above, took 35 min 53 s of wall time on 8 cores with nothing else
+simulating on the machine. That is above the aim of 30 minutes. The bench that
+holds it back is the whole-converter run at tt in fast mode: after the model's
+block runs it runs the held inputs, the sine points and the every-transistor
+power run side by side, and the power run alone took 610 s of ngspice CPU
+time. Its wall time was not kept: the run's build folder was removed before it
+was read. The residue bench's 30 mismatch samples are the other long part of
+the run. The run before it, on 0f8f952, failed with rc 2 after 36 min 59 s:
+the 1.8 V stress row at the crossing read 1.955 V, and the slow-tail planted
+fault was not caught because its extracted layout shorted CLK to VDD. Both are
+repaired in 3c6b0dc (pecsar design failures, section 7).
 
-The next run, on 0b73a25 from a clean clone with an empty HOME, passed every
-check: SIGNOFF PASS for the comparator and for the converter, 34 of 34
-specification rows and 3 of 3 planted faults. It took 45 min 50 s of wall
-time, of which 39 min 32 s for the specification rows and 5 min 32 s for the
-faults, but other simulations shared the machine for most of the run, so the
-figure is above what the run needs alone. Its longest bench was again the
-whole-converter run at tt in fast mode, about 13 min 16 s by its files, of
-which the every-transistor power run took 794 s of wall time (545 s of CPU).
+Earlier runs: the run on 262fe3a took 34 min 31 s, its longest bench the same
+adc run at 13 min 54 s; the run on 0b73a25 took 45 min 50 s with other
+simulations sharing the machine.
 
 The results at the crossing corners, run once outside CI, are in pecsar
 crossings, section 2.
@@ -110,22 +113,25 @@ held at the allocation where it does not.
 | Source | Allocation (mV rms) | Used now (mV rms) | Basis |
 |--------|---------------------|-------------------|------------------------------|
 | Quantisation | 0.96 | 0.96 | LSB/√12 at 1.71 V |
-| Comparator | 0.60 (row limit 1.00) | 0.350 | comparator_noise, worst corner of the CI run |
-| Sampling kT/C | 0.05 | 0.047 | model bench, sqrt(2kT/Ctop) with the measured 4.55 pF at ff_hot |
-| Capacitor mismatch | 0.35 | 0.35 | held at the allocation; in the model the median SNDR of 200 arrays is 60.97 dB against 60.99 dB with nominal weights (ff_hot) |
-| Tracking distortion | 0.37 | 0.33 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (87.9 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
-| Settling | 0.30 | 0.00 | model bench, DAC constant 2.29 ns at ss_cold, so e^-21 of a move is left at the decision |
-| Top-plate residue | 0.64 | 0.28 | worst of 30 mismatch samples at tt (0.109 LSB), times 0.77 from peak to rms |
-| Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.86 dB at ff_hot |
+| Comparator | 0.60 (row limit 1.00) | 0.357 | comparator_noise, worst corner of the CI run |
+| Sampling kT/C | 0.05 | 0.045 | model bench, sqrt(2kT/Ctop) with the measured 4.80 pF at ff_hot |
+| Capacitor mismatch | 0.35 | 0.35 | held at the allocation; in the model the median SNDR of 200 arrays is 60.93 dB against 60.88 dB with nominal weights (ff_hot) |
+| Tracking distortion | 0.37 | 0.33 | HD3 = Δτ·ω/4 with the worst resistance change of the CI run (88.8 Ohm, row switch_resistance_spread_low_supply) on 5.9 pF at 373 kHz |
+| Settling | 0.30 | 0.00 | model bench, DAC constant 2.66 ns at ss_cold, so e^-18 of a move is left at the decision |
+| Top-plate residue | 0.64 | 0.23 | worst of 30 mismatch samples at tt (0.088 LSB), times 0.77 from peak to rms |
+| Total | 1.43 | 1.16 | SNDR 59.4 dB by the budget; the model gives 60.82 dB at ff_hot |
 
 On the first whole converter's cells the residue bench gave 0.51 LSB peak at tt and
 0.77 LSB at ff_hot (runs of 2026-12-24, pecsar design failures, section 4).
 The budget's total is a sum of allocations and measured lines, so it is an
 estimate. The sndr row is held by the model, which simulates the conversion
-of each sample with every term at once.
+of each sample with every term at once. The drawn arrays' top-plate
+attenuation is 0.918 to 0.945 over the corners (model bench of the CI run),
+below the budget's 0.95, which lowers the signal by 0.05 to 0.29 dB; the
+model's SNDR includes it.
 
 The power budget is for fast mode at the typical corner. The CI run measured
-54.8 uW on VDD over two conversions, with the array switching, the
+60.4 uW on VDD over two conversions, with the array switching, the
 comparator, the drivers, the switches and the sequencer together, against
 the 110 uW allocation and the specification's 150 uW.
 
@@ -140,7 +146,7 @@ Six commands cover normal use. Each installs the Python packages it uses.
 | Command | Does |
 |---------|------|
 | `make convert` | Builds the sequencer netlist and the comparator layout, and runs the adc bench at tt in fast mode as CI does: the model's block runs, then three ngspice runs at once (the eight held inputs with the sequencer's registers co-simulated, eight points of the near-Nyquist sine, and three conversions with every transistor for the power), about 10 minutes. It says so before it starts, names its log, prints the codes, the model's codes and top plates and the rows' figures in every case, and exits non-zero when a conversion row is missed |
-| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, section 5.3 |
+| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, section 5.4 |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow, about two minutes on two cores |
 | `make plots` | Draws the datasheet's plots from the sign-off run folders under `build/` (or `PLOT_BUILD`) |
 | `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and then signoff/pecsar.toml, and prints the open items |
@@ -212,12 +218,14 @@ driven by the sequencer's own SE and SEB cells and turned on and off at both
 ends of the input range at a 10 ps step.
 
 The logic bench runs the RTL against the PDK's own Verilog models of
-sky130_fd_sc_hd in Icarus. Four planted faults are applied to copies: a
-missing contact in the comparator layout must fail LVS, the slow tail part
-drawn at L 20 um instead of 2 um must fail decision_time_slow, a step-count
-slip in the sequencer must fail the logic bench, and the controls of groups 5
-and 6 swapped in the array's port list must move the model's DNL past the
-dnl row.
+sky130_fd_sc_hd in Icarus. Six planted faults are applied to copies, each
+a patch in `tests/faults/`: a missing contact in the comparator layout must
+fail LVS, a top-plate via3 left out of the array must fail LVS, the channel
+shields left out over half the array must move weight_dnl past its limit, the
+slow tail part drawn at L 20 um instead of 2 um must fail decision_time_slow,
+a step-count slip in the sequencer must fail the logic bench, and the controls
+of groups 5 and 6 swapped in the array's port list must move the model's DNL
+past the dnl row.
 
 ## 5 Tools
 
