@@ -10,7 +10,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 LOGIC_NETLIST = build/logic/pecsar_sequencer.spice
 LOGIC_SPLIT   = build/logic/pecsar_sequencer_mixed.spice
 TABLES        = build/tables/gmid_nfet_01v8_tt.csv
-COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
+COMPARATOR    = cells/pecsar_comparator.spice cells/pecsar_preamp.spice cells/pecsar_trim.spice cells/pecsar_latch.spice cells/pecsar_rs.spice
 GDS           = build/gds/pecsar_comparator.gds
 CDAC_GDS      = build/gds/pecsar_cdac.gds
 SWITCH_GDS    = build/gds/pecsar_sample_switch.gds
@@ -95,7 +95,7 @@ test: deps
 CONVERT_LOG = build/convert.log
 ADC_LINES   = -e "CPU time" -e "^input at code centre" -e "^model at code centre" -e "^top plate at" \
               -e "^fractional code" -e "^sine point" -e "^power conversion" -e "^adc bench:" \
-              -e "^[a-z_]*_lsb =" -e "^power_uw ="
+              -e "^[a-z_]*_lsb =" -e "^power_[a-z_]*uw =" -e "^calibration"
 
 convert: deps logic gds
 	@echo "Converting eight held inputs on the whole converter at tt in fast mode, with"
@@ -141,6 +141,7 @@ PLOT_BUILD ?= build
 plots: deps
 	$(PYTHON) doc/plots/transfer.py $(PLOT_BUILD)
 	$(PYTHON) doc/plots/model.py $(PLOT_BUILD)
+	$(PYTHON) doc/plots/timing.py $(PLOT_BUILD)
 
 # Both configurations run whatever the first one gives, and the open items
 # are printed after them in every case.

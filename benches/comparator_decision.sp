@@ -1,13 +1,19 @@
 pecsar comparator decision time
 * ---------------------------------------------------------------------------
-* comparator_decision.sp  decision time at 1 mV with array loads
+* comparator_decision.sp  decision time at 1 mV about the trip point
 * ---------------------------------------------------------------------------
 
 .param spd=1
 .param vcm=0.9
 .param vstep=1m
+.param trim=64
 * 100 ns clock in fast mode, 1 us in slow mode
 .param period={100n + (1-spd)*900n}
+* centre and alternation, set by the control script
+.param vos=0
+.param alternate=1
+.param warm=0
+.param half={alternate*vstep/2}
 
 * supplies
 VDDC  vddc  0 {vdd}
@@ -20,17 +26,22 @@ XCK1  ck0  0 0 vddl vddl ck1  sky130_fd_sc_hd__inv_2
 XCK2  ck1  0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2
 XCK3  clk  0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
 
-* inputs alternate -1, +1, -1 ... mV, stepping early in each precharge
-* cycle 0 is a warm-up that sets the RS latch from its unknown start
-VIP   vip 0 pwl(0 {vcm-vstep/2}
-+ {1.1*period} {vcm-vstep/2} {1.1*period+1n} {vcm+vstep/2} {2.1*period} {vcm+vstep/2} {2.1*period+1n} {vcm-vstep/2}
-+ {3.1*period} {vcm-vstep/2} {3.1*period+1n} {vcm+vstep/2} {4.1*period} {vcm+vstep/2} {4.1*period+1n} {vcm-vstep/2}
-+ {5.1*period} {vcm-vstep/2} {5.1*period+1n} {vcm+vstep/2} {6.1*period} {vcm+vstep/2} {6.1*period+1n} {vcm-vstep/2})
-VIN   vin 0 pwl(0 {vcm+vstep/2}
-+ {1.1*period} {vcm+vstep/2} {1.1*period+1n} {vcm-vstep/2} {2.1*period} {vcm-vstep/2} {2.1*period+1n} {vcm+vstep/2}
-+ {3.1*period} {vcm+vstep/2} {3.1*period+1n} {vcm-vstep/2} {4.1*period} {vcm-vstep/2} {4.1*period+1n} {vcm+vstep/2}
-+ {5.1*period} {vcm+vstep/2} {5.1*period+1n} {vcm-vstep/2} {6.1*period} {vcm-vstep/2} {6.1*period+1n} {vcm+vstep/2})
-VPER  per 0 {period}
+* inputs alternate -1, +1, -1 ... mV about the centre vos, stepping early in
+* each precharge
+* cycle 0 is a warm-up that sets the RS latch from its unknown start, 10 mV
+* further below a trimmed trip point, because the first decision after the
+* operating point of the extracted core at ff_hot and code 0 tripped more than
+* 1 mV away from the settled ones
+VIP   vip 0 pwl(0 {vcm+vos/2-half-warm/2}
++ {1.1*period} {vcm+vos/2-half-warm/2} {1.1*period+1n} {vcm+vos/2+half} {2.1*period} {vcm+vos/2+half} {2.1*period+1n} {vcm+vos/2-half}
++ {3.1*period} {vcm+vos/2-half} {3.1*period+1n} {vcm+vos/2+half} {4.1*period} {vcm+vos/2+half} {4.1*period+1n} {vcm+vos/2-half}
++ {5.1*period} {vcm+vos/2-half} {5.1*period+1n} {vcm+vos/2+half} {6.1*period} {vcm+vos/2+half} {6.1*period+1n} {vcm+vos/2-half})
+VIN   vin 0 pwl(0 {vcm-vos/2+half+warm/2}
++ {1.1*period} {vcm-vos/2+half+warm/2} {1.1*period+1n} {vcm-vos/2-half} {2.1*period} {vcm-vos/2-half} {2.1*period+1n} {vcm-vos/2+half}
++ {3.1*period} {vcm-vos/2+half} {3.1*period+1n} {vcm-vos/2-half} {4.1*period} {vcm-vos/2-half} {4.1*period+1n} {vcm-vos/2+half}
++ {5.1*period} {vcm-vos/2+half} {5.1*period+1n} {vcm-vos/2-half} {6.1*period} {vcm-vos/2-half} {6.1*period+1n} {vcm-vos/2+half})
+VPER  per  0 {period}
+VCODE code 0 {trim}
 
 * source resistance onto the array capacitance
 RSP   vip inp 1k
@@ -38,20 +49,79 @@ RSN   vin inn 1k
 XCP   inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 XCN   inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 
+* trim code and short, each from a DC level through a kit inverter
+VTB6  tb6 0 {(1 - (floor(trim/64) - 2*floor(trim/128)))*vdd}
+VTB5  tb5 0 {(1 - (floor(trim/32) - 2*floor(trim/64)))*vdd}
+VTB4  tb4 0 {(1 - (floor(trim/16) - 2*floor(trim/32)))*vdd}
+VTB3  tb3 0 {(1 - (floor(trim/8) - 2*floor(trim/16)))*vdd}
+VTB2  tb2 0 {(1 - (floor(trim/4) - 2*floor(trim/8)))*vdd}
+VTB1  tb1 0 {(1 - (floor(trim/2) - 2*floor(trim/4)))*vdd}
+VTB0  tb0 0 {(1 - (floor(trim/1) - 2*floor(trim/2)))*vdd}
+VSHB  shb 0 {vdd}
+XTB6  tb6 0 0 vddl vddl trim6 sky130_fd_sc_hd__inv_1
+XTB5  tb5 0 0 vddl vddl trim5 sky130_fd_sc_hd__inv_1
+XTB4  tb4 0 0 vddl vddl trim4 sky130_fd_sc_hd__inv_1
+XTB3  tb3 0 0 vddl vddl trim3 sky130_fd_sc_hd__inv_1
+XTB2  tb2 0 0 vddl vddl trim2 sky130_fd_sc_hd__inv_1
+XTB1  tb1 0 0 vddl vddl trim1 sky130_fd_sc_hd__inv_1
+XTB0  tb0 0 0 vddl vddl trim0 sky130_fd_sc_hd__inv_1
+XSH   shb 0 0 vddl vddl short sky130_fd_sc_hd__inv_1
+
 * device under test, OUT into the sequencer flip-flop
-XDUT  inp inn clk spd out outb vddc 0 pecsar_comparator
+XDUT  inp inn clk spd short trim6 trim5 trim4 trim3 trim2 trim1 trim0 out outb vddc 0 pecsar_comparator
 XFF   ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 * The maximum step stays at 0.1 ns in slow mode too. At 1 ns the latch
 * regenerated within one or two steps and decided against the input.
-.tran 0.05n {7.6*period} 0 0.1n
-
 .control
 set num_threads=1
-save v(clk) v(out) v(outb) v(vddc) v(per) i(VDDC)
-run
-let mid = v(vddc)[0]/2
-let period = v(per)[0]
+save v(clk) v(out) v(outb) v(vddc) v(per) v(code) v(inp) v(inn) i(VDDC)
+
+* supply, period and code, kept in the const plot for every later run
+tran 0.1n 1n
+let value = v(vddc)[0]/2
+set mid = $&value
+let value = v(per)[0]
+set period = $&value
+let value = v(code)[0]
+set code = $&value
+setplot const
+let mid = $mid
+let period = $period
+let code = $code
+
+* trip point of a trimmed code
+* Away from code 64 the trip point moves by tens of mV, so it is found by
+* bisection over +-60 mV with the inputs held, three decisions a step with
+* the last one read. Code 64 stays centred on 0 V, as it was untrimmed.
+let centre = 0
+if code ne 64
+  alterparam alternate = 0
+  let low = -60m
+  let high = 60m
+  let stop = 2.95*period
+  let step = 0
+  while step lt 12
+    let trial = (low + high)/2
+    alterparam vos = $&trial
+    reset
+    tran 0.1n $&stop 0 0.1n
+    meas tran vdecide find v(out) at=$&stop
+    if vdecide gt mid
+      let high = trial
+    else
+      let low = trial
+    end
+    let step = step + 1
+  end
+  let centre = (low + high)/2
+  alterparam alternate = 1
+  alterparam warm = 10m
+end
+alterparam vos = $&centre
+reset
+let finish = 7.6*period
+tran 0.05n $&finish 0 0.1n
 
 * decision time, cycles 1 to 6
 * Each cycle is timed to the later of OUT and OUTB crossing mid-rail.
@@ -104,14 +174,34 @@ let to = 7.5*period
 meas tran charge integ i(VDDC) from=$&from to=$&to
 let energy = -charge*v(vddc)[0]/6
 
+* kick-back, differential disturbance of the input capacitors while evaluating
+let kick = 0
+let k = 1
+while k le 6
+  let edge = k + 1
+  meas tran tclk when v(clk)=$&mid rise=$&edge
+  meas tran vpstart find v(inp) at=$&tclk
+  meas tran vnstart find v(inn) at=$&tclk
+  let inside = (time ge tclk) * (time le tclk + period/2)
+  let moved = abs(v(inp) - v(inn) - vpstart + vnstart) * inside
+  if vecmax(moved) gt kick
+    let kick = vecmax(moved)
+  end
+  let k = k + 1
+end
+
 let decision_ns = worst*1e9
 let cmp_changes_in_precharge = changes
 let wrong_decisions = wrong
 let energy_pj = energy*1e12
+let trip_mv = centre*1e3
+let kickback_mv = kick*1e3
 echo "decision_ns = $&decision_ns"
 echo "cmp_changes_in_precharge = $&cmp_changes_in_precharge"
 echo "wrong_decisions = $&wrong_decisions"
 echo "energy_pj = $&energy_pj"
+echo "trip_mv = $&trip_mv"
+echo "kickback_mv = $&kickback_mv"
 .endc
 
 .end

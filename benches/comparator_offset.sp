@@ -7,6 +7,7 @@ pecsar comparator offset by trim search
 .param vcm=0.9
 .param vos=0
 .param period=100n
+.param trim=64
 
 * supplies
 VDDC  vddc  0 {vdd}
@@ -27,19 +28,38 @@ RSN   vin inn 1k
 XCP   inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 XCN   inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 
-XDUT  inp inn clk spd out outb vddc 0 pecsar_comparator
+* trim code and short, each from a DC level through a kit inverter
+VTB6  tb6 0 {(1 - (floor(trim/64) - 2*floor(trim/128)))*vdd}
+VTB5  tb5 0 {(1 - (floor(trim/32) - 2*floor(trim/64)))*vdd}
+VTB4  tb4 0 {(1 - (floor(trim/16) - 2*floor(trim/32)))*vdd}
+VTB3  tb3 0 {(1 - (floor(trim/8) - 2*floor(trim/16)))*vdd}
+VTB2  tb2 0 {(1 - (floor(trim/4) - 2*floor(trim/8)))*vdd}
+VTB1  tb1 0 {(1 - (floor(trim/2) - 2*floor(trim/4)))*vdd}
+VTB0  tb0 0 {(1 - (floor(trim/1) - 2*floor(trim/2)))*vdd}
+VSHB  shb 0 {vdd}
+XTB6  tb6 0 0 vddl vddl trim6 sky130_fd_sc_hd__inv_1
+XTB5  tb5 0 0 vddl vddl trim5 sky130_fd_sc_hd__inv_1
+XTB4  tb4 0 0 vddl vddl trim4 sky130_fd_sc_hd__inv_1
+XTB3  tb3 0 0 vddl vddl trim3 sky130_fd_sc_hd__inv_1
+XTB2  tb2 0 0 vddl vddl trim2 sky130_fd_sc_hd__inv_1
+XTB1  tb1 0 0 vddl vddl trim1 sky130_fd_sc_hd__inv_1
+XTB0  tb0 0 0 vddl vddl trim0 sky130_fd_sc_hd__inv_1
+XSH   shb 0 0 vddl vddl short sky130_fd_sc_hd__inv_1
+
+XDUT  inp inn clk spd short trim6 trim5 trim4 trim3 trim2 trim1 trim0 out outb vddc 0 pecsar_comparator
 XFF   ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
-* Bisection over the differential input from -30 to +30 mV in 11 steps.
+* Bisection over the differential input from -60 to +60 mV in 12 steps, wide
+* enough for the trip point at the extreme trim codes.
 * Three decisions are made at each step and the last one is read, so the
 * search sees the settled cycle and not the first one after the operating point.
 .control
 set num_threads=1
 save v(out) v(vddc)
-let low = -30m
-let high = 30m
+let low = -60m
+let high = 60m
 let step = 0
-while step lt 11
+while step lt 12
   let trial = (low + high)/2
   alterparam vos = $&trial
   reset

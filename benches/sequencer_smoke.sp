@@ -25,6 +25,8 @@ RSLOW clk_slow 0 1k
 RSPD  spd_pin vdrv 1k
 VRST  rst0 0 pwl(0 0 120n 0 121n {vdd})
 RRST  rst0 rst_n 1k
+VCAL  cal0 0 0
+RCAL  cal0 cal 1k
 
 * CMP follows the words 677 (1010100101) and then 346 (0101011010), one bit
 * a step, changing 5 ns after each decision window opens.
@@ -39,7 +41,8 @@ RCMP  cmp0 cmp 1k
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-XDUT  clk_fast clk_slow spd_pin rst_n cmp se seb cmpclk
+XDUT  clk_fast clk_slow spd_pin rst_n cal cmp se seb cmpclk short
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + dacp9 dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn9 dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc vseq 0 pecsar_sequencer
@@ -48,9 +51,26 @@ XDUT  clk_fast clk_slow spd_pin rst_n cmp se seb cmpclk
 * Loads
 * ---------------------------------------------------------------------------
 * Kit inverters stand in for the array drivers, the switch clock inputs and
-* the comparator clock input, each with the top level's wire estimate.
+* the comparator clock, short and trim inputs, each with the top level's
+* wire estimate.
 XLCK  cmpclk 0 0 vload vload lcmpclk sky130_fd_sc_hd__inv_4
 CWCK  cmpclk 0 15f
+XLSH  short  0 0 vload vload lshort sky130_fd_sc_hd__inv_2
+CWSH  short  0 10f
+XLT6  trim6  0 0 vload vload lt6 sky130_fd_sc_hd__inv_1
+XLT5  trim5  0 0 vload vload lt5 sky130_fd_sc_hd__inv_1
+XLT4  trim4  0 0 vload vload lt4 sky130_fd_sc_hd__inv_1
+XLT3  trim3  0 0 vload vload lt3 sky130_fd_sc_hd__inv_1
+XLT2  trim2  0 0 vload vload lt2 sky130_fd_sc_hd__inv_1
+XLT1  trim1  0 0 vload vload lt1 sky130_fd_sc_hd__inv_1
+XLT0  trim0  0 0 vload vload lt0 sky130_fd_sc_hd__inv_1
+CWT6  trim6  0 10f
+CWT5  trim5  0 10f
+CWT4  trim4  0 10f
+CWT3  trim3  0 10f
+CWT2  trim2  0 10f
+CWT1  trim1  0 10f
+CWT0  trim0  0 10f
 XLSE1 se     0 0 vload vload lse1 sky130_fd_sc_hd__inv_2
 XLSE2 se     0 0 vload vload lse2 sky130_fd_sc_hd__inv_2
 CWSE  se     0 15f
@@ -118,6 +138,7 @@ XREO  clk_fast eoc 0 0 vload vload reoc sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save clk_fast cmpclk eoc dacp8 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vseq i(vseq)
++ short trim6 trim5 trim4 trim3 trim2 trim1 trim0
 tran 5n 3u
 
 meas tran supply find v(vseq) at=10n
@@ -132,6 +153,15 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let d_first = 2 * d_first + (first$bit gt threshold)
   let d_code = 2 * d_code + (last$bit gt threshold)
 end
+
+* With CAL low the trim stays at its centre code 64 and SHORT stays low.
+let trim_code = 0
+foreach bit 6 5 4 3 2 1 0
+  meas tran trim$bit find v(trim$bit) at=2990n
+  let trim_code = 2 * trim_code + (trim$bit gt threshold)
+end
+meas tran short_peak max v(short) from=10n to=3u
+let short_high = short_peak gt threshold
 
 * Rising edges of EOC, and of CMPCLK at 30% of the supply. A CMPCLK edge
 * while the clock input is high is a glitch, because every wanted pulse
@@ -154,7 +184,7 @@ let dac_delay_ns = dac_delay * 1e9
 meas tran supply_current avg i(vseq) from=350n to=2950n
 let power_uw = -supply_current * supply * 1e6
 
-print d_first d_code eoc_pulses cmpclk_pulses cmpclk_glitches dac_delay_ns power_uw
+print d_first d_code trim_code short_high eoc_pulses cmpclk_pulses cmpclk_glitches dac_delay_ns power_uw
 .endc
 
 .end

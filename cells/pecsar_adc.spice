@@ -2,7 +2,7 @@
 * pecsar_adc.spice  10-bit differential SAR ADC top level
 * ---------------------------------------------------------------------------
 
-.subckt pecsar_adc VINP VINN CLK_FAST CLK_SLOW SPD RST_N
+.subckt pecsar_adc VINP VINN CLK_FAST CLK_SLOW SPD RST_N CAL
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC VDD VSS
 
 * Sampling switches
@@ -13,11 +13,13 @@ xswn VINN TOPN SE SEB VDD VSS pecsar_sample_switch
 xdacp TOPP DACP9 DACP8 DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0 VSS VDD VSS pecsar_cdac
 xdacn TOPN DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0 VDD VDD VSS pecsar_cdac
 
-* Comparator core
-xcmp TOPP TOPN CMPCLK SPD CMP CMPB VDD VSS pecsar_comparator
+* Comparator core, its inputs shorted and its offset trimmed by the sequencer
+xcmp TOPP TOPN CMPCLK SPD SHORT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ CMP CMPB VDD VSS pecsar_comparator
 
 * Sequencer
-xseq CLK_FAST CLK_SLOW SPD RST_N CMP SE SEB CMPCLK
+xseq CLK_FAST CLK_SLOW SPD RST_N CAL CMP SE SEB CMPCLK SHORT
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DACP9 DACP8 DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0
 + DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC VDD VSS pecsar_sequencer
@@ -31,6 +33,14 @@ cwcmpclk CMPCLK VSS 15f  $ estimate: 100 um from sequencer to comparator
 cwcmp    CMP    VSS 10f  $ estimate: 100 um from comparator to sequencer
 cwse     SE     VSS 15f  $ estimate: 100 um from sequencer to both switches
 cwseb    SEB    VSS 15f  $ estimate: 100 um from sequencer to both switches
+cwshort  SHORT  VSS 15f  $ estimate: 100 um from sequencer to comparator
+cwtrim6  TRIM6  VSS 15f
+cwtrim5  TRIM5  VSS 15f
+cwtrim4  TRIM4  VSS 15f
+cwtrim3  TRIM3  VSS 15f
+cwtrim2  TRIM2  VSS 15f
+cwtrim1  TRIM1  VSS 15f
+cwtrim0  TRIM0  VSS 15f
 cwp9 DACP9 VSS 10f  $ estimate: control lines of 60 um each, sequencer to drivers
 cwp8 DACP8 VSS 10f
 cwp7 DACP7 VSS 10f

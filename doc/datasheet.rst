@@ -26,8 +26,10 @@ needs no switching. The two arrays then switch in complement, and the
 top-plate common mode stays at the input common mode for the whole
 conversion. The comparator is a clocked P-type dynamic preamplifier driving a
 Song-type N-latch with an RS output, so the latch offset is divided by the
-preamplifier gain. A sequencer in sky130_fd_sc_hd sets the steps, holds the
-SAR register and drives the arrays.
+preamplifier gain. A seven-bit trim beside the preamplifier's input pair
+moves the comparator's trip point. A sequencer in sky130_fd_sc_hd sets the
+steps, holds the SAR register and drives the arrays, and with CAL high it
+searches the trim code after each release of RST_N (section 5.4).
 
 The block diagram shows one conversion path.
 
@@ -35,21 +37,132 @@ The block diagram shows one conversion path.
 
    VINP ─[bootstrapped switch]─┬─ TOPP ─┐        ┌────────────── comparator core ──────────────┐
                                │        ├────────┤ P-type dynamic preamp → Song N-latch → RS   ├── CMP
-   VINN ─[bootstrapped switch]─┼─ TOPN ─┘        └───────────── CMPCLK, SPD ───────────────────┘
+   VINN ─[bootstrapped switch]─┼─ TOPN ─┘        └──────── CMPCLK, SPD, SHORT, TRIM ───────────┘
                                │                                  ▲                              │
                    two binary MIM arrays                          │                              ▼
                    (512C ... 1C + dummy per side)          ┌──────┴────────────────────────────────┐
                    bottom-plate inverters ◄─ DACP/DACN ────┤ sequencer (SystemVerilog, sky130 hd)  ├── D[9:0], EOC
-                                             SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N        │
+                                             SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N, CAL   │
                                                            └───────────────────────────────────────┘
 
 The comparator core, the sampling switches and the arrays are drawn, and the
-converter is simulated on their extracted layouts (section 8). The sequencer
+converter is simulated on their extracted layouts (section 10). The sequencer
 is a netlist of kit cells, and the wires between the blocks are estimated
 loads.
 
-2 Pins
+2 Absolute maximum ratings
+==========================
+
+The ratings below bound what may be applied to the pins of pecsar_adc. They
+keep every device inside the range where the PDK's device models are valid,
+and the converter is neither verified nor modelled beyond them. The pins are
+internal to the chip and carry no protection of their own. The Basis column
+says whether a rating follows from the PDK's device ratings or is the
+design's own.
+
+=======================================  ===========  ===========  ====  ======
+Parameter                                Min          Max          Unit  Basis
+=======================================  ===========  ===========  ====  ======
+VDD to VSS                               -0.3         1.95         V     PDK
+VINP, VINN to VSS                        0.9 - VDD/2  0.9 + VDD/2  V     design
+CLK_FAST, CLK_SLOW, SPD, RST_N, CAL      VDD - 1.95   1.95         V     PDK
+D9 to D0 and EOC, driven from outside    VDD - 1.95   1.95         V     PDK
+Junction temperature                     -40          85           C     design
+=======================================  ===========  ===========  ====  ======
+
+The supply rating follows from the 1.95 V that the PDK allows on VDS of a
+1.8 V device, since an off device in any stage carries the whole supply, and
+from its limit of 0.3 V of forward bias on a junction. A digital input
+reaches only gates, those of kit cells (the clock mux, three reset
+flip-flops and an inverter) and those of the comparator's fast-tail enable.
+Each is an nfet with its source at VSS and a pfet with its source at VDD, so
+the input must stay within 1.95 V of both rails, the PDK's rating of VGS and
+VGD. An output driven from outside meets the drains of its flip-flop's
+output stage, where the 1.95 V on VDS is tighter than the 0.3 V junction
+limit over the whole supply range. At VDD = 1.89 V the lowest level that
+these ratings allow is -0.06 V.
+
+The analog inputs are rated by the design. The switch_stress bench turns the
+sampling switch on and off at both ends of the range 0.9 V ± VDD/2 and at
+six levels between, and every device stays within the PDK's ratings there
+(section 6.4). No input outside that range has been simulated, so the
+driver must keep each input inside it. The junction temperature range is the
+specification's operating range, over which every figure of this datasheet
+is simulated. The device details of the PDK documentation give no
+temperature rating, so no wider range is stated. Every rating holds with VDD
+applied, and no bench powers the converter up or down with its inputs or
+clocks driven.
+
+The ratings rest on the PDK's device ratings below (SKY130 PDK
+documentation, device details), which give the terminal voltages where the
+device models are valid.
+
+===============  ==========  ==========  =============  =============================================
+Device           VGS, V      VDS, V      VBS, V         Used in
+===============  ==========  ==========  =============  =============================================
+nfet_01v8        0 to 1.95   0 to 1.95   +0.3 to -1.95  Every block and the kit cells
+nfet_01v8_lvt    0 to 1.95   0 to 1.95   +0.3 to -1.95  Comparator core
+pfet_01v8        0 to -1.95  0 to -1.95  -0.1 to +1.95  Every block
+pfet_01v8_lvt    0 to -1.95  0 to -1.95  -0.1 to +1.95  Preamplifier input pair and trim
+pfet_01v8_hvt    0 to -1.95  0 to -1.95  -0.1 to +1.95  Kit cells
+nfet_g5v0d10v5   0 to 5.5    0 to 11.0   0 to -5.5      Gate-discharge cascode XM8 of the sampling switch
+===============  ==========  ==========  =============  =============================================
+
+The PDK rates cap_mim_m3_1, the capacitor of the arrays and of the sampling
+switch, for 5.0 V between its plates.
+
+Inside the IP the design holds every 1.8 V device within 1.95 V on VGS, VDS,
+VGD, VBS and VBD, the thick-oxide cascode within its 5.5 V gate rating on
+every terminal, and every junction within 0.3 V of forward bias. These are
+the limits of the sampling switch at every corner (section 6.4). Note that
+the PDK's pfet rows allow 0.1 V of forward bias on the body junction, less
+than the 0.3 V that the switch is held to. The comparator core has no stress
+limit yet (section 11).
+
+3 Recommended operating conditions
+==================================
+
+Every figure of this datasheet is simulated within the conditions below,
+which are those of the benches. The converter is run at the two clock
+frequencies alone.
+
+=========================================  =====  =====  =====  ====
+Parameter                                  Min    Typ    Max    Unit
+=========================================  =====  =====  =====  ====
+Supply VDD                                 1.71   1.80   1.89   V
+Junction temperature                       -40    27     85     C
+Input common mode, (VINP + VINN)/2                0.9           V
+Differential input, VINP - VINN            -VDD          +VDD   V
+CLK_FAST frequency, SPD = 1 (fast mode)           10            MHz
+CLK_SLOW frequency, SPD = 0 (slow mode)           1             MHz
+Clock duty cycle, both modes                      50            %
+Clock period jitter                                      0.5    ns
+Source resistance of each input                   1             kOhm
+Load on each of D9 to D0 and EOC                  1.68          fF
+=========================================  =====  =====  =====  ====
+
+The common mode is held at exactly 0.9 V in every bench. The differential
+full scale of ±VDD is reduced by the top-plate attenuation of section 9.2,
+and the held inputs of the conversion figures lie at about 3% to 97% of the
+range. The jitter is the clock uncertainty that the sequencer's timing
+allows for (section 5.5).
+
+Every conversion figure assumes each input driven through 1 kOhm of source
+resistance. The held inputs step over 2 ns a quarter of a clock after each
+step 0, while the sampling switches are open, and the sine points come from
+a continuous sine behind the same resistance. The clocks are 1 ns ramps
+buffered by a sky130_fd_sc_hd__buf_2 cell on a supply of its own at VDD, and
+RST_N (1 ns ramps), SPD and CAL (static levels) pass through cells of the
+same kind.
+Each output is loaded by the D pin of a sky130_fd_sc_hd__dfxtp_1 flip-flop,
+1.68 fF in the PDK's tt Liberty of sky130_fd_sc_hd. The power-up sequence and
+the use of RST_N and CAL are given in section 5.4.
+
+4 Pins
 ======
+
+4.1 Functions
+-------------
 
 The top cell pecsar_adc has the following pins.
 
@@ -80,6 +193,11 @@ The top cell pecsar_adc has the following pins.
      - input
      - Reset, active low, asserted asynchronously and released through a
        two-stage synchroniser
+   * - CAL
+     - input
+     - Calibration select. High runs the comparator offset calibration after
+       each release of RST_N (section 5.4). Static, and changed only while
+       RST_N is low
    * - D[9:0]
      - output
      - Last result, offset binary, D9 is the MSB. 512 at zero differential
@@ -96,14 +214,88 @@ The top cell pecsar_adc has the following pins.
      - Ground
 
 The differential full scale is ±VDD, reduced by the top-plate attenuation
-Ctot/(Ctot + Cp) that is given in section 7.2. One LSB of the ideal transfer
+Ctot/(Ctot + Cp) that is given in section 9.2. One LSB of the ideal transfer
 is 2·VDD/1024 (3.34 mV at 1.71 V). The clock that SPD does not select may run
 or be held low.
 
-3 Timing
+4.2 Levels, loads and drive
+---------------------------
+
+The table gives the level of each pin, the load that it presents and the
+drive that it needs or gives. A digital input's load is the pin capacitance,
+in the PDK's tt Liberty of sky130_fd_sc_hd, of the cells that it reaches in
+the sequencer netlist that the benches simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 9 14 38 28
+
+   * - Pin
+     - Direction
+     - Level
+     - Load presented
+     - Drive
+   * - VINP, VINN
+     - input
+     - Analog, 0.9 V ± VDD/2
+     - While SE is high, the top plate of its own array through the
+       sampling switch: 5.98 pF at tt and 4.80 to 7.36 pF over the corners
+       (top-plate capacitance of one side, model bench, CI run on 3c6b0dc,
+       2026-12-25, section 9.2), behind at most 224 Ohm of switch resistance
+       (section 6.4). The input also charges the bottom plate of the
+       switch's boot capacitor through a weak device. While SE is low it
+       sees the open switch, which leaks 49.7 pA at ff_hot
+     - 1 kOhm of source resistance is assumed, which gives a tracking time
+       constant of at most 13.32 ns (ss_cold, section 6.4)
+   * - CLK_FAST
+     - input
+     - CMOS, 0 to VDD
+     - A1 of sky130_fd_sc_hd__mux2_1, 1.88 fF
+     - 1 ns ramps through sky130_fd_sc_hd__buf_2 in the benches
+   * - CLK_SLOW
+     - input
+     - CMOS, 0 to VDD
+     - A0 of sky130_fd_sc_hd__mux2_1, 1.56 fF
+     - As CLK_FAST
+   * - SPD
+     - input
+     - CMOS, static
+     - S of sky130_fd_sc_hd__mux2_1, 3.40 fF, and the gates of the
+       comparator's fast-tail enable, an nfet_01v8 and a pfet_01v8 of W 0.5
+       um and L 0.15 um
+     - Static level through sky130_fd_sc_hd__buf_2
+   * - RST_N
+     - input
+     - CMOS, asynchronous
+     - RESET_B of three sky130_fd_sc_hd__dfrtp_1, 3.60 fF each
+     - 1 ns ramps through sky130_fd_sc_hd__buf_2
+   * - CAL
+     - input
+     - CMOS, static
+     - A of one sky130_fd_sc_hd__clkinv_1, 3.08 fF
+     - Static level through sky130_fd_sc_hd__buf_2
+   * - D9 to D0, EOC
+     - output
+     - CMOS, 0 to VDD
+     - Specified into 1.68 fF each, the D pin of a sky130_fd_sc_hd__dfxtp_1.
+       The sequencer's timing takes 20 fF on each and leaves 10 ns of each
+       period to the reader's wiring and setup (section 5.5)
+     - Q of a sky130_fd_sc_hd__dfrtp_1, whose Liberty limit is 175 fF
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+     - The converter's supply current (section 8)
+     - Also the reference, so its noise and drops reach the conversion
+   * - VSS
+     - supply
+     - 0 V
+     - Return of the supply current
+     -
+
+5 Timing
 ========
 
-3.1 Clocks and steps
+5.1 Clocks and steps
 --------------------
 
 A sky130_fd_sc_hd mux cell passes the clock that SPD selects, and the sequencer
@@ -156,7 +348,7 @@ Ten decisions are made in a conversion. Because the bottom plates are reset
 with the switches open, each floating top plate returns to its last sampled
 input and no node leaves the rails.
 
-3.2 EOC and D
+5.2 EOC and D
 -------------
 
 D and EOC change together, one flip-flop delay after the rising edge that
@@ -165,13 +357,14 @@ starts step 0. EOC stays high for that step, and D holds its value for the
 The result on D belongs to the input sampled 10 clocks earlier, at the start
 of step 3.
 
-3.3 Reset
+5.3 Reset
 ---------
 
-While RST_N is low, SE, CMPCLK and EOC are low, D is 0 and the DAC register
-holds the preset code. The release of RST_N passes two synchroniser
-flip-flops. The third rising edge after the release is a step 0 that loads D
-without raising EOC. The first EOC follows at the 16th rising edge and
+While RST_N is low, SE, CMPCLK, SHORT and EOC are low, D is 0, the DAC
+register holds the preset code and the trim holds code 64 (1000000). The
+release of RST_N passes two synchroniser flip-flops. With CAL low the third
+rising edge after the release is a step 0 that loads D without raising
+EOC. The first EOC follows at the 16th rising edge and
 publishes the first complete conversion. A step counter forced to a value
 outside the cycle returns to step 0 at the next edge, and a clock glitch
 therefore costs at most two conversions.
@@ -183,7 +376,139 @@ with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
 
-3.4 Sequencer implementation
+5.4 Power-up and calibration
+----------------------------
+
+The comparator's trip point is set by a seven-bit trim code (TRIM6 to TRIM0)
+in the comparator core. Each step of the code moves the trip point by about
+h, where h is half the step of the search, and a higher code raises it. Code
+64 (1000000) leaves the comparator untrimmed. With CAL high the sequencer
+searches the code after each release of RST_N, before the first conversion.
+The top plates are first sampled and then shorted to each other by a
+switch in the comparator core (SHORT) with the sampling switches open. They
+then sit at the input common mode, and the differential input during the
+calibration does not matter.
+
+At power-up RST_N is held low until VDD and the selected clock are present,
+and SPD and CAL are set during that time. The benches hold RST_N low for two
+clocks, and no shorter reset pulse has been simulated. The sequencer reads
+CAL at the first two rising edges after the release, so CAL must stay static
+from before the release until after the second of them. It needs no
+synchroniser of its own for that reason. A change of CAL at any later time
+has no effect until the next reset.
+
+The table gives the sequence with CAL high, counted in rising edges of the
+selected clock after the release of RST_N. Each output changes one
+flip-flop delay after the edge that is named, and each decision is made in
+the low half of its clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 8 20 56
+
+   * - Edges
+     - SE
+     - SHORT
+     - TRIM6 to TRIM0
+     - Action
+   * - 1, 2
+     - 0
+     - 0
+     - 1000000
+     - The synchroniser releases the sequencer. CAL is read at both edges
+   * - 3, 4
+     - 1
+     - 0
+     - 1000000
+     - Two clocks of sampling with the bottom plates at the preset code, so
+       that the top plates take the input common mode
+   * - 5
+     - 0
+     - 1
+     - 1000000
+     - The sampling switches open and the top plates are shorted. They
+       settle for one clock
+   * - 6 to 8
+     - 0
+     - 1
+     - 1000000
+     - Three decisions on bit 6
+   * - 9 to 23
+     - 0
+     - 1
+     - Bits 6 to 1 under search, TRIM0 = 0
+     - At edges 9, 12, 15, 18 and 21 the bit under test is kept if at least
+       two of its three decisions were 1, and the next bit is set for its
+       own three decisions
+   * - 24
+     - 0
+     - 0
+     - Final code, TRIM0 = 1
+     - Bit 1 is decided, TRIM0 is set and the short opens. The code is held
+       until the next reset
+   * - 25
+     - 0
+     - 0
+     - Final code
+     - Step 0, which loads D without raising EOC
+   * - 26, 27
+     - 1
+     - 0
+     - Final code
+     - Steps 1 and 2 of the first conversion: the top plates track the
+       inputs
+   * - 28
+     - 0
+     - 0
+     - Final code
+     - Step 3: the first input is sampled
+   * - 38
+     - 0
+     - 0
+     - Final code
+     - Step 0: the first result is loaded and EOC is raised
+
+The search tests even codes only. The final TRIM0 = 1 places the applied
+code half way between the last code kept and the next one up, so the
+residual offset lies within ±h and carries no mean offset of half a step.
+The calibration takes 26 clocks from the release of RST_N to the start of
+the first conversion's sampling, 22 more than a start with CAL low: 2.2 us
+in fast mode and 22 us in slow mode. It ends after exactly 18 decisions, and
+a register upset that leaves no bit under test ends it too, so the converter
+cannot remain in calibration.
+
+Throughout the calibration EOC is low, D holds the 0 that the reset gave it,
+the DAC register holds the preset code, and CMPCLK pulses only for the 18
+decisions. A reset during the search stops it, and the next release with CAL
+high starts a whole calibration. With CAL low the trim holds code 64 from
+the reset on, SHORT stays low, and the converter starts as in section 5.3,
+with its first step 0 at the third edge, the first input sampled at the
+sixth and the first EOC at the 16th.
+
+The sequencer testbench follows the calibration edge by edge: the two
+sampling clocks, the settling clock, the 18 decisions, the code after each
+bit against a reference search of the same decisions, EOC and D held, the
+final odd code, a reset in mid-search and CAL changed while converting. It
+sweeps the offset across and beyond the trim range without noise, scripts
+one wrong decision in each bit so that only a majority gives the expected
+code, and runs 100 searches with seeded comparator noise of 0.36 mV rms
+against h = 0.5 mV, of which at most 5 may end more than two codes from the
+noise-free result. Its count of clocks from the release to the first
+conversion's sampling is the calibration time of section 6.3. At tt in fast
+mode the co-simulated held-input run of the adc bench calibrates after each
+release on the converter's transistors. It checks that SHORT rises once and
+falls before the first step 0, that the comparator decides 18 times while
+the top plates are shorted and SE is low, and that the final code is odd.
+
+.. figure:: calibration_timing.png
+   :width: 600px
+
+   Power-up with CAL high at tt in fast mode: SE, SHORT, CMPCLK and EOC,
+   the trim code and the differential top plate over the calibration and the
+   first conversion, against the rising edges after the release of RST_N
+   (held-input adc run, sequencer registers co-simulated), CI run on RUNREF.
+
+5.5 Sequencer implementation
 ----------------------------
 
 The sequencer is taken through the PDK's stock OpenROAD flow (platform
@@ -194,7 +519,9 @@ range, with a derate of 5% on early and late paths. Both clocks are
 constrained, as physically exclusive groups behind the clock mux. The
 outputs to the arrays must settle within 4 ns of the clock, CMPCLK must rise
 within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
-fast mode. The table gives the figures of the flow bench in the CI run on
+fast mode. The clocks carry 0.5 ns of uncertainty for jitter, and D and EOC
+are timed into 20 fF each with 10 ns of each period left to the reader's
+wiring and setup. The table gives the figures of the flow bench in the CI run on
 3c6b0dc, 2026-12-25.
 
 ===========================================  =======  ===========  ====
@@ -212,10 +539,10 @@ the reset synchroniser at the fast corner. The transistor netlist that the
 converter benches simulate is synthesised separately for the tt corner by
 the project's own Yosys script, and is not the routed netlist of the flow.
 
-4 Electrical characteristics
+6 Electrical characteristics
 ============================
 
-4.1 Corners
+6.1 Corners
 -----------
 
 The figures are given at the three sign-off corners below.
@@ -232,30 +559,38 @@ In the tables of this datasheet the Netlist column says what was simulated.
 Extracted means the block from its extracted layout. Schematic means the
 block's netlist without its wiring. Mixed means the extracted switches,
 arrays and comparator core together with the sequencer's netlist and the
-estimated wires between the blocks. Where a figure names both modes, it is the worse of the two. A
+estimated wires between the blocks. RTL means the sequencer's SystemVerilog
+in Icarus. Where a figure names both modes, it is the worse of the two. A
 stretch limit is given in parentheses after the binding one.
 
-4.2 Converter
+In the tables of sections 6.2 and 6.3, Typ is the figure at tt, and Min and
+Max are the lowest and the highest of the figures at tt, ss_cold and ff_hot.
+The At column names the corners that give Min and Max, in that order.
+
+6.2 Converter
 -------------
 
 The table gives the whole-converter figures of the CI run on 3c6b0dc,
 2026-12-25 (adc bench, eight held inputs through 1 kOhm). The top-plate
-figures compare the transistors with the model of section 7 on the same bit
+figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
 
-========================================  ======  =======  ======  =============  =========  =======
-Figure                                    tt      ss_cold  ff_hot  Limit          Unit       Netlist
-========================================  ======  =======  ======  =============  =========  =======
-Code error after fit, both modes          0.509   0.294    0.338   at most 1      LSB        mixed
-Fitted gain, fast mode                    1.073   1.059    1.090                  code/code  mixed
-Lowest top-plate voltage, both modes      0.099   0.140    0.058   above -0.3     V          mixed
-Highest top-plate voltage, both modes     1.738   1.681    1.791   below VDD+0.3  V          mixed
-Top plates against the model, both modes  0.016   0.013    0.048   at most 0.1    LSB        mixed
-Sine top plates against the model, fast   0.173                    at most 0.25   LSB        mixed
-Fractional code error, both modes         0.010   0.018    0.033   at most 0.25   LSB        mixed
-========================================  ======  =======  ======  =============  =========  =======
+==========================================  =====  =====  =====  ===============  =============  =========  =======
+Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
+==========================================  =====  =====  =====  ===============  =============  =========  =======
+Code error after fit, both modes            0.294  0.509  0.509  ss_cold, tt      at most 1      LSB        mixed
+Fitted gain, fast mode                      1.059  1.073  1.090  ss_cold, ff_hot                 code/code  mixed
+Lowest top-plate voltage, both modes        0.058  0.099  0.140  ff_hot, ss_cold  above -0.3     V          mixed
+Highest top-plate voltage, both modes       1.681  1.738  1.791  ss_cold, ff_hot  below VDD+0.3  V          mixed
+Top plates against the model, both modes    0.013  0.016  0.048  ss_cold, ff_hot  at most 0.1    LSB        mixed
+Sine top plates against the model, fast            0.173         tt alone         at most 0.25   LSB        mixed
+Fractional code error, both modes           0.010  0.010  0.033  tt, ff_hot       at most 0.25   LSB        mixed
+==========================================  =====  =====  =====  ===============  =============  =========  =======
 
-4.3 Comparator
+At the third corner the code error is 0.338 LSB (ff_hot) and the fractional
+code error 0.018 LSB (ss_cold). The sine points are converted at tt alone.
+
+6.3 Comparator
 --------------
 
 The comparator figures below come from the CI run on 3c6b0dc, 2026-12-25,
@@ -265,18 +600,42 @@ preamplifier noise is integrated over its measured window, and the latch and
 RS noise is referred to the input through the preamplifier gain at the latch
 trip point.
 
-==============================================  ======  =======  ======  =============  ======  ===================  =========
-Figure                                          tt      ss_cold  ff_hot  Limit          Unit    Bench                Netlist
-==============================================  ======  =======  ======  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast      2.90    2.95     2.87    at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                      0.285   0.218    0.357   at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point       8.21    9.75     7.39                   V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                     7.10    12.11    5.23    at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone          20.09   35.69    13.73   at most 50     ns      comparator_decision  extracted
-Output changes in precharge, both modes         0       0        0       0                      comparator_decision  extracted
-==============================================  ======  =======  ======  =============  ======  ===================  =========
+============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
+Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
+============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
+Offset sigma before trim, 30 samples, fast    2.87   2.90   2.95   ff_hot, ss_cold  at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                    0.218  0.285  0.357  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     7.39   8.21   9.75   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                   5.23   7.10   12.11  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone        13.73  20.09  35.69  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
+Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
+============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 
-4.4 Sampling switch
+The offset calibration of section 5.4 is measured by the calibration bench
+on the comparator core, whose search applies the .noise estimate of each
+corner and sample as seeded input noise, and by the sequencer testbench. The
+table gives its figures from the CI run on RUNREF.
+
+============================================  ======  ======  ======  ======  =============  ======  ===========  =========
+Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
+============================================  ======  ======  ======  ======  =============  ======  ===========  =========
+Residual offset after trim, mean square       RUNREF  RUNREF  RUNREF  RUNREF  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          RUNREF  RUNREF  RUNREF  RUNREF  at least 13.2  mV      calibration  extracted
+Calibration time, release to first sampling           RUNREF                  at most 32     clocks  logic        RTL
+============================================  ======  ======  ======  ======  =============  ======  ===========  =========
+
+The residual offset is the trip point left at the final code, squared and
+averaged over 30 fixed-seed mismatch samples, so its limit of 0.25 mV² is
+0.5 mV rms with the mean included. The trim range is the shift of the trip
+point from code 64 to code 0 and to code 127, the smaller of the two. Its
+limit is 4 sigma of an untrimmed offset of 3.3 mV sigma (pecsar
+architecture, section 8.4). The calibration time counts the rising edges
+from the release of RST_N to the start of the first conversion's sampling in
+the Icarus simulation of the RTL, where no corner applies. The offset sigma
+above, from a core without the trim, is the untrimmed figure, which the
+offset bench measures at code 64 once the trim is in the core.
+
+6.4 Sampling switch
 -------------------
 
 Each input is sampled through an nfet_01v8 (W 7, L 0.2) whose gate is lifted
@@ -326,15 +685,15 @@ the range at ff_hot and at the crossing, and XM3 or XM5 drain to source at
 tt and ss_cold. The turn-off time is the worse of the bottom and the top of
 the range.
 
-5 Conversion and residue results
+7 Conversion and residue results
 ================================
 
-5.1 Held-input conversions
+7.1 Held-input conversions
 --------------------------
 
 The adc bench converts eight held differential inputs on the whole
 converter, each placed at the centre of a code of the ideal transfer from
-code 62 to code 961. The drawn arrays' top-plate attenuation (section 7.2)
+code 62 to code 961. The drawn arrays' top-plate attenuation (section 9.2)
 spreads them to codes 30 to 994 at tt, about 3% to 97% of the range. The
 sequencer's registers and logic are co-simulated in Icarus through d_cosim,
 and every cell that drives or reads an analog block stays a transistor
@@ -360,7 +719,7 @@ Fitted offset            -36.90           -29.89          -45.78
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
-section 4.2. The fitted line is code = gain × centre + offset. It passes
+section 6.2. The fitted line is code = gain × centre + offset. It passes
 close to mid-scale, where the two inputs convert to 511 and 512 at all three
 corners, and with a gain above 1 its offset at code 0 is negative.
 
@@ -372,12 +731,12 @@ corners, and with a gain above 1 its offset at code 0 is negative.
    with the switches and arrays on their netlists and the held inputs at the
    centres of ideal codes 31 to 993.
 
-5.2 Top plates and fractional codes
+7.2 Top plates and fractional codes
 -----------------------------------
 
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
-the bit path that the transistors took (section 7). The worst difference is
+the bit path that the transistors took (section 9). The worst difference is
 0.048 LSB, at ff_hot in slow mode, and at most 0.016 LSB at tt and ss_cold.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
@@ -388,7 +747,7 @@ after a best-fit gain and offset is 0.033 LSB (ff_hot, slow mode), against
 the 0.29 to 0.51 LSB of the whole codes, which mostly measure quantisation.
 All figures are from the CI run on 3c6b0dc, 2026-12-25.
 
-5.3 Top-plate residue
+7.3 Top-plate residue
 ---------------------
 
 The residue bench steps the bottom plates along the ideal SAR path of the
@@ -406,9 +765,9 @@ Worst of 30 mismatch samples               0.088                    at most 0.25
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
 comparator together. The fitted gain of the held-input conversions is close
-to the inverse of the top-plate attenuation at each corner (section 7.2).
+to the inverse of the top-plate attenuation at each corner (section 9.2).
 
-5.4 Held inputs with every transistor
+7.4 Held inputs with every transistor
 -------------------------------------
 
 ``make conversions`` converts the eight held inputs with every transistor
@@ -447,15 +806,19 @@ their former course at the next edge, which set the lowest and highest
 top-plate figures of that run (2.007 V is 3 mV inside its limit) and changed
 no code. The same deck run again up to that decision, with the DAC lines and
 the comparator output saved, showed no such move, so its cause is not found;
-it is listed in section 9.
+it is listed in section 11.
 
 The supply power with every transistor over the conversions of the eight
 held inputs is 45.4 uW at tt in fast mode. CI measures power on a short run
 of one warm-up and two measured conversions of the input at the centre of
-code 350 (section 6).
+code 350 (section 8.1), and section 8.2 splits the power by block at every
+corner and mode.
 
-6 Power
+8 Power
 =======
+
+8.1 Supply power in CI
+----------------------
 
 The supply power is measured on VDD at tt in fast mode, with the whole
 converter as transistors, over two conversions of the input at the centre of
@@ -474,18 +837,44 @@ Comparator energy per decision at 1 mV, slow mode  1.11    0.76     1.70        
 
 The total includes the array switching, the comparator, the drivers, the
 sampling switches and the sequencer. The two measured conversions gave 60.42
-and 60.39 uW. Over the eight held inputs with every transistor (section 5.4),
+and 60.39 uW. Over the eight held inputs with every transistor (section 7.4),
 with the switches and arrays on their netlists, the converter drew 45.4 uW,
 and the first release gave 45.2 uW over its own eight held inputs. The shares
 of the code converted and of the extracted wiring in these differences have
-not been separated. Power in
-slow mode and at ss_cold and ff_hot is not measured, because those runs
-co-simulate the sequencer's registers, which draw nothing from VDD.
+not been separated. CI measures no power in slow mode or at ss_cold and
+ff_hot, because those runs co-simulate the sequencer's registers, which draw
+nothing from VDD.
 
-7 Model of errors and noise
+8.2 Power by block
+------------------
+
+The supply power is split by block at every corner in both modes. The split
+comes from the every-transistor held-input runs of ``make conversions``, which meter each block's supply through its own 0 V source
+(pecsar/adc_bench.py, metered_top), and it shows where the energy behind the
+converter's figure of merit goes. Each figure is the mean power over the
+conversions of the eight held inputs, from the first EOC to the last, with
+CAL low. The arrays include their bottom-plate drivers, and the sequencer
+includes its clock mux and the drivers of the array controls, SE, SEB and
+CMPCLK. The bench fails when the blocks differ from the total by more than
+1%. The table gives the figures of the run of ``make conversions`` on
+RUNREF.
+
+========================  ======  ======  =======  =======  ======  ======  ====
+Block                     tt              ss_cold           ff_hot          Unit
+------------------------  --------------  ----------------  --------------  ----
+Mode                      fast    slow    fast     slow     fast    slow
+========================  ======  ======  =======  =======  ======  ======  ====
+Arrays and their drivers  RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
+Sampling switches         RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
+Comparator                RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
+Sequencer                 RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
+Total                     RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
+========================  ======  ======  =======  =======  ======  ======  ====
+
+9 Model of errors and noise
 ===========================
 
-7.1 Model
+9.1 Model
 ---------
 
 Records too long for a transistor run (SNDR, DNL, INL) come from a Python
@@ -560,7 +949,7 @@ that the transistors took, and at tt in fast mode the sampled top plates of
 eight points of the near-Nyquist sine with the tracking lag and hold delay,
 and prints the worst differences in LSB.
 
-7.2 Measured parameters
+9.2 Measured parameters
 -----------------------
 
 The table gives the parameters that the model bench measured in the CI run
@@ -593,9 +982,9 @@ Switch resistance change, 0.1 to 1.7 V          57.9    63.1     57.9    Ohm
 Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
 from mismatch of the switches, arrays and comparator is left out of the
 model. The residue bench puts it at 0.088 LSB, the worst of 30 samples at tt
-(section 5.3).
+(section 7.3).
 
-7.3 Results
+9.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
@@ -618,7 +1007,7 @@ corner, and fast mode agrees exactly at ss_cold and differs by one code on
 one input at tt and at ff_hot. At tt the input at the centre of code 835
 converts to 859 on the transistors and to 858 in the model, and at ff_hot
 the input at the centre of code 961 converts to 1002 and 1001. Their
-fractional codes in the same run are 858.86 and 1001.74 (section 5.2), below
+fractional codes in the same run are 858.86 and 1001.74 (section 7.2), below
 the transistors' codes by about 0.15 and 0.26 LSB, and the top plates of
 those runs agree with the model's to 0.016 and 0.024 LSB. The ideal
 converter gives 61.46 dB at -0.5 dBFS, so noise, mismatch and distortion
@@ -642,8 +1031,8 @@ and the DNL limit caught it.
    mode (model), CI run on 262fe3a, 2026-12-24, with the switches and arrays
    on their netlists.
 
-8 Layout
-========
+10 Layout
+=========
 
 The comparator core, the sampling switch and the array are drawn, each by a
 short gdstk script that places its devices and draws its wires explicitly:
@@ -655,7 +1044,7 @@ signoff/sample_switch.toml, signoff/cdac.toml) that runs DRC in KLayout and
 Magic, LVS in netgen and a capacitance-only extraction, and holds the block
 alone to its rows. The converter's benches (signoff/pecsar.toml) run on the
 three extractions. The sequencer is placed and routed by the OpenROAD flow
-(section 3.4), and its transistor netlist is simulated as a schematic. The
+(section 5.5), and its transistor netlist is simulated as a schematic. The
 converter has no top-level layout: the wires between the blocks are
 estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
 mirrored about the comparator axis and their top-plate buses facing it.
@@ -664,8 +1053,8 @@ The figures of this section come from the CI run on 3c6b0dc, 2026-12-25
 (``signoff run`` on the three block configurations), on the layouts as
 committed with this section.
 
-8.1 Comparator core
--------------------
+10.1 Comparator core
+--------------------
 
 The preamplifier input pair is common centroid, ABBA over BAAB with a dummy
 at each end. The latch injection pair sits on the axis between dummies and
@@ -698,8 +1087,8 @@ caught by LVS in the same run. The earlier drawing of the core, 22.26 x
 
    Comparator core as drawn by layout/comparator.py (make layout-png).
 
-8.2 Sampling switch
--------------------
+10.2 Sampling switch
+--------------------
 
 The 23 devices of the switch stand in two rows under the 12 x 12 um boot
 capacitor, whose bottom plate BOTTOM and top plate BOOT reach their devices
@@ -732,8 +1121,8 @@ Off leakage, ff_hot                          49.7 pA
 
    Sampling switch as drawn by layout/sample_switch.py (make layout-png).
 
-8.3 Array
----------
+10.3 Array
+----------
 
 One array is drawn and placed twice in the converter. Its 1,024 units (the
 ten binary groups and the dummy unit DUM) fill a 32 x 32 core inside a full
@@ -764,7 +1153,7 @@ The weights are read by an AC run on the extraction with each bottom plate
 driven in turn and the top plate loaded by 50 fF for the comparator and the
 wire to it (cdac_weights bench). The TOP to VSS capacitance is mostly the
 side coupling of the top plates to the met4 shield beside them; it sets the
-attenuation of section 7.2. Two planted faults were caught in the same run:
+attenuation of section 9.2. Two planted faults were caught in the same run:
 the top-plate via3 of one group 9 unit left out (LVS), and the channel
 shields of the right half of the array left out, so that the bottom-plate
 tracks there run unshielded beside the top-plate strips (weight_dnl).
@@ -775,8 +1164,8 @@ tracks there run unshielded beside the top-plate strips (weight_dnl).
    Array as drawn by layout/cdac.py (make layout-png): drivers at the bottom,
    top-plate bus at the top.
 
-8.4 Converter area
-------------------
+10.4 Converter area
+-------------------
 
 The table adds up the blocks of one converter. Without a top-level layout it
 leaves out the wiring between the blocks and any space between them.
@@ -793,77 +1182,77 @@ Sum                                                     49,131
 
 The sequencer's cells cover 1,697 um^2 of its 61.87 x 61.87 um die.
 
-8.5 What the extraction moved
------------------------------
+10.5 What the extraction moved
+------------------------------
 
 The table compares the figures of this datasheet, from the CI run on
 3c6b0dc, 2026-12-25 (run C), with those of the CI run on 0b73a25, 2026-12-24
 (run A). Run A simulated the comparator core from the extraction of its
 earlier drawing and the sampling switches and the arrays from their netlists
 with estimated wire loads, with the held inputs at the centres of ideal codes
-31 to 993. The table lists each figure of sections 4 to 8 whose worst value
+31 to 993. The table lists each figure of sections 6 to 10 whose worst value
 over the three corners moved by more than one step of its last digit, once
 where two tables give it. The worst value is the highest of the three, or
 the lowest for the top-plate voltage at the bottom of the range, the
 preamplifier gain, the fitted offset, the MSB weight, the attenuation and the
 SNDR, or the largest in magnitude for the comparator offset. The held-input
-codes of section 5.1 are left out, because the inputs moved.
+codes of section 7.1 are left out, because the inputs moved.
 
 =======  ================================================  =======  =======  ========  =========
 Section  Figure                                            Run A    Run C    Change    Unit
 =======  ================================================  =======  =======  ========  =========
-4.2      Code error after fit, both modes                  0.468    0.509    +0.041    LSB
-4.2      Fitted gain, fast mode                            1.033    1.090    +0.057    code/code
-4.2      Lowest top-plate voltage, both modes              -0.007   0.058    +0.065    V
-4.2      Highest top-plate voltage, both modes             1.951    1.791    -0.160    V
-4.2      Top plates against the model, both modes          0.037    0.048    +0.011    LSB
-4.2      Sine top plates against the model, fast           0.150    0.173    +0.023    LSB
-4.2      Fractional code error, both modes                 0.060    0.033    -0.027    LSB
-4.3      Offset sigma before trim, 30 samples, fast        3.30     2.95     -0.35     mV
-4.3      Input-referred noise, fast                        0.350    0.357    +0.007    mV rms
-4.3      Preamplifier gain at the latch trip point         5.36     7.39     +2.03     V/V
-4.3      Decision time at 1 mV, fast                       12.60    12.11    -0.49     ns
-4.3      Decision time at 1 mV, slow tail alone            37.39    35.69    -1.70     ns
-4.4      Highest on-resistance, input 0.1 to 1.7 V         222      224      +2        Ohm
-4.4      On-resistance change, input 0.1 to 1.7 V          61.5     63.1     +1.6      Ohm
-4.4      Same, at 1.71 V, worst of -40 C and 85 C          87.9     88.8     +0.9      Ohm
-4.4      Tracking time constant, 1 kOhm source             12.42    13.32    +0.90     ns
-4.4      Off leakage, ff_hot                               48.7     49.7     +1.0      pA
-4.4      Highest 1.8 V device voltage, ss, 1.89 V, -40 C   1.942    1.946    +0.004    V
-4.4      Largest junction forward bias                     0.218    0.234    +0.016    V
-4.4      Same, at ss, 1.89 V and -40 C                     0.214    0.226    +0.012    V
-4.4      Gate within 0.5 V of the input after SE falls     0.54     0.77     +0.23     ns
-5.1      Fitted offset, fast mode                          -17.05   -45.78   -28.73    LSB
-5.3      Worst residue error                               0.0245   0.0203   -0.0042   LSB
-5.3      Worst of 30 mismatch samples                      0.109    0.088    -0.021    LSB
-6        Total supply power, fast mode, tt                 54.8     60.4     +5.6      uW
-6        Comparator energy per decision, fast mode         1.86     1.78     -0.08     pJ
-6        Comparator energy per decision, slow mode         1.78     1.70     -0.08     pJ
-7.2      MSB weight, both arrays                           496.2    470.2    -26.0     LSB
-7.2      MSB step of the residue fit, in that weight       0.110    0.092    -0.018    LSB
-7.2      Top-plate attenuation, P array                    0.969    0.918    -0.051
-7.2      Top-plate capacitance, each side                  7.10     7.36     +0.26     pF
-7.2      Sampling offset                                   0.014    0.004    -0.010    mV
-7.2      Plate charge at the top of the range              0.117    0.114    -0.003    LSB
-7.2      Hold delay after the SE fall, mid-range           2.30     2.53     +0.23     ns
-7.2      Hold delay fit, worst misfit                      0.119    0.125    +0.006    ns
-7.2      Comparator offset, no mismatch                    0.103    -0.571   -0.674    mV
-7.2      kT/C noise, differential                          0.047    0.045    -0.002    mV rms
-7.2      MSB settling to 0.25 LSB                          17.4     20.1     +2.7      ns
-7.2      DAC settling constant                             2.29     2.66     +0.37     ns
-7.3      SNDR, fast mode, 1st percentile of 200 arrays     60.86    60.82    -0.04     dB
-7.3      SNDR, fast mode, median of 200 arrays             60.97    60.93    -0.04     dB
-7.3      INL, 99th percentile of 200 arrays                0.133    0.125    -0.008    LSB
-8.1      Comparator core area                              851.7    575.0    -276.7    um^2
-8.1      Comparator extracted wiring capacitance           155.2    127.9    -27.3     fF
-8.1      Decision time at 1 mV, fast, block alone          12.61    12.10    -0.51     ns
+6.2      Code error after fit, both modes                  0.468    0.509    +0.041    LSB
+6.2      Fitted gain, fast mode                            1.033    1.090    +0.057    code/code
+6.2      Lowest top-plate voltage, both modes              -0.007   0.058    +0.065    V
+6.2      Highest top-plate voltage, both modes             1.951    1.791    -0.160    V
+6.2      Top plates against the model, both modes          0.037    0.048    +0.011    LSB
+6.2      Sine top plates against the model, fast           0.150    0.173    +0.023    LSB
+6.2      Fractional code error, both modes                 0.060    0.033    -0.027    LSB
+6.3      Offset sigma before trim, 30 samples, fast        3.30     2.95     -0.35     mV
+6.3      Input-referred noise, fast                        0.350    0.357    +0.007    mV rms
+6.3      Preamplifier gain at the latch trip point         5.36     7.39     +2.03     V/V
+6.3      Decision time at 1 mV, fast                       12.60    12.11    -0.49     ns
+6.3      Decision time at 1 mV, slow tail alone            37.39    35.69    -1.70     ns
+6.4      Highest on-resistance, input 0.1 to 1.7 V         222      224      +2        Ohm
+6.4      On-resistance change, input 0.1 to 1.7 V          61.5     63.1     +1.6      Ohm
+6.4      Same, at 1.71 V, worst of -40 C and 85 C          87.9     88.8     +0.9      Ohm
+6.4      Tracking time constant, 1 kOhm source             12.42    13.32    +0.90     ns
+6.4      Off leakage, ff_hot                               48.7     49.7     +1.0      pA
+6.4      Highest 1.8 V device voltage, ss, 1.89 V, -40 C   1.942    1.946    +0.004    V
+6.4      Largest junction forward bias                     0.218    0.234    +0.016    V
+6.4      Same, at ss, 1.89 V and -40 C                     0.214    0.226    +0.012    V
+6.4      Gate within 0.5 V of the input after SE falls     0.54     0.77     +0.23     ns
+7.1      Fitted offset, fast mode                          -17.05   -45.78   -28.73    LSB
+7.3      Worst residue error                               0.0245   0.0203   -0.0042   LSB
+7.3      Worst of 30 mismatch samples                      0.109    0.088    -0.021    LSB
+8.1      Total supply power, fast mode, tt                 54.8     60.4     +5.6      uW
+8.1      Comparator energy per decision, fast mode         1.86     1.78     -0.08     pJ
+8.1      Comparator energy per decision, slow mode         1.78     1.70     -0.08     pJ
+9.2      MSB weight, both arrays                           496.2    470.2    -26.0     LSB
+9.2      MSB step of the residue fit, in that weight       0.110    0.092    -0.018    LSB
+9.2      Top-plate attenuation, P array                    0.969    0.918    -0.051
+9.2      Top-plate capacitance, each side                  7.10     7.36     +0.26     pF
+9.2      Sampling offset                                   0.014    0.004    -0.010    mV
+9.2      Plate charge at the top of the range              0.117    0.114    -0.003    LSB
+9.2      Hold delay after the SE fall, mid-range           2.30     2.53     +0.23     ns
+9.2      Hold delay fit, worst misfit                      0.119    0.125    +0.006    ns
+9.2      Comparator offset, no mismatch                    0.103    -0.571   -0.674    mV
+9.2      kT/C noise, differential                          0.047    0.045    -0.002    mV rms
+9.2      MSB settling to 0.25 LSB                          17.4     20.1     +2.7      ns
+9.2      DAC settling constant                             2.29     2.66     +0.37     ns
+9.3      SNDR, fast mode, 1st percentile of 200 arrays     60.86    60.82    -0.04     dB
+9.3      SNDR, fast mode, median of 200 arrays             60.97    60.93    -0.04     dB
+9.3      INL, 99th percentile of 200 arrays                0.133    0.125    -0.008    LSB
+10.1     Comparator core area                              851.7    575.0    -276.7    um^2
+10.1     Comparator extracted wiring capacitance           155.2    127.9    -27.3     fF
+10.1     Decision time at 1 mV, fast, block alone          12.61    12.10    -0.51     ns
 =======  ================================================  =======  =======  ========  =========
 
 Run C differs from run A in three ways at once: the switches and the arrays
 are extracted, the held inputs moved to the centres of ideal codes 62 to 961
 for the drawn arrays' attenuation, and the comparator core was redrawn
 (17.56 x 32.74 um, against 22.26 x 38.26 um). The comparator figures of
-sections 4.3, 6, 7.2 and 8.1 come from benches of the core alone and move with
+sections 6.3, 8.1, 9.2 and 10.1 come from benches of the core alone and move with
 the redraw. The code and top-plate-voltage figures (code error, fitted
 offset, top-plate voltages and their agreement with the model, fractional
 code error, residue error) move with the inputs. The figures that follow the
@@ -874,11 +1263,11 @@ supply power, about 10% higher, in which the shares of the extracted wiring
 and of the code converted (338 against 346) have not been separated; and the
 SNDR, 0.04 dB lower at the 1st percentile and the median, while the SNDR
 without noise or mismatch moved by at most 0.03 dB at any corner. The switch
-figures of section 4.4 and the hold delay and DAC settling of section 7.2
+figures of section 6.4 and the hold delay and DAC settling of section 9.2
 move with the extracted switches and arrays.
 
-9 Open items
-============
+11 Open items
+=============
 
 The items below are open after the CI run on 3c6b0dc, 2026-12-25.
 
@@ -889,20 +1278,26 @@ The items below are open after the CI run on 3c6b0dc, 2026-12-25.
    * - Item
      - State
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at 2.95 mV (ss_cold). The stretch limit gates nothing. A
-       start-up offset calibration is planned (pecsar architecture,
-       section 8.4)
+     - Missed at 2.95 mV (ss_cold). The stretch limit gates nothing and
+       holds the untrimmed offset. The start-up calibration of section 5.4
+       trims the offset in use to the residual given in section 6.3
    * - Power outside tt fast mode
      - Not measured in CI, because those runs co-simulate the sequencer's
-       registers. The make conversions run gives tt fast mode alone
-       (section 5.4)
+       registers. The make conversions run measures every corner and mode,
+       split by block (section 8.2)
    * - Comparator device ratings
      - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
        source and forward-biases the drain of the tail reset device XMTD by
        0.45 V (comparator decision deck on the schematic at 1.89 V with the
        nodes saved, 2026-12-24). The comparator has no stress limit yet
+   * - Junction rating of the pfets
+     - The PDK's device details allow a pfet 0.1 V of forward bias on its
+       body junction, where the switch_stress bench holds every junction of
+       the sampling switch to 0.3 V (section 2). The bench prints the device
+       of the largest forward bias (0.234 V at ff_hot), which is not
+       recorded here, so whether a pfet passes 0.1 V is not known
    * - Top-plate move at ss_cold in slow mode
-     - Seen once with every transistor (section 5.4) and not reproduced;
+     - Seen once with every transistor (section 7.4) and not reproduced;
        cause not found
    * - Top-level layout
      - Not drawn. The blocks are extracted, and the wires between them are

@@ -18,7 +18,7 @@ it again with other options and ran the switches, arrays and comparator on
 the ideal SAR path of the held codes. Findings 22 to 28 came from the review
 of the first complete release, which simulated the sampling switch alone at
 every corner with inputs from 0.05 to 1.8 V and altered copies of the model,
-and findings 29 and 30 from the review of the plan for the device ratings,
+and findings 29 to 32 from the review of the plan for the device ratings,
 the drawn sampling network and the offset calibration.
 
 .. list-table::
@@ -295,3 +295,27 @@ the drawn sampling network and the offset calibration.
        model's -0.5 dBFS near-Nyquist sine and compares the sampled top
        plates with the model's, lag included
      - The row top_plate_sine_lsb (0.25 LSB) at tt in fast mode
+   * - 31
+     - A capacitor on a preamplifier output moves the trip point by about
+       2.9 mV per fF, so a 0.5 mV trim step there is 0.17 fF, a third of the
+       smallest gate. Loading the outputs to about 140 fF so that 0.5 fF makes
+       0.5 mV takes the ss_cold decision to about 28 ns
+     - serious
+     - Current trim beside the input pair: lvt 0.55/1 fingers in binary
+       groups switched at their source, on one output, with an identical
+       array on the other output held at the centre code. Bits 1 and 0 are
+       still far below their weights (pecsar design failures, section 9)
+     - The rows trim_range (at least 13.2 mV) and calibration_residual (0.5 mV
+       rms, mean included) at every corner, and decision time, precharge
+       changes and noise at codes 0 and 127
+   * - 32
+     - A transient run has no device noise, so every calibration on
+       transistors ends within a step whatever the vote does, and a broken
+       majority passes. A plain search leaves a mean offset of half a step
+     - serious
+     - Three votes a bit, set from the model of the search with the measured
+       noise (pecsar.calibration). The search compares against even codes and
+       applies the odd code between them
+     - The logic bench's seeded noisy comparator with scripted votes and its
+       planted fault broken_majority, the model's known-answer tests, and the
+       calibration bench's residual with the .noise estimate as seeded noise

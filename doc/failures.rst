@@ -596,3 +596,101 @@ area nor the array size was changed.
      - A dont_touch on the CMPCLK gate stopped the clock tree builder
        (ODB-0370).
      - The tree builder may take the gate's clock input onto the tree.
+
+9 Offset trim and calibration
+=============================
+
+The trim was designed on the schematic with the offset bench at codes 0, 64,
+127 and a few codes beside them, at tt, ss_cold and ff_hot. Each trial below
+is one of the attempts at a step near 0.5 mV, and the last row is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Trim unit on a preamplifier output
+     - A PMOS from TAIL to one output with its gate at VSS moved the trip
+       point by -15 mV at L 2, +0.9 mV at L 4 and +15.7 mV at L 8 (0.42 um
+       wide, tt). Its channel capacitance on the output outweighs its current
+       at the length that a 0.5 mV unit needs.
+     - Units beside the input pair, with their gates on the inputs.
+   * - Trim as a current divider
+     - A ladder of 0.42/1 units from TAIL with their gates at VSS, split in
+       halves by bit, gave -12.8 mV at code 0, -12.5 mV at code 63 and
+       +14.8 mV at code 64 (tt). Bits 0 to 5 carried almost nothing within
+       the 3 ns evaluation, because the ladder's inner nodes charge through
+       units of about 50 kOhm.
+     - Dropped; every trim device sits beside the pair.
+   * - Trim groups steered at the drain
+     - One set of fingers whose drains were switched to either output kept the
+       total current constant and bits 3 to 6 binary within 5%, but each
+       switched pair moved the trip point by about -0.5 to -0.8 mV against
+       its current. Bits 1 and 0, a quarter finger split by switches, came
+       out at -0.64 and -0.32 mV (tt).
+     - Source switching, with the same devices on both outputs.
+   * - Trim fingers at other sizes
+     - Fingers of 0.48/1, 0.48/1.5, 0.60/1 and 0.72/1 gave a monotonic code at
+       tt but bits 0 and 1 twice their weight at ss_cold and a jump of
+       +3.8 mV for bit 0 at one code at ff_hot. The PDK models the lvt device
+       at discrete sizes only (W 0.42, 0.55, 1, 3, 5, 7 um at L 1), and a
+       size between them takes another bin's parameters.
+     - Every lvt trim device is drawn at 0.55/1.
+   * - Long trim fingers
+     - Fine bits of 0.42/2, 0.42/4 and 0.42/8 had the wrong sign (-3.5 mV for
+       the 0.42/8 bit at tt). A finger that is switched on each evaluation
+       draws its channel charge partly from its output, and at long L that
+       charge outweighs its current.
+     - Every finger at L 1.
+   * - Trim array on one output only
+     - With the switched array on OUTP and only the fingers of bits 0 to 5 on
+       OUTN, code 64 sat at +11.6 mV (tt). The 16 idle fingers of bit 6 load
+       OUTP alone by about 3.5 fF, at 2.9 mV per fF.
+     - OUTN carries an identical array held at code 1000000.
+   * - Trim bits 1 and 0
+     - Open. A finger on each output with the far one behind a long switch
+       gives bits 1 and 0 far below a half and a quarter of bit 2 (codes 60
+       to 63 move the trip point by 0.5 mV at tt against 1.26 mV for three
+       quarters of bit 2), so the search ends on a step of bit 2 and the
+       centring half step is mostly missing.
+     - Not found within the attempts above.
+   * - logic/cdl_to_spice.py
+     - Internal nets named trim and short would have merged with the ports
+       TRIM and SHORT in the transistor netlist, because ngspice ignores case.
+     - The registers are named trim_code and shorted, and the converter
+       refuses net names that differ only in case.
+   * - tests/faults/step_count.patch
+     - The new parameters of the sequencer moved the patch's context, and
+       git apply refused it.
+     - The patch is made again against the new RTL.
+   * - cells/pecsar_preamp.spice
+     - With the trim drawn, the slow-mode decision at ss_cold took 55.7 ns on
+       the extracted core against 50 ns (35.7 ns before). The trim array
+       doubled the wiring on TAIL (20.0 to 38.7 fF) and on each output (11.7
+       to 23.8 fF), and shorter wires alone gave back only about 5 ns.
+     - The slow tail part XMT1 is 1.1 um wide instead of 0.75 um: 42.2 ns at
+       ss_cold, and 16.3 ns in fast mode (comparator_decision on the
+       extraction).
+   * - layout/comparator.py
+     - LVS shorted INP to INN and to SHORT, with 32 met1.2 errors in Magic.
+       At the minimum contact spacing the short switch's columns ran into the
+       via pads of their own gate heads.
+     - The columns stand off 0.23 um as XMNP's do, and the switch moved to
+       keep the lvt implant spacing.
+   * - layout/comparator.py
+     - Two via1 cuts 0.01 to 0.17 um apart (via.1a_b, via.2) where a switch's
+       and a finger's pins on one net faced each other across a channel.
+     - One via for each net wherever the pins lie closer than 0.32 um.
+   * - layout/comparator.py
+     - The extracted core made 3 wrong decisions of 6 at 1 mV. The output and
+       input tracks crossed the axis on fixed rows, so each output sat nearer
+       TAIL and one input on one side only (4.97 against 4.52 fF to TAIL).
+     - Each half is wired under its own names and the crossing pairs swap
+       rows at the axis. The trip point at code 64 became -0.34 mV (tt).
+   * - tests/faults/trim_sign.patch
+     - The first layout half of the fault shorted PREP to PREN, because the
+       mirrored track rows put both arrays' swapped drains on one row.
+     - The trim drains climb on their own met3 lanes and meet the outputs
+       only at the top crossover, and the fault moves those two contacts.

@@ -8,14 +8,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rules import (CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LI_LENGTH, LICON_SPACE, LVTN_GATE,
-                   M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT, VIA2_M3, WELL_DIFF, Canvas,
+                   M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT, VIA, VIA2_M3, VIA_SPACE, WELL_DIFF,
+                   Canvas,
                    LayoutError, cut_centres, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "pecsar_comparator"
-SCHEMATIC = ["cells/pecsar_comparator.spice", "cells/pecsar_preamp.spice",
+SCHEMATIC = ["cells/pecsar_comparator.spice", "cells/pecsar_preamp.spice", "cells/pecsar_trim.spice",
              "cells/pecsar_latch.spice", "cells/pecsar_rs.spice"]
-PORTS = ["INP", "INN", "CLK", "SPD", "OUT", "OUTB", "VDD", "VSS"]
+PORTS = ["INP", "INN", "CLK", "SPD", "SHORT", "TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+         "OUT", "OUTB", "VDD", "VSS"]
 
 # ---------------------------------------------------------------------------
 # Drawing sizes (um)
@@ -39,12 +41,19 @@ VDD_X       = 8.30    # supply straps from the bottom rail to the well of the pa
 EDGE        = 8.60
 DIFF_SPACE  = 0.27    # difftap.3
 TAIL_HEAD   = 1.00    # slow tail's head from the left end of its gate, at most
+SHORT_GAP   = 0.23    # input short's contacts stand off for a centred head, as XMNP's do
 
 # Devices drawn alike: mirror twins, and devices that share a diffusion
 ALIKE = [("XMA", "XMB"), ("XMIN", "XMIP"), ("XMRB", "XMRA"), ("XMNP", "XMNN"), ("XMRN", "XMSN"),
          ("XMQN1", "XMQN2", "XMBN1", "XMBN2"), ("XMXP", "XMCP", "XMXN", "XMCN"), ("XMPP", "XMPN"),
          ("XMRP", "XMSP"), ("XMQP1", "XMQP2", "XMBP1", "XMBP2"), ("XMTN1", "XMTN2"), ("XMTP1", "XMTP2"),
-         ("XMTD",), ("XMKN",), ("XMKP",), ("XMT1",), ("XMT2",)]
+         ("XMTD",), ("XMKN",), ("XMKP",), ("XMT1",), ("XMT2",), ("XMWN",), ("XMWP",), ("XMHN",), ("XMHP",)]
+
+# Trim array: the fingers of both arrays, and each switch with its twin
+GROUPS = {"6": 16, "5": 8, "4": 4, "3": 2, "2": 1}
+FINGERS = tuple([f"XF{side}{bit}_{k}" for side in "PN" for bit, count in GROUPS.items() for k in range(count)]
+                + [f"XF{side}{bit}" for side in "PN" for bit in ("1A", "1B", "0A", "0B")])
+ALIKE += [FINGERS] + [(f"XSP{bit}", f"XSN{bit}") for bit in list(GROUPS) + ["1A", "1B", "0A", "0B"]]
 
 
 def read_sizes(paths=SCHEMATIC):
@@ -72,13 +81,15 @@ def read_sizes(paths=SCHEMATIC):
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-def strip(canvas, x, y, w, l, nets, gates, gap=GATE_CUT):
+def strip(canvas, x, y, w, l, nets, gates, gap=GATE_CUT, join=False):
     """One diffusion from (x, y), w high, its columns and gates left to right.
 
     nets has a net for each contacted column, or None for an open node between
     series gates. gates has (net, side, shift) for each gate: the head lies
     above the diffusion for side 1, below it for -1, shifted from the gate's
-    centre. Returns the column pins and the heads as (net, x, y), and the box.
+    centre. With join, neighbouring gates of one net share a poly bar and a
+    head at their middle. Returns the column pins and the heads as (net, x, y),
+    and the box.
     """
     pins, heads, lefts, at = [], [], [], x
     for index, net in enumerate(nets):
@@ -94,18 +105,31 @@ def strip(canvas, x, y, w, l, nets, gates, gap=GATE_CUT):
             at += l
     canvas.rect("diff", x, y, at, y + w)
 
-    for (net, side, shift), left in zip(gates, lefts):
-        hx = snap(left + l / 2 + shift)
+    runs = []
+    for gate, left in zip(gates, lefts):
+        if join and runs and runs[-1][0] == gate:
+            runs[-1][2] = left
+        else:
+            runs.append([gate, left, left])
+    for (net, side, shift), first, last in runs:
+        hx = snap((first + last + l) / 2 + shift)
         cy = snap(y + w + HEAD_GAP + CUT / 2 if side > 0 else y - HEAD_GAP - CUT / 2)
-        canvas.rect("poly", left, y - ENDCAP if side > 0 else y + w + ENDCAP, left + l, cy)
-        canvas.rect("poly", min(left, hx - PAD[0] / 2), cy - PAD[1] / 2,
-                    max(left + l, hx + PAD[0] / 2), cy + PAD[1] / 2)
-        canvas.box("licon", hx, cy, CUT, CUT)
-        canvas.box("li", hx, cy, CUT, LI_LENGTH)
-        canvas.box("mcon", hx, cy, CUT, CUT)
-        canvas.box("met1", hx, cy, STUB, CUT + 2 * M1_CUT_END)
+        for left in lefts:
+            if first <= left <= last:
+                canvas.rect("poly", left, y - ENDCAP if side > 0 else y + w + ENDCAP, left + l, cy)
+        canvas.rect("poly", min(first, hx - PAD[0] / 2), cy - PAD[1] / 2,
+                    max(last + l, hx + PAD[0] / 2), cy + PAD[1] / 2)
+        head(canvas, hx, cy)
         heads.append((net, hx, cy))
     return pins, heads, (x, y, snap(at), y + w)
+
+
+def head(canvas, x, y):
+    """licon, li, mcon and met1 on a poly pad."""
+    canvas.box("licon", x, y, CUT, CUT)
+    canvas.box("li", x, y, CUT, LI_LENGTH)
+    canvas.box("mcon", x, y, CUT, CUT)
+    canvas.box("met1", x, y, STUB, CUT + 2 * M1_CUT_END)
 
 
 def npc_bands(canvas, heads):
@@ -146,13 +170,18 @@ def tracks(canvas, pins, level, ends=None):
     """A met2 track for each net in level, fed by a met1 stub and a via from each of its pins."""
     ends = ends or {}
     for net, y in level.items():
-        xs = [x for name, x, _ in pins if name == net] + ends.get(net, [])
+        xs = [x for name, x, _ in pins if name == net]
         if xs:
+            xs += ends.get(net, [])
             canvas.rect("met2", min(xs) - TRACK_END, y - TRACK / 2, max(xs) + TRACK_END, y + TRACK / 2)
+    vias = {}
     for net, x, y in pins:
         if net in level:
             stub(canvas, x, y, level[net])
-            canvas.via1(x, level[net])
+            # pins of one net that face each other across a channel share a via
+            if all(abs(x - other) >= VIA + VIA_SPACE for other in vias.get(net, [])):
+                canvas.via1(x, level[net])
+                vias.setdefault(net, []).append(x)
 
 
 def to_rail(canvas, pins, net, y):
@@ -198,18 +227,161 @@ def symmetric(pins, nets, *more):
 
 
 # ---------------------------------------------------------------------------
+# Trim array
+# ---------------------------------------------------------------------------
+# The OUTN array is drawn in the right half under its own net names and
+# mirrored into the left half, where mirror() gives the OUTP array's nets.
+# Switch gates are drawn as G6 to G0: the OUTP array takes the code on them,
+# and tie() holds the OUTN array at 1000000.
+X_TRIM      = 0.20    # inner edge of every trim row
+COLUMN_GAP  = 0.45    # diffusion edge to the nearest track, on a side without heads
+ROW_GAP     = 0.30    # between finger rows on shared gate lines
+SINGLE_GAP  = 0.40
+VSS_X       = 4.60    # VSS trunks from the VSS rail up to the tied switch gates
+S4_X        = 5.25
+S3_X        = 5.90
+DRAIN_X     = 1.30    # the fingers' drains climb to the crossover, where the array meets the lanes
+TRIM_END    = -7.60   # TRIM tracks reach out to their labels
+
+
+def mirror(net):
+    if net.startswith("SN"):
+        return "SP" + net[2:]
+    if net.startswith("G"):
+        return "TRIM" + net[1]
+    return {"PREN": "PREP", "PREP": "PREN", "INP": "INN", "INN": "INP"}.get(net, net)
+
+
+def tie(net):
+    if net.startswith("G"):
+        return "VDD" if net == "G6" else "VSS"
+    return net
+
+
+def trim_half(size, y_vdd):
+    """The OUTN array above a VDD bar at y_vdd: its canvas, its pins and track
+    levels for each channel, and the height of the VDD bar on top."""
+    half = Canvas()
+    pins = {name: [] for name in ("gate", "low", "high", "single", "top")}
+    # drain of the OUTN array's fingers, and of its two far fingers
+    out, far = "PREN", "PREP"
+
+    # switches of bits 6 to 3 in one row, W 1.1 fingers
+    unit, l_switch = size["XSN3"]
+    for bit, count in (("6", 8), ("5", 4), ("4", 2)):
+        if abs(size[f"XSN{bit}"][0] - count * unit) > 1e-6 or size[f"XSN{bit}"][1] != l_switch:
+            raise LayoutError(f"XSN{bit} is not {count} fingers of XSN3")
+    gate_top = snap(y_vdd + TAP_HEIGHT / 2 + COLUMN_GAP + 3 * PITCH)
+    gate_levels = channel(gate_top, [["G6", "VSS"], ["G5"], ["G4"], ["G3"]])
+    y_switch = snap(gate_top + CHANNEL_GAP)
+    nets = ["TAIL", "SN6"] * 4 + ["TAIL", "SN5"] * 2 + ["TAIL", "SN4", "TAIL", "SN3"]
+    gates = [("G6", -1, 0)] * 8 + [("G5", -1, 0)] * 4 + [("G4", -1, 0)] * 2 + [("G3", -1, 0)]
+    columns, heads, box = strip(half, X_TRIM, y_switch, unit, l_switch, nets, gates, join=True)
+    pins["gate"] += heads
+    pins["low"] += columns
+    half.implant("psdm", [box], left=0.0)
+    npc_bands(half, heads)
+
+    # Fingers of bits 6 to 3: five rows crossed by six gate lines. Each
+    # source column joins its rows by a met1 strap, down to the channel below
+    # for bits 6 and 5 and up from the top row for bits 4 and 3.
+    w, l = size["XFN6_0"]
+    low_top = snap(y_switch + unit + COLUMN_GAP + 5 * PITCH)
+    low_levels = channel(low_top, [["PREN", "PREP"], ["SN6"], ["SN5"], ["SN3"], ["SN4"], ["TAIL"]])
+    y_rows = [snap(low_top + COLUMN_GAP + row * (w + ROW_GAP)) for row in range(5)]
+    rows = [[out, "SN6", out, "SN6", out, "SN5", out]] * 4 + [[out, "SN4", out, "SN4", out, "SN3", out]]
+    pitch = CUT + 2 * GATE_CUT + l
+    xs = [snap(X_TRIM + DIFF_CUT + CUT / 2 + column * pitch) for column in range(7)]
+    end = snap(xs[-1] + CUT / 2 + DIFF_CUT)
+    for y in y_rows:
+        half.rect("diff", X_TRIM, y, end, y + w)
+        for x in xs:
+            half.contact_column(x, y, y + w, STUB)
+    for index, x in enumerate(xs):
+        column = [row[index] for row in rows]
+        lowest = column.index(column[-1])
+        if lowest > 0:
+            pins["high"].append((column[-1], x, snap(y_rows[-1] + w / 2)))
+        pins["low"].append((column[0], x, snap(y_rows[0] + w / 2)))
+        for first, last in ((0, lowest - 1), (lowest, 4)):
+            if last > first:
+                stub(half, x, y_rows[first] + w / 2, y_rows[last] + w / 2)
+    finger_top = y_rows[-1] + w
+    cy = snap(finger_top + HEAD_GAP + CUT / 2)
+    lefts = [snap(x + CUT / 2 + GATE_CUT) for x in xs[:-1]]
+    for left in lefts:
+        half.rect("poly", left, y_rows[0] - ENDCAP, left + l, cy)
+    hx = snap(lefts[-1] + l / 2)
+    half.rect("poly", lefts[0], finger_top + ENDCAP, lefts[-1] + l, cy)
+    half.rect("poly", hx - PAD[0] / 2, cy - PAD[1] / 2, hx + PAD[0] / 2, cy + PAD[1] / 2)
+    head(half, hx, cy)
+    pins["high"].append(("INP", hx, cy))
+    npc_bands(half, [("INP", hx, cy)])
+    block = (X_TRIM, y_rows[0], end, finger_top)
+    half.implant("psdm", [block], left=0.0)
+    half.rect("lvtn", 0.0, block[1] - LVTN_GATE, block[2] + LVTN_GATE, block[3] + LVTN_GATE)
+
+    # Single fingers of bits 2 to 0 with their switches below them. Each
+    # switch's source column stands under its finger's, so the two meet on
+    # one short track.
+    high_top = snap(finger_top + CHANNEL_GAP + 5 * PITCH)
+    high_levels = channel(high_top, [["G0"], ["G1"], ["G2", "VSS"], ["INP"], ["SN3"], ["SN4"]])
+    y_small = snap(high_top + CHANNEL_GAP)
+    if size["XSN0A"] != size["XSN1A"]:
+        raise LayoutError("XSN1A and XSN0A share a diffusion but differ in size")
+    w_small = max(size[name][0] for name in ("XSN2", "XSN1A", "XSN0A", "XSN1B", "XSN0B"))
+    single_bottom = snap(y_small + w_small + COLUMN_GAP + 3 * PITCH + COLUMN_GAP)
+    singles, x = [], X_TRIM
+    for nets, gate in ((["SN2", out, "SN1A"], "INP"), (["SN0A", out], "INP"), (["SN1B", far, "SN0B"], "INN")):
+        singles.append(strip(half, x, single_bottom, w, l, nets, [(gate, 1, 0)] * (len(nets) - 1)))
+        x = singles[-1][2][2] + SINGLE_GAP
+    source = {net: x for part in singles for net, x, _ in part[0]}
+    small = []
+    for name, nets, gates, at in (("XSN2", ["SN2", "TAIL"], [("G2", -1, 0)], 0),
+                                  ("XSN1A", ["SN1A", "TAIL", "SN0A"], [("G1", -1, -SHIFT), ("G0", -1, SHIFT)], 0),
+                                  ("XSN1B", ["SN1B", "TAIL"], [("G1", -1, 0)], 0),
+                                  ("XSN0B", ["TAIL", "SN0B"], [("G0", -1, 0)], 1)):
+        w_switch, l_switch = size[name]
+        x = snap(source[nets[at]] - DIFF_CUT - CUT / 2 - at * (CUT + 2 * GATE_CUT + l_switch))
+        small.append(strip(half, x, y_small, w_switch, l_switch, nets, gates))
+    for part in singles:
+        pins["single"] += part[0]
+        pins["top"] += part[1]
+    for part in small:
+        pins["single"] += part[0]
+        pins["high"] += part[1]
+    npc_bands(half, [pin for part in singles + small for pin in part[1]])
+    half.implant("psdm", [part[2] for part in small], left=0.0)
+    half.implant("psdm", [part[2] for part in singles], left=0.0)
+    boxes = [part[2] for part in singles]
+    half.rect("lvtn", 0.0, single_bottom - LVTN_GATE, max(b[2] for b in boxes) + LVTN_GATE,
+              single_bottom + w + LVTN_GATE)
+    single_levels = channel(snap(single_bottom - COLUMN_GAP),
+                            [["PREN"], ["PREP"], ["SN2", "SN1A", "SN0A", "SN1B", "SN0B"], ["TAIL"]])
+    gate_levels_top = channel(snap(single_bottom + w + CHANNEL_GAP + PITCH), [["INP"], ["INN"]])
+    y_top_vdd = snap(gate_levels_top["INP"] + RAIL_GAP + TAP_HEIGHT / 2)
+    levels = {"gate": gate_levels, "low": low_levels, "high": high_levels, "single": single_levels,
+              "top": gate_levels_top}
+    return half, pins, levels, y_top_vdd
+
+
+# ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
 # From the bottom: VDD rail, main P row, main channel, main N row, VSS rail,
-# service N row, service channel, service P row, the pair's VDD rail, and the
-# input pair. The main rows and their wiring are drawn for the right half and
-# mirrored, the left half carrying PREP where the right half carries PREN.
-# LATP, LATN, OUT and OUTB run on a track of their own in one half and of
-# their partner in the other, and swap at the axis. PREP and PREN run in met3
-# at x = -2.56 and 2.56, over a lane that is kept the same on both sides.
+# service N row, service channel, service P row, the pair's VDD rail, the
+# input pair and the trim array. The input short and its inverter stand at
+# the left end of the service rows. The main rows and their wiring are drawn
+# for the right half and mirrored, the left half carrying PREP where the right
+# half carries PREN. LATP, LATN, OUT and OUTB run on a track of their own in
+# one half and of their partner in the other, and swap at the axis. PREP and
+# PREN run in met3 at x = -2.56 and 2.56, over a lane that is kept the same
+# on both sides, up to the trim array's crossover.
 LANE        = 2.56
 CLKB_X      = 1.85
 CLK_X       = 3.30
+SHORT_X     = -6.50
+INVERTER_X  = -7.80
 
 
 def build(size):
@@ -276,24 +448,26 @@ def build(size):
     # ---------------------------------------------------------------------------
     # Service rows: clock inverter, TAILB NAND, tail and tail reset
     # ---------------------------------------------------------------------------
-    sn_wide = max(size[name][0] for name in ("XMTN2", "XMTD", "XMKN"))
+    sn_wide = max(size[name][0] for name in ("XMTN2", "XMTD", "XMKN", "XMWN", "XMHN"))
     sn_top = snap(y_vss + TAP_HEIGHT / 2 + RAIL_GAP + ENDCAP + sn_wide)
-    service_order = [["SPD"], ["TAILB"], ["TAIL"], ["CLKB"], ["CLK"]]
+    service_order = [["SPD"], ["TAILB"], ["TAIL"], ["CLKB"], ["CLK"], ["SHORTB"], ["INP"], ["INN"], ["SHORT"]]
     service_top = snap(sn_top + CHANNEL_GAP + (len(service_order) - 1) * PITCH)
     service = channel(service_top, service_order)
     sp_bottom = snap(service_top + CHANNEL_GAP)
 
-    def sn_row(x, name, nets, gates):
+    def sn_row(x, name, nets, gates, gap=GATE_CUT):
         w, l = size[name]
-        return strip(canvas, x, sn_top - w, w, l, nets, gates)
+        return strip(canvas, x, sn_top - w, w, l, nets, gates, gap)
 
-    def sp_row(x, name, nets, gates):
+    def sp_row(x, name, nets, gates, gap=GATE_CUT):
         w, l = size[name]
-        return strip(canvas, x, sp_bottom, w, l, nets, gates)
+        return strip(canvas, x, sp_bottom, w, l, nets, gates, gap)
 
     sn_parts = [sn_row(-4.95, "XMTN2", ["VSS", None, "TAILB"], [("SPD", 1, -SHIFT), ("CLK", 1, -SHIFT)]),
                 sn_row(0.20, "XMTD", ["TAIL", "VSS"], [("CLKB", 1, SHIFT)]),
-                sn_row(6.17, "XMKN", ["CLKB", "VSS"], [("CLK", 1, SHIFT)])]
+                sn_row(6.17, "XMKN", ["CLKB", "VSS"], [("CLK", 1, SHIFT)]),
+                sn_row(SHORT_X, "XMWN", ["INN", "INP"], [("SHORT", 1, 0)], gap=SHORT_GAP),
+                sn_row(INVERTER_X, "XMHN", ["SHORTB", "VSS"], [("SHORT", 1, SHIFT)])]
     # The slow tail XMT1 stands last in its row, with its head near the left
     # end of its gate, so that a longer gate only runs on to the right past the
     # edge, where the well, the implant and the upper VDD bar follow it.
@@ -303,15 +477,21 @@ def build(size):
     l_tail = size["XMT1"][1]
     sp_parts.append(sp_row(snap(sp_parts[-1][2][2] + DIFF_SPACE), "XMT1", ["TAIL", "VDD"],
                            [("CLKB", -1, snap(min(0.0, TAIL_HEAD - l_tail / 2)))]))
-    right = max(EDGE, sp_parts[-1][2][2] + WELL_DIFF)
+    sp_parts += [sp_row(SHORT_X, "XMWP", ["INN", "INP"], [("SHORTB", -1, 0)], gap=SHORT_GAP - 0.08),
+                 sp_row(INVERTER_X, "XMHP", ["SHORTB", "VDD"], [("SHORT", -1, SHIFT)])]
+    right = max(EDGE, sp_parts[-3][2][2] + WELL_DIFF)
     service_pins = [pin for part in sn_parts + sp_parts for pin in part[0] + part[1]]
     npc_bands(canvas, [pin for part in sn_parts + sp_parts for pin in part[1]])
     canvas.implant("nsdm", [part[2] for part in sn_parts])
     canvas.implant("psdm", [part[2] for part in sp_parts])
+    for part in (sn_parts[-2], sp_parts[-2]):
+        canvas.rect("lvtn", part[2][0] - LVTN_GATE, part[2][1] - LVTN_GATE,
+                    part[2][2] + LVTN_GATE, part[2][3] + LVTN_GATE)
     y_upper_vdd = snap(sp_bottom + size["XMT2"][0] + ENDCAP + RAIL_GAP + TAP_HEIGHT / 2)
 
     # every track that crosses one PREP or PREN lane crosses the other too
     ends = symmetric(service_pins, ("TAILB", "TAIL", "CLKB", "CLK"), CLK_X, LANE)
+    ends |= symmetric(service_pins, ("INP", "INN"), IN_X)
     tracks(canvas, [pin for pin in service_pins if pin[0] not in ("VDD", "VSS")], service, ends)
     to_rail(canvas, service_pins, "VSS", y_vss)
     to_rail(canvas, service_pins, "VDD", y_upper_vdd)
@@ -353,28 +533,68 @@ def build(size):
                 boxes[0][2] + LVTN_GATE, boxes[0][3] + LVTN_GATE)
 
     # ---------------------------------------------------------------------------
+    # Trim array above the pair
+    # ---------------------------------------------------------------------------
+    y_trim_vdd = snap(high_gates["INP"] + RAIL_GAP + TAP_HEIGHT / 2)
+    trim, trim_pins, trim_levels, y_top_vdd = trim_half(size, y_trim_vdd)
+    canvas.place(trim)
+    canvas.place(trim, mirror_x=True)
+    # Each half is wired under its own names. The output and input tracks
+    # that cross the axis swap rows there, so that each sees both rows.
+    reach = {"gate": {"VSS": [VSS_X]}, "high": {"VSS": [VSS_X], "INP": [IN_X], "SN4": [S4_X], "SN3": [S3_X]},
+             "low": {"PREN": [DRAIN_X], "TAIL": [0.0], "SN4": [S4_X], "SN3": [S3_X]},
+             "single": {"PREN": [SWAP_X, LANE], "PREP": [SWAP_X], "TAIL": [0.0]},
+             "top": {"INP": [SWAP_X, IN_X], "INN": [SWAP_X]}}
+    for bit in range(7):
+        reach["gate" if bit > 2 else "high"][f"G{bit}"] = [-TRIM_END]
+    for name, level in trim_levels.items():
+        for sign, rename, skip in ((1, tie, "G"), (-1, mirror, "VSS")):
+            pins = [(rename(net), sign * x, y) for net, x, y in trim_pins[name]]
+            levels = {rename(net): y for net, y in level.items() if not net.startswith(skip)}
+            ends = {rename(net): [sign * x for x in xs] for net, xs in reach[name].items() if not net.startswith(skip)}
+            tracks(canvas, pins, levels, ends)
+            to_rail(canvas, pins, "VDD", y_trim_vdd)
+    gate, low, high, single, top = (trim_levels[name] for name in ("gate", "low", "high", "single", "top"))
+    crossover(canvas, single["PREN"], single["PREP"])
+    crossover(canvas, top["INP"], top["INN"])
+    for y in (gate["VSS"], high["VSS"]):
+        canvas.via2(VSS_X, y)
+    for sign in (-1, 1):
+        canvas.via_stack(sign * VSS_X, y_vss, "met1", "met3")
+        canvas.rect("met3", sign * VSS_X - TRUNK / 2, y_vss, sign * VSS_X + TRUNK / 2, high["VSS"] + VIA2_M3 / 2)
+        trunk(canvas, sign * S4_X, [low["SN4"], high["SN4"]])
+        trunk(canvas, sign * S3_X, [low["SN3"], high["SN3"]])
+        trunk(canvas, sign * DRAIN_X, [low["PREN"], single["PREN"]])
+
+    # ---------------------------------------------------------------------------
     # Trunks, rails, wells and ports
     # ---------------------------------------------------------------------------
-    trunk(canvas, 0.0, [service["TAIL"], pair_levels[0]["TAIL"]])
+    trunk(canvas, 0.0, [service["TAIL"], pair_levels[0]["TAIL"], low["TAIL"], single["TAIL"]])
     for sign in (-1, 1):
         trunk(canvas, sign * CLK_X, [main["CLK"], service["CLK"]])
         trunk(canvas, sign * CLKB_X, [main["CLKB"], service["CLKB"]])
-    # PREN stops a track lower than PREP in the pair, so its trunk is carried on to the same height
-    trunk(canvas, LANE, [main["PREN"], pair_levels[1]["PREN"], pair_levels[0]["PREN"]], pair_levels[0]["PREP"])
-    trunk(canvas, -LANE, [main["PREP"], pair_levels[1]["PREP"], pair_levels[0]["PREP"]])
-    trunk(canvas, -IN_X, [low_gates["INN"], high_gates["INN"]])
-    trunk(canvas, IN_X, [low_gates["INP"], high_gates["INP"]])
+    # both lanes rise to the trim's crossover, where they meet the array on its upper row
+    trunk(canvas, LANE, [main["PREN"], pair_levels[1]["PREN"], pair_levels[0]["PREN"], single["PREN"]])
+    trunk(canvas, -LANE, [main["PREP"], pair_levels[1]["PREP"], pair_levels[0]["PREP"], single["PREN"]])
+    trunk(canvas, -IN_X, [service["INN"], low_gates["INN"], high_gates["INN"], high["INP"], top["INP"]])
+    trunk(canvas, IN_X, [service["INP"], low_gates["INP"], high_gates["INP"], high["INP"], top["INP"]])
 
     tap_bar(canvas, "n", -EDGE, EDGE, y_vdd)
     tap_bar(canvas, "p", -EDGE, EDGE, y_vss)
     tap_bar(canvas, "n", -EDGE, right, y_upper_vdd)
+    tap_bar(canvas, "n", -EDGE, EDGE, y_trim_vdd)
+    tap_bar(canvas, "n", -EDGE, EDGE, y_top_vdd)
     for x in (-VDD_X, VDD_X):
         canvas.via1(x, y_vdd)
         canvas.via1(x, y_upper_vdd)
         canvas.rect("met2", x - 0.25, y_vdd, x + 0.25, y_upper_vdd)
+        for y in (y_upper_vdd, y_trim_vdd, y_top_vdd):
+            canvas.via_stack(x, y, "met1", "met3")
+        canvas.rect("met3", x - TRUNK / 2, y_upper_vdd, x + TRUNK / 2, y_top_vdd)
     well = EDGE + WELL_DIFF
     canvas.rect("nwell", -well, y_vdd - TAP_HEIGHT / 2 - WELL_DIFF, well, p_top + WELL_DIFF)
-    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, max(well, right + WELL_DIFF), y_r1 + w + WELL_DIFF)
+    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, max(well, right + WELL_DIFF),
+                y_top_vdd + TAP_HEIGHT / 2 + WELL_DIFF)
 
     canvas.label("met1", "VDD", 0.0, y_vdd)
     canvas.label("met1", "VSS", 0.0, y_vss)
@@ -382,6 +602,9 @@ def build(size):
     canvas.label("met3", "INP", IN_X, (low_gates["INP"] + high_gates["INP"]) / 2)
     canvas.label("met2", "CLK", -2.0, service["CLK"])
     canvas.label("met2", "SPD", -4.0, service["SPD"])
+    canvas.label("met2", "SHORT", SHORT_X, service["SHORT"])
+    for bit in range(7):
+        canvas.label("met2", f"TRIM{bit}", TRIM_END, (gate if bit > 2 else high)[f"G{bit}"])
     canvas.label("met2", "OUT", out_x, main["OUT"])
     canvas.label("met2", "OUTB", -out_x, main["OUT"])
     return canvas

@@ -48,6 +48,7 @@ HV_DIFF_LV  = 0.30    # difftap.23 is hv to lv diffusion across the hvi edge
 M1_CUT      = 0.03    # ct.4, mcon in met1
 M1_CUT_END  = 0.06    # m1.5
 VIA         = 0.15    # via.1a
+VIA_SPACE   = 0.17    # via.2
 VIA_PAD     = (0.26, 0.32)   # via.4a and via.5a, met1 pad around a via
 VIA2        = 0.20    # via2.1a
 VIA2_M2     = (0.37, 0.28)   # via2.4 and via2.4a

@@ -17,7 +17,8 @@ SUPPLIES = ["VPWR", "VGND"]
 
 # Fixed port order of the subcircuit, buses from the top bit down
 PORTS = (
-    ["CLK_FAST", "CLK_SLOW", "SPD", "RST_N", "CMP", "SE", "SEB", "CMPCLK"]
+    ["CLK_FAST", "CLK_SLOW", "SPD", "RST_N", "CAL", "CMP", "SE", "SEB", "CMPCLK", "SHORT"]
+    + [f"TRIM_{k}" for k in range(6, -1, -1)]
     + [f"DACP_{k}" for k in range(9, -1, -1)]
     + [f"DACN_{k}" for k in range(9, -1, -1)]
     + [f"D_{k}" for k in range(9, -1, -1)]
@@ -115,8 +116,9 @@ def convert(cdl_path, spice_path, kit_spice):
         converted = []
         for net in nets:
             new = spice_name(net)
-            if originals.setdefault(new, net) != net:
-                raise ValueError(f"nets {originals[new]} and {net} both map to {new}")
+            # ngspice folds case, so trim_6 and TRIM_6 would be one node.
+            if originals.setdefault(new.lower(), net) != net:
+                raise ValueError(f"nets {originals[new.lower()]} and {net} both map to {new}")
             converted.append(new)
             pin_count[new] = pin_count.get(new, 0) + 1
         body.append(f"{spice_name(name)} {' '.join(converted)} {master}")

@@ -23,7 +23,8 @@ MIXED = "pecsar_sequencer_mixed"
 LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # Cells that touch the comparator, the switches or the arrays
-KEPT = (["clock_mux", "clock_buffer", "cmpclk_gate", "se_driver", "seb_driver"]
+KEPT = (["clock_mux", "clock_buffer", "cmpclk_gate", "se_driver", "seb_driver", "short_driver"]
+        + [f"trim_driver[{k}].driver" for k in range(7)]
         + [f"dac_driver[{k}].{side}_driver" for k in range(10) for side in ("p", "n")])
 
 # Bridge timing. A dfrtp_1 switches about 0.3 ns after the clock with a

@@ -31,6 +31,12 @@ MID_RESET_CLOCKS = 2        # and is reset again with a code half decided
 FIRST_STEP0 = 3             # rising edges after the release up to the first step 0
 TAIL_CLOCKS = 1
 
+# With CAL high the step counter waits through the calibration: two sampling
+# clocks, a clock with SE and SHORT low, a settling clock and six trim bits of
+# three votes each, 23 more edges up to the first step 0.
+CALIBRATION_EDGES = 23
+CALIBRATION_VOTES = 18
+
 # Sine points: one warm-up conversion, then eight compared. Consecutive samples
 # of the near-Nyquist sine step by nearly pi, so every point sits near the same
 # |phase|. At 45 degrees from the first compared hold they alternate between
@@ -55,10 +61,17 @@ EVERY_TRANSISTOR = "PECSAR_EVERY_TRANSISTOR"
 
 TRAPEZOID = getattr(np, "trapezoid", None) or np.trapz
 
+# Supply groups of the power split, by instance of pecsar_adc
+SUPPLY_GROUPS = {"xswp": "switches", "xswn": "switches", "xdacp": "arrays", "xdacn": "arrays",
+                 "xcmp": "comparator", "xseq": "sequencer"}
+GROUPS = list(dict.fromkeys(SUPPLY_GROUPS.values()))
+
 BITS = [f"D{i}" for i in range(9, -1, -1)]
 WAVES = ["EOC"] + BITS + ["TOPP", "TOPN", "IVDD", "CMPCLK"]
+METERED_WAVES = WAVES + [f"I_{group}" for group in GROUPS]
 SINE_WAVES = ["EOC"] + BITS + ["TOPP", "TOPN", "CMPCLK", "SE", "INP", "INN"]
-POWER_WAVES = ["EOC"] + BITS + ["IVDD"]
+POWER_WAVES = ["EOC"] + BITS + ["IVDD"] + [f"I_{group}" for group in GROUPS]
+CALIBRATION_WAVES = ["SHORT", "SE"] + [f"TRIM{k}" for k in range(6, -1, -1)]
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 
@@ -75,21 +88,23 @@ def edge(period, k):
     return period / 2 + k * period
 
 
-def schedule(period):
+def schedule(period, calibrate=False):
     """Times of the reset edges and of the step-0 edges of every held-input conversion."""
     reset_release_1 = edge(period, RESET_CLOCKS) - period / 4
     reset_fall_2 = edge(period, RESET_CLOCKS + RUN_BEFORE_RESET) - period / 4
     reset_release_2 = edge(period, RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS) - period / 4
     first = RESET_CLOCKS + RUN_BEFORE_RESET + MID_RESET_CLOCKS + FIRST_STEP0 - 1
+    if calibrate:
+        first += CALIBRATION_EDGES
     # The step 0 that ends each conversion
     step0 = [edge(period, first + STEPS * (n + 1)) for n in range(len(HELD_CODES))]
     stop = step0[-1] + TAIL_CLOCKS * period
     return reset_release_1, reset_fall_2, reset_release_2, edge(period, first), step0, stop
 
 
-def held_starts(period):
+def held_starts(period, calibrate=False):
     """Step-0 edges that begin each held-input conversion."""
-    _, _, _, first_step0, step0, _ = schedule(period)
+    _, _, _, first_step0, step0, _ = schedule(period, calibrate)
     return [first_step0] + step0[:-1]
 
 
@@ -120,10 +135,17 @@ def typical_fast(env):
     return env["SIGNOFF_CORNER"] == "tt" and decks.fast_mode(env)
 
 
+# The co-simulated held-input run at tt in fast mode calibrates after each
+# release. Every transistor keeps CAL low, because each calibration clock
+# costs about 15 s of its CPU.
+def calibrating(env):
+    return typical_fast(env) and not whole_transistors(env)
+
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop):
+def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop, calibrate=False):
     vdd = float(env["SIGNOFF_VDD"])
     period = decks.clock_period(env)
     clock = decks.clock_source(vdd, period, decks.EDGE_TIME)
@@ -136,7 +158,7 @@ def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop):
         ".include bench_cells.spice",
         "",
         *decks.source_lines(vdd, vinp, vinn),
-        *decks.converter_lines(vdd, clock, decks.fast_mode(env), reset),
+        *decks.converter_lines(vdd, clock, decks.fast_mode(env), reset, calibrate),
         "* Outputs loaded by the D pin of a kit flip-flop",
     ]
     for name in BITS + ["EOC"]:
@@ -149,14 +171,22 @@ def output_saves():
     return ["v(EOC)"] + [f"v({name})" for name in BITS]
 
 
+def meter_saves():
+    return [f"i(v.xadc.vmeter_{group})" for group in GROUPS]
+
+
 def single_reset(release, vdd):
     return [(0, 0), (release, 0), (release + decks.EDGE_TIME, vdd)]
 
 
-def held_deck(env, top, mixed):
+def calibration_saves():
+    return ["v(xadc.SHORT)", "v(xadc.SE)"] + [f"v(xadc.TRIM{k})" for k in range(6, -1, -1)]
+
+
+def held_deck(env, top, mixed, calibrate=False):
     vdd = float(env["SIGNOFF_VDD"])
     period = decks.clock_period(env)
-    release_1, fall_2, release_2, first_step0, step0, stop = schedule(period)
+    release_1, fall_2, release_2, first_step0, step0, stop = schedule(period, calibrate)
 
     # Input held through each conversion, moved a quarter clock after each step 0
     moves = [time + period / 4 for time in [first_step0] + step0[:-1]]
@@ -166,8 +196,14 @@ def held_deck(env, top, mixed):
     rst = [(0, 0), (release_1, 0), (release_1 + edge_time, vdd),
            (fall_2, vdd), (fall_2 + edge_time, 0), (release_2, 0), (release_2 + edge_time, vdd)]
     saves = output_saves() + ["v(xadc.TOPP)", "v(xadc.TOPN)", "i(vvdd)", "v(xadc.CMPCLK)"]
-    title = f"pecsar_adc held-input conversions, {'fast' if decks.fast_mode(env) else 'slow'} mode"
-    return converter_deck(env, top, mixed, title, vinp, vinn, rst, saves, stop), period, step0, vdd
+    if not mixed:
+        saves += meter_saves()
+    if calibrate:
+        saves += calibration_saves()
+    title = (f"pecsar_adc held-input conversions, {'fast' if decks.fast_mode(env) else 'slow'} mode"
+             + (", calibrated after each release" if calibrate else ""))
+    text = converter_deck(env, top, mixed, title, vinp, vinn, rst, saves, stop, calibrate)
+    return text, period, step0, vdd
 
 
 @dataclass
@@ -214,7 +250,7 @@ def power_deck(env, top):
     vdd = float(env["SIGNOFF_VDD"])
     release, _, _, stop = plain_schedule(decks.clock_period(env), POWER_WARMUP + POWER_MEASURED)
     vinp, vinn = decks.held_inputs(POWER_CODE, [], vdd)
-    saves = output_saves() + ["i(vvdd)"]
+    saves = output_saves() + ["i(vvdd)"] + meter_saves()
     title = "pecsar_adc supply power, every transistor, fast mode"
     return converter_deck(env, top, False, title, vinp, vinn, single_reset(release, vdd), saves, stop)
 
@@ -257,7 +293,7 @@ def evaluate(time, signals, period, step0, vdd, power=True):
 
     # Power over the whole conversions after the first
     if power:
-        figures["power_uw"] = supply_power(time, signals["IVDD"], eoc_edges[0], eoc_edges[-1], vdd)
+        figures.update(block_power(time, signals, eoc_edges[0], eoc_edges[-1], vdd))
 
     for index, (code, word, error) in enumerate(zip(HELD_CODES, measured, errors)):
         figures[f"code_{index}"] = word
@@ -265,15 +301,16 @@ def evaluate(time, signals, period, step0, vdd, power=True):
     return figures
 
 
-def held_readings(time, signals, period, vdd):
+def held_readings(time, signals, period, vdd, calibrate=False):
     """Differential top plate before each of the 80 decisions, one row a held code, bit 9 first.
-    Every CMPCLK edge after the second release must be a scheduled decision."""
+    Every CMPCLK edge after the second release, or after the calibration that follows it,
+    must be a scheduled decision."""
     missing = [name for name in ("TOPP", "TOPN", "CMPCLK") if name not in signals]
     if missing:
         raise codes.RecordError(f"missing waveforms: {', '.join(missing)}")
-    release = schedule(period)[2]
-    expected = residue.conversion_decisions(held_starts(period), period)
-    after = time >= release
+    _, _, release, first_step0, _, _ = schedule(period, calibrate)
+    expected = residue.conversion_decisions(held_starts(period, calibrate), period)
+    after = time >= (first_step0 if calibrate else release)
     instants = residue.decision_times(time[after], signals["CMPCLK"][after], vdd, expected, period)
     return residue.readings(time, signals["TOPP"] - signals["TOPN"], instants)
 
@@ -308,6 +345,40 @@ def top_plate_figures(params, readings, words, vdd):
         "fraction_fit_gain": gain,
         "top_plate_lsb_mv": unit * 1e3,
     }
+
+
+def calibration_figures(time, signals, period, vdd):
+    """Trim code and short of the calibration after the second release, which must hold
+    exactly the scheduled votes and end before the first step 0."""
+    missing = [name for name in ["SHORT", "SE"] + [f"TRIM{k}" for k in range(7)] if name not in signals]
+    if missing:
+        raise codes.RecordError(f"missing waveforms: {', '.join(missing)}")
+    _, _, release, first_step0, _, _ = schedule(period, True)
+    rises = codes.rising_edges(time, signals["SHORT"], vdd / 2)
+    falls = codes.falling_edges(time, signals["SHORT"], vdd / 2)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0] < first_step0:
+        raise codes.RecordError("SHORT after the second release rises at "
+                                + " ".join(f"{t * 1e9:.0f}" for t in rises) + " ns and falls at "
+                                + " ".join(f"{t * 1e9:.0f}" for t in falls) + " ns, not once before "
+                                f"the first step 0 at {first_step0 * 1e9:.0f} ns")
+    window = (time >= rises[0]) & (time <= falls[0])
+    votes = codes.rising_edges(time[window], signals["CMPCLK"][window], vdd / 2)
+    if len(votes) != CALIBRATION_VOTES:
+        raise codes.RecordError(f"{len(votes)} comparator decisions while shorted, "
+                                f"{CALIBRATION_VOTES} expected")
+    if np.max(signals["SE"][window]) > vdd / 2:
+        raise codes.RecordError("SE rose while the top plates were shorted")
+    code = 0
+    for bit in range(7):
+        level = np.interp(first_step0, time, signals[f"TRIM{bit}"])
+        code |= int(level > vdd / 2) << bit
+    if code % 2 != 1:
+        raise codes.RecordError(f"trim code {code} after the calibration is even, so not centred")
+    print(f"calibration: SHORT from {rises[0] * 1e9:.1f} to {falls[0] * 1e9:.1f} ns, "
+          f"{len(votes)} decisions, trim code {code} ({code - decks.UNTRIMMED:+d} from {decks.UNTRIMMED})")
+    return {"calibration_trim_code": code,
+            "calibration_short_ns": (falls[0] - rises[0]) * 1e9}
 
 
 # ---------------------------------------------------------------------------
@@ -369,6 +440,19 @@ def supply_power(time, ivdd, start, stop, vdd):
     return vdd * charge / (time[window][-1] - time[window][0]) * 1e6
 
 
+def block_power(time, signals, start, stop, vdd):
+    """Total supply power and its split by block between two instants; the blocks must
+    add up to the total."""
+    figures = {"power_uw": supply_power(time, signals["IVDD"], start, stop, vdd)}
+    # A meter's current flows into the block, the supply's out of it
+    for group in GROUPS:
+        figures[f"power_{group}_uw"] = supply_power(time, -signals[f"I_{group}"], start, stop, vdd)
+    blocks = sum(figures[f"power_{group}_uw"] for group in GROUPS)
+    if abs(blocks - figures["power_uw"]) > 0.01 * figures["power_uw"]:
+        raise codes.RecordError(f"the blocks draw {blocks:.2f} uW and the supply {figures['power_uw']:.2f} uW")
+    return figures
+
+
 def power_figures(time, signals, period, vdd):
     """Power over the measured conversions, EOC edge to EOC edge, and over each one."""
     _, _, ends, _ = plain_schedule(period, POWER_WARMUP + POWER_MEASURED)
@@ -381,7 +465,7 @@ def power_figures(time, signals, period, vdd):
         power = supply_power(time, signals["IVDD"], start, stop, vdd)
         print(f"power conversion {number + 1} at code centre {POWER_CODE} (code {words[POWER_WARMUP + number]}): "
               f"{power:.2f} uW")
-    return {"power_uw": supply_power(time, signals["IVDD"], eoc_edges[POWER_WARMUP - 1], eoc_edges[-1], vdd)}
+    return block_power(time, signals, eoc_edges[POWER_WARMUP - 1], eoc_edges[-1], vdd)
 
 
 # ---------------------------------------------------------------------------
@@ -399,6 +483,35 @@ def mixed_top(work):
         sys.exit("adc bench: the sequencer instance of pecsar_adc was not found")
     top = work / "pecsar_adc_mixed.spice"
     top.write_text(text)
+    return top
+
+
+def metered_top(work):
+    """Top level whose blocks draw VDD each through a 0 V source of its group, for the power split."""
+    lines = (ROOT / "cells" / "pecsar_adc.spice").read_text().split("\n")
+    metered, found = [], set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] in SUPPLY_GROUPS:
+            # the instance's last line ends in VDD VSS and the cell name
+            end = index
+            while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+                end += 1
+            found.add(words[0])
+            last = lines[end].split()
+            if len(last) < 3 or last[-3] != "VDD":
+                raise codes.RecordError(f"{words[0]} of pecsar_adc does not end in VDD VSS")
+            group = SUPPLY_GROUPS[words[0]]
+            lines[end] = " ".join(last[:-3] + [f"VDD_{group}"] + last[-2:])
+    missing = set(SUPPLY_GROUPS) - found
+    if missing:
+        raise codes.RecordError(f"pecsar_adc has no instance {', '.join(sorted(missing))}")
+    for line in lines:
+        if line.split()[:1] == [".ends"]:
+            metered += [f"vmeter_{group} VDD VDD_{group} 0" for group in GROUPS]
+        metered.append(line)
+    top = work / "pecsar_adc_metered.spice"
+    top.write_text("\n".join(metered))
     return top
 
 
@@ -426,25 +539,27 @@ def main():
     work = Path(env["SIGNOFF_DIR"])
     whole = whole_transistors(env)
     extra = typical_fast(env)
+    calibrate = calibrating(env)
     vdd = float(env["SIGNOFF_VDD"])
     mode = "fast mode" if decks.fast_mode(env) else "slow mode"
     runs = []
     try:
         # Held inputs, started first since they need no model parameters
         run_folder(env, work)
-        top = ROOT / "cells" / "pecsar_adc.spice" if whole else mixed_top(work)
-        text, period, step0, _ = held_deck(env, top, not whole)
+        top = metered_top(work) if whole else mixed_top(work)
+        text, period, step0, _ = held_deck(env, top, not whole, calibrate)
         (work / "adc.sp").write_text(text)
         if whole:
             print("held inputs: sequencer with every transistor")
         else:
             print("held inputs: sequencer registers and logic in Icarus (d_cosim), "
-                  "cells at the analog blocks as transistors")
+                  "cells at the analog blocks as transistors"
+                  + (", CAL high: calibrated after each release" if calibrate else ", CAL low"))
         runs.append(held := decks.Background(work, "adc"))
 
         if extra and not whole:
             power_work = run_folder(env, work / "power")
-            (power_work / "power.sp").write_text(power_deck(env, ROOT / "cells" / "pecsar_adc.spice"))
+            (power_work / "power.sp").write_text(power_deck(env, metered_top(power_work)))
             print(f"power: sequencer with every transistor, {POWER_WARMUP} warm-up and "
                   f"{POWER_MEASURED} measured conversions")
             runs.append(power_run := decks.Background(power_work, "power"))
@@ -474,11 +589,15 @@ def main():
     inputs = [codes.centre_input(code, vdd) for code in HELD_CODES]
     predicted = model.held_codes(params, inputs)
     try:
-        time, signals = read(work, WAVES)
-        figures = evaluate(time, signals, period, step0, vdd, power=whole and extra)
+        names = METERED_WAVES if whole else WAVES
+        time, signals = read(work, names + (CALIBRATION_WAVES if calibrate else []))
+        figures = evaluate(time, signals, period, step0, vdd, power=whole)
+        if calibrate:
+            figures.update(calibration_figures(time, signals, period, vdd))
         measured = [figures[f"code_{index}"] for index in range(len(HELD_CODES))]
         figures["model_error_lsb"] = model.worst_difference(predicted, measured)
-        figures.update(top_plate_figures(params, held_readings(time, signals, period, vdd), measured, vdd))
+        readings = held_readings(time, signals, period, vdd, calibrate)
+        figures.update(top_plate_figures(params, readings, measured, vdd))
         if extra and not whole:
             figures.update(power_figures(*read(work / "power", POWER_WAVES), period, vdd))
         if extra:

@@ -42,6 +42,9 @@ CLOCK_TO_Q = 0.35e-9
 REGISTER_EDGE = 0.2e-9
 REGISTER_OHMS = 500
 
+# Trim code of the comparator before calibration
+UNTRIMMED = 64
+
 STAND_IN_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2",
                   "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__and2b_4", "sky130_fd_sc_hd__mux2_1",
                   "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
@@ -186,18 +189,20 @@ def source_lines(vdd, vinp, vinn):
     ]
 
 
-def converter_lines(vdd, clock, fast, reset=None):
-    """Clocks, mode and reset through kit buffers on their own supply, and the converter.
-    Without a reset waveform RST_N is tied high through 1 kOhm."""
+def converter_lines(vdd, clock, fast, reset=None, calibrate=False):
+    """Clocks, mode, calibration and reset through kit buffers on their own supply, and the
+    converter. Without a reset waveform RST_N is tied high through 1 kOhm."""
     outputs = " ".join(f"D{i}" for i in range(9, -1, -1))
     lines = [
         "* Clocks and controls through kit buffers on their own supply",
         f"vckf ckf_src 0 {clock if fast else 0}",
         f"vcks cks_src 0 {0 if fast else clock}",
         f"vspd spd_src 0 {vdd if fast else 0}",
+        f"vcal cal_src 0 {vdd if calibrate else 0}",
         "xbufckf ckf_src 0 0 vclk vclk clk_fast sky130_fd_sc_hd__buf_2",
         "xbufcks cks_src 0 0 vclk vclk clk_slow sky130_fd_sc_hd__buf_2",
         "xbufspd spd_src 0 0 vclk vclk spd sky130_fd_sc_hd__buf_2",
+        "xbufcal cal_src 0 0 vclk vclk cal sky130_fd_sc_hd__buf_2",
     ]
     if reset is None:
         lines.append("rrst rst_n vclk 1k")
@@ -207,7 +212,7 @@ def converter_lines(vdd, clock, fast, reset=None):
     return lines + [
         "",
         "* Converter",
-        f"xadc vinp vinn clk_fast clk_slow spd rst_n {outputs} EOC vdd 0 pecsar_adc",
+        f"xadc vinp vinn clk_fast clk_slow spd rst_n cal {outputs} EOC vdd 0 pecsar_adc",
         "",
     ]
 
@@ -243,7 +248,8 @@ def register(levels, period, vdd):
 def stand_in_sequencer(table, period, vdd):
     """pecsar_sequencer's output cells fed from register waveforms, one row of
     (sample, decide, P code, N code) a step."""
-    ports = ("CLK_FAST CLK_SLOW SPD RST_N CMP SE SEB CMPCLK "
+    ports = ("CLK_FAST CLK_SLOW SPD RST_N CAL CMP SE SEB CMPCLK SHORT "
+             + " ".join(f"TRIM{k}" for k in range(6, -1, -1)) + " "
              + " ".join(f"DACP{k}" for k in range(9, -1, -1)) + " "
              + " ".join(f"DACN{k}" for k in range(9, -1, -1)) + " "
              + " ".join(f"D{k}" for k in range(9, -1, -1)) + " EOC VDD VSS")
@@ -278,6 +284,11 @@ def stand_in_sequencer(table, period, vdd):
     for bit in range(9, -1, -1):
         lines.append(f"xdacp{bit}   sar{bit} VSS VSS VDD VDD DACP{bit} sky130_fd_sc_hd__buf_2")
         lines.append(f"xdacn{bit}   sarn{bit} VSS VSS VDD VDD DACN{bit} sky130_fd_sc_hd__inv_2")
+    lines += ["", "* short open and the trim at its untrimmed code, 1000000",
+              "xshort   VSS VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2"]
+    for bit in range(6, -1, -1):
+        level = "VDD" if (UNTRIMMED >> bit) & 1 else "VSS"
+        lines.append(f"xtrim{bit}   {level} VSS VSS VDD VDD TRIM{bit} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
         "* the decision is taken by a flip-flop input, and the unused outputs are held low",

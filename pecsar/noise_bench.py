@@ -21,6 +21,11 @@ A transient run of a 1 mV decision with the real loads gives the bias of
 each stage at its trip point, its window and the preamplifier gain. Three
 .noise runs then hold each stage at that bias on a copy of the comparator
 whose inner nets PREP, PREN, LATP and LATN are brought out as ports.
+
+The trim code comes from SIGNOFF_TRIM (64 when unset). Away from code 64
+the trip point moves by tens of mV, so the transient first finds it by
+bisection, decides at 1 mV about it, and the preamplifier's .noise run is
+held at that input.
 """
 import os
 import sys
@@ -34,6 +39,10 @@ from pecsar import decks, ngspice
 COMMON_MODE = decks.COMMON_MODE
 STEP = 1e-3
 PERIOD = 100e-9
+UNTRIMMED = decks.UNTRIMMED
+TRIM_BITS = 7
+SPAN = 60e-3
+BISECTIONS = 12
 PROBES = ["PREP", "PREN", "LATP", "LATN"]
 KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
 # candidate RS input thresholds, as fractions of VDD
@@ -58,12 +67,77 @@ def probe_copy(netlist_text, cell="pecsar_comparator"):
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def transient_deck(env, vdd, spd):
-    """A 1 mV decision of the whole core with its real loads, second one read."""
+def trim_code(env):
+    """Trim code of the run, from SIGNOFF_TRIM."""
+    text = env.get("SIGNOFF_TRIM", "") or str(UNTRIMMED)
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise BenchError(f"trim code '{text}' is not a number") from error
+    if value != int(value) or not 0 <= value < 1 << TRIM_BITS:
+        raise BenchError(f"trim code {text} is not a code of {TRIM_BITS} bits")
+    return int(value)
+
+
+def trim_bits(code):
+    """Levels of TRIM6 to TRIM0, one for each bit, as 0 or 1."""
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS - 1, -1, -1)]
+
+
+def trim_drivers(vdd, code):
+    """Trim bits and SHORT low, each from a DC level through a kit inverter."""
+    lines = []
+    for bit, level in zip(range(TRIM_BITS - 1, -1, -1), trim_bits(code)):
+        lines += [f"vtb{bit} tb{bit} 0 {(1 - level) * vdd}",
+                  f"xtb{bit} tb{bit} 0 0 vddl vddl trim{bit} sky130_fd_sc_hd__inv_1"]
+    lines += [f"vshb shb 0 {vdd}", "xsh  shb 0 0 vddl vddl short sky130_fd_sc_hd__inv_1"]
+    return "\n".join(lines)
+
+
+def trip_search(vdd, code, search=False):
+    """Control lines that leave the trip point in the const vector centre, found by
+    bisection at a trimmed code or when search is set."""
+    if code == UNTRIMMED and not search:
+        return "let centre = 0"
+    stop = 2.95 * PERIOD
+    return f"""* bisection of the trip point with the inputs held, last of three decisions read
+alterparam alternate = 0
+let low = {-SPAN}
+let high = {SPAN}
+let step = 0
+while step lt {BISECTIONS}
+  let trial = (low + high) / 2
+  alterparam centre = $&trial
+  reset
+  tran 0.1n {stop:.6g} 0 0.1n
+  meas tran decision find v(out) at={stop:.6g}
+  if decision gt {vdd / 2}
+    let high = trial
+  else
+    let low = trial
+  end
+  let step = step + 1
+end
+setplot const
+let centre = (low + high) / 2
+alterparam alternate = 1"""
+
+
+def transient_deck(env, vdd, spd, code=UNTRIMMED, search=False):
+    """A 1 mV decision of the whole core about its trip point with its real loads,
+    second one read."""
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+    low = f"{{{COMMON_MODE} + centre/2 - alternate*{STEP / 2}}}"
+    high = f"{{{COMMON_MODE} + centre/2 + alternate*{STEP / 2}}}"
+    low_n = f"{{{COMMON_MODE} - centre/2 + alternate*{STEP / 2}}}"
+    high_n = f"{{{COMMON_MODE} - centre/2 - alternate*{STEP / 2}}}"
     return f"""pecsar comparator noise, trip point of each stage
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include kit_cells.spice
+
+.param centre=0
+.param alternate=1
 
 * supplies
 vddc vddc 0 {vdd}
@@ -76,29 +150,41 @@ xck1 ck0 0 0 vddl vddl ck1  sky130_fd_sc_hd__inv_2
 xck2 ck1 0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2
 xck3 clk 0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
 
-* -1 mV, then +1 mV from early in the second precharge, so that the second
-* decision also sets the RS output, through 1 kOhm onto the array capacitance
-vip  vip 0 pwl(0 {COMMON_MODE - STEP / 2} {1.1 * PERIOD} {COMMON_MODE - STEP / 2} {1.1 * PERIOD + 1e-9} {COMMON_MODE + STEP / 2})
-vin  vin 0 pwl(0 {COMMON_MODE + STEP / 2} {1.1 * PERIOD} {COMMON_MODE + STEP / 2} {1.1 * PERIOD + 1e-9} {COMMON_MODE - STEP / 2})
+* 1 mV below the trip point, then 1 mV above it from early in the second
+* precharge, so that the second decision also sets the RS output, through
+* 1 kOhm onto the array capacitance
+vip  vip 0 pwl(0 {low} {1.1 * PERIOD} {low} {1.1 * PERIOD + 1e-9} {high})
+vin  vin 0 pwl(0 {low_n} {1.1 * PERIOD} {low_n} {1.1 * PERIOD + 1e-9} {high_n})
 rsp  vip inp 1k
 rsn  vin inn 1k
 xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
-xdut inp inn clk spd out outb vddc 0 pecsar_comparator
+
+* trim code {code}
+{trim_drivers(vdd, code)}
+
+xdut inp inn clk spd short {trims} out outb vddc 0 pecsar_comparator
 xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
-.save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
-.tran 0.01n 210n 0 0.02n
 .control
-run
+save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
+{trip_search(vdd, code, search)}
+alterparam centre = $&centre
+reset
+tran 0.01n 210n 0 0.02n
+let trip_mv = 1e3 * centre
+echo "trip_mv = $&trip_mv"
 wrdata trip.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 .endc
 .end
 """
 
 
-def noise_deck(env, vdd, spd, bias):
+def noise_deck(env, vdd, spd, bias, code=UNTRIMMED):
     """Three .noise runs, one a stage, each on its own probe copy."""
+    trims = " ".join(f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+    levels = "\n".join(f"vt{bit}  t{bit} 0 {level * vdd}"
+                        for bit, level in zip(range(TRIM_BITS - 1, -1, -1), trim_bits(code)))
     return f"""pecsar comparator noise, .noise of each stage at its trip point
 .include {env['SIGNOFF_HEADER']}
 .include probe.spice
@@ -108,11 +194,16 @@ vspd spd 0 {spd * vdd}
 vclk clk 0 {vdd}
 vcm  cm  0 {COMMON_MODE}
 
-* preamplifier: outputs held at the latch trip point, currents sensed
-vdp  dp 0 dc 0 ac 1
+* trim code {code} and SHORT held, static in every run
+{levels}
+vsh  sh 0 0
+
+* preamplifier: input at its trip point, outputs held at the latch trip point,
+* currents sensed
+vdp  dp 0 dc {bias['centre']:.6e} ac 1
 epp  pinp cm dp 0 0.5
 epn  pinn cm dp 0 -0.5
-xpre pinp pinn clk spd pout pboutb vdd 0 pprep ppren platp platn pecsar_comparator_probe
+xpre pinp pinn clk spd sh {trims} pout pboutb vdd 0 pprep ppren platp platn pecsar_comparator_probe
 vspp pprep pbp 0
 vspn ppren pbn 0
 vbpp pbp 0 {bias['pre_trip']}
@@ -125,7 +216,7 @@ vdl  dl 0 dc 0 ac 1
 vlcm lcm 0 {bias['pre_trip']}
 elp  lprep lcm dl 0 0.5
 eln  lpren lcm dl 0 -0.5
-xlat cm cm clk spd lout loutb vdd 0 lprep lpren llatp llatn pecsar_comparator_probe
+xlat cm cm clk spd sh {trims} lout loutb vdd 0 lprep lpren llatp llatn pecsar_comparator_probe
 vslp llatp lbp 0
 vsln llatn lbn 0
 vblp lbp 0 {bias['latch_trip']}
@@ -133,7 +224,7 @@ vbln lbn 0 {bias['latch_trip']}
 hlp  hlp 0 vslp 1k
 hln  hln 0 vsln 1k
 
-{rs_stages(vdd)}
+{rs_stages(vdd, trims)}
 * each run leaves its spectrum in the odd plots noise1, noise3 ...
 .control
 noise v(hpp,hpn) vdp dec 40 1k 10G
@@ -149,7 +240,7 @@ wrdata latch.dat inoise_spectrum
 """
 
 
-def rs_stages(vdd):
+def rs_stages(vdd, trims):
     """RS copies with inputs driven about each candidate level, outputs held at mid-rail."""
     lines = ["* RS output: inputs driven about a candidate threshold, outputs held at mid-rail"]
     for k, level in enumerate(RS_LEVELS):
@@ -158,7 +249,8 @@ def rs_stages(vdd):
             f"vrcm{k} rcm{k} 0 {level * vdd}",
             f"erp{k}  rlatp{k} rcm{k} dr{k} 0 0.5",
             f"ern{k}  rlatn{k} rcm{k} dr{k} 0 -0.5",
-            f"xrs{k}  cm cm clk spd rout{k} routb{k} vdd 0 rprep{k} rpren{k} rlatp{k} rlatn{k} pecsar_comparator_probe",
+            f"xrs{k}  cm cm clk spd sh {trims} rout{k} routb{k} vdd 0 rprep{k} rpren{k} rlatp{k} rlatn{k} "
+            "pecsar_comparator_probe",
             f"vsrp{k} rout{k} rbp{k} 0",
             f"vsrn{k} routb{k} rbn{k} 0",
             f"vbrp{k} rbp{k} 0 {vdd / 2}",
@@ -205,8 +297,9 @@ def crossing(time, signal, level, after, falling):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def trip_points(time, columns, vdd):
-    """Bias, window and gain of each stage at the second decision."""
+def trip_points(time, columns, vdd, centre=0.0):
+    """Bias, window and gain of each stage at the second decision, whose input
+    sits 1 mV above the trip point centre."""
     clk, inp, inn, out, outb, prep, pren, latp, latn = columns
     at = lambda signal, t: float(np.interp(t, time, signal))
     half = 0.05e-9
@@ -226,7 +319,7 @@ def trip_points(time, columns, vdd):
     trip = min(trips)
     pre_cm = lambda t: (at(prep, t) + at(pren, t)) / 2
     pre_slope = slope(pre_cm, trip)
-    gain = (at(prep, trip) - at(pren, trip)) / (at(inp, trip) - at(inn, trip))
+    gain = (at(prep, trip) - at(pren, trip)) / (at(inp, trip) - at(inn, trip) - centre)
     latch_cm = lambda t: (at(latp, t) + at(latn, t)) / 2
     latch_slope = -slope(latch_cm, trip)
 
@@ -247,6 +340,7 @@ def trip_points(time, columns, vdd):
 
     return {
         "delay_to_trip_ns": (trip - edge) * 1e9,
+        "centre": centre,
         "pre_trip": pre_cm(trip),
         "pre_window": pre_cm(trip) / pre_slope,
         "gain": gain,
@@ -277,11 +371,13 @@ def simulate(deck_name, work):
         raise BenchError(str(error)) from error
 
 
-def estimate(env, work):
+def estimate(env, work, search=False):
     """Run the trip transient and the .noise runs in work; returns the input-referred
-    noise in volts rms with its parts, windows and trip points."""
+    noise in volts rms with its parts, windows and trip points. With search set the
+    trip point is found by bisection at code 64 too, as a mismatch sample needs."""
     vdd = float(env["SIGNOFF_VDD"])
     spd = 1.0 if float(env.get("SIGNOFF_SPD", "1")) >= 0.5 else 0.0
+    code = trim_code(env)
     try:
         decks.kit_cells(env["SIGNOFF_NETLIST"], work / "kit_cells.spice", KIT)
     except decks.DeckError as error:
@@ -289,12 +385,16 @@ def estimate(env, work):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     (work / "probe.spice").write_text(netlist + "\n" + probe_copy(netlist))
 
-    (work / "trip.sp").write_text(transient_deck(env, vdd, spd))
+    (work / "trip.sp").write_text(transient_deck(env, vdd, spd, code, search))
     simulate("trip.sp", work)
+    try:
+        centre = 1e-3 * ngspice.printed(work / "trip.log", ["trip_mv"])["trip_mv"]
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
     time, columns = read_columns(work / "trip.dat", 9)
-    bias = trip_points(time, columns, vdd)
+    bias = trip_points(time, columns, vdd, centre)
 
-    (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias))
+    (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias, code))
     simulate("noise.sp", work)
     parts = {}
     for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
@@ -342,6 +442,7 @@ def main():
     print(f"rs_window_ns = {bias['rs_window'] * 1e9:.6g}")
     print(f"delay_to_trip_ns = {bias['delay_to_trip_ns']:.6g}")
     print(f"trip_v = {bias['pre_trip']:.6g}")
+    print(f"trip_mv = {bias['centre'] * 1e3:.6g}")
     print(f"rs_trip_v = {bias['rs_trip']:.6g}")
     print(f"gain_at_trip = {bias['gain']:.6g}")
 

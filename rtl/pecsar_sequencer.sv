@@ -2,15 +2,20 @@
 // pecsar_sequencer.sv  SAR step sequencer and DAC control
 // ---------------------------------------------------------------------------
 
-module pecsar_sequencer (
+module pecsar_sequencer #(
+    parameter int VOTES = 3
+) (
     input  logic       CLK_FAST,
     input  logic       CLK_SLOW,
     input  logic       SPD,
     input  logic       RST_N,
+    input  logic       CAL,
     input  logic       CMP,
     output logic       SE,
     output logic       SEB,
     output logic       CMPCLK,
+    output logic       SHORT,
+    output logic [6:0] TRIM,
     output logic [9:0] DACP,
     output logic [9:0] DACN,
     output logic [9:0] D,
@@ -20,6 +25,12 @@ module pecsar_sequencer (
     localparam logic [3:0] LAST_STEP = 4'd12;
     localparam logic [3:0] SAMPLE_STEP = 4'd3;
     localparam logic [9:0] PRESET = 10'b10_0000_0000;
+    localparam logic [6:0] TRIM_CENTRE = 7'b100_0000;
+    localparam int VOTE_BITS = $clog2(VOTES + 1);
+
+    if (VOTES % 2 == 0) begin : votes_check
+        $error("VOTES must be odd for a majority");
+    end
 
     // -----------------------------------------------------------------------
     // Clock selection
@@ -53,6 +64,69 @@ module pecsar_sequencer (
     assign reset_n = reset_sync[1];
 
     // -----------------------------------------------------------------------
+    // Offset calibration
+    // -----------------------------------------------------------------------
+    logic                 sample;
+    logic                 decide;
+    logic                 calibrating;
+    logic [1:0]           lead_in;
+    logic [VOTE_BITS-1:0] vote;
+    logic [VOTE_BITS-1:0] ones;
+    logic [6:0]           trim_code;
+    logic                 shorted;
+    logic [6:0]           tested;
+    logic                 keep;
+    logic                 bit_done;
+    logic                 search_done;
+
+    // CAL is loaded on every edge that the synchroniser still holds in
+    // reset, the last of them being the release edge, so it needs no
+    // synchroniser of its own while it stays static around the release.
+    always_ff @(posedge clock or negedge RST_N) begin
+        if (!RST_N)           calibrating <= 1'b0;
+        else if (!reset_n)    calibrating <= CAL;
+        else if (search_done) calibrating <= 1'b0;
+    end
+
+    // The bit under test is the lowest one set, since the bits below it are
+    // still clear.
+    always_comb begin
+        tested = '0;
+        for (int k = 6; k >= 1; k--)
+            if (trim_code[k]) tested = 7'(1 << k);
+    end
+
+    // An edge reads a decision of the search while decide is high. A code
+    // with no bit under test ends the search too, so an upset cannot hold
+    // the converter in calibration.
+    assign keep        = (ones + VOTE_BITS'(CMP)) > VOTE_BITS'(VOTES / 2);
+    assign bit_done    = calibrating && decide && (vote == VOTE_BITS'(VOTES - 1));
+    assign search_done = bit_done && !(|tested[6:2]);
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            lead_in   <= 2'd0;
+            vote      <= '0;
+            ones      <= '0;
+            trim_code <= TRIM_CENTRE;
+            shorted   <= 1'b0;
+        end else if (calibrating) begin
+            if (lead_in != 2'd3) lead_in <= lead_in + 2'd1;
+            // One clock with SE and SHORT both low, so that the inputs are
+            // never tied together through the switches.
+            shorted <= (lead_in == 2'd3) && !search_done;
+            if (bit_done) begin
+                vote      <= '0;
+                ones      <= '0;
+                trim_code <= (trim_code & ~tested) | (keep ? tested : 7'd0) | (tested >> 1);
+            end else if (decide) begin
+                vote <= vote + VOTE_BITS'(1);
+                ones <= ones + VOTE_BITS'(CMP);
+            end
+        end
+    end
+
+    // -----------------------------------------------------------------------
     // Step counter
     // -----------------------------------------------------------------------
     logic [3:0] step_count;
@@ -63,22 +137,23 @@ module pecsar_sequencer (
     assign step_next = (step_count >= LAST_STEP) ? 4'd0 : step_count + 4'd1;
 
     // The reset state is the last step, so the first edge after release is a
-    // step 0 whose load publishes no result.
+    // step 0 whose load publishes no result. The counter stays in that state
+    // through a calibration.
     always_ff @(posedge clock or negedge reset_n) begin
-        if (!reset_n) step_count <= LAST_STEP;
-        else          step_count <= step_next;
+        if (!reset_n)          step_count <= LAST_STEP;
+        else if (!calibrating) step_count <= step_next;
     end
 
     // -----------------------------------------------------------------------
     // Sampling and comparator enables
     // -----------------------------------------------------------------------
-    logic sample;
-    logic decide;
-
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             sample <= 1'b0;
             decide <= 1'b0;
+        end else if (calibrating) begin
+            sample <= (lead_in < 2'd2);
+            decide <= shorted && !search_done;
         end else begin
             sample <= (step_next == 4'd1) || (step_next == 4'd2);
             decide <= (step_next >= SAMPLE_STEP);
@@ -118,7 +193,7 @@ module pecsar_sequencer (
             loaded <= 1'b0;
         end else begin
             EOC <= 1'b0;
-            if (step_count == LAST_STEP) begin
+            if (step_count == LAST_STEP && !calibrating) begin
                 D      <= {sar[9:1], CMP};
                 EOC    <= loaded;
                 loaded <= 1'b1;
@@ -147,6 +222,18 @@ module pecsar_sequencer (
         .A(sample),
         .Y(SEB)
     );
+
+    sky130_fd_sc_hd__buf_2 short_driver (
+        .A(shorted),
+        .X(SHORT)
+    );
+
+    for (genvar k = 0; k < 7; k++) begin : trim_driver
+        sky130_fd_sc_hd__buf_1 driver (
+            .A(trim_code[k]),
+            .X(TRIM[k])
+        );
+    end
 
     for (genvar k = 0; k < 10; k++) begin : dac_driver
         sky130_fd_sc_hd__buf_2 p_driver (

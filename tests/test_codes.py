@@ -10,6 +10,7 @@ from pecsar import adc_bench, codes
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
+BLOCK_SHARES = [0.1, 0.4, 0.2, 0.3]
 
 
 def waveforms(period, step0, words, bit_order=range(9, -1, -1), current=-10e-6, vdd=VDD):
@@ -17,6 +18,9 @@ def waveforms(period, step0, words, bit_order=range(9, -1, -1), current=-10e-6, 
     time = np.arange(0, step0[-1] + 2 * period, period / 50)
     signals = {"EOC": np.zeros_like(time), "IVDD": np.full_like(time, current),
                "TOPP": np.full_like(time, 0.9), "TOPN": np.full_like(time, 0.9)}
+    # each block's meter carries its share of the supply current into the block
+    for group, share in zip(adc_bench.GROUPS, BLOCK_SHARES):
+        signals[f"I_{group}"] = np.full_like(time, -current * share)
     for name in [f"D{i}" for i in range(10)]:
         signals[name] = np.zeros_like(time)
     for edge, word in zip(step0, words):
@@ -88,7 +92,18 @@ def test_run_decodes_to_its_codes_and_power():
     # Codes at the centres sit half an LSB below the fitted line of centres
     assert figures["code_error_lsb"] < 1e-6
     assert figures["power_uw"] == pytest.approx(18.0, rel=1e-3)
+    for group, share in zip(adc_bench.GROUPS, BLOCK_SHARES):
+        assert figures[f"power_{group}_uw"] == pytest.approx(18.0 * share, rel=1e-3)
     assert figures["topplate_headroom_v"] == pytest.approx(VDD + 0.3 - 0.9)
+
+
+def test_blocks_that_miss_the_supply_are_refused():
+    period = 100e-9
+    step0 = schedule(period)
+    time, signals = waveforms(period, step0, adc_bench.HELD_CODES)
+    signals["I_comparator"] = signals["I_comparator"] * 1.5
+    with pytest.raises(codes.RecordError, match="blocks draw"):
+        adc_bench.evaluate(time, signals, period, step0, VDD)
 
 
 def test_swapped_bit_order_is_caught():

@@ -15,7 +15,7 @@ import rules  # noqa: E402  (layout/ is on the path once the script is loaded)
 
 
 def copy_cells(folder, edit):
-    """The comparator's four SPICE files in folder, each passed through edit(name, text)."""
+    """The comparator's SPICE files in folder, each passed through edit(name, text)."""
     paths = []
     for name in layout.SCHEMATIC:
         path = folder / Path(name).name
@@ -63,6 +63,21 @@ def test_main_rows_are_mirror_images(canvas):
         assert (layer, round(-x1, 3), y0, round(-x0, 3), y1) in below, (layer, x0, y0, x1, y1)
 
 
+def test_trim_devices_are_mirror_images(canvas):
+    """Above the pair the two arrays differ only in their wiring, never in a device."""
+    y_trim = min(y for _, text, _, y in canvas.labels if text.startswith("TRIM"))
+    key = lambda s: (s[0], round(s[1], 3), round(s[2], 3), round(s[3], 3), round(s[4], 3))
+    front = {key(s) for s in canvas.shapes if s[2] > y_trim and s[0] in ("diff", "poly", "licon", "li", "lvtn", "psdm")}
+    assert len(front) > 500
+    for layer, x0, y0, x1, y1 in front:
+        assert (layer, round(-x1, 3), y0, round(-x0, 3), y1) in front, (layer, x0, y0, x1, y1)
+
+
+def test_every_trim_label_sits_left_of_the_axis(canvas):
+    trims = [(text, x) for _, text, x, _ in canvas.labels if text.startswith("TRIM")]
+    assert len(trims) == 7 and all(x < 0 for _, x in trims)
+
+
 # ---------------------------------------------------------------------------
 # Refusals
 # ---------------------------------------------------------------------------
@@ -91,3 +106,10 @@ def test_an_unreadable_size_fails(tmp_path):
     edit = (lambda name, text: resize(text, "XMRA", "{wreset}", 0.15) if name == "pecsar_preamp.spice" else text)
     with pytest.raises(layout.LayoutError, match="cannot read the size"):
         layout.read_sizes(copy_cells(tmp_path, edit))
+
+
+def test_a_switch_of_no_whole_fingers_fails(tmp_path):
+    edit = (lambda name, text: resize(resize(text, "XSP5", 4, 0.15), "XSN5", 4, 0.15)
+            if name == "pecsar_trim.spice" else text)
+    with pytest.raises(layout.LayoutError, match="XSN5 is not 4 fingers"):
+        layout.build(layout.read_sizes(copy_cells(tmp_path, edit)))

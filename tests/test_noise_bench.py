@@ -29,14 +29,14 @@ def test_nan_spectrum_fails():
 
 # Trip points from a decision record
 
-def decision(gain=8.0, side="latn"):
+def decision(gain=8.0, side="latn", centre=0.0):
     """A second decision at 150 ns: preamplifier outputs ramp at 0.4 V/ns with
-    gain times the 1 mV input between them, and one latch output falls 0.5 ns
-    after they cross 0.8 V."""
+    gain times the 1 mV input above the trip point centre between them, and one
+    latch output falls 0.5 ns after they cross 0.8 V."""
     time = np.arange(0, 210e-9, 0.01e-9)
     clk = np.where((time % 100e-9) >= 50e-9, VDD, 0.0)
-    inp = np.full_like(time, 0.9005)
-    inn = np.full_like(time, 0.8995)
+    inp = np.full_like(time, 0.9005 + centre / 2)
+    inn = np.full_like(time, 0.8995 - centre / 2)
     ramp = np.clip((time - 150e-9) * 0.4e9, 0, None) * (time >= 150e-9) * (time < 200e-9)
     prep = ramp + gain * 0.5e-3 * (ramp > 0)
     pren = ramp - gain * 0.5e-3 * (ramp > 0)
@@ -61,6 +61,14 @@ def test_trip_points_read_gain_and_window(gain):
     assert bias["rs_window"](0.7) == pytest.approx((VDD - 0.7) / 2e9, rel=0.02)
 
 
+@pytest.mark.parametrize("centre", [-22.5e-3, 32.1e-3])
+def test_gain_is_read_about_a_moved_trip_point(centre):
+    time, columns = decision(8.0, centre=centre)
+    bias = noise_bench.trip_points(time, columns, VDD, centre)
+    assert bias["gain"] == pytest.approx(8.0, rel=0.01)
+    assert bias["centre"] == centre
+
+
 def test_swapped_inputs_are_refused():
     time, columns = decision()
     columns[1], columns[2] = columns[2], columns[1]
@@ -78,10 +86,13 @@ def test_no_decision_fails():
 
 # Probe copy of the comparator
 
+PORTS = ["INP", "INN", "CLK", "SPD", "SHORT", "TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+         "OUT", "OUTB", "VDD", "VSS"]
 NETLIST = """* cells
-.subckt pecsar_comparator INP INN CLK SPD OUT OUTB
+.subckt pecsar_comparator INP INN CLK SPD SHORT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT OUTB
 + VDD VSS
-XPRE INP INN CLKB TAILB PREP PREN VDD VSS pecsar_preamp
+XPRE INP INN CLKB TAILB TAIL PREP PREN VDD VSS pecsar_preamp
+XTRM INP INN TAIL PREP PREN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS pecsar_trim
 XLAT PREP PREN CLK LATP LATN VDD VSS pecsar_latch
 .ends pecsar_comparator
 """
@@ -91,7 +102,7 @@ def test_probe_copy_brings_out_inner_nets():
     text = noise_bench.probe_copy(NETLIST)
     header = text.split("\n")[0].split()
     assert header[:2] == [".subckt", "pecsar_comparator_probe"]
-    assert header[2:] == ["INP", "INN", "CLK", "SPD", "OUT", "OUTB", "VDD", "VSS", "PREP", "PREN", "LATP", "LATN"]
+    assert header[2:] == PORTS + ["PREP", "PREN", "LATP", "LATN"]
     assert text.rstrip().endswith(".ends pecsar_comparator_probe")
 
 
@@ -105,3 +116,59 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("1e-9 0.1 1e-9\n2e-9 x 2e-9\n")
     with pytest.raises(noise_bench.BenchError):
         noise_bench.read_columns(path, 2)
+
+
+# Trim code
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+@pytest.mark.parametrize("text, code", [("", 64), ("0", 0), ("127.0", 127), ("64", 64)])
+def test_trim_code_from_the_environment(text, code):
+    env = {"SIGNOFF_TRIM": text} if text else {}
+    assert noise_bench.trim_code(env) == code
+
+
+@pytest.mark.parametrize("text", ["128", "-1", "63.5", "low"])
+def test_trim_code_outside_the_trim_fails(text):
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.trim_code({"SIGNOFF_TRIM": text})
+
+
+def instance(text, name):
+    return next(line.split() for line in text.split("\n") if line.split()[:1] == [name])
+
+
+def test_transient_drives_the_code_through_inverters_with_short_low():
+    text = noise_bench.transient_deck(ENV, VDD, 1.0, 0b1000101)
+    assert instance(text, "xdut")[1:18] == ["inp", "inn", "clk", "spd", "short", "trim6", "trim5", "trim4",
+                                            "trim3", "trim2", "trim1", "trim0", "out", "outb", "vddc", "0",
+                                            "pecsar_comparator"]
+    # each inverter input is the complement of its bit
+    levels = {bit: float(instance(text, f"vtb{bit}")[3]) for bit in range(7)}
+    assert levels == {6: 0.0, 5: VDD, 4: VDD, 3: VDD, 2: 0.0, 1: VDD, 0: 0.0}
+    assert instance(text, "xsh")[1] == "shb" and float(instance(text, "vshb")[3]) == VDD
+
+
+def test_untrimmed_transient_stays_centred_on_zero():
+    text = noise_bench.transient_deck(ENV, VDD, 1.0, 64)
+    assert "let centre = 0" in text and "alterparam alternate = 0" not in text
+
+
+def test_searched_transient_bisects_at_code_64():
+    text = noise_bench.transient_deck(ENV, VDD, 1.0, 64, search=True)
+    assert text.count("while step lt 12") == 1 and "let centre = 0" not in text
+
+
+def test_trimmed_transient_bisects_the_trip_point():
+    text = noise_bench.transient_deck(ENV, VDD, 1.0, 127)
+    assert text.count("while step lt 12") == 1 and "alterparam centre = $&trial" in text
+
+
+def test_noise_runs_hold_the_code_and_the_trip_point():
+    bias = {"centre": -22.5e-3, "pre_trip": 0.83, "latch_trip": 1.62}
+    text = noise_bench.noise_deck(ENV, VDD, 1.0, bias, 0)
+    assert instance(text, "vdp")[3:6] == ["dc", "-2.250000e-02", "ac"]
+    for name in ("xpre", "xlat", "xrs0"):
+        assert instance(text, name)[5:13] == ["sh", "t6", "t5", "t4", "t3", "t2", "t1", "t0"]
+    assert all(float(instance(text, f"vt{bit}")[3]) == 0.0 for bit in range(7))

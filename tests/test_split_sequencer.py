@@ -49,13 +49,17 @@ def test_empty_liberty_fails(tmp_path):
 def test_bridged_nets():
     ports, _, instances = synthesised()
     inputs, outputs, loads, _ = split.split(ports, instances, kit_liberty())
-    assert inputs == ["CMP", "RST_N", "clock"]
+    assert inputs == ["CAL", "CMP", "RST_N", "clock"]
+    # Synthesis may name a trim register's net after logic that shares it
+    trim = {split.net_key(connections["A"]) for _, name, connections in instances
+            if name.startswith("\\trim_driver")}
+    assert len(trim) == 7
     assert set(outputs) == ({f"sar_{k}" for k in range(10)} | {f"D_{k}" for k in range(10)}
-                            | {"EOC", "sample", "decide"})
-    # 30 flip-flop clock pins near 1.8 fF each, and the clock gate is not among them
+                            | {"EOC", "sample", "decide", "shorted"} | trim)
+    # 45 flip-flop clock pins near 1.8 fF each, and the clock gate is not among them
     clock = loads["clock"]
-    assert len(clock) == 30
-    assert sum(c for _, _, c in clock) == pytest.approx(0.0536, abs=0.002)
+    assert len(clock) == 45
+    assert sum(c for _, _, c in clock) == pytest.approx(0.0804, abs=0.003)
     assert all(master != "sky130_fd_sc_hd__and2b_4" for master, _, _ in clock)
 
 

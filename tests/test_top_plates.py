@@ -308,6 +308,9 @@ def power_record(currents):
     for start, end, current in zip(starts, ends, currents):
         signals["IVDD"][(time >= start) & (time < end)] = -current
         signals["EOC"][(time >= end + 1e-9) & (time < end + PERIOD)] = VDD
+    # the comparator's meter carries a quarter of the supply current, the arrays' the rest
+    signals["I_comparator"] = -0.25 * signals["IVDD"]
+    signals["I_arrays"] = -0.75 * signals["IVDD"]
     return time, signals
 
 
@@ -316,6 +319,8 @@ def test_power_over_the_measured_conversions():
     figures = adc_bench.power_figures(time, signals, PERIOD, VDD)
     # the warm-up's current is left out; edges of a record step blur 1 ns of 2.6 us
     assert figures["power_uw"] == pytest.approx(45.0, rel=2e-3)
+    assert figures["power_comparator_uw"] == pytest.approx(0.25 * 45.0, rel=2e-3)
+    assert figures["power_sequencer_uw"] == 0
 
 
 def test_power_run_with_a_missing_conversion_fails():

@@ -40,7 +40,7 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # The RTL gives every analog output its kit driver (buf_4, inv_4, buf_2,
-# inv_2, and2b_4), whose loads the analog benches simulate. Port buffers
+# inv_2, buf_1, and2b_4), whose loads the analog benches simulate. Port buffers
 # would stand between those drivers and their loads.
 export DONT_BUFFER_PORTS = 1
 

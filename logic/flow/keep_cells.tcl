@@ -8,9 +8,10 @@
 # them. The power grid's global connection skips dont_touch instances, so
 # release_cells.tcl lifts the mark for that step alone.
 
-set kept [get_cells {clock_mux clock_buffer cmpclk_gate se_driver seb_driver dac_driver*}]
-if {[llength $kept] != 25} {
-    error "keep_cells.tcl: found [llength $kept] of the RTL's 25 kit cells"
+set kept [get_cells {clock_mux clock_buffer cmpclk_gate se_driver seb_driver short_driver
+    trim_driver* dac_driver*}]
+if {[llength $kept] != 33} {
+    error "keep_cells.tcl: found [llength $kept] of the RTL's 33 kit cells"
 }
 set_dont_touch $kept
 puts "pecsar: kept [llength $kept] kit cells of the RTL"

@@ -67,9 +67,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_1 -pin Y [get_ports CMP]
 #   DACP[k], DACN[k]  one bottom-plate inverter each; group 9's, 6 um, is the
 #           largest, with 10 fF of wire
 #   D, EOC  the reader's register input and about 100 um of wire
+#   SHORT, TRIM[k]  the comparator's short switch and trim gates, taken as
+#           20 fF with their wire until the trim is drawn
 set_load 0.025 [get_ports {CMPCLK SE SEB}]
 set_load 0.020 [get_ports {DACP[*] DACN[*]}]
 set_load 0.020 [get_ports {D[*] EOC}]
+set_load 0.020 [get_ports {SHORT TRIM[*]}]
 
 # ---------------------------------------------------------------------------
 # Port delays
@@ -85,8 +88,8 @@ set_load 0.020 [get_ports {D[*] EOC}]
 #            the registers, and falls no earlier than this before its rising
 #            edge
 #   decision CMP settles within this time after CMPCLK rises
-#   control  SE, SEB, DACP and DACN settle within this time after the rising
-#            edge at the registers
+#   control  SE, SEB, DACP, DACN, SHORT and TRIM settle within this time
+#            after the rising edge at the registers
 #   reader   D and EOC leave this much of the period to the reader's wiring
 #            and setup
 set budgets {
@@ -94,7 +97,7 @@ set budgets {
     clk_slow {cmpclk 2.0 decision 53.0 control 4.0 reader 10.0}
 }
 
-set controls [get_ports {SE SEB DACP[*] DACN[*]}]
+set controls [get_ports {SE SEB DACP[*] DACN[*] SHORT TRIM[*]}]
 set results  [get_ports {D[*] EOC}]
 
 set first 1
@@ -154,11 +157,17 @@ set_multicycle_path -1 -hold -to [get_pins cmpclk_gate/B]
 # Reset and mode
 # ---------------------------------------------------------------------------
 # RST_N is asynchronous to both clocks and its release is synchronised by
-# reset_sync. Its recovery and removal at the two synchroniser stages are no
-# timing requirement; the bound keeps the port's wire to them short, and the
-# release time is then timed from reset_sync to every other register.
+# reset_sync. Its recovery and removal at the two synchroniser stages and at
+# the calibration flag are no timing requirement; the bound keeps the port's
+# wire to them short, and the release time is then timed from reset_sync to
+# every other register.
 set_max_delay -ignore_clock_latency 5.0 -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
 # SPD gets no input delay: it is static, changes only during reset, and its
 # one load is the select of clock_mux.
+
+# CAL is static and changes only during reset. The calibration flag loads it
+# on the edges that reset_sync still holds in reset, so no path from it is
+# timed.
+set_false_path -from [get_ports CAL]

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# calibration_bench.py  offset trim search on the comparator core
+# ---------------------------------------------------------------------------
+"""Command bench of the start-up offset calibration. One ngspice session runs
+the sequencer's trim search on the comparator core with the .noise estimate
+of this corner and sample applied as seeded input noise, then finds the trip
+point at the final code, at the untrimmed code and at both end codes by
+bisection. The session is one transient, stopped before every decision so
+that the control script can set the trim code and the input."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pecsar import calibration, decks, ngspice, noise_bench
+
+TRIM_BITS = calibration.TRIM_BITS
+UNTRIMMED = calibration.UNTRIMMED
+TOP_CODE = calibration.TOP_CODE
+VOTES = calibration.VOTES
+COMMON_MODE = decks.COMMON_MODE
+SOURCE_OHMS = decks.SOURCE_OHMS
+
+# Decisions at the untrimmed code before the search, in place of the
+# sequencer's sampling and settling clocks
+WARMUP = 2
+SPAN = 60e-3
+RESIDUAL_BISECTIONS = 14      # 7 uV
+RANGE_BISECTIONS = 10         # 117 uV
+
+# Noise draws are seeded from the sample's own seed and this tag, so that
+# every sample has its own fixed sequence
+NOISE_TAG = 8401
+
+KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2",
+       "sky130_fd_sc_hd__dfxtp_1"]
+FIGURES = ["final_code", "residual_mv", "trip_untrimmed_mv", "trip_bottom_mv", "trip_top_mv"]
+
+
+class BenchError(RuntimeError):
+    """A run or a record that cannot give the figures."""
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+def noise_draws(seed, rms, count=(TRIM_BITS - 1) * VOTES):
+    """Seeded input noise of every decision of the search, in volts."""
+    return rms * np.random.default_rng([NOISE_TAG, seed]).standard_normal(count)
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+class Script:
+    """Control lines of the stopped transient, one decision a stop."""
+
+    def __init__(self, period, vdd):
+        self.period, self.vdd = period, vdd
+        self.decisions = 0
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def code(self, code):
+        for bit in range(TRIM_BITS):
+            self.add(f"alter vtrim{bit} dc = {self.vdd if (code >> bit) & 1 else 0}")
+
+    def difference(self, volts=None, vector=None):
+        """Differential input, a number or the name of a control vector."""
+        if vector is None:
+            self.add(f"alter vdiffp dc = {volts / 2:.6e}", f"alter vdiffn dc = {-volts / 2:.6e}")
+        else:
+            self.add(f"let half = {vector} / 2", "alter vdiffp dc = $&half",
+                     "let half = -half", "alter vdiffn dc = $&half")
+
+    def decide(self):
+        """Run to 5 ns into the precharge after the next evaluation and read OUT,
+        which the RS output holds through the precharge."""
+        self.decisions += 1
+        stop = self.decisions * self.period + 0.05 * self.period
+        self.add("delete all", f"stop when time > {stop:.6e}",
+                 "run" if self.decisions == 1 else "resume",
+                 f"let decision = v(out)[length(v(out)) - 1] gt {self.vdd / 2}")
+
+    def search(self, noise):
+        """The sequencer's search: bits 6 to 1 against even codes, then TRIM0."""
+        draws = iter(noise)
+        self.add("let code = 0")
+        for bit in range(TRIM_BITS - 1, 0, -1):
+            self.add("", f"* bit {bit}", f"alter vtrim{bit} dc = {self.vdd}", "let ones = 0")
+            for _ in range(VOTES):
+                self.difference(next(draws))
+                self.decide()
+                self.add("let ones = ones + decision")
+            self.add(f"if ones gt {VOTES // 2}", f"  let code = code + {1 << bit}", "else",
+                     f"  alter vtrim{bit} dc = 0", "end")
+        self.add("", "* TRIM0 set, noise off", f"alter vtrim0 dc = {self.vdd}", "let code = code + 1")
+        self.difference(0.0)
+        self.add('echo "final_code = $&code"')
+
+    def bisect(self, name, steps):
+        """Trip point at the code in place, by bisection over +-SPAN."""
+        self.add("", f"* trip point, {name}", f"let low = {-SPAN}", f"let high = {SPAN}")
+        for _ in range(steps):
+            self.add("let trial = (low + high) / 2")
+            self.difference(vector="trial")
+            self.decide()
+            self.add("if decision", "  let high = trial", "else", "  let low = trial", "end")
+        self.add("let trip = 500 * (low + high)", f'echo "{name} = $&trip"')
+
+
+def script(period, vdd, noise):
+    control = Script(period, vdd)
+    control.code(UNTRIMMED)
+    control.difference(0.0)
+    for _ in range(WARMUP):
+        control.decide()
+    control.code(0)
+    control.search(noise)
+    control.bisect("residual_mv", RESIDUAL_BISECTIONS)
+    for name, code in (("trip_untrimmed_mv", UNTRIMMED), ("trip_bottom_mv", 0), ("trip_top_mv", TOP_CODE)):
+        control.code(code)
+        control.bisect(name, RANGE_BISECTIONS)
+    return control
+
+
+def deck(env, noise):
+    vdd = float(env["SIGNOFF_VDD"])
+    fast = decks.fast_mode(env)
+    period = decks.clock_period(env)
+    control = script(period, vdd, noise)
+    stop = (control.decisions + 1) * period
+    trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
+    lines = [
+        f"pecsar offset calibration, {'fast' if fast else 'slow'} mode",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".include bench_cells.spice",
+        "",
+        "* supplies",
+        f"vddc vddc 0 {vdd}",
+        f"vddl vddl 0 {vdd}",
+        f"vspd spd  0 {vdd if fast else 0}",
+        "",
+        "* clock through kit inverters, CLK high is the evaluate half",
+        f"vck  ck0 0 pulse(0 {vdd} {period / 2:.6g} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})",
+        "xck1 ck0 0 0 vddl vddl ck1  sky130_fd_sc_hd__inv_2",
+        "xck2 ck1 0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2",
+        "xck3 clk 0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1",
+        "",
+        "* trim code through kit buffers, set by the control script in precharge",
+    ]
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        lines += [f"vtrim{bit} trim{bit}_src 0 dc 0",
+                  f"xtrim{bit} trim{bit}_src 0 0 vddl vddl trim{bit} sky130_fd_sc_hd__buf_2"]
+    lines += [
+        "",
+        "* The inputs are held together by these sources, and SHORT is held low,",
+        "* because an input-referred noise source cannot be placed across a closed",
+        "* short. The seeded noise and the bisection's input sit between them.",
+        f"vcmp cmp 0 {COMMON_MODE}",
+        f"vcmn cmn 0 {COMMON_MODE}",
+        "vdiffp vip cmp dc 0",
+        "vdiffn vin cmn dc 0",
+        f"rsp  vip inp {SOURCE_OHMS}",
+        f"rsn  vin inn {SOURCE_OHMS}",
+        "xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
+        "xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
+        "rshort short 0 1k",
+        "",
+        f"xdut inp inn clk spd short {trims} out outb vddc 0 pecsar_comparator",
+        "xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1",
+        "",
+        ".save v(out)",
+        f".option {decks.BLOCK_OPTIONS}",
+        f".tran 0.1n {stop:.6g} 0 0.5n",
+        ".control",
+        *control.lines,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", control.decisions
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+def figures(printed, noise_rms):
+    """Row figures from the trip points that the session printed (mV)."""
+    below = printed["trip_untrimmed_mv"] - printed["trip_bottom_mv"]
+    above = printed["trip_top_mv"] - printed["trip_untrimmed_mv"]
+    step = (printed["trip_top_mv"] - printed["trip_bottom_mv"]) / TOP_CODE * 2
+    code = printed["final_code"]
+    if code != int(code) or not 0 <= code <= TOP_CODE:
+        raise BenchError(f"final code {code} is not a trim code")
+    results = {
+        "residual_mv": printed["residual_mv"],
+        "residual_squared_mv2": printed["residual_mv"] ** 2,
+        "trim_range_mv": min(below, above),
+        "trim_below_mv": below,
+        "trim_above_mv": above,
+        "step_mv": step,
+        "offset_mv": printed["trip_untrimmed_mv"],
+        "final_code": int(code),
+        "noise_mv_rms": noise_rms * 1e3,
+    }
+
+    # A trim that falls with the code gives a negative range and no model figure
+    if step > 0:
+        rms, _ = calibration.residual(calibration.OFFSET_SIGMA, noise_rms, step / 2e3)
+        results["model_residual_mv"] = rms * 1e3
+    return results
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+def measure_noise(env, work):
+    """Noise estimate at the trip point of this sample. The offset of a mismatch
+    sample is often past the estimate's 1 mV decisions about 0 V, so the trip
+    point is found by bisection first."""
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        total, _, _ = noise_bench.estimate(env, work, search=True)
+    except noise_bench.BenchError as error:
+        raise BenchError(f"noise estimate: {error}") from error
+    return total
+
+
+def run(env, work, noise_rms):
+    seed = int(env.get("SIGNOFF_SEED", "0") or 0)
+    noise = noise_draws(seed, noise_rms)
+    try:
+        decks.kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice", KIT)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from error
+    text, decisions = deck(env, noise)
+    (work / "calibration.sp").write_text(text)
+    try:
+        cpu = ngspice.run(work, "calibration.sp")
+        printed = ngspice.printed(work / "calibration.log", FIGURES)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error
+    print(f"ngspice CPU time {cpu:.1f} s, {decisions} decisions, seed {seed}, log in calibration.log")
+    print("search noise in mV: " + " ".join(f"{1e3 * value:+.3f}" for value in noise))
+    return figures(printed, noise_rms)
+
+
+def main():
+    env = os.environ
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not env.get(key):
+            sys.exit(f"calibration bench: {key} is not set")
+    work = Path(env["SIGNOFF_DIR"])
+    try:
+        noise_rms = measure_noise(env, work / "noise")
+        results = run(env, work, noise_rms)
+    except BenchError as error:
+        sys.exit(f"calibration bench: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -80,7 +80,7 @@ analysis, so no transient noise figure exists. The open items and their
 reasons are listed in `signoff/pending`, which CI prints. It holds one item:
 the comparator core has no device-stress rows yet, and on its schematic at
 ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases the
-drain of XMTD (datasheet, section 9).
+drain of XMTD (datasheet, section 11).
 
 The run on 3c6b0dc from a clean clone with an empty HOME, which gave the
 figures above, took 35 min 53 s of wall time on 8 cores with nothing else
@@ -146,7 +146,7 @@ Six commands cover normal use. Each installs the Python packages it uses.
 | Command | Does |
 |---------|------|
 | `make convert` | Builds the sequencer netlist and the comparator layout, and runs the adc bench at tt in fast mode as CI does: the model's block runs, then three ngspice runs at once (the eight held inputs with the sequencer's registers co-simulated, eight points of the near-Nyquist sine, and three conversions with every transistor for the power), about 10 minutes. It says so before it starts, names its log, prints the codes, the model's codes and top plates and the rows' figures in every case, and exits non-zero when a conversion row is missed |
-| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, section 5.4 |
+| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, sections 7.4 and 8.2 |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow, about two minutes on two cores |
 | `make plots` | Draws the datasheet's plots from the sign-off run folders under `build/` (or `PLOT_BUILD`) |
 | `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and then signoff/pecsar.toml, and prints the open items |
@@ -204,7 +204,7 @@ comparator noise. It then predicts the codes and the top plate before every
 decision with the model and prints model_error_lsb and top_plate_model_lsb.
 The model bench runs the same block runs at each corner in fast mode, and
 then the model over 200 fixed-seed arrays (about 280 s of wall time a
-corner). The pecsar datasheet, section 7, gives the model's equations and
+corner). The pecsar datasheet, section 9, gives the model's equations and
 parameters.
 
 The flow bench runs logic/flow.sh in its own run folder: the stock OpenROAD
