@@ -143,7 +143,7 @@ Load on each of D9 to D0 and EOC                  1.68          fF
 
 The common mode is held at exactly 0.9 V in every bench. The differential
 full scale of ±VDD is reduced by the top-plate attenuation of section 9.2,
-and the held inputs of the conversion figures lie at about 3% to 97% of the
+and the held inputs of the conversion figures lie at about 2% to 97% of the
 range. The jitter is the clock uncertainty that the sequencer's timing
 allows for (section 5.5).
 
@@ -239,8 +239,8 @@ the sequencer netlist that the benches simulate.
      - input
      - Analog, 0.9 V ± VDD/2
      - While SE is high, the top plate of its own array through the
-       sampling switch: 5.98 pF at tt and 4.80 to 7.36 pF over the corners
-       (top-plate capacitance of one side, model bench, CI run on 3c6b0dc,
+       sampling switch: 6.03 pF at tt and 4.85 to 7.42 pF over the corners
+       (top-plate capacitance of one side, model bench, CI run on 55613ed,
        2026-12-25, section 9.2), behind at most 224 Ohm of switch resistance
        (section 6.4). The input also charges the bottom plate of the
        switch's boot capacitor through a weak device. While SE is low it
@@ -371,7 +371,7 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on 3c6b0dc, 2026-12-25 it made 415 checks
+selected in reset). In the CI run on 55613ed, 2026-12-25 it made 6,572 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
@@ -424,45 +424,50 @@ the low half of its clock.
        that the top plates take the input common mode
    * - 5
      - 0
+     - 0
+     - 1000000
+     - The sampling switches open. SE and SHORT are both low for one clock,
+       so that the inputs are never tied together through the switches
+   * - 6
+     - 0
      - 1
      - 1000000
-     - The sampling switches open and the top plates are shorted. They
-       settle for one clock
-   * - 6 to 8
+     - The top plates are shorted and settle for one clock
+   * - 7 to 9
      - 0
      - 1
      - 1000000
      - Three decisions on bit 6
-   * - 9 to 23
+   * - 10 to 24
      - 0
      - 1
      - Bits 6 to 1 under search, TRIM0 = 0
-     - At edges 9, 12, 15, 18 and 21 the bit under test is kept if at least
+     - At edges 10, 13, 16, 19 and 22 the bit under test is kept if at least
        two of its three decisions were 1, and the next bit is set for its
        own three decisions
-   * - 24
+   * - 25
      - 0
      - 0
      - Final code, TRIM0 = 1
      - Bit 1 is decided, TRIM0 is set and the short opens. The code is held
        until the next reset
-   * - 25
+   * - 26
      - 0
      - 0
      - Final code
      - Step 0, which loads D without raising EOC
-   * - 26, 27
+   * - 27, 28
      - 1
      - 0
      - Final code
      - Steps 1 and 2 of the first conversion: the top plates track the
        inputs
-   * - 28
+   * - 29
      - 0
      - 0
      - Final code
      - Step 3: the first input is sampled
-   * - 38
+   * - 39
      - 0
      - 0
      - Final code
@@ -471,9 +476,9 @@ the low half of its clock.
 The search tests even codes only. The final TRIM0 = 1 places the applied
 code half way between the last code kept and the next one up, so the
 residual offset lies within ±h and carries no mean offset of half a step.
-The calibration takes 26 clocks from the release of RST_N to the start of
-the first conversion's sampling, 22 more than a start with CAL low: 2.2 us
-in fast mode and 22 us in slow mode. It ends after exactly 18 decisions, and
+The calibration takes 27 clocks from the release of RST_N to the start of
+the first conversion's sampling, 23 more than a start with CAL low: 2.3 us
+in fast mode and 23 us in slow mode. It ends after exactly 18 decisions, and
 a register upset that leaves no bit under test ends it too, so the converter
 cannot remain in calibration.
 
@@ -486,7 +491,8 @@ with its first step 0 at the third edge, the first input sampled at the
 sixth and the first EOC at the 16th.
 
 The sequencer testbench follows the calibration edge by edge: the two
-sampling clocks, the settling clock, the 18 decisions, the code after each
+sampling clocks, the clock with SE and SHORT low, the settling clock, the
+18 decisions, the code after each
 bit against a reference search of the same decisions, EOC and D held, the
 final odd code, a reset in mid-search and CAL changed while converting. It
 sweeps the offset across and beyond the trim range without noise, scripts
@@ -506,7 +512,8 @@ the top plates are shorted and SE is low, and that the final code is odd.
    Power-up with CAL high at tt in fast mode: SE, SHORT, CMPCLK and EOC,
    the trim code and the differential top plate over the calibration and the
    first conversion, against the rising edges after the release of RST_N
-   (held-input adc run, sequencer registers co-simulated), CI run on RUNREF.
+   (held-input adc run, sequencer registers co-simulated), CI run on 55613ed,
+   2026-12-25, drawn by doc/plots/timing.py.
 
 5.5 Sequencer implementation
 ----------------------------
@@ -522,16 +529,16 @@ within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
 fast mode. The clocks carry 0.5 ns of uncertainty for jitter, and D and EOC
 are timed into 20 fF each with 10 ns of each period left to the reader's
 wiring and setup. The table gives the figures of the flow bench in the CI run on
-3c6b0dc, 2026-12-25.
+55613ed, 2026-12-25.
 
 ===========================================  =======  ===========  ====
 Figure                                       Value    Limit        Unit
 ===========================================  =======  ===========  ====
-Worst setup slack, slow corner, routed       0.478    at least 0   ns
-Worst hold slack, fast corner, routed        0.124    at least 0   ns
+Worst setup slack, slow corner, routed       0.483    at least 0   ns
+Worst hold slack, fast corner, routed        0.114    at least 0   ns
 Derate applied, early and late               5        at least 5   %
 Routing violations after detailed routing    0        0
-Flow run time                                146      (wall)       s
+Flow run time                                118      (wall)       s
 ===========================================  =======  ===========  ====
 
 The setup figure is the CMPCLK output at the slow corner and the hold figure
@@ -570,7 +577,7 @@ The At column names the corners that give Min and Max, in that order.
 6.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on 3c6b0dc,
+The table gives the whole-converter figures of the CI run on 55613ed,
 2026-12-25 (adc bench, eight held inputs through 1 kOhm). The top-plate
 figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
@@ -578,24 +585,30 @@ path, in LSB of the mean unit weight.
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
-Code error after fit, both modes            0.294  0.509  0.509  ss_cold, tt      at most 1      LSB        mixed
-Fitted gain, fast mode                      1.059  1.073  1.090  ss_cold, ff_hot                 code/code  mixed
-Lowest top-plate voltage, both modes        0.058  0.099  0.140  ff_hot, ss_cold  above -0.3     V          mixed
-Highest top-plate voltage, both modes       1.681  1.738  1.791  ss_cold, ff_hot  below VDD+0.3  V          mixed
-Top plates against the model, both modes    0.013  0.016  0.048  ss_cold, ff_hot  at most 0.1    LSB        mixed
-Sine top plates against the model, fast            0.173         tt alone         at most 0.25   LSB        mixed
-Fractional code error, both modes           0.010  0.010  0.033  tt, ff_hot       at most 0.25   LSB        mixed
+Code error after fit, both modes            0.801  0.812  1.030  ss_cold, ff_hot  at most 1      LSB        mixed
+Fitted gain, fast mode                      1.068  1.082  1.102  ss_cold, ff_hot                 code/code  mixed
+Lowest top-plate voltage, both modes        0.059  0.100  0.140  ff_hot, ss_cold  above -0.3     V          mixed
+Highest top-plate voltage, both modes       1.680  1.733  1.783  ss_cold, ff_hot  below VDD+0.3  V          mixed
+Top plates against the model, both modes    0.049  0.056  2.611  ss_cold, ff_hot  at most 0.1    LSB        mixed
+Sine top plates against the model, fast            0.203         tt alone         at most 0.25   LSB        mixed
+Fractional code error, both modes           0.024  0.024  0.535  tt, ff_hot       at most 0.25   LSB        mixed
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 
-At the third corner the code error is 0.338 LSB (ff_hot) and the fractional
-code error 0.018 LSB (ss_cold). The sine points are converted at tt alone.
+At ss_cold the fractional code error is 0.034 LSB. The sine points are
+converted at tt alone. The ff_hot figures of the code error, the top plates
+against the model and the fractional code error are over their limits, all
+three in slow mode. In fast mode at ff_hot the code error is 0.701 LSB, the
+top plates miss the model by 0.315 LSB, which is also over its limit, and
+the fractional code error is 0.046 LSB (section 11).
 
 6.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on 3c6b0dc, 2026-12-25,
-on the extracted core. The noise is an estimate from .noise, because ngspice
-has no periodic noise analysis and its devices are silent in transient. The
+The comparator figures below come from the CI run on 55613ed, 2026-12-25,
+on the extracted core at trim code 64, or at the code that the row names.
+At trim codes 0 and 127 the input is placed 1 mV either side of that code's
+own trip point. The noise is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The
 preamplifier noise is integrated over its measured window, and the latch and
 RS noise is referred to the input through the preamplifier gain at the latch
 trip point.
@@ -603,26 +616,46 @@ trip point.
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast    2.87   2.90   2.95   ff_hot, ss_cold  at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                    0.218  0.285  0.357  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point     7.39   8.21   9.75   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                   5.23   7.10   12.11  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone        13.73  20.09  35.69  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
+Offset sigma before trim, 30 samples, fast    1.92   2.01   2.04   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                    0.241  0.310  0.395  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     5.62   6.22   7.57   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                   7.07   9.62   16.26  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone        17.27  24.68  42.24  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
+Input-referred noise, fast, trim code 0       0.259  0.294  0.418  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Input-referred noise, fast, trim code 127     0.307  0.936  1.762  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the trip, trim code 0    5.18   6.66   6.73   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Preamplifier gain at the trip, trim code 127  1.10   1.79   5.53   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast, trim code 0      7.22   9.84   16.49  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, fast, trim code 127    6.63   9.11   15.71  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Output changes in precharge, codes 0 and 127  0      0      0      every corner     0                      comparator_decision  extracted
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
+
+At trim code 127 the preamplifier gain at the latch trip point falls to 1.10
+at ff_hot, and the noise there, 1.762 mV rms, is over its limit (section
+11).
 
 The offset calibration of section 5.4 is measured by the calibration bench
 on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
-table gives its figures from the CI run on RUNREF.
+table gives its figures from the CI run on 55613ed, 2026-12-25. In that run
+29 of the 90 calibration runs gave no value, because the noise estimate of
+their sample found no clean decision, so the mean squares are over 20, 25
+and 16 samples at tt, ss_cold and ff_hot.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       RUNREF  RUNREF  RUNREF  RUNREF  at most 0.25   mV²     calibration  extracted
-Trim range, smaller of the two sides          RUNREF  RUNREF  RUNREF  RUNREF  at least 13.2  mV      calibration  extracted
-Calibration time, release to first sampling           RUNREF                  at most 32     clocks  logic        RTL
+Residual offset after trim, mean square       4.21    8.13    42.8    ss, ff  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          14.06   16.64   21.33   ss, ff  at least 13.2  mV      calibration  extracted
+Calibration time, release to first sampling           27                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
+
+The residual misses its limit at every corner, which is an open item
+(section 11): bits 1 and 0 of the trim come out far below a half and a
+quarter of bit 2, so the search ends on a step of bit 2 and leaves a
+one-sided residual, and with mismatch the carry from code 63 to 64 is no
+longer one step (pecsar design failures, section 9).
 
 The residual offset is the trip point left at the final code, squared and
 averaged over 30 fixed-seed mismatch samples, so its limit of 0.25 mV² is
@@ -632,8 +665,7 @@ limit is 4 sigma of an untrimmed offset of 3.3 mV sigma (pecsar
 architecture, section 8.4). The calibration time counts the rising edges
 from the release of RST_N to the start of the first conversion's sampling in
 the Icarus simulation of the RTL, where no corner applies. The offset sigma
-above, from a core without the trim, is the untrimmed figure, which the
-offset bench measures at code 64 once the trim is in the core.
+above is the untrimmed figure, measured with the trim at code 64.
 
 6.4 Sampling switch
 -------------------
@@ -658,7 +690,7 @@ and off at both ends of the input range and at six levels between, with
 every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
 -40 C, where the boosted gate is highest.
 
-The sampling-switch figures below come from the CI run on 3c6b0dc, 2026-12-25
+The sampling-switch figures below come from the CI run on 55613ed, 2026-12-25
 (sample_switch and switch_stress benches, extracted switch, with its SE and SEB
 driver cells from their netlists). The leakage is run at ff_hot alone, where
 it is worst.
@@ -694,34 +726,39 @@ the range.
 The adc bench converts eight held differential inputs on the whole
 converter, each placed at the centre of a code of the ideal transfer from
 code 62 to code 961. The drawn arrays' top-plate attenuation (section 9.2)
-spreads them to codes 30 to 994 at tt, about 3% to 97% of the range. The
+spreads them to codes 25 to 998 at tt, about 2% to 97% of the range. The
 sequencer's registers and logic are co-simulated in Icarus through d_cosim,
 and every cell that drives or reads an analog block stays a transistor
 netlist. The table gives the codes and the errors after a best-fit gain and
-offset of the CI run on 3c6b0dc, 2026-12-25, in fast mode. Slow mode gave the
-same codes at ss_cold and ff_hot, and at tt it gave 858 for the input at the
-centre of code 835 (error -0.43 LSB).
+offset of the CI run on 55613ed, 2026-12-25, in fast mode. The fast-mode run
+at tt has CAL high and calibrates after each release of RST_N, to code 67,
+and every other run has CAL low. Slow mode gave the same codes at ss_cold.
+At tt it gave 687 for the input at the centre of code 674 (error -0.57 LSB),
+and at ff_hot 18 and 1006 for the inputs at the centres of codes 62 and 961
+(errors +0.70 and -0.40 LSB).
 
 =================  ====  ======  =======  ======  ======  ======
 Input at centre     tt           ss_cold          ff_hot
 -----------------  ------------  ---------------  --------------
 of code            Code  Error   Code     Error   Code    Error
 =================  ====  ======  =======  ======  ======  ======
-62                 30    +0.39   36       +0.24   22      +0.21
-189                166   +0.18   170      -0.24   160     -0.22
-350                338   -0.51   341      +0.28   336     +0.30
-511                511   -0.20   511      -0.21   511     -0.18
-512                512   -0.27   512      -0.26   512     -0.27
-674                686   -0.03   684      +0.20   689     +0.16
-835                859   +0.29   854      -0.29   864     -0.33
-961                994   +0.14   988      +0.29   1002    +0.34
-Fitted offset            -36.90           -29.89          -45.78
+62                 25    -0.36   32       +0.30   17      +0.31
+189                163   +0.19   167      -0.32   156     -0.59
+350                337   -0.06   339      -0.26   334     +0.05
+511                512   +0.69   512      +0.80   512     +0.70
+512                512   -0.40   512      -0.27   512     -0.40
+674                688   +0.27   685      -0.27   691     +0.15
+835                862   +0.02   857      -0.21   868     -0.21
+961                998   -0.35   992      +0.23   1007    -0.00
+Fitted offset            -41.75           -34.52          -51.60
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
 section 6.2. The fitted line is code = gain × centre + offset. It passes
-close to mid-scale, where the two inputs convert to 511 and 512 at all three
-corners, and with a gain above 1 its offset at code 0 is negative.
+close to mid-scale, and with a gain above 1 its offset at code 0 is
+negative. Both mid-scale inputs convert to 512 at every corner in both
+modes, so the input at the centre of code 511 carries the largest error of
+the table at each corner.
 
 .. figure:: adc_transfer.png
    :width: 600px
@@ -737,15 +774,18 @@ corners, and with a gain above 1 its offset at code 0 is negative.
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
 the bit path that the transistors took (section 9). The worst difference is
-0.048 LSB, at ff_hot in slow mode, and at most 0.016 LSB at tt and ss_cold.
+2.611 LSB, at ff_hot in slow mode, and 0.315 LSB at ff_hot in fast mode,
+both over the limit of 0.1 LSB. At tt and ss_cold it is at most 0.056 LSB.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
-is 7.5 LSB, and its sampled top plates differ from the model's by at most
-0.173 LSB. The residue left after the last decision, divided by the mean
-unit weight, extends each held code to a fractional code. Its worst error
-after a best-fit gain and offset is 0.033 LSB (ff_hot, slow mode), against
-the 0.29 to 0.51 LSB of the whole codes, which mostly measure quantisation.
-All figures are from the CI run on 3c6b0dc, 2026-12-25.
+is 7.6 LSB, and its sampled top plates differ from the model's by at most
+0.203 LSB. The residue left after the last decision, divided by the mean
+unit weight, extends each held code to a fractional code. Outside ff_hot in
+slow mode its worst error after a best-fit gain and offset is 0.046 LSB
+(ff_hot, fast mode), against the 0.69 to 0.81 LSB of the whole codes in the
+same runs, which mostly measure quantisation. At ff_hot in slow mode it is
+0.535 LSB, against 1.030 LSB of the whole codes. All figures are from the CI
+run on 55613ed, 2026-12-25.
 
 7.3 Top-plate residue
 ---------------------
@@ -754,13 +794,13 @@ The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on 3c6b0dc, 2026-12-25 (fast mode, mixed netlist).
+figures from the CI run on 55613ed, 2026-12-25 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0181  0.0203   0.0174  at most 0.25  LSB
-Worst of 30 mismatch samples               0.088                    at most 0.25  LSB
+Worst residue error                        0.0289  0.0352   0.0545  at most 0.25  LSB
+Worst of 30 mismatch samples               0.124                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
@@ -822,24 +862,27 @@ corner and mode.
 
 The supply power is measured on VDD at tt in fast mode, with the whole
 converter as transistors, over two conversions of the input at the centre of
-code 350 (code 338) after one warm-up conversion. The bench's clock and
+code 350 (code 337) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
-on 3c6b0dc, 2026-12-25.
+on 55613ed, 2026-12-25.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      60.4                     at most 150  uW    adc                  mixed
-Comparator energy per decision at 1 mV, fast mode  1.27    0.89     1.78                 pJ    comparator_decision  extracted
-Comparator energy per decision at 1 mV, slow mode  1.11    0.76     1.70                 pJ    comparator_decision  extracted
+Total supply power, fast mode                      68.7                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  1.94    1.26     2.78                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  1.80    1.14     2.74                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 60.42
-and 60.39 uW. Over the eight held inputs with every transistor (section 7.4),
-with the switches and arrays on their netlists, the converter drew 45.4 uW,
-and the first release gave 45.2 uW over its own eight held inputs. The shares
+sampling switches and the sequencer. The two measured conversions gave 68.67
+and 68.64 uW. The same run meters each block's supply, and it puts 33.80 uW
+in the arrays and their drivers, 14.86 uW in the comparator, 19.08 uW in the
+sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
+Over the eight held inputs with every transistor (section 7.4), with the
+switches and arrays on their netlists, the converter drew 45.4 uW, and the
+first release gave 45.2 uW over its own eight held inputs. The shares
 of the code converted and of the extracted wiring in these differences have
 not been separated. CI measures no power in slow mode or at ss_cold and
 ff_hot, because those runs co-simulate the sequencer's registers, which draw
@@ -848,28 +891,33 @@ nothing from VDD.
 8.2 Power by block
 ------------------
 
-The supply power is split by block at every corner in both modes. The split
-comes from the every-transistor held-input runs of ``make conversions``, which meter each block's supply through its own 0 V source
-(pecsar/adc_bench.py, metered_top), and it shows where the energy behind the
-converter's figure of merit goes. Each figure is the mean power over the
-conversions of the eight held inputs, from the first EOC to the last, with
-CAL low. The arrays include their bottom-plate drivers, and the sequencer
-includes its clock mux and the drivers of the array controls, SE, SEB and
-CMPCLK. The bench fails when the blocks differ from the total by more than
-1%. The table gives the figures of the run of ``make conversions`` on
-RUNREF.
+Each block of the converter draws VDD through its own 0 V source in the
+every-transistor runs (pecsar/adc_bench.py, metered_top), and the bench fails
+when the blocks differ from the total by more than 1%. The table gives the
+split of the CI run on 55613ed, 2026-12-25, over the two measured
+conversions at code 337 of the power run at tt in fast mode, with CAL low.
+The arrays include their bottom-plate drivers, and the sequencer includes
+its clock mux and the drivers of the array controls, SE, SEB, CMPCLK, SHORT
+and TRIM.
 
-========================  ======  ======  =======  =======  ======  ======  ====
-Block                     tt              ss_cold           ff_hot          Unit
-------------------------  --------------  ----------------  --------------  ----
-Mode                      fast    slow    fast     slow     fast    slow
-========================  ======  ======  =======  =======  ======  ======  ====
-Arrays and their drivers  RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
-Sampling switches         RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
-Comparator                RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
-Sequencer                 RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
-Total                     RUNREF  RUNREF  RUNREF   RUNREF   RUNREF  RUNREF  uW
-========================  ======  ======  =======  =======  ======  ======  ====
+========================  ==========  =====
+Block                     tt, fast    Unit
+========================  ==========  =====
+Arrays and their drivers  33.80       uW
+Sampling switches         0.93        uW
+Comparator                14.86       uW
+Sequencer                 19.08       uW
+Total                     68.66       uW
+========================  ==========  =====
+
+With the model's SNDR at tt in fast mode from the same run (60.95 dB, an
+ENOB of 9.83 bits) and 769.2 kS/s, the Walden figure of merit is about
+98 fJ per conversion step. The arrays take half of it and the sequencer a
+further 28%. The split at ss_cold and ff_hot and in slow mode needs the held
+inputs with every transistor (``make conversions``). Its run on the files of
+55613ed, at the lowest CPU priority beside the CI run, did not finish within
+the adc bench's 60 minutes and gave no figure, so those columns are open
+(pecsar design failures, section 9).
 
 9 Model of errors and noise
 ===========================
@@ -953,69 +1001,71 @@ and prints the worst differences in LSB.
 -----------------------
 
 The table gives the parameters that the model bench measured in the CI run
-on 3c6b0dc, 2026-12-25 (fast mode, comparator core, switches and arrays
-extracted).
+on 55613ed, 2026-12-25 (fast mode, comparator core at trim code 64,
+switches and arrays extracted).
 
 ==============================================  ======  =======  ======  ======
 Parameter                                       tt      ss_cold  ff_hot  Unit
 ==============================================  ======  =======  ======  ======
-MSB weight, both arrays                         477.7   483.6    470.2   LSB
-MSB step of the residue fit, in that weight     0.074   0.092    0.058   LSB
-Top-plate attenuation, P array                  0.933   0.945    0.918
-Top-plate capacitance, each side                5.98    7.36     4.80    pF
+MSB weight, both arrays                         473.5   479.9    465.5   LSB
+MSB step of the residue fit, in that weight     0.115   0.140    0.342   LSB
+Top-plate attenuation, P array                  0.925   0.937    0.909
+Top-plate capacitance, each side                6.03    7.42     4.85    pF
 Unit capacitance                                5.446   6.792    4.305   fF
 Unit capacitor sigma                            0.293   0.277    0.311   %
-Sampling gain                                   1.0003  1.0003   1.0004
+Sampling gain                                   1.0003  1.0003   1.0001
 Sampling offset                                 0.004   0.004    0.003   mV
-Residue fit, worst misfit                       0.019   0.016    0.025   mV
-Plate charge at the top of the range            0.100   0.114    0.099   LSB
-Hold delay after the SE fall, mid-range         2.04    2.53     1.57    ns
-Hold delay fit, worst misfit                    0.120   0.125    0.123   ns
-Comparator offset, no mismatch                  -0.396  -0.249   -0.571  mV
-Comparator noise, .noise estimate               0.285   0.218    0.357   mV rms
-kT/C noise, differential                        0.037   0.030    0.045   mV rms
-MSB settling to 0.25 LSB                        15.3    20.1     11.7    ns
-DAC settling constant                           2.02    2.66     1.55    ns
+Residue fit, worst misfit                       0.025   0.027    0.739   mV
+Plate charge at the top of the range            0.158   0.184    -0.094  LSB
+Hold delay after the SE fall, mid-range         2.02    2.51     1.56    ns
+Hold delay fit, worst misfit                    0.120   0.126    0.125   ns
+Comparator offset, no mismatch                  -0.337  -0.161   -0.513  mV
+Comparator noise, .noise estimate               0.310   0.241    0.395   mV rms
+kT/C noise, differential                        0.037   0.029    0.045   mV rms
+MSB settling to 0.25 LSB                        14.7    19.6     13.5    ns
+DAC settling constant                           1.95    2.59     1.79    ns
 Switch resistance change, 0.1 to 1.7 V          57.9    63.1     57.9    Ohm
 ==============================================  ======  =======  ======  ======
 
 Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
 from mismatch of the switches, arrays and comparator is left out of the
-model. The residue bench puts it at 0.088 LSB, the worst of 30 samples at tt
+model. The residue bench puts it at 0.124 LSB, the worst of 30 samples at tt
 (section 7.3).
 
 9.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on 3c6b0dc, 2026-12-25.
+in the CI run on 55613ed, 2026-12-25.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   61.02   61.16    60.82   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.09   61.23    60.93                     dB    model
-SNDR, no noise, no mismatch                     61.46   61.46    61.48                     dB    model
-DNL, 99th percentile of 200 arrays              0.156   0.156    0.187   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.122   0.119    0.125   at most 1.0       LSB   model
-Model against transistors, held inputs          1       0        1       at most 1         LSB   adc
-Top plates against the model, both modes        0.016   0.013    0.048   at most 0.1       LSB   adc
+SNDR, fast mode, 1st percentile of 200 arrays   60.95   61.09    60.03   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.02   61.16    60.19                     dB    model
+SNDR, no noise, no mismatch                     61.46   61.48    60.79                     dB    model
+DNL, 99th percentile of 200 arrays              0.187   0.156    0.406   at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              0.134   0.144    0.448   at most 1.0       LSB   model
+Model against transistors, held inputs          1       1        3       at most 1         LSB   adc
+Top plates against the model, both modes        0.056   0.049    2.611   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
-The code agreement holds in both modes. Slow mode agrees exactly at every
-corner, and fast mode agrees exactly at ss_cold and differs by one code on
-one input at tt and at ff_hot. At tt the input at the centre of code 835
-converts to 859 on the transistors and to 858 in the model, and at ff_hot
-the input at the centre of code 961 converts to 1002 and 1001. Their
-fractional codes in the same run are 858.86 and 1001.74 (section 7.2), below
-the transistors' codes by about 0.15 and 0.26 LSB, and the top plates of
-those runs agree with the model's to 0.016 and 0.024 LSB. The ideal
-converter gives 61.46 dB at -0.5 dBFS, so noise, mismatch and distortion
-together cost at most about 0.6 dB.
+The code agreement holds at tt and ss_cold in both modes and at ff_hot in
+fast mode, and fails at ff_hot in slow mode. In every run the input at the
+centre of code 511 converts to 512 on the transistors and to 511 in the
+model, and its fractional code is 511.49 to 511.50 (section 7.2). Fast mode
+at tt also differs on the input at the centre of code 674 (688 against
+687), both modes at ss_cold on the input at the centre of code 961 (992
+against 991), and fast mode at ff_hot on those of codes 189 and 961 (156
+against 157, 1007 against 1006). At ff_hot in slow mode five of the eight
+inputs differ, by up to 3 codes at the input at the centre of code 961 (1006
+against 1003). The ideal converter gives 61.46 dB at -0.5 dBFS. At tt and
+ss_cold noise, mismatch and distortion together cost at most about 0.5 dB,
+and at ff_hot 1.43 dB, of which 0.67 dB remains without noise or mismatch.
 
 The planted fault that swaps the controls of groups 5 and 6 in the array
-netlist moved the model's DNL to 32.1 LSB at every corner in the same run,
-and the DNL limit caught it.
+netlist moved the model's DNL to 32.1 LSB at every corner in the CI run on
+3c6b0dc, 2026-12-25, and the DNL limit caught it.
 
 .. figure:: model_dnl_inl.png
    :width: 600px
@@ -1049,7 +1099,7 @@ converter has no top-level layout: the wires between the blocks are
 estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
 mirrored about the comparator axis and their top-plate buses facing it.
 
-The figures of this section come from the CI run on 3c6b0dc, 2026-12-25
+The figures of this section come from the CI run on 55613ed, 2026-12-25
 (``signoff run`` on the three block configurations), on the layouts as
 committed with this section.
 
@@ -1062,25 +1112,30 @@ is mirrored rather than interleaved, and the two halves of the core are
 mirrored about that axis, so that both preamplifier outputs see the same
 wiring. Each cross-coupled latch net runs on its own row in one half and on
 its partner's row in the other, swapping at the axis, so that both see the
-clock wires alike.
+clock wires alike. The trim array stands above the input pair. The array on
+PREN is drawn in one half and mirrored into the other as the array on PREP,
+and the input short and its inverter stand at the left end of the service
+rows.
 
 ===========================================  ==========================
 Figure                                       Value
 ===========================================  ==========================
-Size                                         17.56 x 32.74 um
-Area                                         575.0 um^2
+Size                                         17.56 x 56.44 um
+Area                                         991.1 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match, 35 devices
-Extracted wiring capacitance                 127.9 fF, no resistors
-Decision time at 1 mV, fast, tt              7.11 ns
-Decision time at 1 mV, fast, ss_cold         12.10 ns
-Decision time at 1 mV, fast, ff_hot          5.22 ns
+LVS, netgen                                  match, 127 devices
+Extracted transistors                        171
+Extracted wiring capacitance                 276.0 fF, no resistors
+Decision time at 1 mV, fast, tt              9.62 ns
+Decision time at 1 mV, fast, ss_cold         16.28 ns
+Decision time at 1 mV, fast, ff_hot          7.07 ns
 ===========================================  ==========================
 
 The planted missing contact (one via1 cut left out on a latch gate) was
-caught by LVS in the same run. The earlier drawing of the core, 22.26 x
-38.26 um with 155.2 fF of wiring, gave 12.61 ns at ss_cold in the CI run on
-0b73a25, 2026-12-24.
+caught by LVS in the same run. The core before the trim, 17.56 x 32.74 um with 127.9 fF of
+wiring, gave 12.10 ns at ss_cold in the CI run on 3c6b0dc, 2026-12-25, and
+the drawing before it, 22.26 x 38.26 um with 155.2 fF, gave 12.61 ns in the
+CI run on 0b73a25, 2026-12-24.
 
 .. figure:: comparator_layout.png
    :width: 450px
@@ -1175,78 +1230,81 @@ Block                                        Count      Area, um^2
 ===========================================  =========  =========
 Array                                        2          42,828
 Sampling switch                              2          1,901
-Comparator core                              1          575
-Sequencer, routed die at 40% utilisation     1          3,828
-Sum                                                     49,131
+Comparator core                              1          991
+Sequencer, routed die at 40% utilisation     1          5,787
+Sum                                                     51,506
 ===========================================  =========  =========
 
-The sequencer's cells cover 1,697 um^2 of its 61.87 x 61.87 um die.
+The sequencer's cells cover 2,516 um^2 of its 76.07 x 76.07 um die (flow
+bench, CI run on 55613ed, 2026-12-25).
 
 10.5 What the extraction moved
 ------------------------------
 
-The table compares the figures of this datasheet, from the CI run on
-3c6b0dc, 2026-12-25 (run C), with those of the CI run on 0b73a25, 2026-12-24
-(run A). Run A simulated the comparator core from the extraction of its
-earlier drawing and the sampling switches and the arrays from their netlists
-with estimated wire loads, with the held inputs at the centres of ideal codes
-31 to 993. The table lists each figure of sections 6 to 10 whose worst value
-over the three corners moved by more than one step of its last digit, once
-where two tables give it. The worst value is the highest of the three, or
-the lowest for the top-plate voltage at the bottom of the range, the
+The table compares the figures of the CI run on 3c6b0dc, 2026-12-25 (run
+C), which this datasheet gave before the offset trim, with those of the CI
+run on 0b73a25, 2026-12-24 (run A), and gives beside them the figures of
+this datasheet, from the CI run on 55613ed, 2026-12-25 (run D). Run A
+simulated the comparator core from the extraction of its earlier drawing and
+the sampling switches and the arrays from their netlists with estimated wire
+loads, with the held inputs at the centres of ideal codes 31 to 993. The
+table lists each figure of sections 6 to 10 whose worst value over the three
+corners moved by more than one step of its last digit from run A to run C,
+once where two tables give it. The worst value is the highest of the three,
+or the lowest for the top-plate voltage at the bottom of the range, the
 preamplifier gain, the fitted offset, the MSB weight, the attenuation and the
 SNDR, or the largest in magnitude for the comparator offset. The held-input
 codes of section 7.1 are left out, because the inputs moved.
 
-=======  ================================================  =======  =======  ========  =========
-Section  Figure                                            Run A    Run C    Change    Unit
-=======  ================================================  =======  =======  ========  =========
-6.2      Code error after fit, both modes                  0.468    0.509    +0.041    LSB
-6.2      Fitted gain, fast mode                            1.033    1.090    +0.057    code/code
-6.2      Lowest top-plate voltage, both modes              -0.007   0.058    +0.065    V
-6.2      Highest top-plate voltage, both modes             1.951    1.791    -0.160    V
-6.2      Top plates against the model, both modes          0.037    0.048    +0.011    LSB
-6.2      Sine top plates against the model, fast           0.150    0.173    +0.023    LSB
-6.2      Fractional code error, both modes                 0.060    0.033    -0.027    LSB
-6.3      Offset sigma before trim, 30 samples, fast        3.30     2.95     -0.35     mV
-6.3      Input-referred noise, fast                        0.350    0.357    +0.007    mV rms
-6.3      Preamplifier gain at the latch trip point         5.36     7.39     +2.03     V/V
-6.3      Decision time at 1 mV, fast                       12.60    12.11    -0.49     ns
-6.3      Decision time at 1 mV, slow tail alone            37.39    35.69    -1.70     ns
-6.4      Highest on-resistance, input 0.1 to 1.7 V         222      224      +2        Ohm
-6.4      On-resistance change, input 0.1 to 1.7 V          61.5     63.1     +1.6      Ohm
-6.4      Same, at 1.71 V, worst of -40 C and 85 C          87.9     88.8     +0.9      Ohm
-6.4      Tracking time constant, 1 kOhm source             12.42    13.32    +0.90     ns
-6.4      Off leakage, ff_hot                               48.7     49.7     +1.0      pA
-6.4      Highest 1.8 V device voltage, ss, 1.89 V, -40 C   1.942    1.946    +0.004    V
-6.4      Largest junction forward bias                     0.218    0.234    +0.016    V
-6.4      Same, at ss, 1.89 V and -40 C                     0.214    0.226    +0.012    V
-6.4      Gate within 0.5 V of the input after SE falls     0.54     0.77     +0.23     ns
-7.1      Fitted offset, fast mode                          -17.05   -45.78   -28.73    LSB
-7.3      Worst residue error                               0.0245   0.0203   -0.0042   LSB
-7.3      Worst of 30 mismatch samples                      0.109    0.088    -0.021    LSB
-8.1      Total supply power, fast mode, tt                 54.8     60.4     +5.6      uW
-8.1      Comparator energy per decision, fast mode         1.86     1.78     -0.08     pJ
-8.1      Comparator energy per decision, slow mode         1.78     1.70     -0.08     pJ
-9.2      MSB weight, both arrays                           496.2    470.2    -26.0     LSB
-9.2      MSB step of the residue fit, in that weight       0.110    0.092    -0.018    LSB
-9.2      Top-plate attenuation, P array                    0.969    0.918    -0.051
-9.2      Top-plate capacitance, each side                  7.10     7.36     +0.26     pF
-9.2      Sampling offset                                   0.014    0.004    -0.010    mV
-9.2      Plate charge at the top of the range              0.117    0.114    -0.003    LSB
-9.2      Hold delay after the SE fall, mid-range           2.30     2.53     +0.23     ns
-9.2      Hold delay fit, worst misfit                      0.119    0.125    +0.006    ns
-9.2      Comparator offset, no mismatch                    0.103    -0.571   -0.674    mV
-9.2      kT/C noise, differential                          0.047    0.045    -0.002    mV rms
-9.2      MSB settling to 0.25 LSB                          17.4     20.1     +2.7      ns
-9.2      DAC settling constant                             2.29     2.66     +0.37     ns
-9.3      SNDR, fast mode, 1st percentile of 200 arrays     60.86    60.82    -0.04     dB
-9.3      SNDR, fast mode, median of 200 arrays             60.97    60.93    -0.04     dB
-9.3      INL, 99th percentile of 200 arrays                0.133    0.125    -0.008    LSB
-10.1     Comparator core area                              851.7    575.0    -276.7    um^2
-10.1     Comparator extracted wiring capacitance           155.2    127.9    -27.3     fF
-10.1     Decision time at 1 mV, fast, block alone          12.61    12.10    -0.51     ns
-=======  ================================================  =======  =======  ========  =========
+=======  ================================================  =======  =======  ========  =======  ========  =========
+Section  Figure                                            Run A    Run C    A to C    Run D    C to D    Unit
+=======  ================================================  =======  =======  ========  =======  ========  =========
+6.2      Code error after fit, both modes                  0.468    0.509    +0.041    1.030    +0.521    LSB
+6.2      Fitted gain, fast mode                            1.033    1.090    +0.057    1.102    +0.012    code/code
+6.2      Lowest top-plate voltage, both modes              -0.007   0.058    +0.065    0.059    +0.001    V
+6.2      Highest top-plate voltage, both modes             1.951    1.791    -0.160    1.783    -0.008    V
+6.2      Top plates against the model, both modes          0.037    0.048    +0.011    2.611    +2.563    LSB
+6.2      Sine top plates against the model, fast           0.150    0.173    +0.023    0.203    +0.030    LSB
+6.2      Fractional code error, both modes                 0.060    0.033    -0.027    0.535    +0.502    LSB
+6.3      Offset sigma before trim, 30 samples, fast        3.30     2.95     -0.35     2.04     -0.91     mV
+6.3      Input-referred noise, fast                        0.350    0.357    +0.007    0.395    +0.038    mV rms
+6.3      Preamplifier gain at the latch trip point         5.36     7.39     +2.03     5.62     -1.77     V/V
+6.3      Decision time at 1 mV, fast                       12.60    12.11    -0.49     16.26    +4.15     ns
+6.3      Decision time at 1 mV, slow tail alone            37.39    35.69    -1.70     42.24    +6.55     ns
+6.4      Highest on-resistance, input 0.1 to 1.7 V         222      224      +2        224      0         Ohm
+6.4      On-resistance change, input 0.1 to 1.7 V          61.5     63.1     +1.6      63.1     0.0       Ohm
+6.4      Same, at 1.71 V, worst of -40 C and 85 C          87.9     88.8     +0.9      88.8     0.0       Ohm
+6.4      Tracking time constant, 1 kOhm source             12.42    13.32    +0.90     13.32    0.00      ns
+6.4      Off leakage, ff_hot                               48.7     49.7     +1.0      49.7     0.0       pA
+6.4      Highest 1.8 V device voltage, ss, 1.89 V, -40 C   1.942    1.946    +0.004    1.946    0.000     V
+6.4      Largest junction forward bias                     0.218    0.234    +0.016    0.234    0.000     V
+6.4      Same, at ss, 1.89 V and -40 C                     0.214    0.226    +0.012    0.226    0.000     V
+6.4      Gate within 0.5 V of the input after SE falls     0.54     0.77     +0.23     0.77     0.00      ns
+7.1      Fitted offset, fast mode                          -17.05   -45.78   -28.73    -51.60   -5.82     LSB
+7.3      Worst residue error                               0.0245   0.0203   -0.0042   0.0545   +0.0342   LSB
+7.3      Worst of 30 mismatch samples                      0.109    0.088    -0.021    0.124    +0.036    LSB
+8.1      Total supply power, fast mode, tt                 54.8     60.4     +5.6      68.7     +8.3      uW
+8.1      Comparator energy per decision, fast mode         1.86     1.78     -0.08     2.78     +1.00     pJ
+8.1      Comparator energy per decision, slow mode         1.78     1.70     -0.08     2.74     +1.04     pJ
+9.2      MSB weight, both arrays                           496.2    470.2    -26.0     465.5    -4.7      LSB
+9.2      MSB step of the residue fit, in that weight       0.110    0.092    -0.018    0.342    +0.250    LSB
+9.2      Top-plate attenuation, P array                    0.969    0.918    -0.051    0.909    -0.009
+9.2      Top-plate capacitance, each side                  7.10     7.36     +0.26     7.42     +0.06     pF
+9.2      Sampling offset                                   0.014    0.004    -0.010    0.004    0.000     mV
+9.2      Plate charge at the top of the range              0.117    0.114    -0.003    0.184    +0.070    LSB
+9.2      Hold delay after the SE fall, mid-range           2.30     2.53     +0.23     2.51     -0.02     ns
+9.2      Hold delay fit, worst misfit                      0.119    0.125    +0.006    0.126    +0.001    ns
+9.2      Comparator offset, no mismatch                    0.103    -0.571   -0.674    -0.513   +0.058    mV
+9.2      kT/C noise, differential                          0.047    0.045    -0.002    0.045    0.000     mV rms
+9.2      MSB settling to 0.25 LSB                          17.4     20.1     +2.7      19.6     -0.5      ns
+9.2      DAC settling constant                             2.29     2.66     +0.37     2.59     -0.07     ns
+9.3      SNDR, fast mode, 1st percentile of 200 arrays     60.86    60.82    -0.04     60.03    -0.79     dB
+9.3      SNDR, fast mode, median of 200 arrays             60.97    60.93    -0.04     60.19    -0.74     dB
+9.3      INL, 99th percentile of 200 arrays                0.133    0.125    -0.008    0.448    +0.323    LSB
+10.1     Comparator core area                              851.7    575.0    -276.7    991.1    +416.1    um^2
+10.1     Comparator extracted wiring capacitance           155.2    127.9    -27.3     276.0    +148.1    fF
+10.1     Decision time at 1 mV, fast, block alone          12.61    12.10    -0.51     16.28    +4.18     ns
+=======  ================================================  =======  =======  ========  =======  ========  =========
 
 Run C differs from run A in three ways at once: the switches and the arrays
 are extracted, the held inputs moved to the centres of ideal codes 62 to 961
@@ -1266,10 +1324,25 @@ without noise or mismatch moved by at most 0.03 dB at any corner. The switch
 figures of section 6.4 and the hold delay and DAC settling of section 9.2
 move with the extracted switches and arrays.
 
+Run D differs from run C in the comparator core and the sequencer. The core
+gained the trim array and the input short, its slow tail XMT1 was widened
+from 0.75 to 1.1 um, and it was redrawn at 17.56 x 56.44 um. The sequencer
+gained the calibration, which the held-input run at tt in fast mode applies.
+The switches, the arrays and the held inputs are those of run C, and the
+switch figures of section 6.4 did not move. The core's wiring capacitance
+rose by 148.1 fF, its decision times in fast mode by about a third and those
+of the slow tail by about a fifth, and its energy per decision by 1.00 pJ at
+ff_hot. The figures at ff_hot moved most. Besides those of the table, the
+worst misfit of the residue fit there rose from 0.025 to 0.739 mV, the DNL
+from 0.187 to 0.406 LSB and the model's difference from the transistors'
+codes from 1 to 3 codes (slow mode), and the SNDR without noise or mismatch
+fell from 61.48 to 60.79 dB. The cause of the ff_hot figures is not found
+(section 11).
+
 11 Open items
 =============
 
-The items below are open after the CI run on 3c6b0dc, 2026-12-25.
+The items below are open after the CI run on 55613ed, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1277,10 +1350,20 @@ The items below are open after the CI run on 3c6b0dc, 2026-12-25.
 
    * - Item
      - State
+   * - Converter at ff_hot
+     - The held-input code error (1.030 LSB), the model's difference from
+       the transistors' codes (3 codes), the top plates against the model
+       (2.611 LSB) and the fractional code error (0.535 LSB) miss their
+       limits in slow mode, and the top plates against the model (0.315 LSB)
+       in fast mode (section 6.2). The cause is not found
+   * - Comparator noise at trim code 127
+     - 1.762 mV rms at ff_hot against the limit of 1.0 mV rms, with the
+       preamplifier gain at the latch trip point down to 1.10 (section 6.3)
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at 2.95 mV (ss_cold). The stretch limit gates nothing and
-       holds the untrimmed offset. The start-up calibration of section 5.4
-       trims the offset in use to the residual given in section 6.3
+     - Missed at 2.04 mV (ff_hot) and 2.01 mV (tt), met at 1.92 mV
+       (ss_cold). The stretch limit gates nothing and holds the untrimmed
+       offset. The start-up calibration of section 5.4 trims the offset in
+       use to the residual given in section 6.3
    * - Power outside tt fast mode
      - Not measured in CI, because those runs co-simulate the sequencer's
        registers. The make conversions run measures every corner and mode,

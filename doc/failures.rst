@@ -665,6 +665,34 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - The new parameters of the sequencer moved the patch's context, and
        git apply refused it.
      - The patch is made again against the new RTL.
+   * - adc bench, ff_hot
+     - Open. With the trim in the core, the top plates differ from the model
+       by 2.61 LSB in slow mode and 0.315 LSB in fast mode at ff_hot, against
+       0.1 LSB (CI run on 55613ed; 0.048 LSB in the run on 3c6b0dc), and the
+       slow-mode code error reaches 1.03 LSB. The difference is already
+       there before the first decision, grows once more at it and then stays
+       the same through bits 8 to 0, and it is about ten times larger in slow
+       mode, as the clock period is. The schematic gives the same 2.67 LSB
+       (adc bench, ff_hot, slow mode, 2026-12-25), and so does the schematic
+       with the idle trim groups' sources clamped to VSS.
+     - Not found. The 66 trim fingers add two thirds to the pair's gate area
+       on the top plates, and their gates sit there in depletion through the
+       precharge; that is where the next bench must look.
+   * - comparator_noise, trim code 127
+     - Open. At code 127 the preamplifier gain at the latch trip point falls
+       to 1.10 at ff_hot and 1.79 at tt, and the noise estimate reaches
+       1.762 mV rms at ff_hot against 1.0 mV (CI run on 55613ed). At code 127
+       the OUTP array is idle and OUTN carries 31 more fingers, so the trip
+       point lies where the outputs rise far apart.
+     - Not found.
+   * - make conversions
+     - The held inputs with every transistor at the three corners in both
+       modes, run on the files of 55613ed at the lowest CPU priority while
+       the clean-clone CI run of the same commit used the machine, did not
+       finish within the adc bench's 60 minutes, and none of the six runs
+       gave a figure.
+     - Not repeated yet. The supply power split by block is given at tt in
+       fast mode from the CI run's every-transistor power run.
    * - cells/pecsar_preamp.spice
      - With the trim drawn, the slow-mode decision at ss_cold took 55.7 ns on
        the extracted core against 50 ns (35.7 ns before). The trim array
@@ -694,3 +722,25 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        mirrored track rows put both arrays' swapped drains on one row.
      - The trim drains climb on their own met3 lanes and meet the outputs
        only at the top crossover, and the fault moves those two contacts.
+   * - pecsar/noise_bench.py
+     - Ten of 30 calibration samples failed inside the noise estimate with a
+       negative gain. It decided at 1 mV either side of 0 V, which a sampled
+       offset of 2 to 5 mV does not straddle.
+     - The estimate finds the trip point by bisection first, in the
+       calibration bench and at trimmed codes.
+   * - pecsar/calibration_bench.py
+     - Open. In the CI run on 55613ed, 29 of the 90 calibration runs on the
+       extracted core stopped in the noise estimate, with output slopes and a
+       gain (for example -6.7) that are not those of a decision, although the
+       estimate now finds the trip point first.
+     - Not found. The row stays in signoff/pending with the 61 runs that gave
+       a figure.
+   * - benches/comparator_decision.sp
+     - On the extracted core at ff_hot and code 0 the first decision after the
+       operating point tripped more than 1 mV from the settled ones, which gave
+       one wrong decision and a 107.6 ns artefact.
+     - At a trimmed code the warm-up decision sits 10 mV further out (7.62 ns).
+   * - pecsar/calibration_bench.py
+     - Vectors made in the control script after an analysis belong to that
+       run's plot, so the search bounds vanished at the next run.
+     - The bench keeps its constants and bounds in the const plot.

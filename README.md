@@ -7,93 +7,112 @@ also the reference, the input common mode is 0.9 V and the junction range is
 plates through bootstrapped nfet_01v8 switches, with the MSB test code already
 on the bottom plates (MSB preset). A clocked P-type dynamic preamplifier drives
 a Song-type N-latch with an RS output, so the latch offset is divided by the
-preamplifier gain. A sequencer in sky130_fd_sc_hd takes 13 clocks per
-conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at 1 MHz
-(SPD = 0).
+preamplifier gain. A 7-bit current trim beside the input pair takes out the
+comparator offset: with CAL high, the sequencer shorts the top plates after
+each release of RST_N and searches the trim code with three votes a bit
+before the first conversion. A sequencer in sky130_fd_sc_hd takes 13 clocks
+per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
+1 MHz (SPD = 0).
 
 ```
  VINP ─[bootstrapped switch]─┬─ TOPP ─┐        ┌────────────── comparator core ──────────────┐
                              │        ├────────┤ P-type dynamic preamp → Song N-latch → RS   ├── CMP
- VINN ─[bootstrapped switch]─┼─ TOPN ─┘        └───────────── CMPCLK, SPD ───────────────────┘
+ VINN ─[bootstrapped switch]─┼─ TOPN ─┘        └──── CMPCLK, SPD, SHORT, TRIM[6:0] ──────────┘
                              │                                  ▲                              │
                  two binary MIM arrays                          │                              ▼
                  (512C ... 1C + dummy per side)          ┌──────┴────────────────────────────────┐
                  bottom-plate inverters ◄─ DACP/DACN ────┤ sequencer (SystemVerilog, sky130 hd)  ├── D[9:0], EOC
-                                           SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N        │
+                                           SE, SEB ──────┤ CLK_FAST, CLK_SLOW, SPD, RST_N, CAL   │
                                                          └───────────────────────────────────────┘
 ```
 
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-3c6b0dc with an empty HOME on 2026-12-25 (`signoff run` on
+55613ed with an empty HOME on 2026-12-25 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
-signoff/pecsar.toml, reports in `build/signoff/`). All four gave SIGNOFF
-PASS: the comparator with 2 of 2 specification rows and 1 of 1 planted
-fault, the sampling switch with 10 of 10 rows, the array with 2 of 2 rows and
-2 of 2 planted faults, and the converter with 34 of 34 rows and 3 of 3
-planted faults. The comparator core, the sampling switches and the arrays are
-simulated from their extracted layouts in every bench that contains them. The
-sequencer is simulated from its netlist, and the wires between the blocks are
-estimated loads. The held inputs sit at the centres of ideal codes 62 to 961,
-placed for the drawn arrays' top-plate attenuation (pecsar design failures,
-section 7). The worst value over the corners tt, ss_cold and ff_hot is given.
-The pecsar datasheet gives every figure at each corner.
+signoff/pecsar.toml, reports in `build/signoff/`). The comparator, the
+sampling switch and the array gave SIGNOFF PASS. The converter did not:
+with the offset trim in the comparator core, five rows that the run on
+3c6b0dc met are missed at ff_hot (the held-input code error, the model's
+codes, the top plates and the fractional code in slow mode, the top plates
+in fast mode), the noise at trim code 127 is over its limit at ff_hot, and
+the calibration residual misses its limit at every corner. The comparator
+core, the sampling switches and the arrays are simulated from their
+extracted layouts in every bench that contains them. The sequencer is
+simulated from its netlist, and the wires between the blocks are estimated
+loads. The worst value over the corners tt, ss_cold and ff_hot is given
+unless a row says otherwise. The pecsar datasheet gives every figure at each
+corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.509 LSB (tt, fast mode), 0.294 LSB (ss_cold), 0.338 LSB (ff_hot), eight conversions from about 3% to 97% of the range in each of the six runs | transistors, switches, arrays and comparator extracted | met |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.048 LSB (ff_hot, slow mode), 0.016 LSB (tt), 0.013 LSB (ss_cold) | transistors and model | met |
-| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.173 LSB, with 7.5 LSB of tracking lag | transistors and model | met |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.033 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 60.4 uW over two conversions at code 338 | transistors, switches, arrays and comparator extracted | met |
-| Comparator offset sigma, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.95 mV (ss_cold), 2.90 mV (tt), 2.87 mV (ff_hot) | extracted | met, stretch missed |
-| Comparator input-referred noise, .noise estimate | at most 1.0 mV rms | 0.357 mV (ff_hot) | extracted | met |
-| Decision time at 1 mV, fast mode | at most 20 ns | 12.11 ns (ss_cold) | extracted | met |
-| Decision time at 1 mV, slow tail alone | at most 50 ns | 35.7 ns (ss_cold) | extracted | met |
-| Comparator output changes during precharge, both modes | 0 | 0 | extracted | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.020 LSB (ss_cold); 0.088 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 1.030 LSB (ff_hot, slow mode); 0.701 LSB (ff_hot, fast), 0.812 LSB (tt, slow), 0.801 LSB (ss_cold) | transistors, switches, arrays and comparator extracted | missed at ff_hot in slow mode |
+| Model against transistors, held-input codes, both modes | at most 1 LSB | 3 LSB (ff_hot, slow mode), 1 LSB elsewhere | model and transistors | missed at ff_hot in slow mode |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 2.611 LSB (ff_hot, slow), 0.315 LSB (ff_hot, fast), 0.056 LSB (tt), 0.049 LSB (ss_cold) | transistors and model | missed at ff_hot |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.535 LSB (ff_hot, slow mode), 0.046 LSB elsewhere at most | transistors, switches, arrays and comparator extracted | missed at ff_hot in slow mode |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.203 LSB | transistors and model | met |
+| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.687 LSB code error and 0.054 LSB top plates | transistors, switches, arrays and comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 68.7 uW over two conversions at code 337: arrays 33.8, sequencer 19.1, comparator 14.9, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.04 mV (ff_hot), 2.01 mV (tt), 1.92 mV (ss_cold) | extracted | met, stretch missed at tt and ff_hot |
+| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.395 mV (ff_hot) | extracted | met |
+| Same at trim codes 0 and 127 | at most 1.0 mV rms | 1.762 mV (ff_hot, code 127), 0.936 mV (tt, code 127), 0.418 mV (ff_hot, code 0) | extracted | missed at ff_hot, code 127 |
+| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.26 ns (ss_cold, code 64), 16.49 ns (ss_cold, code 0) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 42.24 ns (ss_cold) | extracted | met |
+| Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 8.13 mV^2 at tt (2.85 mV rms, mean -2.14 mV, 20 samples), 4.21 mV^2 at ss_cold (25 samples), 42.8 mV^2 at ff_hot (16 samples); the other 29 of 90 runs gave no value, because their noise estimate found no clean decision | extracted | missed, in `signoff/pending` |
+| Trim range, smaller side | at least 13.2 mV | 14.06 mV (ss_cold), 16.64 mV (tt), 21.33 mV (ff_hot) | extracted | met |
+| Calibration time, release of RST_N to the first sampling | at most 32 clocks | 27 clocks | RTL in Icarus | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.055 LSB (ff_hot); 0.124 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
 | Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
-| Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.939 V (ff_hot); 1.946 V at ss, 1.89 V, -40 C | switch extracted | met |
-| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.44 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
-| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.234 V (ff_hot); 0.226 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.945 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.45 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.234 V (ff_hot); 0.224 V at ss, 1.89 V, -40 C | switch extracted | met |
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 49.7 pA | switch extracted | met |
-| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 63.1 Ohm (ss_cold); 88.8 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
-| Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot), 0.012 LSB (tt), 0.010 LSB (ss_cold) | extracted | met |
-| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (35 devices); core 17.56 x 32.74 um, 575.0 um^2 | layout | met |
-| Sampling-switch DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (23 devices); 24.37 x 39.01 um, 950.4 um^2 | layout | met |
-| Array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (1,044 devices); 176.10 x 121.60 um, 21,414 um^2 | layout | met |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 415 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.82 dB (ff_hot), 61.02 dB (tt), 61.16 dB (ss_cold) | model | met, stretch met |
-| DNL, 99th percentile of 200 fixed-seed arrays | at most 0.7 LSB | 0.187 LSB (ff_hot) | model | met |
-| INL, 99th percentile of 200 fixed-seed arrays | at most 1.0 LSB | 0.125 LSB (ff_hot) | model | met |
-| Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB in fast mode at tt and ff_hot, 0 at ss_cold and in slow mode | model and transistors | met |
-| Unit capacitor sigma, 200 units with the PDK's mismatch | | 0.293% (tt), 0.277% (ss_cold), 0.311% (ff_hot) | schematic | printed |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.478 ns setup (slow), 0.124 ns hold (fast), derate 5% | OpenROAD flow | met |
-| Sequencer routing violations | 0 | 0 | OpenROAD flow | met |
-| Planted faults | caught | pecsar.toml: groups 5 and 6 swapped (dnl, 32.1 LSB), sequencer step count (logic_failures, 454 failures), slow tail at L 20 um (decision_time_slow, 321 ns at ss_cold); comparator.toml: missing contact (LVS, 24 nets against 22); cdac.toml: missing top-plate via3 (LVS, 25 nets against 24), channel shields left out over half the array (weight_dnl, 0.215 LSB at ff_hot) | model, RTL, transistors, layout | 6 of 6 caught |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 62.8 Ohm (ss_cold); 88.4 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
+| Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot) | extracted | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 56.44 um, 991.1 um^2 | layout | met |
+| Sampling-switch and array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | layout | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 6,572 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.03 dB (ff_hot), 60.95 dB (tt), 61.09 dB (ss_cold) | model | met, stretch met |
+| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.406 and 0.448 LSB (ff_hot) | model | met |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.483 ns setup, 0.114 ns hold, 0 routing violations | OpenROAD flow | met |
+| Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | comparator and array faults caught; the converter's five were still running when this table was written, see the CI paragraph below |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
 through the preamplifier gain at the trip point. ngspice has no periodic noise
 analysis, so no transient noise figure exists. The open items and their
-reasons are listed in `signoff/pending`, which CI prints. It holds one item:
-the comparator core has no device-stress rows yet, and on its schematic at
-ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases the
-drain of XMTD (datasheet, section 11).
+reasons are listed in `signoff/pending`, which CI prints. It holds two items.
+The calibration leaves more offset than its 0.5 mV rms limit, because bits 1
+and 0 of the trim come out far below a half and a quarter of bit 2, so the
+search ends on a step of bit 2 (about 1.7 mV at tt), and with mismatch the
+carry from code 63 to 64 is no longer one step. Seven trim structures were
+tried on the schematic (pecsar design failures, section 9). While that row
+misses it cannot show a planted fault, so the trim-sign fault is held to the
+trim_range row. The comparator core also has no device-stress rows yet, and
+on its schematic at ff_hot the clock edge takes XMIP and XMIN past 1.95 V
+and forward-biases the drain of XMTD (datasheet, section 11).
 
-The run on 3c6b0dc from a clean clone with an empty HOME, which gave the
-figures above, took 35 min 53 s of wall time on 8 cores with nothing else
-simulating on the machine. That is above the aim of 30 minutes. The bench that
-holds it back is the whole-converter run at tt in fast mode: after the model's
-block runs it runs the held inputs, the sine points and the every-transistor
-power run side by side, and the power run alone took 610 s of ngspice CPU
-time. Its wall time was not kept: the run's build folder was removed before it
-was read. The residue bench's 30 mismatch samples are the other long part of
-the run. The run before it, on 0f8f952, failed with rc 2 after 36 min 59 s:
-the 1.8 V stress row at the crossing read 1.955 V, and the slow-tail planted
-fault was not caught because its extracted layout shorted CLK to VDD. Both are
-repaired in 3c6b0dc (pecsar design failures, section 7).
+The run on 55613ed from a clean clone with an empty HOME, which gave the
+figures above, failed on the five converter rows named above (CIWALL). For
+its first 35 minutes the every-transistor held inputs of `make conversions`
+shared the machine, and for the rest at the lowest priority, so its wall
+time is above what the run needs alone. The longest benches were the
+calibration bench's 90 runs (about 170 s of CPU each, most of it in the
+noise estimate of each sample) and the adc run at tt in fast mode, whose
+held-input run with CAL high, sine points and every-transistor power run
+took 576 s, 374 s and 959 s of ngspice CPU in a run of the same commit
+outside CI.
+
+The run on 3c6b0dc from a clean clone with an empty HOME passed every check
+in 35 min 53 s of wall time with nothing else simulating: SIGNOFF PASS for
+the four configurations, 34 of 34 converter rows and six planted faults.
+Its longest bench was the adc run at tt in fast mode. The run before it, on
+0f8f952, failed with rc 2 after 36 min 59 s: the 1.8 V stress row at the
+crossing read 1.955 V, and the slow-tail planted fault was not caught
+because its extracted layout shorted CLK to VDD. Both are repaired in
+3c6b0dc (pecsar design failures, section 7).
 
 Earlier runs: the run on 262fe3a took 34 min 31 s, its longest bench the same
 adc run at 13 min 54 s; the run on 0b73a25 took 45 min 50 s with other
@@ -218,14 +237,25 @@ driven by the sequencer's own SE and SEB cells and turned on and off at both
 ends of the input range at a 10 ps step.
 
 The logic bench runs the RTL against the PDK's own Verilog models of
-sky130_fd_sc_hd in Icarus. Six planted faults are applied to copies, each
-a patch in `tests/faults/`: a missing contact in the comparator layout must
-fail LVS, a top-plate via3 left out of the array must fail LVS, the channel
-shields left out over half the array must move weight_dnl past its limit, the
-slow tail part drawn at L 20 um instead of 2 um must fail decision_time_slow,
-a step-count slip in the sequencer must fail the logic bench, and the controls
-of groups 5 and 6 swapped in the array's port list must move the model's DNL
+sky130_fd_sc_hd in Icarus, with a behavioural comparator of known offset and
+fixed-seed noise for the calibration. Eight planted faults are applied to
+copies, each a patch in `tests/faults/`: a missing contact in the comparator
+layout must fail LVS, a top-plate via3 left out of the array must fail LVS,
+the channel shields left out over half the array must move weight_dnl past
+its limit, the slow tail part drawn at L 20 um instead of 2 um must fail
+decision_time_slow, a step-count slip and a vote that keeps the last decision
+instead of the majority must each fail the logic bench, the trim array wired
+to the other preamplifier outputs must fail trim_range, and the controls of
+groups 5 and 6 swapped in the array's port list must move the model's DNL
 past the dnl row.
+
+The calibration bench runs the trim search on the extracted comparator core
+for each of 30 fixed-seed mismatch samples at every corner, in one ngspice
+session a sample: three decisions a bit with the core's .noise estimate
+applied as seeded input noise, then the trip point at the final code found by
+bisection. The inputs are held together by the bench's own sources through
+1 kOhm with the noise between them, because an input-referred noise source
+cannot be placed across the closed short.
 
 ## 5 Tools
 
