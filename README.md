@@ -77,7 +77,7 @@ corner.
 | SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.03 dB (ff_hot), 60.95 dB (tt), 61.09 dB (ss_cold) | model | met, stretch met |
 | DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.406 and 0.448 LSB (ff_hot) | model | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.483 ns setup, 0.114 ns hold, 0 routing violations | OpenROAD flow | met |
-| Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | comparator and array faults caught; the converter's five were still running when this table was written, see the CI paragraph below |
+| Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | comparator and array faults caught; the converter's faults, see the CI paragraph below |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
@@ -95,15 +95,21 @@ on its schematic at ff_hot the clock edge takes XMIP and XMIN past 1.95 V
 and forward-biases the drain of XMTD (datasheet, section 11).
 
 The run on 55613ed from a clean clone with an empty HOME, which gave the
-figures above, failed on the five converter rows named above (CIWALL). For
+figures above, failed on the five converter rows named above. It had run for 110 minutes
+when this paragraph was written, with the planted faults slow_tail_length
+and swapped_group still running. Of the converter's faults, step_count
+(967 failures) and broken_majority (84 failures) failed the logic bench, and
+trim_sign stopped the calibration bench's noise estimate in two of its three
+trim_range runs. For
 its first 35 minutes the every-transistor held inputs of `make conversions`
 shared the machine, and for the rest at the lowest priority, so its wall
 time is above what the run needs alone. The longest benches were the
 calibration bench's 90 runs (about 170 s of CPU each, most of it in the
 noise estimate of each sample) and the adc run at tt in fast mode, whose
 held-input run with CAL high, sine points and every-transistor power run
-took 576 s, 374 s and 959 s of ngspice CPU in a run of the same commit
-outside CI.
+took 576 s, 374 s and 959 s of ngspice CPU in a run outside CI on the
+working files just before the slow tail was widened, with other runs
+sharing the machine.
 
 The run on 3c6b0dc from a clean clone with an empty HOME passed every check
 in 35 min 53 s of wall time with nothing else simulating: SIGNOFF PASS for
