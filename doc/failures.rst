@@ -735,6 +735,11 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        estimate now finds the trip point first.
      - Not found. The row stays in signoff/pending with the 61 runs that gave
        a figure.
+   * - tests/faults/slow_tail_length.patch
+     - The CI run on 55613ed refused the fault because the patch, made again
+       for the wider slow tail, had lost the first lines that say it is a
+       deliberate test bug (the file was truncated by its own redirect).
+     - The lines are restored.
    * - benches/comparator_decision.sp
      - On the extracted core at ff_hot and code 0 the first decision after the
        operating point tripped more than 1 mV from the settled ones, which gave

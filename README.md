@@ -95,12 +95,14 @@ on its schematic at ff_hot the clock edge takes XMIP and XMIN past 1.95 V
 and forward-biases the drain of XMTD (datasheet, section 11).
 
 The run on 55613ed from a clean clone with an empty HOME, which gave the
-figures above, failed on the five converter rows named above. It had run for 110 minutes
-when this paragraph was written, with the planted faults slow_tail_length
-and swapped_group still running. Of the converter's faults, step_count
-(967 failures) and broken_majority (84 failures) failed the logic bench, and
-trim_sign stopped the calibration bench's noise estimate in two of its three
-trim_range runs. For
+figures above, failed on the five converter rows named above. It ended with rc 2 after
+6,712 s (1 h 51 min 52 s). Of the converter's five planted faults, three
+were caught: step_count (967 failures) and broken_majority (84 failures)
+failed the logic bench, and swapped_group moved the model's DNL. trim_sign
+was not caught cleanly, because it stopped the calibration bench's noise
+estimate in two of its three trim_range runs (listed in `signoff/pending`),
+and slow_tail_length was refused because its patch had lost its first lines;
+they are restored after the run. For
 its first 35 minutes the every-transistor held inputs of `make conversions`
 shared the machine, and for the rest at the lowest priority, so its wall
 time is above what the run needs alone. The longest benches were the
