@@ -69,7 +69,7 @@ module pecsar_sequencer #(
     logic                 sample;
     logic                 decide;
     logic                 calibrating;
-    logic [1:0]           lead_in;
+    logic [1:0]           run_up;
     logic [VOTE_BITS-1:0] vote;
     logic [VOTE_BITS-1:0] ones;
     logic [6:0]           trim_code;
@@ -105,16 +105,16 @@ module pecsar_sequencer #(
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            lead_in   <= 2'd0;
+            run_up   <= 2'd0;
             vote      <= '0;
             ones      <= '0;
             trim_code <= TRIM_CENTRE;
             shorted   <= 1'b0;
         end else if (calibrating) begin
-            if (lead_in != 2'd3) lead_in <= lead_in + 2'd1;
+            if (run_up != 2'd3) run_up <= run_up + 2'd1;
             // One clock with SE and SHORT both low, so that the inputs are
             // never tied together through the switches.
-            shorted <= (lead_in == 2'd3) && !search_done;
+            shorted <= (run_up == 2'd3) && !search_done;
             if (bit_done) begin
                 vote      <= '0;
                 ones      <= '0;
@@ -152,7 +152,7 @@ module pecsar_sequencer #(
             sample <= 1'b0;
             decide <= 1'b0;
         end else if (calibrating) begin
-            sample <= (lead_in < 2'd2);
+            sample <= (run_up < 2'd2);
             decide <= shorted && !search_done;
         end else begin
             sample <= (step_next == 4'd1) || (step_next == 4'd2);

@@ -287,7 +287,7 @@ module tb_pecsar_sequencer;
         search_kept = '0;
     endtask
 
-    // Release with CAL high, then follow the lead-in and the search edge by
+    // Release with CAL high, then follow the run-up and the search edge by
     // edge up to the step 0 that comes before the first conversion.
     task automatic calibrate(input real offset, input real noise, input bit flip,
                              output logic [6:0] result);
@@ -309,7 +309,7 @@ module tb_pecsar_sequencer;
         step_edge(0, 0, 1'b0);
         edges = 2;
 
-        // Lead-in and search, up to the edge that lowers SHORT
+        // Run-up and search, up to the edge that lowers SHORT
         forever begin
             @(posedge step_clock);
             #1;
@@ -326,9 +326,9 @@ module tb_pecsar_sequencer;
             if (!searching) begin
                 if (se === 1'b1) begin
                     sampling++;
-                    if (gap != 0) fail("SE high again after it fell in the lead-in");
+                    if (gap != 0) fail("SE high again after it fell in the run-up");
                 end else gap++;
-                if (trim !== 7'(CENTRE)) fail($sformatf("TRIM = %b in the lead-in", trim));
+                if (trim !== 7'(CENTRE)) fail($sformatf("TRIM = %b in the run-up", trim));
             end else if (shorted === 1'b1) begin
                 if (se !== 1'b0) fail("SE high during the search");
                 if (trim[0] !== 1'b0) fail("TRIM0 set during the search");
