@@ -15,11 +15,15 @@ XMTN2 TM    SPD VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XMTP1 TAILB CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTP2 TAILB SPD VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input short, lvt for a low resistance at mid-rail at ss_cold
+* input short
+* Standard Vt at L 0.3: off, it leaks below 3 pA at ff_hot with the plates
+* 1.5 V apart. The lvt pair it replaces leaked 1.5 nA there, which drained
+* the held top plates by 0.55 mV a microsecond in slow mode. W 4 gives 17 kOhm
+* at mid-rail at ss_cold, a 50 ns time constant on the two plates.
 XMHN  SHORTB SHORT VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHP  SHORTB SHORT VDD  VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMWN  INP  SHORT  INN  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMWP  INP  SHORTB INN  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN  INP  SHORT  INN  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWP  INP  SHORTB INN  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * core
 XPRE  INP  INN  CLKB TAILB TAIL PREP PREN VDD VSS pecsar_preamp

@@ -484,10 +484,8 @@ def build(size):
     npc_bands(canvas, [pin for part in sn_parts + sp_parts for pin in part[1]])
     canvas.implant("nsdm", [part[2] for part in sn_parts])
     canvas.implant("psdm", [part[2] for part in sp_parts])
-    for part in (sn_parts[-2], sp_parts[-2]):
-        canvas.rect("lvtn", part[2][0] - LVTN_GATE, part[2][1] - LVTN_GATE,
-                    part[2][2] + LVTN_GATE, part[2][3] + LVTN_GATE)
-    y_upper_vdd = snap(sp_bottom + size["XMT2"][0] + ENDCAP + RAIL_GAP + TAP_HEIGHT / 2)
+    sp_wide = max(size[name][0] for name in ("XMTP1", "XMT2", "XMKP", "XMT1", "XMWP", "XMHP"))
+    y_upper_vdd = snap(sp_bottom + sp_wide + ENDCAP + RAIL_GAP + TAP_HEIGHT / 2)
 
     # every track that crosses one PREP or PREN lane crosses the other too
     ends = symmetric(service_pins, ("TAILB", "TAIL", "CLKB", "CLK"), CLK_X, LANE)

@@ -32,9 +32,9 @@ FIRST_STEP0 = 3             # rising edges after the release up to the first ste
 TAIL_CLOCKS = 1
 
 # With CAL high the step counter waits through the calibration: two sampling
-# clocks, a clock with SE and SHORT low, a settling clock and six trim bits of
-# three votes each, 23 more edges up to the first step 0.
-CALIBRATION_EDGES = 23
+# clocks, a clock with SE and SHORT low, four settling clocks and six trim bits
+# of three votes each, 26 more edges up to the first step 0.
+CALIBRATION_EDGES = 26
 CALIBRATION_VOTES = 18
 
 # Sine points: one warm-up conversion, then eight compared. Consecutive samples

@@ -18,7 +18,8 @@ taken as one, and it is taken at the input level where the RS output stage
 is most sensitive, which is its switching threshold.
 
 A transient run of a 1 mV decision with the real loads gives the bias of
-each stage at its trip point, its window and the preamplifier gain. Three
+each stage at its trip point and its window, and a second run 1 mV further up
+gives the preamplifier gain as the change of its output at the trip. Three
 .noise runs then hold each stage at that bias on a copy of the comparator
 whose inner nets PREP, PREN, LATP and LATN are brought out as ports.
 
@@ -128,9 +129,9 @@ def transient_deck(env, vdd, spd, code=UNTRIMMED, search=False):
     second one read."""
     trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     low = f"{{{COMMON_MODE} + centre/2 - alternate*{STEP / 2}}}"
-    high = f"{{{COMMON_MODE} + centre/2 + alternate*{STEP / 2}}}"
+    high = f"{{{COMMON_MODE} + centre/2 + (alternate + raised)*{STEP / 2}}}"
     low_n = f"{{{COMMON_MODE} - centre/2 + alternate*{STEP / 2}}}"
-    high_n = f"{{{COMMON_MODE} - centre/2 - alternate*{STEP / 2}}}"
+    high_n = f"{{{COMMON_MODE} - centre/2 - (alternate + raised)*{STEP / 2}}}"
     return f"""pecsar comparator noise, trip point of each stage
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -138,6 +139,7 @@ def transient_deck(env, vdd, spd, code=UNTRIMMED, search=False):
 
 .param centre=0
 .param alternate=1
+.param raised=0
 
 * supplies
 vddc vddc 0 {vdd}
@@ -175,6 +177,11 @@ tran 0.01n 210n 0 0.02n
 let trip_mv = 1e3 * centre
 echo "trip_mv = $&trip_mv"
 wrdata trip.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
+* the same run with the second decision 1 mV further up, for the gain
+alterparam raised = 1
+reset
+tran 0.01n 210n 0 0.02n
+wrdata raised.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 .endc
 .end
 """
@@ -297,10 +304,20 @@ def crossing(time, signal, level, after, falling):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def trip_points(time, columns, vdd, centre=0.0):
+def trip_points(time, columns, raised, vdd, centre=0.0):
     """Bias, window and gain of each stage at the second decision, whose input
-    sits 1 mV above the trip point centre."""
+    sits 1 mV above the trip point centre.
+
+    raised is the (time, columns) record of the same run with the second
+    decision 1 mV further up. The gain is the change of the preamplifier's
+    differential output between the two runs at the latch trip instant of the
+    first, over the change of the input. The output difference at the trip
+    point itself is not zero away from the untrimmed code, because the trim
+    currents load the two outputs unequally, so the output over the input of
+    one run is not the gain (at code 127 it read 1.10 at ff_hot)."""
     clk, inp, inn, out, outb, prep, pren, latp, latn = columns
+    raised_time, raised_columns = raised
+    _, raised_inp, raised_inn, _, _, raised_prep, raised_pren, _, _ = raised_columns
     at = lambda signal, t: float(np.interp(t, time, signal))
     half = 0.05e-9
     slope = lambda value, t: (value(t + half) - value(t - half)) / (2 * half)
@@ -319,7 +336,9 @@ def trip_points(time, columns, vdd, centre=0.0):
     trip = min(trips)
     pre_cm = lambda t: (at(prep, t) + at(pren, t)) / 2
     pre_slope = slope(pre_cm, trip)
-    gain = (at(prep, trip) - at(pren, trip)) / (at(inp, trip) - at(inn, trip) - centre)
+    at_raised = lambda signal, t: float(np.interp(t, raised_time, signal))
+    gain = ((at_raised(raised_prep, trip) - at_raised(raised_pren, trip) - at(prep, trip) + at(pren, trip))
+            / (at_raised(raised_inp, trip) - at_raised(raised_inn, trip) - at(inp, trip) + at(inn, trip)))
     latch_cm = lambda t: (at(latp, t) + at(latn, t)) / 2
     latch_slope = -slope(latch_cm, trip)
 
@@ -392,7 +411,8 @@ def estimate(env, work, search=False):
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from error
     time, columns = read_columns(work / "trip.dat", 9)
-    bias = trip_points(time, columns, vdd, centre)
+    raised = read_columns(work / "raised.dat", 9)
+    bias = trip_points(time, columns, raised, vdd, centre)
 
     (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias, code))
     simulate("noise.sp", work)

@@ -26,6 +26,11 @@ module pecsar_sequencer #(
     localparam logic [3:0] SAMPLE_STEP = 4'd3;
     localparam logic [9:0] PRESET = 10'b10_0000_0000;
     localparam logic [6:0] TRIM_CENTRE = 7'b100_0000;
+    // Clocks with SHORT high before the first decision: the short's 50 ns
+    // time constant at ss_cold settles a full-scale sampled difference to
+    // 0.2 mV by the first decision of the search in fast mode.
+    localparam int SETTLE_CLOCKS = 4;
+    localparam logic [2:0] RUN_UP_LAST = 3'(3 + SETTLE_CLOCKS);
     localparam int VOTE_BITS = $clog2(VOTES + 1);
 
     if (VOTES % 2 == 0) begin : votes_check
@@ -69,7 +74,7 @@ module pecsar_sequencer #(
     logic                 sample;
     logic                 decide;
     logic                 calibrating;
-    logic [1:0]           run_up;
+    logic [2:0]           run_up;
     logic [VOTE_BITS-1:0] vote;
     logic [VOTE_BITS-1:0] ones;
     logic [6:0]           trim_code;
@@ -105,16 +110,16 @@ module pecsar_sequencer #(
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            run_up   <= 2'd0;
+            run_up    <= 3'd0;
             vote      <= '0;
             ones      <= '0;
             trim_code <= TRIM_CENTRE;
             shorted   <= 1'b0;
         end else if (calibrating) begin
-            if (run_up != 2'd3) run_up <= run_up + 2'd1;
+            if (run_up != RUN_UP_LAST) run_up <= run_up + 3'd1;
             // One clock with SE and SHORT both low, so that the inputs are
             // never tied together through the switches.
-            shorted <= (run_up == 2'd3) && !search_done;
+            shorted <= (run_up >= 3'd3) && !search_done;
             if (bit_done) begin
                 vote      <= '0;
                 ones      <= '0;
@@ -152,8 +157,8 @@ module pecsar_sequencer #(
             sample <= 1'b0;
             decide <= 1'b0;
         end else if (calibrating) begin
-            sample <= (run_up < 2'd2);
-            decide <= shorted && !search_done;
+            sample <= (run_up < 3'd2);
+            decide <= shorted && (run_up == RUN_UP_LAST) && !search_done;
         end else begin
             sample <= (step_next == 4'd1) || (step_next == 4'd2);
             decide <= (step_next >= SAMPLE_STEP);

@@ -29,17 +29,17 @@ def test_nan_spectrum_fails():
 
 # Trip points from a decision record
 
-def decision(gain=8.0, side="latn", centre=0.0):
+def decision(gain=8.0, side="latn", centre=0.0, residue=0.0, above=1e-3):
     """A second decision at 150 ns: preamplifier outputs ramp at 0.4 V/ns with
-    gain times the 1 mV input above the trip point centre between them, and one
-    latch output falls 0.5 ns after they cross 0.8 V."""
+    gain times the input 'above' the trip point centre, plus a residue, between
+    them, and one latch output falls 0.5 ns after they cross 0.8 V."""
     time = np.arange(0, 210e-9, 0.01e-9)
     clk = np.where((time % 100e-9) >= 50e-9, VDD, 0.0)
-    inp = np.full_like(time, 0.9005 + centre / 2)
-    inn = np.full_like(time, 0.8995 - centre / 2)
+    inp = np.full_like(time, 0.9 + above / 2 + centre / 2)
+    inn = np.full_like(time, 0.9 - above / 2 - centre / 2)
     ramp = np.clip((time - 150e-9) * 0.4e9, 0, None) * (time >= 150e-9) * (time < 200e-9)
-    prep = ramp + gain * 0.5e-3 * (ramp > 0)
-    pren = ramp - gain * 0.5e-3 * (ramp > 0)
+    prep = ramp + (gain * above + residue) / 2 * (ramp > 0)
+    pren = ramp - (gain * above + residue) / 2 * (ramp > 0)
     trip = 150e-9 + 0.8 / 0.4e9 + 0.5e-9
     falling = np.where(time < trip, VDD, np.maximum(VDD - (time - trip) * 2e9, 0))
     falling[time >= 200e-9] = VDD
@@ -50,10 +50,15 @@ def decision(gain=8.0, side="latn", centre=0.0):
     return time, [clk, inp, inn, out, outb, prep, pren, latp, latn]
 
 
+def raised(gain=8.0, centre=0.0, residue=0.0):
+    """The record of the same run with the second decision 1 mV further up."""
+    return decision(gain, centre=centre, residue=residue, above=2e-3)
+
+
 @pytest.mark.parametrize("gain", [4.0, 8.0])
 def test_trip_points_read_gain_and_window(gain):
     time, columns = decision(gain)
-    bias = noise_bench.trip_points(time, columns, VDD)
+    bias = noise_bench.trip_points(time, columns, raised(gain), VDD)
     assert bias["gain"] == pytest.approx(gain, rel=0.01)
     # one output falls at 2 V/ns, so the common mode at 1 V/ns through its trip
     assert bias["latch_window"] == pytest.approx(0.18 / 1e9, rel=0.02)
@@ -64,16 +69,26 @@ def test_trip_points_read_gain_and_window(gain):
 @pytest.mark.parametrize("centre", [-22.5e-3, 32.1e-3])
 def test_gain_is_read_about_a_moved_trip_point(centre):
     time, columns = decision(8.0, centre=centre)
-    bias = noise_bench.trip_points(time, columns, VDD, centre)
+    bias = noise_bench.trip_points(time, columns, raised(centre=centre), VDD, centre)
     assert bias["gain"] == pytest.approx(8.0, rel=0.01)
     assert bias["centre"] == centre
 
 
+@pytest.mark.parametrize("residue", [-7e-3, 4e-3])
+def test_gain_is_the_slope_when_the_trip_point_leaves_an_output_difference(residue):
+    # the output over the input of one run would read 8 + residue / 1 mV here
+    time, columns = decision(8.0, centre=30e-3, residue=residue)
+    bias = noise_bench.trip_points(time, columns, raised(8.0, 30e-3, residue), VDD, 30e-3)
+    assert bias["gain"] == pytest.approx(8.0, rel=0.01)
+
+
 def test_swapped_inputs_are_refused():
     time, columns = decision()
-    columns[1], columns[2] = columns[2], columns[1]
+    raised_time, raised_columns = raised()
+    for record in (columns, raised_columns):
+        record[1], record[2] = record[2], record[1]
     with pytest.raises(noise_bench.BenchError):
-        noise_bench.trip_points(time, columns, VDD)
+        noise_bench.trip_points(time, columns, (raised_time, raised_columns), VDD)
 
 
 def test_no_decision_fails():
@@ -81,7 +96,7 @@ def test_no_decision_fails():
     columns[7] = np.full_like(time, VDD)
     columns[8] = np.full_like(time, VDD)
     with pytest.raises(noise_bench.BenchError):
-        noise_bench.trip_points(time, columns, VDD)
+        noise_bench.trip_points(time, columns, raised(), VDD)
 
 
 # Probe copy of the comparator

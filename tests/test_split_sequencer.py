@@ -56,10 +56,11 @@ def test_bridged_nets():
     assert len(trim) == 7
     assert set(outputs) == ({f"sar_{k}" for k in range(10)} | {f"D_{k}" for k in range(10)}
                             | {"EOC", "sample", "decide", "shorted"} | trim)
-    # 45 flip-flop clock pins near 1.8 fF each, and the clock gate is not among them
+    # 46 flip-flop clock pins near 1.8 fF each (the run-up counter has three
+    # bits), and the clock gate is not among them
     clock = loads["clock"]
-    assert len(clock) == 45
-    assert sum(c for _, _, c in clock) == pytest.approx(0.0804, abs=0.003)
+    assert len(clock) == 46
+    assert sum(c for _, _, c in clock) == pytest.approx(0.0822, abs=0.003)
     assert all(master != "sky130_fd_sc_hd__and2b_4" for master, _, _ in clock)
 
 

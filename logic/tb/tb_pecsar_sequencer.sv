@@ -19,6 +19,8 @@ module tb_pecsar_sequencer;
     localparam int PRESET = 512;
     localparam int VOTES = 3;
     localparam int CENTRE = 64;
+    // clocks with SHORT high before the first decision of the search
+    localparam int SETTLE_CLOCKS = 4;
 
     // -----------------------------------------------------------------------
     // Stimulus and device
@@ -343,8 +345,9 @@ module tb_pecsar_sequencer;
         end
 
         // The first vote is read one edge after the step that decides it.
-        if (vote_edge - short_edge != 2)
-            fail($sformatf("%0d settling clocks before the first decision", vote_edge - short_edge - 2));
+        if (vote_edge - short_edge != SETTLE_CLOCKS + 1)
+            fail($sformatf("%0d clocks with SHORT high before the first decision, expected %0d",
+                           vote_edge - short_edge - 1, SETTLE_CLOCKS));
         if (search_votes != 6 * VOTES || cmpclk_pulses - pulses != 6 * VOTES)
             fail($sformatf("%0d decisions in the search, expected %0d", cmpclk_pulses - pulses, 6 * VOTES));
         if (se !== 1'b0) fail("SE high as SHORT falls");
