@@ -428,46 +428,49 @@ the low half of its clock.
      - 1000000
      - The sampling switches open. SE and SHORT are both low for one clock,
        so that the inputs are never tied together through the switches
-   * - 6
+   * - 6 to 9
      - 0
      - 1
      - 1000000
-     - The top plates are shorted and settle for one clock
-   * - 7 to 9
+     - The top plates are shorted and settle for four clocks. The short's
+       time constant on the two plates is about 50 ns at ss_cold (17 kOhm
+       at mid-rail), so a full-scale sampled difference is down to about
+       0.2 mV at the first decision in fast mode
+   * - 10 to 12
      - 0
      - 1
      - 1000000
      - Three decisions on bit 6
-   * - 10 to 24
+   * - 13 to 27
      - 0
      - 1
      - Bits 6 to 1 under search, TRIM0 = 0
-     - At edges 10, 13, 16, 19 and 22 the bit under test is kept if at least
+     - At edges 13, 16, 19, 22 and 25 the bit under test is kept if at least
        two of its three decisions were 1, and the next bit is set for its
        own three decisions
-   * - 25
+   * - 28
      - 0
      - 0
      - Final code, TRIM0 = 1
      - Bit 1 is decided, TRIM0 is set and the short opens. The code is held
        until the next reset
-   * - 26
+   * - 29
      - 0
      - 0
      - Final code
      - Step 0, which loads D without raising EOC
-   * - 27, 28
+   * - 30, 31
      - 1
      - 0
      - Final code
      - Steps 1 and 2 of the first conversion: the top plates track the
        inputs
-   * - 29
+   * - 32
      - 0
      - 0
      - Final code
      - Step 3: the first input is sampled
-   * - 39
+   * - 42
      - 0
      - 0
      - Final code
@@ -476,9 +479,9 @@ the low half of its clock.
 The search tests even codes only. The final TRIM0 = 1 places the applied
 code half way between the last code kept and the next one up, so the
 residual offset lies within ±h and carries no mean offset of half a step.
-The calibration takes 27 clocks from the release of RST_N to the start of
-the first conversion's sampling, 23 more than a start with CAL low: 2.3 us
-in fast mode and 23 us in slow mode. It ends after exactly 18 decisions, and
+The calibration takes 30 clocks from the release of RST_N to the start of
+the first conversion's sampling, 26 more than a start with CAL low: 2.6 us
+in fast mode and 26 us in slow mode. It ends after exactly 18 decisions, and
 a register upset that leaves no bit under test ends it too, so the converter
 cannot remain in calibration.
 
@@ -491,7 +494,7 @@ with its first step 0 at the third edge, the first input sampled at the
 sixth and the first EOC at the 16th.
 
 The sequencer testbench follows the calibration edge by edge: the two
-sampling clocks, the clock with SE and SHORT low, the settling clock, the
+sampling clocks, the clock with SE and SHORT low, the four settling clocks, the
 18 decisions, the code after each
 bit against a reference search of the same decisions, EOC and D held, the
 final odd code, a reset in mid-search and CAL changed while converting. It

@@ -656,6 +656,20 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        quarters of bit 2), so the search ends on a step of bit 2 and the
        centring half step is mostly missing.
      - Not found within the attempts above.
+   * - Trim bits 1 and 0 as series fingers
+     - Bits 1 and 0 as two and four 0.55/1 fingers in series, each stack
+       behind one switch, with the same stacks held on at OUTN, moved the
+       trip point by +0.10 and -0.09 mV at tt where a half and a quarter of
+       bit 2 are 0.86 and 0.43 mV; bit 2, one finger, moved it by 1.73 mV
+       (codes 52 to 63 of an offset sweep on the schematic, 2026-12-25). The
+       present pairs gave +0.37 and 0.00 mV in the same sweep. The fingers'
+       gates sit at the input common mode and their sources at TAIL, so
+       they evaluate near their threshold, where the current falls far
+       faster than 1/L as a stack's inner nodes take part of VSG. That is
+       also why the carries scatter so widely with mismatch: near threshold a
+       finger's current changes by gm/ID times its threshold mismatch.
+     - Not adopted. A fine trim needs devices in strong inversion, or a
+       trim that does not rest on the fingers' current at all.
    * - logic/cdl_to_spice.py
      - Internal nets named trim and short would have merged with the ports
        TRIM and SHORT in the transistor netlist, because ngspice ignores case.
@@ -666,33 +680,82 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        git apply refused it.
      - The patch is made again against the new RTL.
    * - adc bench, ff_hot
-     - Open. With the trim in the core, the top plates differ from the model
-       by 2.61 LSB in slow mode and 0.315 LSB in fast mode at ff_hot, against
+     - With the trim in the core, the top plates differed from the model by
+       2.61 LSB in slow mode and 0.315 LSB in fast mode at ff_hot, against
        0.1 LSB (CI run on 55613ed; 0.048 LSB in the run on 3c6b0dc), and the
-       slow-mode code error reaches 1.03 LSB. The difference is already
-       there before the first decision, grows once more at it and then stays
-       the same through bits 8 to 0, and it is about ten times larger in slow
-       mode, as the clock period is. The schematic gives the same 2.67 LSB
-       (adc bench, ff_hot, slow mode, 2026-12-25), and so does the schematic
-       with the idle trim groups' sources clamped to VSS.
-     - Not found. The 66 trim fingers add two thirds to the pair's gate area
-       on the top plates, and their gates sit there in depletion through the
-       precharge; that is where the next bench must look.
-   * - comparator_noise, trim code 127
-     - Open. At code 127 the preamplifier gain at the latch trip point falls
-       to 1.10 at ff_hot and 1.79 at tt, and the noise estimate reaches
-       1.762 mV rms at ff_hot against 1.0 mV (CI run on 55613ed). At code 127
-       the OUTP array is idle and OUTN carries 31 more fingers, so the trip
-       point lies where the outputs rise far apart.
-     - Not found.
+       slow-mode code error reached 1.03 LSB. The schematic gave the same
+       2.67 LSB, and so did the schematic with the idle trim groups' sources
+       clamped to VSS. A short bench then held one sampled level on the
+       converter's top plates for 11 us at ff_hot in slow mode, with the
+       comparator idle and clocked, on the core as it was, without its input
+       short and without its trim array. Clocking changed nothing. The plates
+       1.51 V apart drew together by 0.55 mV a microsecond with the short and
+       by less than 0.01 mV in 11 us without it, trim or no trim: the lvt
+       short (nfet 1/0.15, pfet 1/0.35), off, leaked 1.5 nA at ff_hot with
+       1.5 V across it, against 25 pA at tt. The model's weight run reads the
+       sampled levels one clock after sampling, so the droop over a
+       conversion was the model's error.
+     - The short is on standard-Vt devices, nfet and pfet 4/0.3, which draw
+       2.3 pA at ff_hot with 1.5 V across them, 1.5 pA of it the solver's
+       gmin, and have 17 kOhm at mid-rail at ss_cold (operating points of
+       the short alone, 2026-12-25). On the same short bench the
+       droop was gone (1513.06 mV held to 0.01 mV). The adc bench at ff_hot
+       on the extracted cells then gave 0.074 LSB in slow mode and 0.066 LSB
+       in fast mode, code errors of 0.83 LSB (signoff sim on the files of
+       69714c1, 2026-12-25).
+   * - pecsar/decks.py, every-transistor runs
+     - With the comparator core redrawn for the standard-Vt short, the adc
+       run at tt in fast mode did not finish within its 60 minutes: its
+       every-transistor power run had used 50 minutes of CPU, against 878 s
+       in the CI run on 55613ed, and the six runs of make conversions were
+       stopped at 60 minutes as well (2026-12-25). The first 0.4 us of the
+       power deck reproduced it: 174 s of CPU and 17,842 Newton iterations
+       for 787 accepted steps, against 66 s and 3,722 iterations for 570
+       steps with the extracted core of 55613ed. The new sequencer with the
+       old core took 77 s, the old sequencer with the new core 153 s, and
+       the new core with its input short taken out still 195 s. The same
+       piece with ngspice's default sparse solver in place of KLU took 46 s
+       and 2,965 iterations.
+     - The converter decks run with the default solver. make conversions is
+       not repeated yet (signoff/pending).
+   * - rtl/pecsar_sequencer.sv
+     - The first decision of the search came one and a half clocks after
+       SHORT rose. That is 4.5 time constants of the lvt short at ss_cold
+       (11 kOhm on the two plates, 33 ns) in fast mode, which leaves 1% of
+       the sampled difference, up to 18 mV, and three time constants of the
+       standard-Vt short (5%).
+     - Four clocks with SHORT high before the first decision
+       (SETTLE_CLOCKS), which leave about 0.2 mV of a full-scale difference
+       at ss_cold in fast mode. The calibration takes 30 clocks against the
+       limit of 32 (logic bench on the files of 69714c1: 7,043 checks, 0
+       failures).
+   * - pecsar/noise_bench.py, trim code 127
+     - At code 127 the preamplifier gain at the latch trip point read 1.10 at
+       ff_hot and 1.79 at tt, and the noise estimate reached 1.762 mV rms at
+       ff_hot against 1.0 mV (CI run on 55613ed). The gain was the output
+       difference at the latch trip over the input's distance from the trip
+       point, at one decision. That holds only where the output difference
+       at the trip point itself is zero, and away from code 64 the trim
+       currents load the two outputs unequally. A first cut that took the
+       slope between the two decisions of one run read 20.5 at code 127 and
+       -7.8 at code 0, because the first decision follows the operating
+       point and not a decision.
+     - The gain is the change of the output difference between two runs of
+       the same history, the second decision 1 mV further up in the second,
+       at the latch trip instant of the first. At ff_hot it reads 6.08, 5.90
+       and 5.71 at codes 0, 64 and 127, and the noise 0.369, 0.380 and
+       0.391 mV rms (signoff sim comparator_noise on the files of 69714c1,
+       2026-12-25).
    * - make conversions
      - The held inputs with every transistor at the three corners in both
        modes, run on the files of 55613ed at the lowest CPU priority while
        the clean-clone CI run of the same commit used the machine, did not
        finish within the adc bench's 60 minutes, and none of the six runs
        gave a figure.
-     - Not repeated yet. The supply power split by block is given at tt in
-       fast mode from the CI run's every-transistor power run.
+     - Run again alone on the files of 69714c1 (2026-12-25), the six runs
+       were stopped at 60 minutes once more, because of the solver above.
+       Not repeated since; the supply power split by block is given at tt
+       in fast mode from the CI run's every-transistor power run.
    * - cells/pecsar_preamp.spice
      - With the trim drawn, the slow-mode decision at ss_cold took 55.7 ns on
        the extracted core against 50 ns (35.7 ns before). The trim array
@@ -729,12 +792,15 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - The estimate finds the trip point by bisection first, in the
        calibration bench and at trimmed codes.
    * - pecsar/calibration_bench.py
-     - Open. In the CI run on 55613ed, 29 of the 90 calibration runs on the
+     - In the CI run on 55613ed, 29 of the 90 calibration runs on the
        extracted core stopped in the noise estimate, with output slopes and a
        gain (for example -6.7) that are not those of a decision, although the
-       estimate now finds the trip point first.
-     - Not found. The row stays in signoff/pending with the 61 runs that gave
-       a figure.
+       estimate then found the trip point first. The cause is that of the
+       gain at code 127 above: with a sampled offset the output difference at
+       the trip point is not zero.
+     - The gain as the change between two runs. Four mismatch samples at tt
+       then gave noise estimates of 0.29 to 0.30 mV rms and a figure each
+       (signoff sim calibration on the files of 69714c1, 2026-12-25).
    * - tests/faults/slow_tail_length.patch
      - The CI run on 55613ed refused the fault because the patch, made again
        for the wider slow tail, had lost the first lines that say it is a

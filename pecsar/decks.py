@@ -26,9 +26,12 @@ EDGE_TIME = 1e-9
 # ---------------------------------------------------------------------------
 # Gear at reltol 1e-4 decides half-LSB residues right and keeps the
 # sequencer's flip-flops steady, where the damped trapezoid with chgtol 1e-16
-# and gear at the default reltol did neither. KLU gives the same residues to a
-# microvolt in a quarter less time.
-CONVERTER_OPTIONS = "method=gear reltol=1e-4 klu"
+# and gear at the default reltol did neither. The solver is ngspice's default
+# sparse one: with the comparator core whose input short is on standard-Vt
+# devices, KLU took six times the Newton iterations a step, and the first
+# 0.4 us of the every-transistor power run took 17,842 iterations and 174 s
+# of CPU against 2,965 and 46 s with the default solver.
+CONVERTER_OPTIONS = "method=gear reltol=1e-4"
 
 # Gear at reltol 1e-4 read the residues within 0.011 mV of reltol 1e-5 at tt
 # and ss_cold, at under half its CPU time. ngspice's defaults were 0.084 mV off.
