@@ -1123,15 +1123,15 @@ rows.
 ===========================================  ==========================
 Figure                                       Value
 ===========================================  ==========================
-Size                                         17.56 x 56.44 um
-Area                                         991.1 um^2
+Size                                         17.56 x 60.44 um
+Area                                         1061.3 um^2
 DRC errors, KLayout and Magic                0
 LVS, netgen                                  match, 127 devices
 Extracted transistors                        171
-Extracted wiring capacitance                 276.0 fF, no resistors
-Decision time at 1 mV, fast, tt              9.62 ns
-Decision time at 1 mV, fast, ss_cold         16.28 ns
-Decision time at 1 mV, fast, ff_hot          7.07 ns
+Extracted wiring capacitance                 283.2 fF, no resistors
+Decision time at 1 mV, fast, tt              9.69 ns
+Decision time at 1 mV, fast, ss_cold         16.44 ns
+Decision time at 1 mV, fast, ff_hot          7.09 ns
 ===========================================  ==========================
 
 The planted missing contact (one via1 cut left out on a latch gate) was
@@ -1233,9 +1233,9 @@ Block                                        Count      Area, um^2
 ===========================================  =========  =========
 Array                                        2          42,828
 Sampling switch                              2          1,901
-Comparator core                              1          991
+Comparator core                              1          1,061
 Sequencer, routed die at 40% utilisation     1          5,787
-Sum                                                     51,506
+Sum                                                     51,576
 ===========================================  =========  =========
 
 The sequencer's cells cover 2,516 um^2 of its 76.07 x 76.07 um die (flow
