@@ -515,7 +515,7 @@ the top plates are shorted and SE is low, and that the final code is odd.
    Power-up with CAL high at tt in fast mode: SE, SHORT, CMPCLK and EOC,
    the trim code and the differential top plate over the calibration and the
    first conversion, against the rising edges after the release of RST_N
-   (held-input adc run, sequencer registers co-simulated), CI run on 55613ed,
+   (held-input adc run, sequencer registers co-simulated), CI run on f44baaf,
    2026-12-25, drawn by doc/plots/timing.py.
 
 5.5 Sequencer implementation
@@ -580,7 +580,7 @@ The At column names the corners that give Min and Max, in that order.
 6.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on 55613ed,
+The table gives the whole-converter figures of the CI run on f44baaf,
 2026-12-25 (adc bench, eight held inputs through 1 kOhm). The top-plate
 figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
@@ -588,26 +588,25 @@ path, in LSB of the mean unit weight.
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
-Code error after fit, both modes            0.801  0.812  1.030  ss_cold, ff_hot  at most 1      LSB        mixed
-Fitted gain, fast mode                      1.068  1.082  1.102  ss_cold, ff_hot                 code/code  mixed
-Lowest top-plate voltage, both modes        0.059  0.100  0.140  ff_hot, ss_cold  above -0.3     V          mixed
-Highest top-plate voltage, both modes       1.680  1.733  1.783  ss_cold, ff_hot  below VDD+0.3  V          mixed
-Top plates against the model, both modes    0.049  0.056  2.611  ss_cold, ff_hot  at most 0.1    LSB        mixed
-Sine top plates against the model, fast            0.203         tt alone         at most 0.25   LSB        mixed
-Fractional code error, both modes           0.024  0.024  0.535  tt, ff_hot       at most 0.25   LSB        mixed
+Code error after fit, both modes            0.812  0.812  0.926  tt, ss_cold      at most 1      LSB        mixed
+Fitted gain, fast mode                      1.069  1.083  1.102  ss_cold, ff_hot                 code/code  mixed
+Lowest top-plate voltage, both modes        0.059  0.100  0.141  ff_hot, ss_cold  above -0.3     V          mixed
+Highest top-plate voltage, both modes       1.679  1.732  1.783  ss_cold, ff_hot  below VDD+0.3  V          mixed
+Top plates against the model, both modes    0.048  0.054  0.074  ss_cold, ff_hot  at most 0.1    LSB        mixed
+Sine top plates against the model, fast            0.200         tt alone         at most 0.25   LSB        mixed
+Fractional code error, both modes           0.020  0.020  0.044  tt, ff_hot       at most 0.25   LSB        mixed
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 
-At ss_cold the fractional code error is 0.034 LSB. The sine points are
-converted at tt alone. The ff_hot figures of the code error, the top plates
-against the model and the fractional code error are over their limits, all
-three in slow mode. In fast mode at ff_hot the code error is 0.701 LSB, the
-top plates miss the model by 0.315 LSB, which is also over its limit, and
-the fractional code error is 0.046 LSB (section 11).
+At ss_cold the fractional code error is 0.035 LSB. The sine points are
+converted at tt alone. In the CI run on 55613ed the lvt input short of the
+comparator leaked 1.5 nA at ff_hot and drained the held top plates, which
+took the top plates against the model to 2.611 LSB and the code error to
+1.030 LSB in slow mode there. The short is now on standard-Vt devices.
 
 6.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on 55613ed, 2026-12-25,
+The comparator figures below come from the CI run on f44baaf, 2026-12-25,
 on the extracted core at trim code 64, or at the code that the row names.
 At trim codes 0 and 127 the input is placed 1 mV either side of that code's
 own trip point. The noise is an estimate from .noise, because ngspice has no
@@ -619,45 +618,47 @@ trip point.
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast    1.92   2.01   2.04   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                    0.241  0.310  0.395  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point     5.62   6.22   7.57   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                   7.07   9.62   16.26  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone        17.27  24.68  42.24  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
+Offset sigma before trim, 30 samples, fast    2.29   2.45   2.56   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                    0.228  0.295  0.380  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     5.90   6.65   8.11   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                   7.10   9.69   16.40  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone        17.39  24.84  42.66  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
-Input-referred noise, fast, trim code 0       0.259  0.294  0.418  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Input-referred noise, fast, trim code 127     0.307  0.936  1.762  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the trip, trim code 0    5.18   6.66   6.73   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Preamplifier gain at the trip, trim code 127  1.10   1.79   5.53   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast, trim code 0      7.22   9.84   16.49  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, fast, trim code 127    6.63   9.11   15.71  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Input-referred noise, fast, trim code 0       0.220  0.286  0.369  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Input-referred noise, fast, trim code 127     0.228  0.303  0.391  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the trip, trim code 0    6.08   6.89   8.27   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Preamplifier gain at the trip, trim code 127  5.71   6.42   7.96   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast, trim code 0      7.27   9.91   16.64  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, fast, trim code 127    6.68   9.18   15.88  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Output changes in precharge, codes 0 and 127  0      0      0      every corner     0                      comparator_decision  extracted
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 
-At trim code 127 the preamplifier gain at the latch trip point falls to 1.10
-at ff_hot, and the noise there, 1.762 mV rms, is over its limit (section
-11).
+The gain is the change of the preamplifier's output difference at the
+latch trip between two runs whose second decision lies 1 mV apart. The CI
+run on 55613ed took the output over the input of one run, which read 1.10
+at code 127 at ff_hot and 1.762 mV rms of noise there. The offset sigma
+reads 2.29 to 2.56 mV against 1.92 to 2.04 mV in that run, and the cause of
+the change has not been looked into.
 
 The offset calibration of section 5.4 is measured by the calibration bench
 on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
-table gives its figures from the CI run on 55613ed, 2026-12-25. In that run
-29 of the 90 calibration runs gave no value, because the noise estimate of
-their sample found no clean decision, so the mean squares are over 20, 25
-and 16 samples at tt, ss_cold and ff_hot.
+table gives its figures from the CI run on f44baaf, 2026-12-25, in which
+every one of the 90 calibration runs gave a value.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       4.21    8.13    42.8    ss, ff  at most 0.25   mV²     calibration  extracted
-Trim range, smaller of the two sides          14.06   16.64   21.33   ss, ff  at least 13.2  mV      calibration  extracted
-Calibration time, release to first sampling           27                      at most 32     clocks  logic        RTL
+Residual offset after trim, mean square       1.56    3.02    3.52    ss, ff  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          14.30   16.76   21.45   ss, ff  at least 13.2  mV      calibration  extracted
+Calibration time, release to first sampling           30                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 
 The residual misses its limit at every corner, which is an open item
-(section 11): bits 1 and 0 of the trim come out far below a half and a
-quarter of bit 2, so the search ends on a step of bit 2 and leaves a
-one-sided residual, and with mismatch the carry from code 63 to 64 is no
+(section 11). Its mean is -1.45, -1.43 and -0.93 mV at ff_hot, tt and
+ss_cold. The trim fingers evaluate near their threshold, so bits 1 and 0
+come out far below a half and a quarter of bit 2, the search ends on a step
+of bit 2 with a one-sided residual, and with mismatch the carries are no
 longer one step (pecsar design failures, section 9).
 
 The residual offset is the trip point left at the final code, squared and
@@ -868,20 +869,20 @@ converter as transistors, over two conversions of the input at the centre of
 code 350 (code 337) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
-on 55613ed, 2026-12-25.
+on f44baaf, 2026-12-25.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      68.7                     at most 150  uW    adc                  mixed
-Comparator energy per decision at 1 mV, fast mode  1.94    1.26     2.78                 pJ    comparator_decision  extracted
-Comparator energy per decision at 1 mV, slow mode  1.80    1.14     2.74                 pJ    comparator_decision  extracted
+Total supply power, fast mode                      69.6                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  1.95    1.27     2.79                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  1.81    1.15     2.75                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 68.67
-and 68.64 uW. The same run meters each block's supply, and it puts 33.80 uW
-in the arrays and their drivers, 14.86 uW in the comparator, 19.08 uW in the
+sampling switches and the sequencer. The two measured conversions gave 69.57
+and 69.54 uW. The same run meters each block's supply, and it puts 33.80 uW
+in the arrays and their drivers, 14.97 uW in the comparator, 19.87 uW in the
 sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
 Over the eight held inputs with every transistor (section 7.4), with the
 switches and arrays on their netlists, the converter drew 45.4 uW, and the
@@ -897,7 +898,7 @@ nothing from VDD.
 Each block of the converter draws VDD through its own 0 V source in the
 every-transistor runs (pecsar/adc_bench.py, metered_top), and the bench fails
 when the blocks differ from the total by more than 1%. The table gives the
-split of the CI run on 55613ed, 2026-12-25, over the two measured
+split of the CI run on f44baaf, 2026-12-25, over the two measured
 conversions at code 337 of the power run at tt in fast mode, with CAL low.
 The arrays include their bottom-plate drivers, and the sequencer includes
 its clock mux and the drivers of the array controls, SE, SEB, CMPCLK, SHORT
@@ -908,17 +909,17 @@ Block                     tt, fast    Unit
 ========================  ==========  =====
 Arrays and their drivers  33.80       uW
 Sampling switches         0.93        uW
-Comparator                14.86       uW
-Sequencer                 19.08       uW
-Total                     68.66       uW
+Comparator                14.97       uW
+Sequencer                 19.87       uW
+Total                     69.56       uW
 ========================  ==========  =====
 
-With the model's SNDR at tt in fast mode from the same run (60.95 dB, an
-ENOB of 9.83 bits) and 769.2 kS/s, the Walden figure of merit is about
-98 fJ per conversion step. The arrays take half of it and the sequencer a
-further 28%. The split at ss_cold and ff_hot and in slow mode needs the held
-inputs with every transistor (``make conversions``). Its run on the files of
-55613ed, at the lowest CPU priority beside the CI run, did not finish within
+With the model's SNDR at tt in fast mode from the same run (60.97 dB, an
+ENOB of 9.84 bits) and 769.2 kS/s, the Walden figure of merit is about
+99 fJ per conversion step. The arrays take half of it and the sequencer a
+further 29%. The split at ss_cold and ff_hot and in slow mode needs the held
+inputs with every transistor (``make conversions``). Its runs on the files
+of 55613ed, beside a CI run, and of 69714c1, alone, did not finish within
 the adc bench's 60 minutes and gave no figure, so those columns are open
 (pecsar design failures, section 9).
 
@@ -1339,13 +1340,18 @@ ff_hot. The figures at ff_hot moved most. Besides those of the table, the
 worst misfit of the residue fit there rose from 0.025 to 0.739 mV, the DNL
 from 0.187 to 0.406 LSB and the model's difference from the transistors'
 codes from 1 to 3 codes (slow mode), and the SNDR without noise or mismatch
-fell from 61.48 to 60.79 dB. The cause of the ff_hot figures is not found
-(section 11).
+fell from 61.48 to 60.79 dB. Those ff_hot figures came from the lvt input
+short, which leaked 1.5 nA with the plates 1.5 V apart and drained the held
+top plates in slow mode (pecsar design failures, section 9). In the CI run
+on f44baaf, with the short on standard-Vt devices, the top plates at ff_hot
+miss the model by 0.074 LSB, the code error there is 0.827 LSB, the DNL and
+INL at the 99th percentile are 0.187 and 0.144 LSB and the SNDR at the 1st
+percentile is 60.75 dB.
 
 11 Open items
 =============
 
-The items below are open after the CI run on 55613ed, 2026-12-25.
+The items below are open after the CI run on f44baaf, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1353,24 +1359,21 @@ The items below are open after the CI run on 55613ed, 2026-12-25.
 
    * - Item
      - State
-   * - Converter at ff_hot
-     - The held-input code error (1.030 LSB), the model's difference from
-       the transistors' codes (3 codes), the top plates against the model
-       (2.611 LSB) and the fractional code error (0.535 LSB) miss their
-       limits in slow mode, and the top plates against the model (0.315 LSB)
-       in fast mode (section 6.2). The cause is not found
-   * - Comparator noise at trim code 127
-     - 1.762 mV rms at ff_hot against the limit of 1.0 mV rms, with the
-       preamplifier gain at the latch trip point down to 1.10 (section 6.3)
+   * - Calibration residual
+     - Over its limit of 0.25 mV² at every corner (section 6.3). The trim
+       fingers evaluate near their threshold, so bits 1 and 0 come out far
+       below a half and a quarter of bit 2 and the carries scatter with
+       mismatch (pecsar design failures, section 9)
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at 2.04 mV (ff_hot) and 2.01 mV (tt), met at 1.92 mV
-       (ss_cold). The stretch limit gates nothing and holds the untrimmed
-       offset. The start-up calibration of section 5.4 trims the offset in
-       use to the residual given in section 6.3
+     - Missed at 2.56 mV (ff_hot), 2.45 mV (tt) and 2.29 mV (ss_cold). The
+       stretch limit gates nothing and holds the untrimmed offset. The
+       start-up calibration of section 5.4 trims the offset in use to the
+       residual given in section 6.3
    * - Power outside tt fast mode
      - Not measured in CI, because those runs co-simulate the sequencer's
        registers. The make conversions run measures every corner and mode,
-       split by block (section 8.2)
+       split by block (section 8.2), and its runs have not finished within
+       the adc bench's 60 minutes yet
    * - Comparator device ratings
      - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
        source and forward-biases the drain of the tail reset device XMTD by

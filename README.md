@@ -29,41 +29,34 @@ per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-55613ed with an empty HOME on 2026-12-25 (`signoff run` on
+f44baaf with an empty HOME on 2026-12-25 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
-signoff/pecsar.toml, reports in `build/signoff/`). The comparator, the
-sampling switch and the array gave SIGNOFF PASS. The converter did not:
-with the offset trim in the comparator core, five rows that the run on
-3c6b0dc met are missed at ff_hot (the held-input code error, the model's
-codes, the top plates and the fractional code in slow mode, the top plates
-in fast mode), the noise at trim code 127 is over its limit at ff_hot, and
-the calibration residual misses its limit at every corner. The comparator
-core, the sampling switches and the arrays are simulated from their
-extracted layouts in every bench that contains them. The sequencer is
-simulated from its netlist, and the wires between the blocks are estimated
-loads. The worst value over the corners tt, ss_cold and ff_hot is given
-unless a row says otherwise. The pecsar datasheet gives every figure at each
-corner.
+signoff/pecsar.toml, reports in `build/signoff/`). The comparator core, the
+sampling switches and the arrays are simulated from their extracted layouts
+in every bench that contains them. The sequencer is simulated from its
+netlist, and the wires between the blocks are estimated loads. The worst
+value over the corners tt, ss_cold and ff_hot is given unless a row says
+otherwise. The pecsar datasheet gives every figure at each corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 1.030 LSB (ff_hot, slow mode); 0.701 LSB (ff_hot, fast), 0.812 LSB (tt, slow), 0.801 LSB (ss_cold) | transistors, switches, arrays and comparator extracted | missed at ff_hot in slow mode |
-| Model against transistors, held-input codes, both modes | at most 1 LSB | 3 LSB (ff_hot, slow mode), 1 LSB elsewhere | model and transistors | missed at ff_hot in slow mode |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 2.611 LSB (ff_hot, slow), 0.315 LSB (ff_hot, fast), 0.056 LSB (tt), 0.049 LSB (ss_cold) | transistors and model | missed at ff_hot |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.535 LSB (ff_hot, slow mode), 0.046 LSB elsewhere at most | transistors, switches, arrays and comparator extracted | missed at ff_hot in slow mode |
-| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.203 LSB | transistors and model | met |
-| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.687 LSB code error and 0.054 LSB top plates | transistors, switches, arrays and comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 68.7 uW over two conversions at code 337: arrays 33.8, sequencer 19.1, comparator 14.9, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
-| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.04 mV (ff_hot), 2.01 mV (tt), 1.92 mV (ss_cold) | extracted | met, stretch missed at tt and ff_hot |
-| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.395 mV (ff_hot) | extracted | met |
-| Same at trim codes 0 and 127 | at most 1.0 mV rms | 1.762 mV (ff_hot, code 127), 0.936 mV (tt, code 127), 0.418 mV (ff_hot, code 0) | extracted | missed at ff_hot, code 127 |
-| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.26 ns (ss_cold, code 64), 16.49 ns (ss_cold, code 0) | extracted | met |
-| Decision time at 1 mV, slow tail alone | at most 50 ns | 42.24 ns (ss_cold) | extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.926 LSB (ss_cold), 0.827 LSB (ff_hot), 0.812 LSB (tt, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB | model and transistors | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.074 LSB (ff_hot, slow mode), 0.065 LSB (ff_hot, fast), 0.054 LSB (tt), 0.048 LSB (ss_cold) | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.044 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.200 LSB | transistors and model | met |
+| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.688 LSB code error and 0.054 LSB top plates | transistors, switches, arrays and comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 69.6 uW over two conversions at code 337: arrays 33.8, sequencer 19.9, comparator 15.0, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.56 mV (ff_hot), 2.45 mV (tt), 2.29 mV (ss_cold) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.380 mV (ff_hot) | extracted | met |
+| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.391 mV (ff_hot, code 127), 0.369 mV (ff_hot, code 0) | extracted | met |
+| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.40 ns (ss_cold, code 64), 16.64 ns (ss_cold, code 0) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 42.66 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
-| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 8.13 mV^2 at tt (2.85 mV rms, mean -2.14 mV, 20 samples), 4.21 mV^2 at ss_cold (25 samples), 42.8 mV^2 at ff_hot (16 samples); the other 29 of 90 runs gave no value, because their noise estimate found no clean decision | extracted | missed, in `signoff/pending` |
-| Trim range, smaller side | at least 13.2 mV | 14.06 mV (ss_cold), 16.64 mV (tt), 21.33 mV (ff_hot) | extracted | met |
-| Calibration time, release of RST_N to the first sampling | at most 32 clocks | 27 clocks | RTL in Icarus | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.055 LSB (ff_hot); 0.124 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 3.52 mV^2 at ff_hot (1.88 rms, mean -1.45 mV), 3.02 mV^2 at tt (1.74 rms, mean -1.43 mV), 1.56 mV^2 at ss_cold (1.25 rms, mean -0.93 mV), every run gave a value | extracted | missed, in `signoff/pending` |
+| Trim range, smaller side | at least 13.2 mV | 14.30 mV (ss_cold), 16.76 mV (tt), 21.45 mV (ff_hot) | extracted | met |
+| Calibration time, release of RST_N to the first sampling | at most 32 clocks | 30 clocks | RTL in Icarus | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.036 LSB (ss_cold); 0.127 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
 | Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
 | Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.945 V at ss, 1.89 V, -40 C | switch extracted | met |
 | Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.45 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
@@ -71,47 +64,47 @@ corner.
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 49.7 pA | switch extracted | met |
 | Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 62.8 Ohm (ss_cold); 88.4 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
 | Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot) | extracted | met |
-| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 56.44 um, 991.1 um^2 | layout | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 60.44 um, 1061.3 um^2 | layout | met |
 | Sampling-switch and array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | layout | met |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 6,572 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.03 dB (ff_hot), 60.95 dB (tt), 61.09 dB (ss_cold) | model | met, stretch met |
-| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.406 and 0.448 LSB (ff_hot) | model | met |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.483 ns setup, 0.114 ns hold, 0 routing violations | OpenROAD flow | met |
-| Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | comparator and array faults caught; the converter's faults, see the CI paragraph below |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 7,043 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.75 dB (ff_hot), 60.97 dB (tt), 61.12 dB (ss_cold) | model | met, stretch met |
+| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.187 and 0.152 LSB | model | met |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.447 ns setup, 0.118 ns hold | OpenROAD flow | met |
+| Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | see the paragraph on the run below |
 
 The noise figure is an estimate from .noise of the preamplifier over its
 measured integration window, with the latch and RS noise referred to the input
 through the preamplifier gain at the trip point. ngspice has no periodic noise
-analysis, so no transient noise figure exists. The open items and their
-reasons are listed in `signoff/pending`, which CI prints. It holds two items.
-The calibration leaves more offset than its 0.5 mV rms limit, because bits 1
-and 0 of the trim come out far below a half and a quarter of bit 2, so the
-search ends on a step of bit 2 (about 1.7 mV at tt), and with mismatch the
-carry from code 63 to 64 is no longer one step. Seven trim structures were
-tried on the schematic (pecsar design failures, section 9). While that row
-misses it cannot show a planted fault, so the trim-sign fault is held to the
-trim_range row. The comparator core also has no device-stress rows yet, and
-on its schematic at ff_hot the clock edge takes XMIP and XMIN past 1.95 V
-and forward-biases the drain of XMTD (datasheet, section 11).
+analysis, so no transient noise figure exists. The gain is the change of
+the preamplifier's output difference between two runs 1 mV apart at the
+latch trip, which holds at the extreme trim codes too. The open items and
+their reasons are listed in `signoff/pending`, which CI prints. It holds
+three items. The calibration leaves more offset than its 0.5 mV rms limit.
+The trim fingers evaluate near their threshold, so bits 1 and 0 come out
+far below a half and a quarter of bit 2 and the carries scatter widely with
+mismatch; eight trim structures were tried (pecsar design failures, section
+9). The comparator core has no device-stress rows yet, and on its schematic
+at ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases
+the drain of XMTD (datasheet, section 11). The supply power split by block
+at ss_cold, ff_hot and in slow mode needs `make conversions`, whose runs
+did not finish within the adc bench's 60 minutes.
 
-The run on 55613ed from a clean clone with an empty HOME, which gave the
-figures above, failed on the five converter rows named above. It ended with rc 2 after
-6,712 s (1 h 51 min 52 s). Of the converter's five planted faults, three
-were caught: step_count (967 failures) and broken_majority (84 failures)
-failed the logic bench, and swapped_group moved the model's DNL. trim_sign
-was not caught cleanly, because it stopped the calibration bench's noise
-estimate in two of its three trim_range runs (listed in `signoff/pending`),
-and slow_tail_length was refused because its patch had lost its first lines;
-they are restored after the run. For
-its first 35 minutes the every-transistor held inputs of `make conversions`
-shared the machine, and for the rest at the lowest priority, so its wall
-time is above what the run needs alone. The longest benches were the
-calibration bench's 90 runs (about 170 s of CPU each, most of it in the
-noise estimate of each sample) and the adc run at tt in fast mode, whose
-held-input run with CAL high, sine points and every-transistor power run
-took 576 s, 374 s and 959 s of ngspice CPU in a run outside CI on the
-working files just before the slow tail was widened, with other runs
-sharing the machine.
+The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling switch
+and the array, and 39 of 40 converter rows, the calibration residual being
+the one open row (SIGNOFF OPEN). Its planted faults had not finished when
+these results were written down. The longest bench was the calibration
+bench's 90
+runs, about six minutes each with eight at a time, most of it in the .noise
+estimate of each sample. The adc run at tt in fast mode came next: its
+held-input run with CAL high, sine points and every-transistor power run took
+459 s, 366 s and 1,133 s of ngspice CPU in a run outside CI on the same
+files.
+
+The run before it, on 55613ed, failed with rc 2 after 6,712 s: with the
+offset trim in the comparator core the lvt input short leaked 1.5 nA at
+ff_hot, which missed five converter rows there, and the noise estimate read
+too low a gain at trim code 127 and in 29 of the 90 calibration runs. Both
+are repaired in 69714c1 (pecsar design failures, section 9).
 
 The run on 3c6b0dc from a clean clone with an empty HOME passed every check
 in 35 min 53 s of wall time with nothing else simulating: SIGNOFF PASS for
@@ -207,7 +200,7 @@ line after them names the cells that stayed schematic.
 
 The adc bench runs the whole converter for 120 clocks, with eight held inputs
 through 1 kOhm, clocks through standard-cell buffers on their own supply and outputs
-loaded by standard-cell flip-flops, in gear at reltol 1e-4 with KLU. In each of
+loaded by standard-cell flip-flops, in gear at reltol 1e-4 with the default solver. In each of
 its six runs the sequencer's registers and logic are co-simulated in Icarus
 through ngspice's d_cosim, while the clock mux, CMPCLK gate, SE and SEB drivers
 and DAC buffers stay standard-cell transistors. At tt in fast mode two more
