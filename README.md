@@ -89,16 +89,14 @@ the drain of XMTD (datasheet, section 11). The supply power split by block
 at ss_cold, ff_hot and in slow mode needs `make conversions`, whose runs
 did not finish within the adc bench's 60 minutes.
 
-The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling switch
-and the array, and 39 of 40 converter rows, the calibration residual being
-the one open row (SIGNOFF OPEN). Its planted faults had not finished when
-these results were written down. The longest bench was the calibration
-bench's 90
-runs, about six minutes each with eight at a time, most of it in the .noise
-estimate of each sample. The adc run at tt in fast mode came next: its
-held-input run with CAL high, sine points and every-transistor power run took
-459 s, 366 s and 1,133 s of ngspice CPU in a run outside CI on the same
-files.
+The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling
+switch and the array, and 39 of 40 converter rows, the calibration residual
+being the one open row (SIGNOFF OPEN). Its planted faults had not finished
+when these results were written down. The longest bench was the calibration
+bench's 90 runs, about six minutes each with eight at a time, most of it in
+the .noise estimate of each sample. The adc run at tt in fast mode came
+next: its held-input run with CAL high, sine points and every-transistor
+power run took 539 s, 414 s and 1,266 s of ngspice CPU.
 
 The run before it, on 55613ed, failed with rc 2 after 6,712 s: with the
 offset trim in the comparator core the lvt input short leaked 1.5 nA at
