@@ -777,9 +777,10 @@ the table at each corner.
 
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
-the bit path that the transistors took (section 9). The worst difference is
-2.611 LSB, at ff_hot in slow mode, and 0.315 LSB at ff_hot in fast mode,
-both over the limit of 0.1 LSB. At tt and ss_cold it is at most 0.056 LSB.
+the bit path that the transistors took (section 9). In the CI run on
+f44baaf the worst difference is 0.074 LSB, at ff_hot in slow mode, against
+the limit of 0.1 LSB. The paragraphs below give the run on 55613ed, whose
+lvt input short took it to 2.611 LSB there.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
 is 7.6 LSB, and its sampled top plates differ from the model's by at most
@@ -1040,22 +1041,23 @@ model. The residue bench puts it at 0.124 LSB, the worst of 30 samples at tt
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on 55613ed, 2026-12-25.
+in the CI run on f44baaf, 2026-12-25.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   60.95   61.09    60.03   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.02   61.16    60.19                     dB    model
-SNDR, no noise, no mismatch                     61.46   61.48    60.79                     dB    model
-DNL, 99th percentile of 200 arrays              0.187   0.156    0.406   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.134   0.144    0.448   at most 1.0       LSB   model
-Model against transistors, held inputs          1       1        3       at most 1         LSB   adc
-Top plates against the model, both modes        0.056   0.049    2.611   at most 0.1       LSB   adc
+SNDR, fast mode, 1st percentile of 200 arrays   60.97   61.12    60.75   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.06   61.19    60.85                     dB    model
+SNDR, no noise, no mismatch                     61.46   61.48    61.49                     dB    model
+DNL, 99th percentile of 200 arrays              0.187   0.156    0.187   at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              0.134   0.152    0.144   at most 1.0       LSB   model
+Model against transistors, held inputs          1       1        1       at most 1         LSB   adc
+Top plates against the model, both modes        0.054   0.048    0.074   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
-The code agreement holds at tt and ss_cold in both modes and at ff_hot in
-fast mode, and fails at ff_hot in slow mode. In every run the input at the
+The code agreement holds at every corner in both modes. In the CI run on
+55613ed it failed at ff_hot in slow mode (3 codes), where the lvt input
+short drained the held top plates. In every run the input at the
 centre of code 511 converts to 512 on the transistors and to 511 in the
 model, and its fractional code is 511.49 to 511.50 (section 7.2). Fast mode
 at tt also differs on the input at the centre of code 674 (688 against
