@@ -91,8 +91,11 @@ did not finish within the adc bench's 60 minutes.
 
 The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling
 switch and the array, and 39 of 40 converter rows, the calibration residual
-being the one open row (SIGNOFF OPEN). Its planted faults had not finished
-when these results were written down. The longest bench was the calibration
+being the one open row (SIGNOFF OPEN). Of the converter's planted faults,
+step_count (967 failures), broken_majority (89 failures) and
+slow_tail_length (a 234 ns slow-mode decision) were caught, and
+swapped_group and trim_sign were still running when these results were
+written down, so the run's exit status and wall time are not given here. The longest bench was the calibration
 bench's 90 runs, about six minutes each with eight at a time, most of it in
 the .noise estimate of each sample. The adc run at tt in fast mode came
 next: its held-input run with CAL high, sine points and every-transistor
