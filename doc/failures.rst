@@ -663,11 +663,12 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        bit 2 are 0.86 and 0.43 mV; bit 2, one finger, moved it by 1.73 mV
        (codes 52 to 63 of an offset sweep on the schematic, 2026-12-25). The
        present pairs gave +0.37 and 0.00 mV in the same sweep. The fingers'
-       gates sit at the input common mode and their sources at TAIL, so
-       they evaluate near their threshold, where the current falls far
-       faster than 1/L as a stack's inner nodes take part of VSG. That is
-       also why the carries scatter so widely with mismatch: near threshold a
-       finger's current changes by gm/ID times its threshold mismatch.
+       gates sit at the input common mode and their sources at TAIL, so they
+       probably evaluate near their threshold, where a stack's current falls
+       far faster than 1/L and a finger's current follows its threshold
+       mismatch by gm/ID. That would also explain the wide scatter of the
+       carries. The fingers' operating point was not read, so this is not
+       yet shown.
      - Not adopted. A fine trim needs devices in strong inversion, or a
        trim that does not rest on the fingers' current at all.
    * - logic/cdl_to_spice.py
@@ -735,11 +736,11 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        ff_hot against 1.0 mV (CI run on 55613ed). The gain was the output
        difference at the latch trip over the input's distance from the trip
        point, at one decision. That holds only where the output difference
-       at the trip point itself is zero, and away from code 64 the trim
-       currents load the two outputs unequally. A first cut that took the
-       slope between the two decisions of one run read 20.5 at code 127 and
-       -7.8 at code 0, because the first decision follows the operating
-       point and not a decision.
+       at the trip point itself is zero, which it is not away from code 64.
+       A first cut that took the slope between the two decisions of one run
+       read 20.5 at code 127 and -7.8 at code 0. Its first decision follows
+       the operating point and the second follows a decision, which is the
+       likely reason, not shown.
      - The gain is the change of the output difference between two runs of
        the same history, the second decision 1 mV further up in the second,
        at the latch trip instant of the first. At ff_hot it reads 6.08, 5.90

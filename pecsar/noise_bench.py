@@ -312,9 +312,9 @@ def trip_points(time, columns, raised, vdd, centre=0.0):
     decision 1 mV further up. The gain is the change of the preamplifier's
     differential output between the two runs at the latch trip instant of the
     first, over the change of the input. The output difference at the trip
-    point itself is not zero away from the untrimmed code, because the trim
-    currents load the two outputs unequally, so the output over the input of
-    one run is not the gain (at code 127 it read 1.10 at ff_hot)."""
+    point itself is not zero away from the untrimmed code, so the output over
+    the input of one run is not the gain (at code 127 it read 1.10 at
+    ff_hot)."""
     clk, inp, inn, out, outb, prep, pren, latp, latn = columns
     raised_time, raised_columns = raised
     _, raised_inp, raised_inn, _, _, raised_prep, raised_pren, _, _ = raised_columns
@@ -336,9 +336,9 @@ def trip_points(time, columns, raised, vdd, centre=0.0):
     trip = min(trips)
     pre_cm = lambda t: (at(prep, t) + at(pren, t)) / 2
     pre_slope = slope(pre_cm, trip)
-    at_raised = lambda signal, t: float(np.interp(t, raised_time, signal))
-    gain = ((at_raised(raised_prep, trip) - at_raised(raised_pren, trip) - at(prep, trip) + at(pren, trip))
-            / (at_raised(raised_inp, trip) - at_raised(raised_inn, trip) - at(inp, trip) + at(inn, trip)))
+    difference = lambda base, plus, minus: float(np.interp(trip, base, plus - minus))
+    gain = ((difference(raised_time, raised_prep, raised_pren) - difference(time, prep, pren))
+            / (difference(raised_time, raised_inp, raised_inn) - difference(time, inp, inn)))
     latch_cm = lambda t: (at(latp, t) + at(latn, t)) / 2
     latch_slope = -slope(latch_cm, trip)
 

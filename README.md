@@ -80,9 +80,9 @@ the preamplifier's output difference between two runs 1 mV apart at the
 latch trip, which holds at the extreme trim codes too. The open items and
 their reasons are listed in `signoff/pending`, which CI prints. It holds
 three items. The calibration leaves more offset than its 0.5 mV rms limit.
-The trim fingers evaluate near their threshold, so bits 1 and 0 come out
-far below a half and a quarter of bit 2 and the carries scatter widely with
-mismatch; eight trim structures were tried (pecsar design failures, section
+Bits 1 and 0 come out far below a half and a quarter of bit 2 and the
+carries scatter widely with mismatch, probably because the trim fingers
+evaluate near their threshold (not yet shown). Eight trim structures were tried (pecsar design failures, section
 9). The comparator core has no device-stress rows yet, and on its schematic
 at ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases
 the drain of XMTD (datasheet, section 11). The supply power split by block
