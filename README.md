@@ -92,10 +92,13 @@ did not finish within the adc bench's 60 minutes.
 The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling
 switch and the array, and 39 of 40 converter rows, the calibration residual
 being the one open row (SIGNOFF OPEN). Of the converter's planted faults,
-step_count (967 failures), broken_majority (89 failures) and
-slow_tail_length (a 234 ns slow-mode decision) were caught, and
-swapped_group and trim_sign were still running when these results were
-written down, so the run's exit status and wall time are not given here. The longest bench was the calibration
+step_count (967 failures), broken_majority (89 failures),
+slow_tail_length (a 234 ns slow-mode decision) and trim_sign (a trim range
+of -59.9 mV) were caught, and swapped_group was still running when these
+results were written down, so the run's exit status and wall time are not
+given here. The calibration bench took about 78 minutes of wall time, eight
+runs at a time; its search transients took 6,840 s of ngspice CPU over the
+93 runs, and the CPU of its .noise estimates is not printed. The longest bench was the calibration
 bench's 90 runs, about six minutes each with eight at a time, most of it in
 the .noise estimate of each sample. The adc run at tt in fast mode came
 next: its held-input run with CAL high, sine points and every-transistor
