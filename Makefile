@@ -117,7 +117,7 @@ CONVERSIONS_LOG = build/conversions.log
 
 conversions: deps logic gds
 	@echo "Converting eight held inputs with every transistor at tt, ss_cold and ff_hot in"
-	@echo "both modes: six runs of about 30 minutes on six cores, with the sine points at"
+	@echo "both modes: six runs of over an hour on six cores, with the sine points at"
 	@echo "tt in fast mode. Log in $(CONVERSIONS_LOG), runs in build/conversions/spec/adc."
 	@rm -rf build/conversions; mkdir -p build; status=0; \
 	PECSAR_EVERY_TRANSISTOR=1 $(SIGNOFF) sim signoff/pecsar.toml adc --corner tt,ss_cold,ff_hot --at spd=0,1 \
