@@ -5,9 +5,11 @@
 """Command bench of the start-up offset calibration. One ngspice session runs
 the sequencer's trim search on the comparator core with the .noise estimate
 of this corner and sample applied as seeded input noise, then finds the trip
-point at the final code, at the untrimmed code and at both end codes by
-bisection. The session is one transient, stopped before every decision so
-that the control script can set the trim code and the input."""
+point at the final code by bisection. The nominal run of each corner also
+finds the trip point at the untrimmed code and at both end codes, for the
+trim range; a mismatch sample leaves them out, because its rows read only the
+residual. The session is one transient, stopped before every decision so that
+the control script can set the trim code and the input."""
 import os
 import sys
 from pathlib import Path
@@ -34,9 +36,9 @@ RANGE_BISECTIONS = 10         # 117 uV
 # every sample has its own fixed sequence
 NOISE_TAG = 8401
 
-KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2",
-       "sky130_fd_sc_hd__dfxtp_1"]
-FIGURES = ["final_code", "residual_mv", "trip_untrimmed_mv", "trip_bottom_mv", "trip_top_mv"]
+KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
+SEARCH_FIGURES = ["final_code", "residual_mv"]
+RANGE_FIGURES = ["trip_untrimmed_mv", "trip_bottom_mv", "trip_top_mv"]
 
 
 class BenchError(RuntimeError):
@@ -65,9 +67,13 @@ class Script:
     def add(self, *lines):
         self.lines += lines
 
+    def bit(self, bit, level):
+        """Line that sets TRIM<bit> to level (0 or 1) through its inverter."""
+        return f"alter vtb{bit} dc = {0 if level else self.vdd}"
+
     def code(self, code):
         for bit in range(TRIM_BITS):
-            self.add(f"alter vtrim{bit} dc = {self.vdd if (code >> bit) & 1 else 0}")
+            self.add(self.bit(bit, (code >> bit) & 1))
 
     def difference(self, volts=None, vector=None):
         """Differential input, a number or the name of a control vector."""
@@ -91,14 +97,14 @@ class Script:
         draws = iter(noise)
         self.add("let code = 0")
         for bit in range(TRIM_BITS - 1, 0, -1):
-            self.add("", f"* bit {bit}", f"alter vtrim{bit} dc = {self.vdd}", "let ones = 0")
+            self.add("", f"* bit {bit}", self.bit(bit, 1), "let ones = 0")
             for _ in range(VOTES):
                 self.difference(next(draws))
                 self.decide()
                 self.add("let ones = ones + decision")
             self.add(f"if ones gt {VOTES // 2}", f"  let code = code + {1 << bit}", "else",
-                     f"  alter vtrim{bit} dc = 0", "end")
-        self.add("", "* TRIM0 set, noise off", f"alter vtrim0 dc = {self.vdd}", "let code = code + 1")
+                     f"  {self.bit(bit, 0)}", "end")
+        self.add("", "* TRIM0 set, noise off", self.bit(0, 1), "let code = code + 1")
         self.difference(0.0)
         self.add('echo "final_code = $&code"')
 
@@ -113,7 +119,8 @@ class Script:
         self.add("let trip = 500 * (low + high)", f'echo "{name} = $&trip"')
 
 
-def script(period, vdd, noise):
+def script(period, vdd, noise, ranges=True):
+    """The search and its residual, then the trip points of the range where ranges is set."""
     control = Script(period, vdd)
     control.code(UNTRIMMED)
     control.difference(0.0)
@@ -122,17 +129,18 @@ def script(period, vdd, noise):
     control.code(0)
     control.search(noise)
     control.bisect("residual_mv", RESIDUAL_BISECTIONS)
-    for name, code in (("trip_untrimmed_mv", UNTRIMMED), ("trip_bottom_mv", 0), ("trip_top_mv", TOP_CODE)):
-        control.code(code)
-        control.bisect(name, RANGE_BISECTIONS)
+    if ranges:
+        for name, code in zip(RANGE_FIGURES, (UNTRIMMED, 0, TOP_CODE)):
+            control.code(code)
+            control.bisect(name, RANGE_BISECTIONS)
     return control
 
 
-def deck(env, noise):
+def deck(env, noise, ranges=True):
     vdd = float(env["SIGNOFF_VDD"])
     fast = decks.fast_mode(env)
     period = decks.clock_period(env)
-    control = script(period, vdd, noise)
+    control = script(period, vdd, noise, ranges)
     stop = (control.decisions + 1) * period
     trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     lines = [
@@ -152,13 +160,6 @@ def deck(env, noise):
         "xck2 ck1 0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2",
         "xck3 clk 0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1",
         "",
-        "* trim code through kit buffers, set by the control script in precharge",
-    ]
-    for bit in range(TRIM_BITS - 1, -1, -1):
-        lines += [f"vtrim{bit} trim{bit}_src 0 dc 0",
-                  f"xtrim{bit} trim{bit}_src 0 0 vddl vddl trim{bit} sky130_fd_sc_hd__buf_2"]
-    lines += [
-        "",
         "* The inputs are held together by these sources, and SHORT is held low,",
         "* because an input-referred noise source cannot be placed across a closed",
         "* short. The seeded noise and the bisection's input sit between them.",
@@ -170,7 +171,11 @@ def deck(env, noise):
         f"rsn  vin inn {SOURCE_OHMS}",
         "xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
         "xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
-        "rshort short 0 1k",
+        "",
+        "* Trim code and SHORT through kit inverters, the code set by the control",
+        "* script in precharge. The devices come in the order of the noise",
+        "* estimate's deck, so that both draw the same mismatch for a seed.",
+        noise_bench.trim_drivers(vdd, UNTRIMMED),
         "",
         f"xdut inp inn clk spd short {trims} out outb vddc 0 pecsar_comparator",
         "xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1",
@@ -190,24 +195,29 @@ def deck(env, noise):
 # Figures
 # ---------------------------------------------------------------------------
 def figures(printed, noise_rms):
-    """Row figures from the trip points that the session printed (mV)."""
-    below = printed["trip_untrimmed_mv"] - printed["trip_bottom_mv"]
-    above = printed["trip_top_mv"] - printed["trip_untrimmed_mv"]
-    step = (printed["trip_top_mv"] - printed["trip_bottom_mv"]) / TOP_CODE * 2
+    """Row figures from the trip points that the session printed (mV). The
+    range figures come only where the session printed the range's trip points."""
     code = printed["final_code"]
     if code != int(code) or not 0 <= code <= TOP_CODE:
         raise BenchError(f"final code {code} is not a trim code")
     results = {
         "residual_mv": printed["residual_mv"],
         "residual_squared_mv2": printed["residual_mv"] ** 2,
+        "final_code": int(code),
+        "noise_mv_rms": noise_rms * 1e3,
+    }
+    if not all(name in printed for name in RANGE_FIGURES):
+        return results
+    below = printed["trip_untrimmed_mv"] - printed["trip_bottom_mv"]
+    above = printed["trip_top_mv"] - printed["trip_untrimmed_mv"]
+    step = (printed["trip_top_mv"] - printed["trip_bottom_mv"]) / TOP_CODE * 2
+    results.update({
         "trim_range_mv": min(below, above),
         "trim_below_mv": below,
         "trim_above_mv": above,
         "step_mv": step,
         "offset_mv": printed["trip_untrimmed_mv"],
-        "final_code": int(code),
-        "noise_mv_rms": noise_rms * 1e3,
-    }
+    })
 
     # A trim that falls with the code gives a negative range and no model figure
     if step > 0:
@@ -231,21 +241,32 @@ def measure_noise(env, work):
     return total
 
 
+def mismatch_sample(env):
+    """Seed of a mismatch sample, 0 in the nominal run."""
+    text = env.get("SIGNOFF_SEED", "") or "0"
+    try:
+        return int(text)
+    except ValueError as error:
+        raise BenchError(f"seed '{text}' is not a whole number") from error
+
+
 def run(env, work, noise_rms):
-    seed = int(env.get("SIGNOFF_SEED", "0") or 0)
+    seed = mismatch_sample(env)
+    ranges = seed == 0
     noise = noise_draws(seed, noise_rms)
     try:
         decks.kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice", KIT)
     except decks.DeckError as error:
         raise BenchError(str(error)) from error
-    text, decisions = deck(env, noise)
+    text, decisions = deck(env, noise, ranges)
     (work / "calibration.sp").write_text(text)
     try:
         cpu = ngspice.run(work, "calibration.sp")
-        printed = ngspice.printed(work / "calibration.log", FIGURES)
+        printed = ngspice.printed(work / "calibration.log", SEARCH_FIGURES + (RANGE_FIGURES if ranges else []))
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from error
-    print(f"ngspice CPU time {cpu:.1f} s, {decisions} decisions, seed {seed}, log in calibration.log")
+    print(f"ngspice CPU time {cpu:.1f} s, {decisions} decisions, seed {seed}, "
+          f"{'with' if ranges else 'without'} the range's trip points, log in calibration.log")
     print("search noise in mV: " + " ".join(f"{1e3 * value:+.3f}" for value in noise))
     return figures(printed, noise_rms)
 

@@ -20,8 +20,9 @@ is most sensitive, which is its switching threshold.
 A transient run of a 1 mV decision with the real loads gives the bias of
 each stage at its trip point and its window, and a second run 1 mV further up
 gives the preamplifier gain as the change of its output at the trip. Three
-.noise runs then hold each stage at that bias on a copy of the comparator
-whose inner nets PREP, PREN, LATP and LATN are brought out as ports.
+.noise decks then hold each stage at that bias on a copy of the comparator
+whose inner nets PREP, PREN, LATP and LATN are brought out as ports, one copy
+a deck.
 
 The trim code comes from SIGNOFF_TRIM (64 when unset). Away from code 64
 the trip point moves by tens of mV, so the transient first finds it by
@@ -44,6 +45,7 @@ UNTRIMMED = decks.UNTRIMMED
 TRIM_BITS = 7
 SPAN = 60e-3
 BISECTIONS = 12
+SEARCH_WARMUP = 2
 PROBES = ["PREP", "PREN", "LATP", "LATN"]
 KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
 # candidate RS input thresholds, as fractions of VDD
@@ -96,32 +98,31 @@ def trim_drivers(vdd, code):
 
 
 def trip_search(vdd, code, search=False):
-    """Control lines that leave the trip point in the const vector centre, found by
-    bisection at a trimmed code or when search is set."""
+    """Control lines that leave the trip point in the variable centre, which no
+    later analysis's plot hides, found by
+    bisection at a trimmed code or when search is set. The bisection is one
+    transient stopped before each decision, so that the series sources VSP and
+    VSN can set the trial input in precharge, after two decisions at the
+    trial's centre; each decision follows the one before it, as in a search."""
     if code == UNTRIMMED and not search:
-        return "let centre = 0"
-    stop = 2.95 * PERIOD
-    return f"""* bisection of the trip point with the inputs held, last of three decisions read
-alterparam alternate = 0
-let low = {-SPAN}
-let high = {SPAN}
-let step = 0
-while step lt {BISECTIONS}
-  let trial = (low + high) / 2
-  alterparam centre = $&trial
-  reset
-  tran 0.1n {stop:.6g} 0 0.1n
-  meas tran decision find v(out) at={stop:.6g}
-  if decision gt {vdd / 2}
-    let high = trial
-  else
-    let low = trial
-  end
-  let step = step + 1
-end
-setplot const
-let centre = (low + high) / 2
-alterparam alternate = 1"""
+        return "set centre = 0"
+    lines = ["* bisection of the trip point, one decision a trial in one stopped transient",
+             "alterparam alternate = 0", "reset",
+             f"let low = {-SPAN}", f"let high = {SPAN}"]
+    for decision in range(SEARCH_WARMUP + BISECTIONS):
+        if decision >= SEARCH_WARMUP:
+            lines += ["let trial = (low + high) / 2", "let half = trial / 2", "alter vsp dc = $&half",
+                      "let half = -half", "alter vsn dc = $&half"]
+        stop = (decision + 1.05) * PERIOD
+        lines += ["delete all", f"stop when time > {stop:.6g}"]
+        lines += [f"tran 0.1n {(SEARCH_WARMUP + BISECTIONS + 1) * PERIOD:.6g} 0 0.1n" if decision == 0
+                  else "resume"]
+        if decision >= SEARCH_WARMUP:
+            lines += [f"if v(out)[length(v(out)) - 1] gt {vdd / 2}", "  let high = trial", "else",
+                      "  let low = trial", "end"]
+    lines += ["delete all", "alter vsp dc = 0", "alter vsn dc = 0",
+              "let found = (low + high) / 2", "set centre = $&found", "alterparam alternate = 1"]
+    return "\n".join(lines)
 
 
 def transient_deck(env, vdd, spd, code=UNTRIMMED, search=False):
@@ -155,8 +156,11 @@ xck3 clk 0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
 * 1 mV below the trip point, then 1 mV above it from early in the second
 * precharge, so that the second decision also sets the RS output, through
 * 1 kOhm onto the array capacitance
-vip  vip 0 pwl(0 {low} {1.1 * PERIOD} {low} {1.1 * PERIOD + 1e-9} {high})
-vin  vin 0 pwl(0 {low_n} {1.1 * PERIOD} {low_n} {1.1 * PERIOD + 1e-9} {high_n})
+vip  vipw 0 pwl(0 {low} {1.1 * PERIOD} {low} {1.1 * PERIOD + 1e-9} {high})
+vin  vinw 0 pwl(0 {low_n} {1.1 * PERIOD} {low_n} {1.1 * PERIOD + 1e-9} {high_n})
+* the bisection's trial input, zero in the runs that are read
+vsp  vip vipw dc 0
+vsn  vin vinw dc 0
 rsp  vip inp 1k
 rsn  vin inn 1k
 xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
@@ -171,10 +175,10 @@ xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 .control
 save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 {trip_search(vdd, code, search)}
-alterparam centre = $&centre
+alterparam centre = $centre
 reset
 tran 0.01n 210n 0 0.02n
-let trip_mv = 1e3 * centre
+let trip_mv = 1e3 * $centre
 echo "trip_mv = $&trip_mv"
 wrdata trip.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 * the same run with the second decision 1 mV further up, for the gain
@@ -187,13 +191,15 @@ wrdata raised.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) 
 """
 
 
-def noise_deck(env, vdd, spd, bias, code=UNTRIMMED):
-    """Three .noise runs, one a stage, each on its own probe copy."""
+def noise_decks(env, vdd, spd, bias, code=UNTRIMMED):
+    """The .noise decks of the three stages, one probe copy each: the copies are
+    independent, so a deck of its own gives the same spectrum at a fraction of the
+    cost. The RS deck runs its candidate levels one after the other on one copy.
+    Returns {deck name: text}."""
     trims = " ".join(f"t{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     levels = "\n".join(f"vt{bit}  t{bit} 0 {level * vdd}"
                         for bit, level in zip(range(TRIM_BITS - 1, -1, -1), trim_bits(code)))
-    return f"""pecsar comparator noise, .noise of each stage at its trip point
-.include {env['SIGNOFF_HEADER']}
+    head = f""".include {env['SIGNOFF_HEADER']}
 .include probe.spice
 
 vdd  vdd 0 {vdd}
@@ -204,9 +210,10 @@ vcm  cm  0 {COMMON_MODE}
 * trim code {code} and SHORT held, static in every run
 {levels}
 vsh  sh 0 0
-
-* preamplifier: input at its trip point, outputs held at the latch trip point,
-* currents sensed
+"""
+    preamp = f"""pecsar comparator noise, .noise of the preamplifier at its trip point
+{head}
+* input at its trip point, outputs held at the latch trip point, currents sensed
 vdp  dp 0 dc {bias['centre']:.6e} ac 1
 epp  pinp cm dp 0 0.5
 epn  pinn cm dp 0 -0.5
@@ -218,7 +225,16 @@ vbpn pbn 0 {bias['pre_trip']}
 hpp  hpp 0 vspp 1k
 hpn  hpn 0 vspn 1k
 
-* latch: inputs driven about the same point, outputs held at its trip
+.control
+noise v(hpp,hpn) vdp dec 40 1k 10G
+setplot noise1
+wrdata preamp.dat inoise_spectrum
+.endc
+.end
+"""
+    latch = f"""pecsar comparator noise, .noise of the latch at its trip point
+{head}
+* inputs driven about the preamplifier's trip level, outputs held at the latch trip
 vdl  dl 0 dc 0 ac 1
 vlcm lcm 0 {bias['pre_trip']}
 elp  lprep lcm dl 0 0.5
@@ -231,49 +247,51 @@ vbln lbn 0 {bias['latch_trip']}
 hlp  hlp 0 vslp 1k
 hln  hln 0 vsln 1k
 
-{rs_stages(vdd, trims)}
+.control
+noise v(hlp,hln) vdl dec 40 1k 10G
+setplot noise1
+wrdata latch.dat inoise_spectrum
+.endc
+.end
+"""
+    rs = f"""pecsar comparator noise, .noise of the RS output about each candidate threshold
+{head}
+{rs_stage(vdd, trims)}
 * each run leaves its spectrum in the odd plots noise1, noise3 ...
 .control
-noise v(hpp,hpn) vdp dec 40 1k 10G
-noise v(hlp,hln) vdl dec 40 1k 10G
-{rs_runs()}
-setplot noise1
-wrdata preamp.dat inoise_spectrum
-setplot noise3
-wrdata latch.dat inoise_spectrum
+{rs_runs(vdd)}
 {rs_writes()}
 .endc
 .end
 """
+    return {"noise_preamp.sp": preamp, "noise_latch.sp": latch, "noise_rs.sp": rs}
 
 
-def rs_stages(vdd, trims):
-    """RS copies with inputs driven about each candidate level, outputs held at mid-rail."""
-    lines = ["* RS output: inputs driven about a candidate threshold, outputs held at mid-rail"]
-    for k, level in enumerate(RS_LEVELS):
-        lines += [
-            f"vdr{k}  dr{k} 0 dc 0 ac 1",
-            f"vrcm{k} rcm{k} 0 {level * vdd}",
-            f"erp{k}  rlatp{k} rcm{k} dr{k} 0 0.5",
-            f"ern{k}  rlatn{k} rcm{k} dr{k} 0 -0.5",
-            f"xrs{k}  cm cm clk spd sh {trims} rout{k} routb{k} vdd 0 rprep{k} rpren{k} rlatp{k} rlatn{k} "
-            "pecsar_comparator_probe",
-            f"vsrp{k} rout{k} rbp{k} 0",
-            f"vsrn{k} routb{k} rbn{k} 0",
-            f"vbrp{k} rbp{k} 0 {vdd / 2}",
-            f"vbrn{k} rbn{k} 0 {vdd / 2}",
-            f"hrp{k}  hrp{k} 0 vsrp{k} 1k",
-            f"hrn{k}  hrn{k} 0 vsrn{k} 1k",
-        ]
-    return "\n".join(lines) + "\n"
+def rs_stage(vdd, trims):
+    """One RS copy with its inputs driven about a level that the runs alter,
+    outputs held at mid-rail."""
+    return f"""* RS output: inputs driven about a candidate threshold, outputs held at mid-rail
+vdr  dr 0 dc 0 ac 1
+vrcm rcm 0 {RS_LEVELS[0] * vdd}
+erp  rlatp rcm dr 0 0.5
+ern  rlatn rcm dr 0 -0.5
+xrs  cm cm clk spd sh {trims} rout routb vdd 0 rprep rpren rlatp rlatn pecsar_comparator_probe
+vsrp rout rbp 0
+vsrn routb rbn 0
+vbrp rbp 0 {vdd / 2}
+vbrn rbn 0 {vdd / 2}
+hrp  hrp 0 vsrp 1k
+hrn  hrn 0 vsrn 1k
+"""
 
 
-def rs_runs():
-    return "\n".join(f"noise v(hrp{k},hrn{k}) vdr{k} dec 40 1k 10G" for k in range(len(RS_LEVELS)))
+def rs_runs(vdd):
+    return "\n".join(f"alter vrcm dc = {level * vdd:.6g}\nnoise v(hrp,hrn) vdr dec 40 1k 10G"
+                     for level in RS_LEVELS)
 
 
 def rs_writes():
-    return "\n".join(f"setplot noise{5 + 2 * k}\nwrdata rs{k}.dat inoise_spectrum" for k in range(len(RS_LEVELS)))
+    return "\n".join(f"setplot noise{1 + 2 * k}\nwrdata rs{k}.dat inoise_spectrum" for k in range(len(RS_LEVELS)))
 
 
 # ---------------------------------------------------------------------------
@@ -414,8 +432,9 @@ def estimate(env, work, search=False):
     raised = read_columns(work / "raised.dat", 9)
     bias = trip_points(time, columns, raised, vdd, centre)
 
-    (work / "noise.sp").write_text(noise_deck(env, vdd, spd, bias, code))
-    simulate("noise.sp", work)
+    for name, text in noise_decks(env, vdd, spd, bias, code).items():
+        (work / name).write_text(text)
+        simulate(name, work)
     parts = {}
     for stage, window in (("preamp", "pre_window"), ("latch", "latch_window")):
         frequency, (density,) = read_columns(work / f"{stage}.dat", 1)

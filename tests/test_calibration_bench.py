@@ -42,6 +42,22 @@ def test_decisions_and_stops():
     assert control.lines.count("run") == 1
 
 
+def test_sample_leaves_out_the_range():
+    control = bench.script(PERIOD, VDD, np.zeros(6 * bench.VOTES), ranges=False)
+    assert control.decisions == bench.WARMUP + 6 * bench.VOTES + bench.RESIDUAL_BISECTIONS
+    assert not any("trip_untrimmed_mv" in line for line in control.lines)
+
+
+@pytest.mark.parametrize("seed, ranges", [("", True), ("0", True), ("7", False)])
+def test_only_the_nominal_run_finds_the_range(seed, ranges):
+    assert (bench.mismatch_sample({"SIGNOFF_SEED": seed}) == 0) == ranges
+
+
+def test_seed_that_is_not_a_number_fails():
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_sample({"SIGNOFF_SEED": "x"})
+
+
 def test_search_applies_each_draw_once_in_order():
     noise = np.arange(1, 6 * bench.VOTES + 1) * 1e-5
     lines = script_lines(noise)
@@ -53,15 +69,25 @@ def test_search_applies_each_draw_once_in_order():
 def test_search_tries_bits_six_to_one_with_a_majority():
     lines = script_lines(np.zeros(6 * bench.VOTES))
     start = lines.index("let code = 0")
-    raised = [line for line in lines[start:] if re.match(r"alter vtrim\d dc = 1\.8", line)]
-    assert raised[:7] == [f"alter vtrim{bit} dc = 1.8" for bit in (6, 5, 4, 3, 2, 1, 0)]
+    # a bit is raised by taking its inverter's input low
+    raised = [line for line in lines[start:] if re.match(r"alter vtb\d dc = 0$", line)]
+    assert raised[:7] == [f"alter vtb{bit} dc = 0" for bit in (6, 5, 4, 3, 2, 1, 0)]
     assert lines.count(f"if ones gt {bench.VOTES // 2}") == 6
 
 
 def test_deck_holds_short_low_and_the_trim_order():
     text, _ = bench.deck(ENV, np.zeros(6 * bench.VOTES))
     assert "xdut inp inn clk spd short trim6 trim5 trim4 trim3 trim2 trim1 trim0 out outb vddc 0 pecsar_comparator" in text
-    assert "rshort short 0 1k" in text
+    assert "xsh  shb 0 0 vddl vddl short sky130_fd_sc_hd__inv_1" in text and "vshb shb 0 1.8" in text
+
+
+def test_deck_draws_its_devices_in_the_order_of_the_noise_estimate():
+    """Mismatch is drawn device by device in netlist order, so the same order of
+    instances gives the search the sample that its noise estimate was taken on."""
+    from pecsar import noise_bench
+    instances = lambda text: [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+    text, _ = bench.deck(ENV, np.zeros(6 * bench.VOTES))
+    assert instances(text) == instances(noise_bench.transient_deck(ENV, VDD, 1.0))
 
 
 # Figures
@@ -76,6 +102,12 @@ def test_figures_from_trip_points():
     assert figures["trim_range_mv"] == pytest.approx(28.3)
     assert figures["step_mv"] == pytest.approx(2 * 57.1 / 127)
     assert figures["final_code"] == 63
+
+
+def test_sample_figures_without_the_range():
+    figures = bench.figures({"final_code": 63.0, "residual_mv": 0.2}, 0.36e-3)
+    assert figures["residual_squared_mv2"] == pytest.approx(0.04)
+    assert "trim_range_mv" not in figures and "model_residual_mv" not in figures
 
 
 def test_trim_that_falls_with_the_code_gives_a_negative_range():

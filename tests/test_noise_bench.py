@@ -167,23 +167,44 @@ def test_transient_drives_the_code_through_inverters_with_short_low():
 
 def test_untrimmed_transient_stays_centred_on_zero():
     text = noise_bench.transient_deck(ENV, VDD, 1.0, 64)
-    assert "let centre = 0" in text and "alterparam alternate = 0" not in text
+    assert "set centre = 0" in text and "alterparam alternate = 0" not in text
 
 
 def test_searched_transient_bisects_at_code_64():
     text = noise_bench.transient_deck(ENV, VDD, 1.0, 64, search=True)
-    assert text.count("while step lt 12") == 1 and "let centre = 0" not in text
+    assert text.count("stop when time") == 14 and "set centre = 0" not in text
 
 
 def test_trimmed_transient_bisects_the_trip_point():
     text = noise_bench.transient_deck(ENV, VDD, 1.0, 127)
-    assert text.count("while step lt 12") == 1 and "alterparam centre = $&trial" in text
+    lines = text.splitlines()
+    # two decisions at the centre, then one a trial, each trial set in precharge
+    assert lines.count("let trial = (low + high) / 2") == 12 and lines.count("resume") == 13
+    stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
+    assert stops == pytest.approx([(k + 1.05) * noise_bench.PERIOD for k in range(14)])
+    # the runs that are read start again with the trial sources at zero
+    after = lines[lines.index("let found = (low + high) / 2") - 2:]
+    assert after[:2] == ["alter vsp dc = 0", "alter vsn dc = 0"] and "reset" in after
 
 
 def test_noise_runs_hold_the_code_and_the_trip_point():
     bias = {"centre": -22.5e-3, "pre_trip": 0.83, "latch_trip": 1.62}
-    text = noise_bench.noise_deck(ENV, VDD, 1.0, bias, 0)
-    assert instance(text, "vdp")[3:6] == ["dc", "-2.250000e-02", "ac"]
-    for name in ("xpre", "xlat", "xrs0"):
+    decks = noise_bench.noise_decks(ENV, VDD, 1.0, bias, 0)
+    assert sorted(decks) == ["noise_latch.sp", "noise_preamp.sp", "noise_rs.sp"]
+    assert instance(decks["noise_preamp.sp"], "vdp")[3:6] == ["dc", "-2.250000e-02", "ac"]
+    for deck, name in (("noise_preamp.sp", "xpre"), ("noise_latch.sp", "xlat"), ("noise_rs.sp", "xrs")):
+        text = decks[deck]
         assert instance(text, name)[5:13] == ["sh", "t6", "t5", "t4", "t3", "t2", "t1", "t0"]
-    assert all(float(instance(text, f"vt{bit}")[3]) == 0.0 for bit in range(7))
+        assert all(float(instance(text, f"vt{bit}")[3]) == 0.0 for bit in range(7))
+        # one probe copy a deck
+        assert text.count("pecsar_comparator_probe") == 1
+
+
+def test_rs_deck_runs_every_candidate_level_in_order():
+    bias = {"centre": 0.0, "pre_trip": 0.83, "latch_trip": 1.62}
+    text = noise_bench.noise_decks(ENV, VDD, 1.0, bias)["noise_rs.sp"]
+    levels = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("alter vrcm dc")]
+    assert levels == pytest.approx([level * VDD for level in noise_bench.RS_LEVELS])
+    assert text.count("noise v(hrp,hrn) vdr") == len(noise_bench.RS_LEVELS)
+    writes = [line for line in text.splitlines() if line.startswith("setplot noise")]
+    assert writes == [f"setplot noise{1 + 2 * k}" for k in range(len(noise_bench.RS_LEVELS))]
