@@ -182,6 +182,53 @@ the fix are given briefly, and an open failure says so.
        in the sign-off netlist of a command bench, so ngspice stopped on an
        unknown subcircuit.
      - The bench copies the two standard cells it uses into its run folder.
+   * - comparator_noise, calibration
+     - The clean-clone CI run on f44baaf was stopped by the CI's limit of two
+       hours, the calibration bench alone taking about 78 minutes of wall
+       time. Each noise estimate took about 3.6 minutes in its .noise deck,
+       which held fourteen probe copies of the core (the preamplifier, the
+       latch and twelve RS levels) and ran fourteen .noise analyses, each over
+       all fourteen copies. The estimate runs once in each of the 93
+       calibration runs, the nine comparator_noise runs and the model runs.
+     - One deck a stage with one copy each; the RS levels run one after the
+       other on one copy, its level altered between the runs. The copies
+       share only ideal sources, so the spectra are those of the one deck:
+       the figures at tt are unchanged (0.2946 and 0.28584 mV rms at codes
+       64 and 0), and the .noise part takes 3 s (signoff sim
+       comparator_noise at tt, 2026-12-25).
+   * - pecsar/noise_bench.py, trip-point search
+     - The bisection of the trip point reset the core for each of its twelve
+       trials and ran three decisions, 55 s of a calibration sample's 80 s
+       transient run. A first faster cut kept the resets at a 0.5 ns
+       maximum step in place of 0.1 ns: it moved the trip point of mismatch
+       sample 1 at tt from -1.245 mV to -3.88 mV and was not kept.
+     - One transient stopped before each decision, two decisions at the
+       centre and then one a trial, the trial set in precharge through
+       series sources that are zero in the runs that are read, as the
+       calibration bench's own bisection. Sample 1 at tt keeps its trip
+       point (-1.245 mV) and noise (0.299 mV rms) in 18 s of bisection; at
+       code 127 the noise reads 0.30249 mV against 0.30265 mV (signoff sim
+       comparator_noise and a short bench of the estimate, 2026-12-25).
+   * - pecsar/calibration_bench.py, samples
+     - Every sample run also found the trip points at codes 64, 0 and 127,
+       30 of its 64 decisions, which only the nominal trim_range row reads.
+     - Only the nominal run of a corner finds them; a sample run takes 34
+       decisions. With the two fixes above, a sample run takes about 100 s
+       of wall time against about 6.6 minutes (signoff sim calibration at
+       tt, four runs at a time beside make conversions, 2026-12-25).
+   * - pecsar/calibration_bench.py, mismatch draw
+     - The search deck drove the trim through kit buffers and listed its
+       devices in another order than the noise estimate's deck, and ngspice
+       draws the kit's mismatch device by device in netlist order, so the
+       two decks of one seed held different samples. Sample 8 at tt tripped
+       at +2.52 mV in the search deck and at -4.73 mV in the noise
+       estimate's deck (CI run on f44baaf): the estimate applied to a search
+       had been taken on another sample.
+     - The search deck drives the trim and SHORT through the same kit
+       inverters and lists its devices in the noise deck's order, which a
+       test holds. Sample 8's search then ends at code 85 for its -4.73 mV
+       offset, and samples 4 to 6, with offsets of +2.3 to +2.6 mV, at code
+       55 (signoff sim calibration at tt, 8 samples, 2026-12-25).
 
 3 Conversion rows
 =================
@@ -671,6 +718,37 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        yet shown.
      - Not adopted. A fine trim needs devices in strong inversion, or a
        trim that does not rest on the fingers' current at all.
+   * - Trim code transfer, extracted core
+     - Open. The offset bench at tt on the nominal extracted core put the
+       trip point at -6.90, -6.20, -6.87, -2.77, -2.68, -2.04 and -0.31 mV at
+       codes 50, 52, 53, 56, 58, 60 and 64 (signoff sim comparator_offset,
+       files of bcedd99, 2026-12-25). Bit 0 moves the trip point the wrong
+       way (-0.67 mV), bit 1 by +0.09 mV and bit 2 by +0.73 mV (56 to 60).
+       From 52 to 56 and from 60 to 64 one finger net leaves OUTP as well,
+       and the trip point moves by +3.43 and +1.73 mV: one finger moves it
+       by 0.7 to 3.4 mV depending on the code, so the code is neither binary
+       nor monotonic.
+       Mismatch sample 8 of the search deck showed the same shape (codes 52
+       to 55 at -2.2 to -3.0 mV, 56 to 58 at +0.5 to +1.1 mV) with its
+       search ending at code 55 and -3.0 mV; 11 of the 13 residuals below
+       -2 mV in the CI run on f44baaf ended at code 55 or 63. On the
+       schematic the same sweep is monotonic: -6.40, -6.11, -4.88, -4.85,
+       -4.50, -4.50, -3.30, -3.27, -2.92, -1.68, -1.27, -1.19, +0.01, +3.41
+       and +6.96 mV at codes 48, 50, 52 to 58, 60, 62, 63, 64, 72 and 80,
+       with bit 0 at 0.00 to 0.03 mV and bit 1 at 0.35 to 0.40 mV, so the
+       drawn layout, its wiring or its extracted junctions, breaks the code.
+       In the extraction the source nodes of groups 6 to 2 couple to their
+       own output by 1.32, 0.51,
+       0.32, 0.135 and 0.124 fF, which is not in binary ratio, and SP3 to INN
+       by 0.73 fF; which of the couplings moves the trip point by how much
+       was not simulated apart. An nfet on each group's sources, holding an
+       idle group's sources at VSS, changed the schematic's trip points by
+       0.06 mV at most (same sweep, 2026-12-25), so the idle groups'
+       floating sources are not the cause on the schematic.
+     - Not found in this design; the clamp was not adopted. A trim whose
+       wiring is binary by construction (one switch a finger, each finger's
+       source node drawn alike) or one that does not rest on the fingers'
+       current is the next trial.
    * - logic/cdl_to_spice.py
      - Internal nets named trim and short would have merged with the ports
        TRIM and SHORT in the transistor netlist, because ngspice ignores case.
