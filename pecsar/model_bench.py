@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # model_bench.py  block runs at the corner, then the model
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import math
 import os
 import re
@@ -515,14 +516,21 @@ def measure(env, work, full=True):
     """Model parameters from the block runs at the corner in env. Without full, only
     what a held-input conversion needs: weights, sampling, residue, settling and offset."""
     vdd = float(env["SIGNOFF_VDD"])
-    found = group_weights(env, folder(work, "weights"))
-    offset = comparator_offset(env, folder(work, "offset"))
+    # The block runs are independent of each other, so they run at once, one
+    # ngspice each; the ramp run needs the weights and comes after them.
+    runs = {"weights": group_weights, "offset": comparator_offset}
+    if full:
+        runs.update(units=unit_capacitors, switch=switch_resistance, noise=comparator_noise)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        started = {name: pool.submit(run, env, folder(work, name)) for name, run in runs.items()}
+    results = {name: future.result() for name, future in started.items()}
+    found, offset = results["weights"], results["offset"]
     params = corner_parameters(env, found, offset)
     report = dict(found)
     if full:
-        unit, sigma = unit_capacitors(env, folder(work, "units"))
-        levels, ohms = switch_resistance(env, folder(work, "switch"))
-        noise = comparator_noise(env, folder(work, "noise"))
+        unit, sigma = results["units"]
+        levels, ohms = results["switch"]
+        noise = results["noise"]
         attenuation, top = top_plate(found["weights_p"], vdd, unit)
         params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
                                source_ohms=decks.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)

@@ -2,8 +2,9 @@
 # ngspice.py  batch ngspice runs for the command benches
 # ---------------------------------------------------------------------------
 import math
-import resource
+import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 
@@ -17,17 +18,23 @@ def failed(stdout, stderr):
 
 
 def run(work, deck_name):
-    """Run deck_name in work, write STEM.log beside it and return the ngspice CPU time in s."""
-    log = Path(deck_name).stem + ".log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (Path(work) / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {deck_name}, see {log}")
-    if failed(result.stdout, result.stderr):
-        raise SimulationError(f"ngspice reported an error on {deck_name}, see {log}")
-    return cpu
+    """Run deck_name in work, write STEM.log beside it and return the ngspice CPU time in s.
+    The time is this run's own, read when it is reaped, so that runs in other
+    threads of the bench do not add to it."""
+    log = Path(work) / (Path(deck_name).stem + ".log")
+    with open(log, "w") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=work, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        err.seek(0)
+        stderr = err.read()
+    stdout = log.read_text(errors="replace")
+    log.write_text(stdout + stderr)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {deck_name}, see {log.name}")
+    if failed(stdout, stderr):
+        raise SimulationError(f"ngspice reported an error on {deck_name}, see {log.name}")
+    return usage.ru_utime
 
 
 def printed(path, names):
