@@ -740,8 +740,12 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        In the extraction the source nodes of groups 6 to 2 couple to their
        own output by 1.32, 0.51,
        0.32, 0.135 and 0.124 fF, which is not in binary ratio, and SP3 to INN
-       by 0.73 fF; which of the couplings moves the trip point by how much
-       was not simulated apart. An nfet on each group's sources, holding an
+       by 0.73 fF. With the 26 capacitors between the source nodes and the
+       two outputs taken out of the extracted netlist, the steps from 52 to
+       56 and from 56 to 60 stayed at +3.46 and +0.53 mV (offset deck at tt,
+       2026-12-25), so those couplings are not the cause; the other
+       couplings and the extracted junctions were not taken apart. An nfet
+       on each group's sources, holding an
        idle group's sources at VSS, changed the schematic's trip points by
        0.06 mV at most (same sweep, 2026-12-25), so the idle groups'
        floating sources are not the cause on the schematic.
