@@ -722,7 +722,7 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - Open. The offset bench at tt on the nominal extracted core put the
        trip point at -6.90, -6.20, -6.87, -2.77, -2.68, -2.04 and -0.31 mV at
        codes 50, 52, 53, 56, 58, 60 and 64 (signoff sim comparator_offset,
-       files of bcedd99, 2026-12-25). Bit 0 moves the trip point the wrong
+       files of 974b796, 2026-12-25). Bit 0 moves the trip point the wrong
        way (-0.67 mV), bit 1 by +0.09 mV and bit 2 by +0.73 mV (56 to 60).
        From 52 to 56 and from 60 to 64 one finger net leaves OUTP as well,
        and the trip point moves by +3.43 and +1.73 mV: one finger moves it
@@ -740,19 +740,25 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        In the extraction the source nodes of groups 6 to 2 couple to their
        own output by 1.32, 0.51,
        0.32, 0.135 and 0.124 fF, which is not in binary ratio, and SP3 to INN
-       by 0.73 fF. With the 26 capacitors between the source nodes and the
-       two outputs taken out of the extracted netlist, the steps from 52 to
-       56 and from 56 to 60 stayed at +3.46 and +0.53 mV (offset deck at tt,
-       2026-12-25), so those couplings are not the cause; the other
-       couplings and the extracted junctions were not taken apart. An nfet
-       on each group's sources, holding an
-       idle group's sources at VSS, changed the schematic's trip points by
-       0.06 mV at most (same sweep, 2026-12-25), so the idle groups'
-       floating sources are not the cause on the schematic.
-     - Not found in this design; the clamp was not adopted. A trim whose
-       wiring is binary by construction (one switch a finger, each finger's
-       source node drawn alike) or one that does not rest on the fingers'
-       current is the next trial.
+       by 0.73 fF. The extracted netlist was then run at codes 52, 56, 60
+       and 64 with parts of its wiring capacitance taken out (offset deck at
+       tt, 2026-12-25), giving the steps from 52 to 56, 56 to 60 and 60 to
+       64: all 356 capacitors out, +1.32, +1.35 and +1.38 mV, binary again;
+       the 143 at the groups' source nodes out, +1.35 and +1.38 mV; the 65
+       at PREP and PREN out, +3.98 and +0.26 mV; the 36 at TAIL out, +3.02
+       and +1.14 mV; the 26 between the source nodes and the outputs out,
+       +3.46 and +0.53 mV. The wiring of the groups' source nodes therefore
+       breaks the code, though not through their coupling to the outputs.
+       With the full extraction and an nfet added on each group's sources,
+       holding an idle group's sources at VSS, the steps were +1.52, +1.52
+       and +2.49 mV: the idle groups' floating sources, moved by their
+       wiring during the evaluation, are the likely mechanism. On the
+       schematic, which has no such wiring, the same clamps changed the trip
+       points by 0.06 mV at most.
+     - Open. The clamps, nine nfets on each side with their gates on the
+       group's TRIM bit (the OUTN array's tied as its code), are the fix
+       found, and are not drawn yet; the step from 60 to 64 (+2.49 mV with
+       them) still needs the groups' source wiring in binary ratio.
    * - logic/cdl_to_spice.py
      - Internal nets named trim and short would have merged with the ports
        TRIM and SHORT in the transistor netlist, because ngspice ignores case.
