@@ -80,10 +80,13 @@ the preamplifier's output difference between two runs 1 mV apart at the
 latch trip, which holds at the extreme trim codes too. The open items and
 their reasons are listed in `signoff/pending`, which CI prints. It holds
 three items. The calibration leaves more offset than its 0.5 mV rms limit.
-Bits 1 and 0 come out far below a half and a quarter of bit 2 and the
-carries scatter widely with mismatch, probably because the trim fingers
-evaluate near their threshold (not yet shown). Eight trim structures were tried (pecsar design failures, section
-9). The comparator core has no device-stress rows yet, and on its schematic
+On the extracted core the trim code is neither binary nor monotonic (one
+finger moves the trip point by 0.7 to 3.4 mV depending on the code), where
+the schematic's is monotonic. Taking the wiring capacitance of the trim
+groups' source nodes out of the extraction makes the code binary again, and
+nfets that hold an idle group's sources at VSS restore most of it on the
+full extraction; those clamps are not drawn yet (pecsar design failures,
+section 9, with the earlier trim structures). The comparator core has no device-stress rows yet, and on its schematic
 at ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases
 the drain of XMTD (datasheet, section 11). The supply power split by block
 at ss_cold, ff_hot and in slow mode needs `make conversions`, whose runs
