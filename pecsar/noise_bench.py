@@ -99,11 +99,11 @@ def trim_drivers(vdd, code):
 
 def trip_search(vdd, code, search=False):
     """Control lines that leave the trip point in the variable centre, which no
-    later analysis's plot hides, found by
-    bisection at a trimmed code or when search is set. The bisection is one
-    transient stopped before each decision, so that the series sources VSP and
-    VSN can set the trial input in precharge, after two decisions at the
-    trial's centre; each decision follows the one before it, as in a search."""
+    later analysis's plot hides, found by bisection at a trimmed code or when
+    search is set. The bisection is one transient stopped before each decision,
+    so that the series sources VSP and VSN can set the trial input in
+    precharge. Two decisions at zero input come first, and each decision then
+    follows the one before it, as in a search."""
     if code == UNTRIMMED and not search:
         return "set centre = 0"
     lines = ["* bisection of the trip point, one decision a trial in one stopped transient",
