@@ -812,46 +812,44 @@ to the inverse of the top-plate attenuation at each corner (section 9.2).
 
 ``make conversions`` converts the eight held inputs with every transistor
 of the sequencer at the three corners in both modes, six ngspice runs at
-once outside CI. It was run once, on b18ad7a on 2026-12-24, and each run
-took 1,359 to 1,642 s of ngspice CPU time. That run simulated the switches
-and arrays from their netlists, before they were drawn, with the held inputs
-at the centres of ideal codes 31 to 993. Fast and slow mode gave the same
-codes at ss_cold and ff_hot; at tt, slow mode gave 181 and 843 for the
-inputs at the centres of codes 189 and 835, where fast mode gave 180 and
-844.
+once outside CI, with CAL low. Its last run was made on the files of
+974b796 on 2026-12-25, with the switches, arrays and comparator extracted;
+each run took 3,786 to 4,769 s of ngspice CPU time (ff_hot fast to ss_cold
+slow). Every held-input row was met in all six runs. The target itself
+exited with status 2, because ``signoff sim`` judged the sine row, which only
+the run at tt in fast mode makes, in all six runs and found it not measured
+in five (pecsar design failures, section 9).
 
 ==================================  ======  ======  =======  =======  ======  ======  =============  =========
 Figure                              tt              ss_cold           ff_hot          Limit          Unit
 ----------------------------------  --------------  ----------------  --------------  -------------  ---------
 Mode                                fast    slow    fast     slow     fast    slow
 ==================================  ======  ======  =======  =======  ======  ======  =============  =========
-Code error after fit                0.393   0.468   0.385    0.385    0.402   0.402   at most 1      LSB
-Fitted gain                         1.027   1.026   1.021    1.021    1.033   1.033                  code/code
-Lowest top-plate voltage            0.038   0.038   0.083    -0.205   -0.007  -0.007  above -0.3     V
-Highest top-plate voltage           1.896   1.897   1.758    2.007    1.948   1.949   below VDD+0.3  V
-Model against transistors, codes    1       0       1        0        1       1       at most 1      LSB
-Top plates against the model        0.012   0.013   0.011    0.011    0.017   0.237   at most 0.1    LSB
-Fractional code error               0.018   0.019   0.022    0.023    0.020   0.057   at most 0.25   LSB
-Supply power                        45.4                                              at most 150    uW
+Code error after fit                0.688   0.812   0.892    0.926    0.827   0.827   at most 1      LSB
+Fitted gain                         1.084   1.083   1.069    1.069    1.102   1.102                  code/code
+Lowest top-plate voltage            0.100   0.100   0.141    0.141    0.059   0.059   above -0.3     V
+Highest top-plate voltage           1.733   1.733   1.663    1.663    1.783   1.784   below VDD+0.3  V
+Model against transistors, codes    1       1       1        1        1       1       at most 1      LSB
+Top plates against the model        0.053   0.053   0.049    0.046    0.064   0.068   at most 0.1    LSB
+Fractional code error               0.015   0.015   0.035    0.035    0.018   0.043   at most 0.25   LSB
+Supply power, held conversions      56.3    5.53    55.2     4.91     66.6    7.49    at most 150    uW
 ==================================  ======  ======  =======  =======  ======  ======  =============  =========
 
-Two results of this run are failures or open. The top plates missed the
-model by 0.237 LSB at ff_hot in slow mode, because the weight run that gave
-the model its sampling gain tracked for 200 ns in either mode; it now runs
-on the step of its mode, and the co-simulated run at that corner and mode
-then gave 0.037 LSB (adc bench run of 2026-12-24 on 262fe3a). At ss_cold in
-slow mode both top plates moved by about 0.84 V, in opposite directions, for
-the half step of the first decision of the sixth conversion and came back to
-their former course at the next edge, which set the lowest and highest
-top-plate figures of that run (2.007 V is 3 mV inside its limit) and changed
-no code. The same deck run again up to that decision, with the DAC lines and
-the comparator output saved, showed no such move, so its cause is not found;
-it is listed in section 11.
+The codes equal those of the co-simulated adc runs of the CI run on
+f44baaf at five of the six corners and modes. At ss_cold in fast mode the
+inputs at the centres of codes 511 and 512 gave 511, where the co-simulated
+run gave 512; at tt the two modes gave 999 and 998 for the input at the
+centre of code 961, in both runs. The
+sine points of the same make run, at tt in fast mode with the sequencer
+co-simulated, missed the model's top plates by 0.200 LSB at most (limit
+0.25 LSB). The supply power is taken over the seven conversions after the
+first, which convert the held inputs from code 162 up, so it differs from
+CI's power run over two conversions of code 337 (section 8.1); the split by
+block is in section 8.2.
 
-The supply power with every transistor over the conversions of the eight
-held inputs is 45.4 uW at tt in fast mode. CI measures power on a short run
-of one warm-up and two measured conversions of the input at the centre of
-code 350 (section 8.1), and section 8.2 splits that power by block.
+The run before it, on b18ad7a on 2026-12-24, simulated the switches and
+arrays from their netlists, before they were drawn, and gave code errors of
+0.385 to 0.468 LSB and 45.4 uW at tt in fast mode.
 
 8 Power
 =======
@@ -892,12 +890,42 @@ nothing from VDD.
 
 Each block of the converter draws VDD through its own 0 V source in the
 every-transistor runs (pecsar/adc_bench.py, metered_top), and the bench fails
-when the blocks differ from the total by more than 1%. The table gives the
-split of the CI run on f44baaf, 2026-12-25, over the two measured
-conversions at code 337 of the power run at tt in fast mode, with CAL low.
-The arrays include their bottom-plate drivers, and the sequencer includes
-its clock mux and the drivers of the array controls, SE, SEB, CMPCLK, SHORT
-and TRIM.
+when the blocks differ from the total by more than 1%. The arrays include
+their bottom-plate drivers, and the sequencer includes its clock mux and the
+drivers of the array controls, SE, SEB, CMPCLK, SHORT and TRIM. All runs
+have CAL low.
+
+The first table splits the power of the ``make conversions`` run on the
+files of 974b796, 2026-12-25 (section 7.4), over the seven conversions after
+the first of the held inputs, at every corner in both modes. Fast mode
+converts at 769.2 kS/s and slow mode at 76.92 kS/s. The figure of merit is
+Walden's, P / (2^ENOB fs), with the ENOB of the model's SNDR at the same
+corner in fast mode from the CI run on f44baaf (60.97, 61.12 and 60.75 dB at
+tt, ss_cold and ff_hot); the model gives no slow-mode SNDR, so slow mode has
+the energy per conversion only.
+
+================================  =======  =======  =======  =======  =======  =======  =======
+Block                             tt                ss_cold           ff_hot            Unit
+--------------------------------  ----------------  ----------------  ----------------  -------
+Mode                              fast     slow     fast     slow     fast     slow
+================================  =======  =======  =======  =======  =======  =======  =======
+Arrays and their drivers          20.9     2.10     27.5     2.25     19.9     2.54     uW
+Sampling switches                 0.93     0.09     0.81     0.08     1.36     0.40     uW
+Comparator                        14.8     1.37     9.78     0.89     20.8     2.06     uW
+Sequencer                         19.7     1.97     17.1     1.69     24.5     2.48     uW
+Total                             56.3     5.53     55.2     4.91     66.6     7.49     uW
+Energy per conversion             73.2     71.9     71.7     63.9     86.6     97.4     pJ
+Walden figure of merit            80                77                97                fJ/step
+================================  =======  =======  =======  =======  =======  =======  =======
+
+In fast mode the arrays take 30 to 50% of the power, the sequencer 31 to
+37%, the comparator 18 to 31% and the sampling switches under 2%. Slow mode
+takes about a tenth of the power at the same energy per conversion, within
+13%. At ss_cold the arrays draw more than at tt although the supply is
+lower; the cause was not looked into.
+
+CI's every-transistor power run splits its two conversions at code 337 at
+tt in fast mode (CI run on f44baaf, 2026-12-25):
 
 ========================  ==========  =====
 Block                     tt, fast    Unit
@@ -909,15 +937,9 @@ Sequencer                 19.87       uW
 Total                     69.56       uW
 ========================  ==========  =====
 
-With the model's SNDR at tt in fast mode from the same run (60.97 dB, an
-ENOB of 9.84 bits) and 769.2 kS/s, the Walden figure of merit is about
-99 fJ per conversion step. The arrays take about half of it and the
-sequencer a further 29%. The split at ss_cold and ff_hot and in slow mode
-needs the held inputs with every transistor (``make conversions``). Its run
-on the files of 55613ed, at the lowest CPU priority beside the CI run, did
-not finish within the adc bench's 60 minutes and gave no figure, and it has
-not been run to completion since, so those columns are open (pecsar design
-failures, section 9).
+The arrays draw 12.9 uW more over code 337 than over the held inputs, and
+the other blocks are within 0.3 uW of the make run at tt in fast mode; how
+much of the difference the codes converted make was not separated.
 
 9 Model of errors and noise
 ===========================
@@ -1377,9 +1399,10 @@ The items below are open after the CI run on f44baaf, 2026-12-25.
      - State
    * - Residual offset after the calibration
      - Mean squares of 3.02, 1.56 and 3.52 mV² at tt, ss_cold and ff_hot
-       against the limit of 0.25 mV² (section 6.3). Bits 1 and 0 of the trim
-       are far below a half and a quarter of bit 2, and the carry from code
-       63 to 64 varies with mismatch (pecsar design failures, section 9)
+       against the limit of 0.25 mV² (section 6.3). On the extracted core
+       the trim code is neither binary nor monotonic, which the wiring of the
+       trim groups' source nodes causes; clamps on the idle groups' sources,
+       not drawn yet, restore most of it (pecsar design failures, section 9)
    * - Comparator offset, stretch limit of 2 mV
      - Missed at every corner, at 2.56 mV (ff_hot), 2.45 mV (tt) and 2.29 mV
        (ss_cold). The stretch limit gates nothing and holds the untrimmed
@@ -1387,9 +1410,9 @@ The items below are open after the CI run on f44baaf, 2026-12-25.
        use to the residual given in section 6.3
    * - Power outside tt fast mode
      - Not measured in CI, because those runs co-simulate the sequencer's
-       registers. The make conversions run measures every corner and mode,
-       split by block, and has not been run to completion on the present
-       design (section 8.2)
+       registers. The make conversions run on the files of 974b796 measured
+       every corner and mode, split by block (section 8.2); it is not
+       repeated by CI
    * - Comparator device ratings
      - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
        source and forward-biases the drain of the tail reset device XMTD by

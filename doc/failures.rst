@@ -843,8 +843,17 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        gave a figure.
      - Run again alone on the files of 69714c1 (2026-12-25), the six runs
        were stopped at 60 minutes once more, because of the solver above.
-       Not repeated since; the supply power split by block is given at tt
-       in fast mode from the CI run's every-transistor power run.
+       On the default solver each run takes 3,786 to 4,769 s of ngspice CPU,
+       so the adc bench's time-out is 120 minutes. Run so on the files of
+       974b796 (2026-12-25), all six runs met every held-input row and gave
+       the power split by block (pecsar datasheet, sections 7.4 and 8.2).
+   * - make conversions, exit status
+     - That run exited with status 2 although every run finished: the sweep
+       of ``signoff sim`` over the three corners and both modes judges every
+       row of the adc bench in each run, and the sine row, which only tt in
+       fast mode makes, was not measured in the other five.
+     - Open. The status is read together with the row lines that the target
+       prints; the target does not yet separate the sine row.
    * - cells/pecsar_preamp.spice
      - With the trim drawn, the slow-mode decision at ss_cold took 55.7 ns on
        the extracted core against 50 ns (35.7 ns before). The trim array

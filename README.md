@@ -173,7 +173,7 @@ Six commands cover normal use. Each installs the Python packages it uses.
 | Command | Does |
 |---------|------|
 | `make convert` | Builds the sequencer netlist and the comparator layout, and runs the adc bench at tt in fast mode as CI does: the model's block runs, then three ngspice runs at once (the eight held inputs with the sequencer's registers co-simulated, eight points of the near-Nyquist sine, and three conversions with every transistor for the power), about 10 minutes. It says so before it starts, names its log, prints the codes, the model's codes and top plates and the rows' figures in every case, and exits non-zero when a conversion row is missed |
-| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of about 30 minutes at once on six cores; results in the pecsar datasheet, sections 7.4 and 8.2 |
+| `make conversions` | Outside CI: the eight held inputs with every transistor of the sequencer at tt, ss_cold and ff_hot in both modes, six runs of 63 to 80 minutes of ngspice CPU at once on six cores; results in the pecsar datasheet, sections 7.4 and 8.2 |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow into build/flow, about two minutes on two cores |
 | `make plots` | Draws the datasheet's plots from the sign-off run folders under `build/` (or `PLOT_BUILD`) |
 | `make check` | All of CI: builds everything from source, runs pytest, runs `signoff run` on signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and then signoff/pecsar.toml, and prints the open items |
