@@ -79,18 +79,19 @@ analysis, so no transient noise figure exists. The gain is the change of
 the preamplifier's output difference between two runs 1 mV apart at the
 latch trip, which holds at the extreme trim codes too. The open items and
 their reasons are listed in `signoff/pending`, which CI prints. It holds
-three items. The calibration leaves more offset than its 0.5 mV rms limit.
+two items. The calibration leaves more offset than its 0.5 mV rms limit.
 On the extracted core the trim code is neither binary nor monotonic (one
 finger moves the trip point by 0.7 to 3.4 mV depending on the code), where
 the schematic's is monotonic. Taking the wiring capacitance of the trim
 groups' source nodes out of the extraction makes the code binary again, and
 nfets that hold an idle group's sources at VSS restore most of it on the
 full extraction; those clamps are not drawn yet (pecsar design failures,
-section 9, with the earlier trim structures). The comparator core has no device-stress rows yet, and on its schematic
-at ff_hot the clock edge takes XMIP and XMIN past 1.95 V and forward-biases
-the drain of XMTD (datasheet, section 11). The supply power split by block
-at ss_cold, ff_hot and in slow mode needs `make conversions`, whose runs
-did not finish within the adc bench's 60 minutes.
+section 9, with the earlier trim structures). The comparator core has no
+device-stress rows yet, and on its schematic at ff_hot the clock edge takes
+XMIP and XMIN past 1.95 V and forward-biases the drain of XMTD (datasheet,
+section 11). The supply power split by block at every corner and mode comes
+from `make conversions` on the files of 974b796, whose six runs met every
+held-input row (datasheet, sections 7.4 and 8.2).
 
 The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling
 switch and the array, and 39 of 40 converter rows, the calibration residual
