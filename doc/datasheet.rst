@@ -640,24 +640,28 @@ its stretch limit of 2 mV at every corner (section 11).
 The offset calibration of section 5.4 is measured by the calibration bench
 on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
-table gives its figures from the CI run on f44baaf, 2026-12-25. The
-calibration bench reads the preamplifier gain for its noise estimate as the
-noise bench does, and each of its 90 runs gave a value, so each mean square
-is over 30 samples.
+search deck lists its devices in the order of the noise estimate's deck, so
+that both draw the same mismatch for a sample. The table gives its figures
+from the CI run on fe051db, 2026-12-25, where each of the 90 runs gave a
+value, so each mean square is over 30 samples. The nominal run of each
+corner gives the trim range.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       1.56    3.02    3.52    ss, ff  at most 0.25   mV²     calibration  extracted
+Residual offset after trim, mean square       1.05    3.17    6.11    ss, ff  at most 0.25   mV²     calibration  extracted
 Trim range, smaller of the two sides          14.30   16.76   21.45   ss, ff  at least 13.2  mV      calibration  extracted
 Calibration time, release to first sampling           30                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 
 The residual misses its limit at every corner, which is an open item
-(section 11): bits 1 and 0 of the trim come out far below a half and a
-quarter of bit 2, so the search ends on a step of bit 2 and leaves a
-one-sided residual, and with mismatch the carry from code 63 to 64 is no
-longer one step (pecsar design failures, section 9).
+(section 11): 1.02, 1.78 and 2.47 mV rms at ss_cold, tt and ff_hot, with
+means of -0.73, -1.33 and -1.86 mV. On the extracted core the trim code is
+neither binary nor monotonic, so the search ends below a step of up to a few
+millivolts; the wiring of the trim groups' source nodes causes it, and clamps
+on the idle groups' sources, not drawn yet, restore most of it (pecsar
+design failures, section 9). The run on f44baaf, whose search deck drew
+other mismatch than its noise estimate, gave 1.56, 3.02 and 3.52 mV².
 
 The residual offset is the trip point left at the final code, squared and
 averaged over 30 fixed-seed mismatch samples, so its limit of 0.25 mV² is
@@ -1398,7 +1402,7 @@ The items below are open after the CI run on f44baaf, 2026-12-25.
    * - Item
      - State
    * - Residual offset after the calibration
-     - Mean squares of 3.02, 1.56 and 3.52 mV² at tt, ss_cold and ff_hot
+     - Mean squares of 3.17, 1.05 and 6.11 mV² at tt, ss_cold and ff_hot
        against the limit of 0.25 mV² (section 6.3). On the extracted core
        the trim code is neither binary nor monotonic, which the wiring of the
        trim groups' source nodes causes; clamps on the idle groups' sources,

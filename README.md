@@ -29,7 +29,7 @@ per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-f44baaf with an empty HOME on 2026-12-25 (`signoff run` on
+fe051db with an empty HOME on 2026-12-25 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
 signoff/pecsar.toml, reports in `build/signoff/`). The comparator core, the
 sampling switches and the arrays are simulated from their extracted layouts
@@ -53,7 +53,7 @@ otherwise. The pecsar datasheet gives every figure at each corner.
 | Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.40 ns (ss_cold, code 64), 16.64 ns (ss_cold, code 0) | extracted | met |
 | Decision time at 1 mV, slow tail alone | at most 50 ns | 42.66 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
-| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 3.52 mV^2 at ff_hot (1.88 rms, mean -1.45 mV), 3.02 mV^2 at tt (1.74 rms, mean -1.43 mV), 1.56 mV^2 at ss_cold (1.25 rms, mean -0.93 mV), every run gave a value | extracted | missed, in `signoff/pending` |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 6.11 mV^2 at ff_hot (2.47 rms, mean -1.86 mV), 3.17 mV^2 at tt (1.78 rms, mean -1.33 mV), 1.05 mV^2 at ss_cold (1.02 rms, mean -0.73 mV), every run gave a value | extracted | missed, in `signoff/pending` |
 | Trim range, smaller side | at least 13.2 mV | 14.30 mV (ss_cold), 16.76 mV (tt), 21.45 mV (ff_hot) | extracted | met |
 | Calibration time, release of RST_N to the first sampling | at most 32 clocks | 30 clocks | RTL in Icarus | met |
 | Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.036 LSB (ss_cold); 0.127 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
@@ -93,20 +93,34 @@ section 11). The supply power split by block at every corner and mode comes
 from `make conversions` on the files of 974b796, whose six runs met every
 held-input row (datasheet, sections 7.4 and 8.2).
 
-The run on f44baaf gave SIGNOFF PASS for the comparator, the sampling
-switch and the array, and 39 of 40 converter rows, the calibration residual
-being the one open row (SIGNOFF OPEN). Of the converter's planted faults,
-step_count (967 failures), broken_majority (89 failures),
-slow_tail_length (a 234 ns slow-mode decision) and trim_sign (a trim range
-of -59.9 mV) were caught, and swapped_group was still running when these
-results were written down, so the run's exit status and wall time are not
-given here. The calibration bench took about 78 minutes of wall time, eight
-runs at a time; its search transients took 6,840 s of ngspice CPU over the
-93 runs, and the CPU of its .noise estimates is not printed. The longest bench was the calibration
-bench's 90 runs, about six minutes each with eight at a time, most of it in
-the .noise estimate of each sample. The adc run at tt in fast mode came
-next: its held-input run with CAL high, sine points and every-transistor
-power run took 539 s, 414 s and 1,266 s of ngspice CPU.
+The run on fe051db from a clean clone with an empty HOME ended with rc 0
+after 69 min 50 s of wall time (2026-12-25; the last run of make conversions
+shared the machine for its first six minutes, nothing else after):
+SIGNOFF PASS for the comparator, the sampling switch and the array, and 39
+of 40 converter rows, the calibration residual being the one open row
+(SIGNOFF OPEN). All five of the converter's planted faults were caught:
+step_count (967 failures), broken_majority (89 failures), slow_tail_length
+(a 386.9 ns slow-mode decision), swapped_group (a DNL of 32.1 LSB) and
+trim_sign (a trim range of -59.9 mV). Every figure of that run equals the
+run on f44baaf but for the calibration residual, whose search now takes the
+mismatch draw of its noise estimate, and the noise at trim codes 0 and 127,
+which moved by 0.0013 mV at most. The converter's rows took 57.6 minutes
+and its planted faults 10.3 minutes, swapped_group the longest (three model
+runs one after the other). The longest bench was the adc run at tt in fast
+mode, 32.3 minutes: its held-input run with CAL high, sine points and
+every-transistor power run took 662 s, 576 s and 1,532 s of ngspice CPU at
+once. Eight at a time, the 33 residue runs took about 21 minutes, the 93
+calibration runs about 15 minutes and the 90 offset runs about 20 minutes,
+beside the other benches. CI is beyond its 30-minute aim because of these
+sampled benches and the adc run; the run on f44baaf, before the noise
+estimate was split into one deck a stage and the calibration samples left
+out the range's trip points, was stopped by the CI's two-hour limit
+(pecsar design failures, section 2).
+
+The run on f44baaf gave the same verdicts for the four configurations, with
+step_count, broken_majority, slow_tail_length and trim_sign caught; its
+calibration bench took about 78 minutes of wall time and swapped_group was
+still running when it was stopped.
 
 The run before it, on 55613ed, failed with rc 2 after 6,712 s: with the
 offset trim in the comparator core the lvt input short leaked 1.5 nA at
