@@ -183,9 +183,10 @@ the fix are given briefly, and an open failure says so.
        unknown subcircuit.
      - The bench copies the two standard cells it uses into its run folder.
    * - comparator_noise, calibration
-     - The clean-clone CI run on f44baaf was stopped by the CI's limit of two
-       hours, the calibration bench alone taking about 78 minutes of wall
-       time. Each noise estimate took about 3.6 minutes in its .noise deck,
+     - CI did not finish within its two hours on the submission after
+       f44baaf, and the clean-clone run on f44baaf here was still running
+       after 2 h 31 min, the calibration bench alone having taken about 78
+       minutes of wall time. Each noise estimate took about 3.6 minutes in its .noise deck,
        which held fourteen probe copies of the core (the preamplifier, the
        latch and twelve RS levels) and ran fourteen .noise analyses, each over
        all fourteen copies. The estimate runs once in each of the 93

@@ -112,15 +112,16 @@ every-transistor power run took 662 s, 576 s and 1,532 s of ngspice CPU at
 once. Eight at a time, the 33 residue runs took about 21 minutes, the 93
 calibration runs about 15 minutes and the 90 offset runs about 20 minutes,
 beside the other benches. CI is beyond its 30-minute aim because of these
-sampled benches and the adc run; the run on f44baaf, before the noise
-estimate was split into one deck a stage and the calibration samples left
-out the range's trip points, was stopped by the CI's two-hour limit
-(pecsar design failures, section 2).
+sampled benches and the adc run. Before the noise estimate was split into
+one deck a stage and the calibration samples left out the range's trip
+points, CI did not finish within its two hours (pecsar design failures,
+section 2).
 
-The run on f44baaf gave the same verdicts for the four configurations, with
-step_count, broken_majority, slow_tail_length and trim_sign caught; its
-calibration bench took about 78 minutes of wall time and swapped_group was
-still running when it was stopped.
+The run on f44baaf, before those changes, gave the same verdicts for the
+four configurations, with step_count, broken_majority, slow_tail_length and
+trim_sign caught; its calibration bench took about 78 minutes of wall time,
+and it was stopped after more than 2 h 31 min, with swapped_group still
+running.
 
 The run before it, on 55613ed, failed with rc 2 after 6,712 s: with the
 offset trim in the comparator core the lvt input short leaked 1.5 nA at
