@@ -93,6 +93,15 @@ section 11). The supply power split by block at every corner and mode comes
 from `make conversions` on the files of 974b796, whose six runs met every
 held-input row (datasheet, sections 7.4 and 8.2).
 
+The run on 10f1f38, whose changes since fe051db are records only, ended
+with rc 0 after 59 min 54 s from a clean clone with an empty HOME and
+nothing else simulating (2026-12-25), with the same verdicts, the same five
+faults caught and every one of its 159 row figures equal to those of the
+run on fe051db. Its converter rows took 48.3 minutes and its faults 10.1
+minutes; its longest bench was again the adc run at tt in fast mode, 22.5
+minutes (662 s, 576 s and 1,532 s of CPU there became 471 s, 399 s and
+1,056 s on the quieter machine).
+
 The run on fe051db from a clean clone with an empty HOME ended with rc 0
 after 69 min 50 s of wall time (2026-12-25; the last run of make conversions
 shared the machine for its first six minutes, nothing else after):
