@@ -56,41 +56,11 @@ def noise_draws(seed, rms, count=(TRIM_BITS - 1) * VOTES):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-class Script:
-    """Control lines of the stopped transient, one decision a stop."""
-
-    def __init__(self, period, vdd):
-        self.period, self.vdd = period, vdd
-        self.decisions = 0
-        self.lines = []
-
-    def add(self, *lines):
-        self.lines += lines
-
-    def bit(self, bit, level):
-        """Line that sets TRIM<bit> to level (0 or 1) through its inverter."""
-        return f"alter vtb{bit} dc = {0 if level else self.vdd}"
+class Script(decks.StoppedTransient):
+    """The stopped transient of the search, one decision a stop."""
 
     def code(self, code):
-        for bit in range(TRIM_BITS):
-            self.add(self.bit(bit, (code >> bit) & 1))
-
-    def difference(self, volts=None, vector=None):
-        """Differential input, a number or the name of a control vector."""
-        if vector is None:
-            self.add(f"alter vdiffp dc = {volts / 2:.6e}", f"alter vdiffn dc = {-volts / 2:.6e}")
-        else:
-            self.add(f"let half = {vector} / 2", "alter vdiffp dc = $&half",
-                     "let half = -half", "alter vdiffn dc = $&half")
-
-    def decide(self):
-        """Run to 5 ns into the precharge after the next evaluation and read OUT,
-        which the RS output holds through the precharge."""
-        self.decisions += 1
-        stop = self.decisions * self.period + 0.05 * self.period
-        self.add("delete all", f"stop when time > {stop:.6e}",
-                 "run" if self.decisions == 1 else "resume",
-                 f"let decision = v(out)[length(v(out)) - 1] gt {self.vdd / 2}")
+        super().code(code, TRIM_BITS)
 
     def search(self, noise):
         """The sequencer's search: bits 6 to 1 against even codes, then TRIM0."""
@@ -108,14 +78,10 @@ class Script:
         self.difference(0.0)
         self.add('echo "final_code = $&code"')
 
-    def bisect(self, name, steps):
-        """Trip point at the code in place, by bisection over +-SPAN."""
-        self.add("", f"* trip point, {name}", f"let low = {-SPAN}", f"let high = {SPAN}")
-        for _ in range(steps):
-            self.add("let trial = (low + high) / 2")
-            self.difference(vector="trial")
-            self.decide()
-            self.add("if decision", "  let high = trial", "else", "  let low = trial", "end")
+    def trip(self, name, steps):
+        """Trip point at the code in place, printed in mV under name."""
+        self.add("", f"* trip point, {name}")
+        self.bisect(steps, SPAN)
         self.add("let trip = 500 * (low + high)", f'echo "{name} = $&trip"')
 
 
@@ -128,11 +94,11 @@ def script(period, vdd, noise, ranges=True):
         control.decide()
     control.code(0)
     control.search(noise)
-    control.bisect("residual_mv", RESIDUAL_BISECTIONS)
+    control.trip("residual_mv", RESIDUAL_BISECTIONS)
     if ranges:
         for name, code in zip(RANGE_FIGURES, (UNTRIMMED, 0, TOP_CODE)):
             control.code(code)
-            control.bisect(name, RANGE_BISECTIONS)
+            control.trip(name, RANGE_BISECTIONS)
     return control
 
 

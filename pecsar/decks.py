@@ -324,6 +324,62 @@ def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BL
 
 
 # ---------------------------------------------------------------------------
+# Stopped transient
+# ---------------------------------------------------------------------------
+class StoppedTransient:
+    """Control lines of one comparator transient stopped 5 ns into the precharge
+    after each evaluation, where the script reads OUT, which the RS output holds
+    through the precharge, and sets the trim code and the input for the next
+    decision. The input is a pair of series DC sources, one a side; the trim bits
+    come through kit inverters from the sources VTB6 to VTB0. The first decision
+    starts the analysis with start, the deck's own .tran ("run") or a tran line."""
+
+    def __init__(self, period, vdd, inputs=("vdiffp", "vdiffn"), start="run"):
+        self.period, self.vdd = period, vdd
+        self.inputs, self.start = inputs, start
+        self.decisions = 0
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def bit(self, bit, level):
+        """Line that sets TRIM<bit> to level (0 or 1) through its inverter."""
+        return f"alter vtb{bit} dc = {0 if level else self.vdd}"
+
+    def code(self, code, bits=7):
+        for bit in range(bits):
+            self.add(self.bit(bit, (code >> bit) & 1))
+
+    def difference(self, volts=None, vector=None):
+        """Differential input, a number or the name of a control vector."""
+        positive, negative = self.inputs
+        if vector is None:
+            self.add(f"alter {positive} dc = {volts / 2:.6e}", f"alter {negative} dc = {-volts / 2:.6e}")
+        else:
+            self.add(f"let half = {vector} / 2", f"alter {positive} dc = $&half",
+                     "let half = -half", f"alter {negative} dc = $&half")
+
+    def decide(self):
+        """Run to the next stop and leave OUT's level in the vector decision."""
+        self.decisions += 1
+        stop = self.decisions * self.period + 0.05 * self.period
+        self.add("delete all", f"stop when time > {stop:.6e}",
+                 self.start if self.decisions == 1 else "resume",
+                 f"let decision = v(out)[length(v(out)) - 1] gt {self.vdd / 2}")
+
+    def bisect(self, steps, span):
+        """Trip point of the code in place by bisection over +-span, left between
+        the vectors low and high."""
+        self.add(f"let low = {-span}", f"let high = {span}")
+        for _ in range(steps):
+            self.add("let trial = (low + high) / 2")
+            self.difference(vector="trial")
+            self.decide()
+            self.add("if decision", "  let high = trial", "else", "  let low = trial", "end")
+
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 def simulate(work, name, note=""):

@@ -106,23 +106,16 @@ def trip_search(vdd, code, search=False):
     follows the one before it, as in a search."""
     if code == UNTRIMMED and not search:
         return "set centre = 0"
-    lines = ["* bisection of the trip point, one decision a trial in one stopped transient",
-             "alterparam alternate = 0", "reset",
-             f"let low = {-SPAN}", f"let high = {SPAN}"]
-    for decision in range(SEARCH_WARMUP + BISECTIONS):
-        if decision >= SEARCH_WARMUP:
-            lines += ["let trial = (low + high) / 2", "let half = trial / 2", "alter vsp dc = $&half",
-                      "let half = -half", "alter vsn dc = $&half"]
-        stop = (decision + 1.05) * PERIOD
-        lines += ["delete all", f"stop when time > {stop:.6g}"]
-        lines += [f"tran 0.1n {(SEARCH_WARMUP + BISECTIONS + 1) * PERIOD:.6g} 0 0.1n" if decision == 0
-                  else "resume"]
-        if decision >= SEARCH_WARMUP:
-            lines += [f"if v(out)[length(v(out)) - 1] gt {vdd / 2}", "  let high = trial", "else",
-                      "  let low = trial", "end"]
-    lines += ["delete all", "alter vsp dc = 0", "alter vsn dc = 0",
-              "let found = (low + high) / 2", "set centre = $&found", "alterparam alternate = 1"]
-    return "\n".join(lines)
+    stop = (SEARCH_WARMUP + BISECTIONS + 1) * PERIOD
+    control = decks.StoppedTransient(PERIOD, vdd, inputs=("vsp", "vsn"), start=f"tran 0.1n {stop:.6g} 0 0.1n")
+    control.add("* bisection of the trip point, one decision a trial in one stopped transient",
+                "alterparam alternate = 0", "reset")
+    for _ in range(SEARCH_WARMUP):
+        control.decide()
+    control.bisect(BISECTIONS, SPAN)
+    control.add("delete all", "alter vsp dc = 0", "alter vsn dc = 0",
+                "let found = (low + high) / 2", "set centre = $&found", "alterparam alternate = 1")
+    return "\n".join(control.lines)
 
 
 def transient_deck(env, vdd, spd, code=UNTRIMMED, search=False):

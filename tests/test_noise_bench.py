@@ -178,7 +178,7 @@ def test_searched_transient_bisects_at_code_64():
 def test_trimmed_transient_bisects_the_trip_point():
     text = noise_bench.transient_deck(ENV, VDD, 1.0, 127)
     lines = text.splitlines()
-    # two decisions at the centre, then one a trial, each trial set in precharge
+    # two decisions at zero input, then one a trial, each trial set in precharge
     assert lines.count("let trial = (low + high) / 2") == 12 and lines.count("resume") == 13
     stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
     assert stops == pytest.approx([(k + 1.05) * noise_bench.PERIOD for k in range(14)])
