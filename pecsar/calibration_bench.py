@@ -62,20 +62,24 @@ class Script(decks.StoppedTransient):
     def code(self, code):
         super().code(code, TRIM_BITS)
 
-    def search(self, noise):
-        """The sequencer's search: bits 6 to 1 against even codes, then TRIM0."""
-        draws = iter(noise)
+    def search(self, noise=None):
+        """The sequencer's search: bits 6 to 1 against even codes, then TRIM0.
+        With noise, each decision takes its draw as input, and the input is
+        zero after the search."""
+        draws = None if noise is None else iter(noise)
         self.add("let code = 0")
         for bit in range(TRIM_BITS - 1, 0, -1):
             self.add("", f"* bit {bit}", self.bit(bit, 1), "let ones = 0")
             for _ in range(VOTES):
-                self.difference(next(draws))
+                if draws is not None:
+                    self.difference(next(draws))
                 self.decide()
                 self.add("let ones = ones + decision")
             self.add(f"if ones gt {VOTES // 2}", f"  let code = code + {1 << bit}", "else",
                      f"  {self.bit(bit, 0)}", "end")
-        self.add("", "* TRIM0 set, noise off", self.bit(0, 1), "let code = code + 1")
-        self.difference(0.0)
+        self.add("", "* TRIM0 set", self.bit(0, 1), "let code = code + 1")
+        if draws is not None:
+            self.difference(0.0)
         self.add('echo "final_code = $&code"')
 
     def trip(self, name, steps):

@@ -49,7 +49,7 @@ REGISTER_OHMS = 500
 UNTRIMMED = 64
 
 STAND_IN_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2",
-                  "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__and2b_4", "sky130_fd_sc_hd__mux2_1",
+                  "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__and2b_4", "sky130_fd_sc_hd__mux2_1",
                   "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
 
 
@@ -220,15 +220,16 @@ def converter_lines(vdd, clock, fast, reset=None, calibrate=False):
     ]
 
 
-def run_lines(saves, options, period, stop):
-    """Transient to stop, stepping at most a twentieth of a clock, writing saves to waves.dat."""
+def run_lines(saves, options, period, stop, control=("run",)):
+    """Transient to stop, stepping at most a twentieth of a clock, writing saves to
+    waves.dat after the control lines, which start the analysis."""
     return [
         "",
         f".save {' '.join(saves)}",
         f".option {options}",
         f".tran {period / 200:.6g} {stop:.6g} 0 {period / 20:.6g}",
         ".control",
-        "run",
+        *control,
         f"wrdata waves.dat {' '.join(saves)}",
         ".endc",
         ".end",
@@ -248,9 +249,12 @@ def register(levels, period, vdd):
     return pwl(points)
 
 
-def stand_in_sequencer(table, period, vdd):
+def stand_in_sequencer(table, period, vdd, short=None, trim_sources=False):
     """pecsar_sequencer's output cells fed from register waveforms, one row of
-    (sample, decide, P code, N code) a step."""
+    (sample, decide, P code, N code) a step. short holds SHORT's level in each
+    step, low throughout when None. With trim_sources the trim bits come
+    through kit inverters from the sources vtb6 to vtb0, set to the untrimmed
+    code, which a stopped transient alters; otherwise the code is tied."""
     ports = ("CLK_FAST CLK_SLOW SPD RST_N CAL CMP SE SEB CMPCLK SHORT "
              + " ".join(f"TRIM{k}" for k in range(6, -1, -1)) + " "
              + " ".join(f"DACP{k}" for k in range(9, -1, -1)) + " "
@@ -287,11 +291,24 @@ def stand_in_sequencer(table, period, vdd):
     for bit in range(9, -1, -1):
         lines.append(f"xdacp{bit}   sar{bit} VSS VSS VDD VDD DACP{bit} sky130_fd_sc_hd__buf_2")
         lines.append(f"xdacn{bit}   sarn{bit} VSS VSS VDD VDD DACN{bit} sky130_fd_sc_hd__inv_2")
-    lines += ["", "* short open and the trim at its untrimmed code, 1000000",
-              "xshort   VSS VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2"]
-    for bit in range(6, -1, -1):
-        level = "VDD" if (UNTRIMMED >> bit) & 1 else "VSS"
-        lines.append(f"xtrim{bit}   {level} VSS VSS VDD VDD TRIM{bit} sky130_fd_sc_hd__buf_2")
+    if short is None:
+        lines += ["", "* short open", "xshort   VSS VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2"]
+    else:
+        lines += ["", "* short",
+                  f"vshort   short_q VSS pwl({register(short, period, vdd)})",
+                  f"rshort   short_q shorted {REGISTER_OHMS}",
+                  "xshort   shorted VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2"]
+    if trim_sources:
+        lines += ["", "* trim code, 1000000 until the control script sets it"]
+        for bit in range(6, -1, -1):
+            level = 0 if (UNTRIMMED >> bit) & 1 else vdd
+            lines += [f"vtb{bit}     tb{bit} VSS {level}",
+                      f"xtrim{bit}   tb{bit} VSS VSS VDD VDD TRIM{bit} sky130_fd_sc_hd__inv_1"]
+    else:
+        lines += ["", "* trim at its untrimmed code, 1000000"]
+        for bit in range(6, -1, -1):
+            level = "VDD" if (UNTRIMMED >> bit) & 1 else "VSS"
+            lines.append(f"xtrim{bit}   {level} VSS VSS VDD VDD TRIM{bit} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
         "* the decision is taken by a flip-flop input, and the unused outputs are held low",
@@ -303,8 +320,10 @@ def stand_in_sequencer(table, period, vdd):
     return lines
 
 
-def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BLOCK_OPTIONS):
-    """The converter with its sequencer replaced by the stand-in on the rows of table."""
+def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BLOCK_OPTIONS,
+                  short=None, control=None):
+    """The converter with its sequencer replaced by the stand-in on the rows of table.
+    A control script (a StoppedTransient) runs the analysis and sets the trim code."""
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
     clock = clock_source(vdd, period)
@@ -318,8 +337,8 @@ def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BL
         *source_lines(vdd, vinp, vinn),
         *converter_lines(vdd, clock, fast),
     ]
-    lines += stand_in_sequencer(table, period, vdd)
-    lines += run_lines(saves, options, period, stop)
+    lines += stand_in_sequencer(table, period, vdd, short, trim_sources=control is not None)
+    lines += run_lines(saves, options, period, stop, ("run",) if control is None else control.lines)
     return "\n".join(lines) + "\n"
 
 
@@ -328,15 +347,21 @@ def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BL
 # ---------------------------------------------------------------------------
 class StoppedTransient:
     """Control lines of one comparator transient stopped 5 ns into the precharge
-    after each evaluation, where the script reads OUT, which the RS output holds
-    through the precharge, and sets the trim code and the input for the next
-    decision. The input is a pair of series DC sources, one a side; the trim bits
-    come through kit inverters from the sources VTB6 to VTB0. The first decision
-    starts the analysis with start, the deck's own .tran ("run") or a tran line."""
+    after each evaluation, where the script reads the comparator output, which
+    the RS output holds through the precharge, and sets the trim code and the
+    input for the next decision. The input is a pair of series DC sources, one
+    a side; the trim bits come through kit inverters from the sources VTB6 to
+    VTB0, under the prefix trim. The first evaluation ends at first_end, one
+    clock by default, and each of the others a clock after the one before. The
+    first decision starts the analysis with start, the deck's own .tran ("run")
+    or a tran line."""
 
-    def __init__(self, period, vdd, inputs=("vdiffp", "vdiffn"), start="run"):
+    def __init__(self, period, vdd, inputs=("vdiffp", "vdiffn"), start="run", output="v(out)",
+                 trim="vtb", first_end=None):
         self.period, self.vdd = period, vdd
         self.inputs, self.start = inputs, start
+        self.output, self.trim = output, trim
+        self.first_end = period if first_end is None else first_end
         self.decisions = 0
         self.lines = []
 
@@ -345,7 +370,7 @@ class StoppedTransient:
 
     def bit(self, bit, level):
         """Line that sets TRIM<bit> to level (0 or 1) through its inverter."""
-        return f"alter vtb{bit} dc = {0 if level else self.vdd}"
+        return f"alter {self.trim}{bit} dc = {0 if level else self.vdd}"
 
     def code(self, code, bits=7):
         for bit in range(bits):
@@ -361,12 +386,12 @@ class StoppedTransient:
                      "let half = -half", f"alter {negative} dc = $&half")
 
     def decide(self):
-        """Run to the next stop and leave OUT's level in the vector decision."""
+        """Run to the next stop and leave the output's level in the vector decision."""
         self.decisions += 1
-        stop = self.decisions * self.period + 0.05 * self.period
+        stop = self.first_end + (self.decisions - 1) * self.period + 0.05 * self.period
         self.add("delete all", f"stop when time > {stop:.6e}",
                  self.start if self.decisions == 1 else "resume",
-                 f"let decision = v(out)[length(v(out)) - 1] gt {self.vdd / 2}")
+                 f"let decision = {self.output}[length({self.output}) - 1] gt {self.vdd / 2}")
 
     def bisect(self, steps, span):
         """Trip point of the code in place by bisection over +-span, left between

@@ -61,7 +61,7 @@ def test_seed_that_is_not_a_number_fails():
 def test_search_applies_each_draw_once_in_order():
     noise = np.arange(1, 6 * bench.VOTES + 1) * 1e-5
     lines = script_lines(noise)
-    start, end = lines.index("let code = 0"), lines.index("* TRIM0 set, noise off")
+    start, end = lines.index("let code = 0"), lines.index("* TRIM0 set")
     applied = [float(line.split("=")[1]) for line in lines[start:end] if line.startswith("alter vdiffp")]
     assert applied == pytest.approx(noise / 2)
 
