@@ -16,14 +16,18 @@ XMTP1 TAILB CLK VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XMTP2 TAILB SPD VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input short
-* Standard Vt at L 0.3: off, it leaks below 3 pA at ff_hot with the plates
-* 1.5 V apart. The lvt pair it replaces leaked 1.5 nA there, which drained
-* the held top plates by 0.55 mV a microsecond in slow mode. W 4 gives 17 kOhm
-* at mid-rail at ss_cold, a 50 ns time constant on the two plates.
+* Standard Vt, because an lvt short leaked 1.5 nA at ff_hot with the plates
+* 1.5 V apart and drained the held top plates in slow mode. The plates settle
+* at the 0.9 V common mode, where the pfet is nearly off and the nfet, in weak
+* inversion at ss_cold, sets the resistance: W 12 at L 0.15 gives 11 kOhm
+* there, 33 ns on the two plates, against 63 kOhm at 4/0.3. Off, it draws
+* about 17 pA at ff_hot with the plates 0.9 V apart, as the 4/0.3 did. One
+* finger, because nfet fingers below W 7 fall in model bins that leak three
+* to twenty times more a micron at ff_hot.
 XMHN  SHORTB SHORT VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMHP  SHORTB SHORT VDD  VDD  sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMWN  INP  SHORT  INN  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMWP  INP  SHORTB INN  VDD  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMWN  INP  SHORT  INN  VSS  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMWP  INP  SHORTB INN  VDD  sky130_fd_pr__pfet_01v8 w=4  l=0.3  ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * core
 XPRE  INP  INN  CLKB TAILB TAIL PREP PREN VDD VSS pecsar_preamp

@@ -26,9 +26,9 @@ module pecsar_sequencer #(
     localparam logic [3:0] SAMPLE_STEP = 4'd3;
     localparam logic [9:0] PRESET = 10'b10_0000_0000;
     localparam logic [6:0] TRIM_CENTRE = 7'b100_0000;
-    // Clocks with SHORT high before the first decision: the short's 50 ns
+    // Clocks with SHORT high before the first decision: the short's 33 ns
     // time constant at ss_cold settles a full-scale sampled difference to
-    // 0.2 mV by the first decision of the search in fast mode.
+    // about 0.01 mV by the first decision of the search in fast mode.
     localparam int SETTLE_CLOCKS = 4;
     localparam logic [2:0] RUN_UP_LAST = 3'(3 + SETTLE_CLOCKS);
     localparam int VOTE_BITS = $clog2(VOTES + 1);
