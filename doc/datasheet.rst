@@ -431,10 +431,11 @@ the low half of its clock.
      - 0
      - 1
      - 1000000
-     - The top plates are shorted and settle for four clocks. The short's
-       time constant on the two plates is about 50 ns at ss_cold (17 kOhm
-       at mid-rail), so a full-scale sampled difference is down to about
-       0.2 mV at the first decision in fast mode
+     - The top plates are shorted and settle for four clocks. At the 0.9 V
+       common mode the short has 11 kOhm at ss_cold, 33 ns on the two
+       plates, so a full-scale sampled difference is down to 0.012 mV at
+       the first decision in fast mode, and under 0.0001 mV at tt and
+       ff_hot
    * - 10 to 12
      - 0
      - 1
@@ -507,6 +508,18 @@ mode the co-simulated held-input run of the adc bench calibrates after each
 release on the converter's transistors. It checks that SHORT rises once and
 falls before the first step 0, that the comparator decides 18 times while
 the top plates are shorted and SE is low, and that the final code is odd.
+
+The calibration input bench runs the sequence up to the last decision on
+the extracted sampling switches, arrays and comparator core, with the
+differential input held at zero, +VDD and -VDD from the start. The
+sequencer's own output cells drive the switches, the arrays, CMPCLK and
+SHORT, and the bench's search takes the decisions and sets the trim code in
+place of its registers. In ``signoff sim`` on the files of a88fc65
+(2026-12-26) a full-scale input left 0.012 mV at the first decision at
+ss_cold and below 0.0001 mV at tt and ff_hot, against h of 0.26, 0.32 and
+0.42 mV there, and every corner found code 67 with each of the three
+inputs. The rows calibration_input_settled (at most 0.2 mV) and
+calibration_input_code (no change of code) hold this at every corner.
 
 .. figure:: calibration_timing.png
    :width: 600px

@@ -319,3 +319,9 @@ the drawn sampling network and the offset calibration.
      - The logic bench's seeded noisy comparator with scripted votes and its
        planted fault broken_majority, the model's known-answer tests, and the
        calibration bench's residual with the .noise estimate as seeded noise
+   * - 33
+     - At ss_cold a full-scale input sampled before the calibration left 27 mV
+       at the first decision of the search and moved the trim code
+     - minor
+     - Input-short nfet 12/0.15, sized at the 0.9 V common mode
+     - The rows calibration_input_settled and calibration_input_code

@@ -914,3 +914,28 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - Vectors made in the control script after an analysis belong to that
        run's plot, so the search bounds vanished at the next run.
      - The bench keeps its constants and bounds in the const plot.
+   * - cells/pecsar_comparator.spice, input short
+     - At ss_cold in fast mode a full-scale difference sampled before the
+       calibration left 26.95 mV at the first decision of the search, and
+       with -VDD held the search ended at code 63 against 67, which left
+       more offset than no trim (calibration_input bench on the files of
+       bd9245d, 2026-12-26). The short, nfet and pfet 4/0.3, was sized at
+       mid-rail (17 kOhm), but the shorted plates sit at the 0.9 V common
+       mode, where the nfet is in weak inversion and the pfet, its body at
+       VDD, nearly off: 63 kOhm, about 190 ns on the two plates. The four
+       settling clocks therefore left up to 1.7% of the difference, not the
+       0.2 mV they were set for. The calibration bench holds its inputs
+       together, so it could not show it.
+     - The nfet is 12/0.15 in one finger, 11 kOhm at 0.9 V at ss_cold: 0.012
+       mV left at ss_cold, below 0.0001 mV at tt and ff_hot, and code 67
+       with every input at every corner. Off, it draws 17.2 pA at ff_hot
+       with 0.9 V across (16.4 pA before), and its differential injection
+       is at most 0.056 mV (0.104 mV before, comparator_short). W 10 left
+       0.057 mV. The core grew to 17.56 x 68.44 um and its decision time at
+       ss_cold from 16.40 to 16.78 ns. The calibration residual went from
+       3.17, 1.05 and 6.11 to 2.97, 1.98 and 3.01 mV² at tt, ss_cold and
+       ff_hot. The extraction numbers the core's devices afresh, so every
+       sample draws other mismatch. With a second seed at ss_cold it went
+       from 2.68 to 1.81 mV², and over both draws from 1.87 to 1.90 mV²
+       (signoff sim calibration on the files of bd9245d and a88fc65,
+       2026-12-26).
