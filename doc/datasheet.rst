@@ -84,8 +84,9 @@ these ratings allow is -0.06 V.
 
 The analog inputs are rated by the design. The switch_stress bench turns the
 sampling switch on and off at both ends of the range 0.9 V ± VDD/2 and at
-six levels between, and every device stays within the PDK's ratings there
-(section 6.4). No input outside that range has been simulated, so the
+six levels between, and every device stays within 1.95 V and every junction
+within 0.3 V of forward bias there (section 6.4), though the pfets XM2 and
+XM4 pass the PDK's 0.1 V for a pfet (section 11). No input outside that range has been simulated, so the
 driver must keep each input inside it. The junction temperature range is the
 specification's operating range, over which every figure of this datasheet
 is simulated. The device details of the PDK documentation give no
@@ -110,13 +111,13 @@ nfet_g5v0d10v5   0 to 5.5    0 to 11.0   0 to -5.5      Gate-discharge cascode X
 The PDK rates cap_mim_m3_1, the capacitor of the arrays and of the sampling
 switch, for 5.0 V between its plates.
 
-Inside the IP the design holds every 1.8 V device within 1.95 V on VGS, VDS,
+In the sampling switch every 1.8 V device stays within 1.95 V on VGS, VDS,
 VGD, VBS and VBD, the thick-oxide cascode within its 5.5 V gate rating on
-every terminal, and every junction within 0.3 V of forward bias. These are
-the limits of the sampling switch at every corner (section 6.4). Note that
-the PDK's pfet rows allow 0.1 V of forward bias on the body junction, less
-than the 0.3 V that the switch is held to. The comparator core has no stress
-limit yet (section 11).
+every terminal, and every junction within 0.3 V of forward bias, at every
+corner (section 6.4). The PDK's pfet rows allow only 0.1 V of forward bias on
+the body junction, which the switch's pfets XM2 and XM4 exceed at turn-on.
+The comparator core exceeds 1.95 V at tt and at ff_hot, and its latch pfets
+exceed 0.1 V of forward bias. Both are open items (section 11).
 
 3 Recommended operating conditions
 ==================================
@@ -379,9 +380,11 @@ conversions with each EOC at its scheduled edge.
 ----------------------------
 
 The comparator's trip point is set by a seven-bit trim code (TRIM6 to TRIM0)
-in the comparator core. Each step of the code moves the trip point by about
-h, where h is half the step of the search, and a higher code raises it. Code
-64 (1000000) leaves the comparator untrimmed. With CAL high the sequencer
+in the comparator core. On the schematic each step of the code moves the
+trip point by about h, where h is half the step of the search, and a higher
+code raises it. On the extracted core the code is neither binary nor
+monotonic, and bit 0 lowers the trip point (section 6.3). Code 64 (1000000)
+leaves the comparator untrimmed. With CAL high the sequencer
 searches the code after each release of RST_N, before the first conversion.
 The top plates are first sampled and then shorted to each other by a
 switch in the comparator core (SHORT) with the sampling switches open. They
@@ -477,8 +480,11 @@ the low half of its clock.
      - Step 0: the first result is loaded and EOC is raised
 
 The search tests even codes only. The final TRIM0 = 1 places the applied
-code half way between the last code kept and the next one up, so the
-residual offset lies within ±h and carries no mean offset of half a step.
+code half way between the last code kept and the next one up, so on the
+schematic the residual offset lies within ±h and carries no mean offset of
+half a step. On the extracted core it does not: the residual is several h
+with a negative mean, and at tt the code found leaves more offset than code
+64 (section 6.3).
 The calibration takes 30 clocks from the release of RST_N to the start of
 the first conversion's sampling, 26 more than a start with CAL low: 2.6 us
 in fast mode and 26 us in slow mode. It ends after exactly 18 decisions, and
@@ -703,8 +709,9 @@ in hold, against the kick of the SE fall.
 
 Every 1.8 V device of the switch must stay within 1.95 V on VGS, VDS, VGD,
 VBS and VBD, the thick-oxide cascode within its 5.5 V gate rating, and no
-junction may be forward biased by more than 0.3 V (SKY130 PDK
-documentation, device details). The switch_stress bench turns the switch on
+junction may be forward biased by more than 0.3 V, the PDK's limit for an
+nfet (SKY130 PDK documentation, device details). The PDK allows a pfet 0.1 V,
+which XM2 and XM4 exceed at turn-on (section 11). The switch_stress bench turns the switch on
 and off at both ends of the input range and at six levels between, with
 every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
 -40 C, where the boosted gate is highest.
@@ -1431,16 +1438,25 @@ The items below are open after the CI run on f44baaf, 2026-12-25.
        every corner and mode, split by block (section 8.2); it is not
        repeated by CI
    * - Comparator device ratings
-     - At ff_hot the clock edge takes XMIP and XMIN to 2.19 V drain to
-       source and forward-biases the drain of the tail reset device XMTD by
-       0.45 V (comparator decision deck on the schematic at 1.89 V with the
-       nodes saved, 2026-12-24). The comparator has no stress limit yet
+     - The core exceeds 1.95 V at tt as well as at ff_hot. On the extracted
+       core the latch nodes XP and XN rise above VDD at the clock edge, which
+       puts 2.01 V at tt, 2.09 V at ff_hot in fast mode and 2.06 V in slow
+       mode across the latch nfets (XMIN, XMIP, XMNP, XMNN), and 1.91 V at
+       ss_cold. The same edge forward-biases the latch pfets on XP and XN by
+       0.20 to 0.21 V at every corner (comparator_decision runs of signoff
+       sim on the files of a88fc65, 2026-12-26, every device's terminals read
+       from the saved nodes). The comparator has no stress limit yet
    * - Junction rating of the pfets
      - The PDK's device details allow a pfet 0.1 V of forward bias on its
        body junction, where the switch_stress bench holds every junction of
-       the sampling switch to 0.3 V (section 2). The bench prints the device
-       of the largest forward bias (0.234 V at ff_hot), which is not
-       recorded here, so whether a pfet passes 0.1 V is not known
+       the sampling switch to 0.3 V (section 2). The switch's pfets exceed
+       0.1 V at turn-on: XM2 (its VDD terminal above its well, BOOT) by 0.18
+       to 0.23 V and XM4 (GATE above BOOT) by 0.20 to 0.23 V over the three
+       corners and the crossing ss, 1.89 V, -40 C, and the largest forward
+       bias that the bench prints, 0.234 V at ff_hot, is XM2's. Its nfets
+       stay below 0.1 V (switch_stress runs of signoff sim on the files of
+       3a09390, 2026-12-26, read device by device). The comparator's latch
+       pfets exceed 0.1 V as well (item above)
    * - Top-plate move at ss_cold in slow mode
      - Seen once with every transistor (section 7.4) and not reproduced;
        cause not found

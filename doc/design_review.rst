@@ -325,3 +325,10 @@ the drawn sampling network and the offset calibration.
      - minor
      - Input-short nfet 12/0.15, sized at the 0.9 V common mode
      - The rows calibration_input_settled and calibration_input_code
+   * - 34
+     - The datasheet claimed every device within the PDK's ratings, but the
+       comparator exceeds 1.95 V and the pfets XM2 and XM4 pass 0.1 V of
+       forward bias
+     - minor
+     - Claims narrowed, items opened
+     - Open items comparator_device_stress and switch_pfet_junctions

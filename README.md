@@ -79,7 +79,7 @@ analysis, so no transient noise figure exists. The gain is the change of
 the preamplifier's output difference between two runs 1 mV apart at the
 latch trip, which holds at the extreme trim codes too. The open items and
 their reasons are listed in `signoff/pending`, which CI prints. It holds
-two items. The calibration leaves more offset than its 0.5 mV rms limit.
+three items. The calibration leaves more offset than its 0.5 mV rms limit.
 On the extracted core the trim code is neither binary nor monotonic (one
 finger moves the trip point by 0.7 to 3.4 mV depending on the code), where
 the schematic's is monotonic. Taking the wiring capacitance of the trim
@@ -87,9 +87,11 @@ groups' source nodes out of the extraction makes the code binary again, and
 nfets that hold an idle group's sources at VSS restore most of it on the
 full extraction; those clamps are not drawn yet (pecsar design failures,
 section 9, with the earlier trim structures). The comparator core has no
-device-stress rows yet, and on its schematic at ff_hot the clock edge takes
-XMIP and XMIN past 1.95 V and forward-biases the drain of XMTD (datasheet,
-section 11). The supply power split by block at every corner and mode comes
+device-stress rows yet, and on its extraction the clock edge takes the latch
+nfets past 1.95 V at tt and at ff_hot and forward-biases its latch pfets by
+about 0.2 V. The sampling switch's pfets XM2 and XM4 are forward biased by
+0.18 to 0.23 V at turn-on, within the switch's own 0.3 V rows but past the
+0.1 V that the PDK allows a pfet (datasheet, section 11). The supply power split by block at every corner and mode comes
 from `make conversions` on the files of 974b796, whose six runs met every
 held-input row (datasheet, sections 7.4 and 8.2).
 
