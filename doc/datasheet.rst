@@ -239,9 +239,9 @@ the sequencer netlist that the benches simulate.
      - input
      - Analog, 0.9 V ± VDD/2
      - While SE is high, the top plate of its own array through the
-       sampling switch: 6.04 pF at tt and 4.86 to 7.43 pF over the corners
-       (top-plate capacitance of one side, model bench, CI run on f44baaf,
-       2026-12-25, section 9.2), behind at most 224 Ohm of switch resistance
+       sampling switch: 6.05 pF at tt and 4.87 to 7.44 pF over the corners
+       (top-plate capacitance of one side, model bench, CI run on 548c195,
+       2026-12-26, section 9.2), behind at most 224 Ohm of switch resistance
        (section 6.4). The input also charges the bottom plate of the
        switch's boot capacitor through a weak device. While SE is low it
        sees the open switch, which leaks 49.7 pA at ff_hot
@@ -371,7 +371,7 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on f44baaf, 2026-12-25 it made 7,043 checks
+selected in reset). In the CI run on 548c195, 2026-12-26 it made 7,043 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
@@ -550,7 +550,7 @@ within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
 fast mode. The clocks carry 0.5 ns of uncertainty for jitter, and D and EOC
 are timed into 20 fF each with 10 ns of each period left to the reader's
 wiring and setup. The table gives the figures of the flow bench in the CI run on
-f44baaf, 2026-12-25.
+548c195, 2026-12-26.
 
 ===========================================  =======  ===========  ====
 Figure                                       Value    Limit        Unit
@@ -598,33 +598,33 @@ The At column names the corners that give Min and Max, in that order.
 6.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on f44baaf,
-2026-12-25 (adc bench, eight held inputs through 1 kOhm). The top-plate
+The table gives the whole-converter figures of the CI run on 548c195,
+2026-12-26 (adc bench, eight held inputs through 1 kOhm). The top-plate
 figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
 
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
-Code error after fit, both modes            0.812  0.812  0.926  tt, ss_cold      at most 1      LSB        mixed
-Fitted gain, fast mode                      1.069  1.083  1.102  ss_cold, ff_hot                 code/code  mixed
+Code error after fit, both modes            0.802  0.814  0.954  ss_cold, ff_hot  at most 1      LSB        mixed
+Fitted gain, fast mode                      1.069  1.085  1.105  ss_cold, ff_hot                 code/code  mixed
 Lowest top-plate voltage, both modes        0.059  0.100  0.141  ff_hot, ss_cold  above -0.3     V          mixed
-Highest top-plate voltage, both modes       1.679  1.732  1.783  ss_cold, ff_hot  below VDD+0.3  V          mixed
-Top plates against the model, both modes    0.048  0.054  0.074  ss_cold, ff_hot  at most 0.1    LSB        mixed
-Sine top plates against the model, fast            0.200         tt alone         at most 0.25   LSB        mixed
-Fractional code error, both modes           0.020  0.020  0.044  tt, ff_hot       at most 0.25   LSB        mixed
+Highest top-plate voltage, both modes       1.679  1.731  1.790  ss_cold, ff_hot  below VDD+0.3  V          mixed
+Top plates against the model, both modes    0.050  0.055  0.073  ss_cold, ff_hot  at most 0.1    LSB        mixed
+Sine top plates against the model, fast            0.199         tt alone         at most 0.25   LSB        mixed
+Fractional code error, both modes           0.026  0.026  0.060  tt, ff_hot       at most 0.25   LSB        mixed
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 
-At ss_cold the fractional code error is 0.035 LSB. The sine points are
+At ss_cold the fractional code error is 0.037 LSB. The sine points are
 converted at tt alone. Every figure is within its limit at every corner in
-both modes. The largest code error, 0.926 LSB, is at ss_cold, where both
+both modes. The largest code error, 0.954 LSB, is at ff_hot, where both
 modes give the same codes. At ff_hot the top plates differ from the model by
-0.074 LSB in slow mode and 0.065 LSB in fast mode.
+0.073 LSB in slow mode and 0.066 LSB in fast mode.
 
 6.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on f44baaf, 2026-12-25,
+The comparator figures below come from the CI run on 548c195, 2026-12-26,
 on the extracted core at trim code 64, or at the code that the row names.
 At trim codes 0 and 127 the input is placed 1 mV either side of that code's
 own trip point. The noise is an estimate from .noise, because ngspice has no
@@ -638,18 +638,18 @@ first.
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast    2.29   2.45   2.56   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                    0.228  0.295  0.380  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point     5.90   6.65   8.11   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                   7.10   9.69   16.40  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone        17.39  24.84  42.66  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
+Offset sigma before trim, 30 samples, fast    2.18   2.21   2.26   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                    0.221  0.285  0.370  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     6.06   6.88   8.41   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                   7.19   9.83   16.78  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone        17.68  25.30  43.67  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
-Input-referred noise, fast, trim code 0       0.220  0.286  0.369  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Input-referred noise, fast, trim code 127     0.228  0.303  0.391  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the trip, trim code 0    6.08   6.89   8.27   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Preamplifier gain at the trip, trim code 127  5.71   6.42   7.96   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast, trim code 0      7.27   9.91   16.64  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, fast, trim code 127    6.68   9.18   15.88  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Input-referred noise, fast, trim code 0       0.215  0.278  0.359  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Input-referred noise, fast, trim code 127     0.220  0.292  0.381  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the trip, trim code 0    6.26   7.12   8.56   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Preamplifier gain at the trip, trim code 127  5.88   6.66   8.29   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast, trim code 0      7.37   10.08  17.00  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, fast, trim code 127    6.78   9.33   16.28  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Output changes in precharge, codes 0 and 127  0      0      0      every corner     0                      comparator_decision  extracted
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 
@@ -661,26 +661,31 @@ on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
 search deck lists its devices in the order of the noise estimate's deck, so
 that both draw the same mismatch for a sample. The table gives its figures
-from the CI run on fe051db, 2026-12-25, where each of the 90 runs gave a
+from the CI run on 548c195, 2026-12-26, where each of the 90 runs gave a
 value, so each mean square is over 30 samples. The nominal run of each
 corner gives the trim range.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       1.05    3.17    6.11    ss, ff  at most 0.25   mV²     calibration  extracted
-Trim range, smaller of the two sides          14.30   16.76   21.45   ss, ff  at least 13.2  mV      calibration  extracted
+Residual offset after trim, mean square       1.98    2.97    3.01    ss, ff  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          14.53   17.11   21.80   ss, ff  at least 13.2  mV      calibration  extracted
 Calibration time, release to first sampling           30                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 
 The residual misses its limit at every corner, which is an open item
-(section 11): 1.02, 1.78 and 2.47 mV rms at ss_cold, tt and ff_hot, with
-means of -0.73, -1.33 and -1.86 mV. On the extracted core the trim code is
+(section 11): 1.41, 1.72 and 1.73 mV rms at ss_cold, tt and ff_hot, with
+means of -0.95, -1.38 and -1.42 mV. On the extracted core the trim code is
 neither binary nor monotonic, so the search ends below a step of up to a few
 millivolts; the wiring of the trim groups' source nodes causes it, and clamps
 on the idle groups' sources, not drawn yet, restore most of it (pecsar
-design failures, section 9). The run on f44baaf, whose search deck drew
-other mismatch than its noise estimate, gave 1.56, 3.02 and 3.52 mV².
+design failures, section 9). Without mismatch the search ends at code 67 at
+every corner, and at tt it leaves -0.58 mV, where code 64 leaves -0.29 mV.
+The half step h of the nominal core is 0.26, 0.32 and 0.42 mV at ss_cold, tt
+and ff_hot. The core before its input short was widened gave 1.05, 3.17 and
+6.11 mV² in the CI run on fe051db. Its extraction numbers the devices
+otherwise, so each sample draws other mismatch (pecsar design failures,
+section 9).
 
 The residual offset is the trip point left at the final code, squared and
 averaged over 30 fixed-seed mismatch samples, so its limit of 0.25 mV² is
@@ -716,7 +721,7 @@ and off at both ends of the input range and at six levels between, with
 every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
 -40 C, where the boosted gate is highest.
 
-The sampling-switch figures below come from the CI run on f44baaf, 2026-12-25
+The sampling-switch figures below come from the CI run on 548c195, 2026-12-26
 (sample_switch and switch_stress benches, extracted switch, with its SE and SEB
 driver cells from their netlists). The leakage is run at ff_hot alone, where
 it is worst.
@@ -740,8 +745,10 @@ Gate within 0.5 V of the input after SE falls    0.57    0.77     0.52          
 
 The highest 1.8 V figure is XM7's gate to drain at turn-off at the bottom of
 the range at ff_hot and at the crossing, and XM3 or XM5 drain to source at
-tt and ss_cold. The turn-off time is the worse of the bottom and the top of
-the range.
+tt and ss_cold. The largest forward bias is XM2's VDD terminal above its
+well at ff_hot and XM4's GATE terminal above its well at the other corners,
+both at turn-on, past the PDK's 0.1 V for a pfet (section 11). The turn-off
+time is the worse of the bottom and the top of the range.
 
 7 Conversion and residue results
 ================================
@@ -752,30 +759,30 @@ the range.
 The adc bench converts eight held differential inputs on the whole
 converter, each placed at the centre of a code of the ideal transfer from
 code 62 to code 961. The drawn arrays' top-plate attenuation (section 9.2)
-spreads them to codes 25 to 999 at tt in fast mode, about 2% to 97% of the
+spreads them to codes 24 to 999 at tt in fast mode, about 2% to 97% of the
 range. The sequencer's registers and logic are co-simulated in Icarus
 through d_cosim, and every cell that drives or reads an analog block stays a
 transistor netlist. The table gives the codes and the errors after a best-fit gain and
-offset of the CI run on f44baaf, 2026-12-25, in fast mode. The fast-mode run
+offset of the CI run on 548c195, 2026-12-26, in fast mode. The fast-mode run
 at tt has CAL high and calibrates after each release of RST_N, to code 67,
 and every other run has CAL low. Slow mode gave the same codes at ss_cold
-and ff_hot. At tt it gave 998 for the input at the centre of code 961 (error
--0.45 LSB).
+and ff_hot. At tt it gave 336 for the input at the centre of code 350 (error
+-0.52 LSB).
 
 =================  ====  ======  =======  ======  ======  ======
 Input at centre     tt           ss_cold          ff_hot
 -----------------  ------------  ---------------  --------------
 of code            Code  Error   Code     Error   Code    Error
 =================  ====  ======  =======  ======  ======  ======
-62                 25    +0.17   31       -0.27   16      -0.27
-189                162   -0.44   167      +0.02   156     -0.25
-350                337   +0.13   339      -0.03   334     +0.29
-511                512   +0.69   512      +0.93   512     +0.83
-512                512   -0.40   512      -0.14   512     -0.28
-674                688   +0.08   685      -0.26   691     +0.16
-835                862   -0.36   857      -0.30   868     -0.30
-961                999   +0.13   992      +0.05   1007    -0.18
-Fitted offset            -42.34           -34.99          -52.07
+62                 24    -0.31   31       -0.17   15      +0.01
+189                162   -0.06   167      +0.05   155     -0.30
+350                337   +0.31   339      -0.07   333     -0.17
+511                512   +0.69   512      +0.80   512     +0.95
+512                512   -0.40   512      -0.27   512     -0.15
+674                688   -0.11   685      -0.46   691     -0.13
+835                863   +0.27   858      +0.41   869     -0.00
+961                999   -0.40   992      -0.29   1008    -0.21
+Fitted offset            -42.94           -35.11          -53.51
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
@@ -799,17 +806,17 @@ the table at each corner.
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
 the bit path that the transistors took (section 9). The worst difference is
-0.074 LSB, at ff_hot in slow mode, against the limit of 0.1 LSB, and 0.065
-LSB at ff_hot in fast mode. At tt and ss_cold it is at most 0.054 LSB.
+0.073 LSB, at ff_hot in slow mode, against the limit of 0.1 LSB, and 0.066
+LSB at ff_hot in fast mode. At tt and ss_cold it is at most 0.055 LSB.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
 is 7.6 LSB, and its sampled top plates differ from the model's by at most
-0.200 LSB. The residue left after the last decision, divided by the mean
+0.199 LSB. The residue left after the last decision, divided by the mean
 unit weight, extends each held code to a fractional code. Its worst error
-after a best-fit gain and offset is 0.044 LSB (ff_hot, slow mode), against
-the 0.69 to 0.93 LSB of the whole codes in the same runs, which mostly
-measure quantisation. All figures are from the CI run on f44baaf,
-2026-12-25.
+after a best-fit gain and offset is 0.060 LSB (ff_hot, slow mode), against
+the 0.69 to 0.95 LSB of the whole codes in the same runs, which mostly
+measure quantisation. All figures are from the CI run on 548c195,
+2026-12-26.
 
 7.3 Top-plate residue
 ---------------------
@@ -818,13 +825,13 @@ The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on f44baaf, 2026-12-25 (fast mode, mixed netlist).
+figures from the CI run on 548c195, 2026-12-26 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0316  0.0364   0.0307  at most 0.25  LSB
-Worst of 30 mismatch samples               0.127                    at most 0.25  LSB
+Worst residue error                        0.0341  0.0386   0.0346  at most 0.25  LSB
+Worst of 30 mismatch samples               0.130                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
@@ -837,7 +844,8 @@ to the inverse of the top-plate attenuation at each corner (section 9.2).
 ``make conversions`` converts the eight held inputs with every transistor
 of the sequencer at the three corners in both modes, six ngspice runs at
 once outside CI, with CAL low. Its last run was made on the files of
-974b796 on 2026-12-25, with the switches, arrays and comparator extracted;
+974b796 on 2026-12-25, on the comparator core before its input short was
+widened, with the switches, arrays and comparator extracted;
 each run took 3,786 to 4,769 s of ngspice CPU time (ff_hot fast to ss_cold
 slow). Every held-input row was met in all six runs. The target itself
 exited with status 2, because ``signoff sim`` judged the sine row, which only
@@ -868,7 +876,7 @@ sine points of the same make run, at tt in fast mode with the sequencer
 co-simulated, missed the model's top plates by 0.200 LSB at most (limit
 0.25 LSB). The supply power is taken over the seven conversions after the
 first, which convert the held inputs from code 162 up, so it differs from
-CI's power run over two conversions of code 337 (section 8.1); the split by
+CI's power run over two conversions of code 336 (section 8.1); the split by
 block is in section 8.2.
 
 The run before it, on b18ad7a on 2026-12-24, simulated the switches and
@@ -883,23 +891,23 @@ arrays from their netlists, before they were drawn, and gave code errors of
 
 The supply power is measured on VDD at tt in fast mode, with the whole
 converter as transistors, over two conversions of the input at the centre of
-code 350 (code 337) after one warm-up conversion. The bench's clock and
+code 350 (code 336) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
-on f44baaf, 2026-12-25.
+on 548c195, 2026-12-26.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      69.6                     at most 150  uW    adc                  mixed
-Comparator energy per decision at 1 mV, fast mode  1.95    1.27     2.79                 pJ    comparator_decision  extracted
-Comparator energy per decision at 1 mV, slow mode  1.81    1.15     2.75                 pJ    comparator_decision  extracted
+Total supply power, fast mode                      69.7                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  1.99    1.31     2.84                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  1.85    1.19     2.80                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 69.57
-and 69.54 uW. The same run meters each block's supply, and it puts 33.80 uW
-in the arrays and their drivers, 14.97 uW in the comparator, 19.87 uW in the
+sampling switches and the sequencer. The two measured conversions gave 69.69
+and 69.65 uW. The same run meters each block's supply, and it puts 33.80 uW
+in the arrays and their drivers, 15.13 uW in the comparator, 19.82 uW in the
 sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
 Over the eight held inputs with every transistor (section 7.4), with the
 switches and arrays on their netlists, the converter drew 45.4 uW, and the
@@ -948,22 +956,23 @@ takes about a tenth of the power at the same energy per conversion, within
 13%. At ss_cold the arrays draw more than at tt although the supply is
 lower; the cause was not looked into.
 
-CI's every-transistor power run splits its two conversions at code 337 at
-tt in fast mode (CI run on f44baaf, 2026-12-25):
+CI's every-transistor power run splits its two conversions at code 336 at
+tt in fast mode (CI run on 548c195, 2026-12-26):
 
 ========================  ==========  =====
 Block                     tt, fast    Unit
 ========================  ==========  =====
 Arrays and their drivers  33.80       uW
 Sampling switches         0.93        uW
-Comparator                14.97       uW
-Sequencer                 19.87       uW
-Total                     69.56       uW
+Comparator                15.13       uW
+Sequencer                 19.82       uW
+Total                     69.67       uW
 ========================  ==========  =====
 
-The arrays draw 12.9 uW more over code 337 than over the held inputs, and
-the other blocks are within 0.3 uW of the make run at tt in fast mode; how
-much of the difference the codes converted make was not separated.
+The arrays draw 12.9 uW more over code 336 than over the held inputs of the
+make run at tt in fast mode, which was made on the core before its input
+short was widened, and the other blocks are within 0.4 uW of it; how much of
+the difference the codes converted make was not separated.
 
 9 Model of errors and noise
 ===========================
@@ -1047,62 +1056,63 @@ and prints the worst differences in LSB.
 -----------------------
 
 The table gives the parameters that the model bench measured in the CI run
-on f44baaf, 2026-12-25 (fast mode, comparator core at trim code 64,
+on 548c195, 2026-12-26 (fast mode, comparator core at trim code 64,
 switches and arrays extracted).
 
 ==============================================  ======  =======  ======  ======
 Parameter                                       tt      ss_cold  ff_hot  Unit
 ==============================================  ======  =======  ======  ======
-MSB weight, both arrays                         473.0   479.5    464.7   LSB
-MSB step of the residue fit, in that weight     0.119   0.145    0.103   LSB
-Top-plate attenuation, P array                  0.924   0.937    0.908
-Top-plate capacitance, each side                6.04    7.43     4.86    pF
+MSB weight, both arrays                         472.3   478.9    463.9   LSB
+MSB step of the residue fit, in that weight     0.128   0.152    0.114   LSB
+Top-plate attenuation, P array                  0.922   0.935    0.906
+Top-plate capacitance, each side                6.05    7.44     4.87    pF
 Unit capacitance                                5.446   6.792    4.305   fF
 Unit capacitor sigma                            0.293   0.277    0.311   %
 Sampling gain                                   1.0003  1.0003   1.0004
 Sampling offset                                 0.004   0.004    0.002   mV
-Residue fit, worst misfit                       0.030   0.028    0.035   mV
-Plate charge at the top of the range            0.169   0.190    0.168   LSB
+Residue fit, worst misfit                       0.032   0.029    0.037   mV
+Plate charge at the top of the range            0.182   0.200    0.184   LSB
 Hold delay after the SE fall, mid-range         2.02    2.51     1.56    ns
-Hold delay fit, worst misfit                    0.120   0.125    0.126   ns
-Comparator offset, no mismatch                  -0.308  -0.132   -0.483  mV
-Comparator noise, .noise estimate               0.295   0.228    0.380   mV rms
+Hold delay fit, worst misfit                    0.120   0.125    0.125   ns
+Comparator offset, no mismatch                  -0.308  -0.132   -0.454  mV
+Comparator noise, .noise estimate               0.285   0.221    0.370   mV rms
 kT/C noise, differential                        0.037   0.029    0.045   mV rms
-MSB settling to 0.25 LSB                        14.7    19.6     11.4    ns
-DAC settling constant                           1.95    2.59     1.51    ns
+MSB settling to 0.25 LSB                        14.8    19.7     11.5    ns
+DAC settling constant                           1.97    2.61     1.52    ns
 Switch resistance change, 0.1 to 1.7 V          57.9    63.1     57.9    Ohm
 ==============================================  ======  =======  ======  ======
 
 Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
 from mismatch of the switches, arrays and comparator is left out of the
-model. The residue bench puts it at 0.127 LSB, the worst of 30 samples at tt
+model. The residue bench puts it at 0.130 LSB, the worst of 30 samples at tt
 (section 7.3).
 
 9.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on f44baaf, 2026-12-25.
+in the CI run on 548c195, 2026-12-26.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   60.97   61.12    60.75   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.06   61.19    60.85                     dB    model
+SNDR, fast mode, 1st percentile of 200 arrays   60.98   61.13    60.76   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.08   61.20    60.87                     dB    model
 SNDR, no noise, no mismatch                     61.46   61.48    61.49                     dB    model
 DNL, 99th percentile of 200 arrays              0.187   0.156    0.187   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.134   0.152    0.144   at most 1.0       LSB   model
+INL, 99th percentile of 200 arrays              0.138   0.151    0.144   at most 1.0       LSB   model
 Model against transistors, held inputs          1       1        1       at most 1         LSB   adc
-Top plates against the model, both modes        0.054   0.048    0.074   at most 0.1       LSB   adc
+Top plates against the model, both modes        0.055   0.050    0.073   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
 The code agreement holds at every corner in both modes. In every run the
 input at the centre of code 511 converts to 512 on the transistors and to
 511 in the model, and its fractional code is 511.49 to 511.50 (section
-7.2). Fast mode at tt also differs on the input at the centre of code 961
-(999 against 998), and no other input differs. The ideal converter gives
+7.2). At tt both modes also differ on the input at the centre of code 835
+(863 against 862), fast mode on the input at the centre of code 350 (337
+against 336), and no other input differs. The ideal converter gives
 61.46 dB at -0.5 dBFS. At tt and ss_cold noise, mismatch and distortion
-together cost at most about 0.5 dB, and at ff_hot 0.71 dB. Without noise or
+together cost at most about 0.5 dB, and at ff_hot 0.70 dB. Without noise or
 mismatch the model gives 61.46 to 61.49 dB at the three corners.
 
 The planted fault that swaps the controls of groups 5 and 6 in the array
@@ -1141,9 +1151,10 @@ converter has no top-level layout: the wires between the blocks are
 estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
 mirrored about the comparator axis and their top-plate buses facing it.
 
-The figures of this section come from the CI run on f44baaf, 2026-12-25
+The figures of this section come from the CI run on 548c195, 2026-12-26
 (``signoff run`` on the three block configurations), on the layouts as
-committed with this section.
+committed with this section. The sampling switch and the array gave the same
+figures in the CI run on f44baaf, 2026-12-25.
 
 10.1 Comparator core
 --------------------
@@ -1157,20 +1168,21 @@ its partner's row in the other, swapping at the axis, so that both see the
 clock wires alike. The trim array stands above the input pair. The array on
 PREN is drawn in one half and mirrored into the other as the array on PREP,
 and the input short and its inverter stand at the left end of the service
-rows.
+rows. The short's nfet, one finger 12 um wide, sets the height of the
+service nfet row. The core was 17.56 x 60.44 um with the 4/0.3 short.
 
 ===========================================  ==========================
 Figure                                       Value
 ===========================================  ==========================
-Size                                         17.56 x 60.44 um
-Area                                         1061.3 um^2
+Size                                         17.56 x 68.44 um
+Area                                         1201.8 um^2
 DRC errors, KLayout and Magic                0
 LVS, netgen                                  match, 127 devices
 Extracted transistors                        171
-Extracted wiring capacitance                 283.2 fF, no resistors
-Decision time at 1 mV, fast, tt              9.69 ns
-Decision time at 1 mV, fast, ss_cold         16.44 ns
-Decision time at 1 mV, fast, ff_hot          7.09 ns
+Extracted wiring capacitance                 292.2 fF, no resistors
+Decision time at 1 mV, fast, tt              9.86 ns
+Decision time at 1 mV, fast, ss_cold         16.76 ns
+Decision time at 1 mV, fast, ff_hot          7.19 ns
 ===========================================  ==========================
 
 The planted missing contact (one via1 cut left out on a latch gate) was
@@ -1272,9 +1284,9 @@ Block                                        Count      Area, um^2
 ===========================================  =========  =========
 Array                                        2          42,828
 Sampling switch                              2          1,901
-Comparator core                              1          1,061
+Comparator core                              1          1,202
 Sequencer, routed die at 40% utilisation     1          5,874
-Sum                                                     51,663
+Sum                                                     51,805
 ===========================================  =========  =========
 
 The sequencer's cells cover 2,541 um^2 of its 76.64 x 76.64 um die (flow
@@ -1286,8 +1298,8 @@ bench, CI run on f44baaf, 2026-12-25).
 The table compares the figures of the CI run on 3c6b0dc, 2026-12-25 (run C),
 which this datasheet gave before the offset trim, with those of the CI run
 on 0b73a25, 2026-12-24 (run A), and gives beside them the figures of the CI
-run on 55613ed, 2026-12-25 (run D), and those of this datasheet, from the CI
-run on f44baaf, 2026-12-25 (run E). Run A simulated the comparator core from
+run on 55613ed, 2026-12-25 (run D), and those of the CI run on f44baaf,
+2026-12-25 (run E), the last on the core before its input short was widened. Run A simulated the comparator core from
 the extraction of its earlier drawing and the sampling switches and the
 arrays from their netlists with estimated wire loads, with the held inputs
 at the centres of ideal codes 31 to 993. The table lists each figure of
@@ -1413,7 +1425,7 @@ offset sigma rose at every corner, to 2.56 mV at ff_hot.
 11 Open items
 =============
 
-The items below are open after the CI run on f44baaf, 2026-12-25.
+The items below are open after the CI run on 548c195, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -1422,13 +1434,13 @@ The items below are open after the CI run on f44baaf, 2026-12-25.
    * - Item
      - State
    * - Residual offset after the calibration
-     - Mean squares of 3.17, 1.05 and 6.11 mV² at tt, ss_cold and ff_hot
+     - Mean squares of 2.97, 1.98 and 3.01 mV² at tt, ss_cold and ff_hot
        against the limit of 0.25 mV² (section 6.3). On the extracted core
        the trim code is neither binary nor monotonic, which the wiring of the
        trim groups' source nodes causes; clamps on the idle groups' sources,
        not drawn yet, restore most of it (pecsar design failures, section 9)
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at every corner, at 2.56 mV (ff_hot), 2.45 mV (tt) and 2.29 mV
+     - Missed at every corner, at 2.26 mV (ff_hot), 2.21 mV (tt) and 2.18 mV
        (ss_cold). The stretch limit gates nothing and holds the untrimmed
        offset. The start-up calibration of section 5.4 trims the offset in
        use to the residual given in section 6.3

@@ -29,7 +29,7 @@ per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-fe051db with an empty HOME on 2026-12-25 (`signoff run` on
+548c195 with an empty HOME on 2026-12-26 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
 signoff/pecsar.toml, reports in `build/signoff/`). The comparator core, the
 sampling switches and the arrays are simulated from their extracted layouts
@@ -40,35 +40,37 @@ otherwise. The pecsar datasheet gives every figure at each corner.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.926 LSB (ss_cold), 0.827 LSB (ff_hot), 0.812 LSB (tt, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.954 LSB (ff_hot), 0.814 LSB (tt, slow mode), 0.802 LSB (ss_cold) | transistors, switches, arrays and comparator extracted | met |
 | Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB | model and transistors | met |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.074 LSB (ff_hot, slow mode), 0.065 LSB (ff_hot, fast), 0.054 LSB (tt), 0.048 LSB (ss_cold) | transistors and model | met |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.044 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
-| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.200 LSB | transistors and model | met |
-| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.688 LSB code error and 0.054 LSB top plates | transistors, switches, arrays and comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 69.6 uW over two conversions at code 337: arrays 33.8, sequencer 19.9, comparator 15.0, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
-| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.56 mV (ff_hot), 2.45 mV (tt), 2.29 mV (ss_cold) | extracted | met, stretch missed |
-| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.380 mV (ff_hot) | extracted | met |
-| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.391 mV (ff_hot, code 127), 0.369 mV (ff_hot, code 0) | extracted | met |
-| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.40 ns (ss_cold, code 64), 16.64 ns (ss_cold, code 0) | extracted | met |
-| Decision time at 1 mV, slow tail alone | at most 50 ns | 42.66 ns (ss_cold) | extracted | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.073 LSB (ff_hot, slow mode), 0.066 LSB (ff_hot, fast), 0.055 LSB (tt), 0.050 LSB (ss_cold) | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.060 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.199 LSB | transistors and model | met |
+| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.688 LSB code error and 0.055 LSB top plates | transistors, switches, arrays and comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 69.7 uW over two conversions at code 336: arrays 33.8, sequencer 19.8, comparator 15.1, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.26 mV (ff_hot), 2.21 mV (tt), 2.18 mV (ss_cold) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.370 mV (ff_hot) | extracted | met |
+| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.381 mV (ff_hot, code 127), 0.359 mV (ff_hot, code 0) | extracted | met |
+| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.78 ns (ss_cold, code 64), 17.00 ns (ss_cold, code 0) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 43.67 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
-| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 6.11 mV^2 at ff_hot (2.47 rms, mean -1.86 mV), 3.17 mV^2 at tt (1.78 rms, mean -1.33 mV), 1.05 mV^2 at ss_cold (1.02 rms, mean -0.73 mV), every run gave a value | extracted | missed, in `signoff/pending` |
-| Trim range, smaller side | at least 13.2 mV | 14.30 mV (ss_cold), 16.76 mV (tt), 21.45 mV (ff_hot) | extracted | met |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 3.01 mV^2 at ff_hot (1.73 rms, mean -1.42 mV), 2.97 mV^2 at tt (1.72 rms, mean -1.38 mV), 1.98 mV^2 at ss_cold (1.41 rms, mean -0.95 mV), every run gave a value | extracted | missed, in `signoff/pending` |
+| Trim range, smaller side | at least 13.2 mV | 14.53 mV (ss_cold), 17.11 mV (tt), 21.80 mV (ff_hot) | extracted | met |
+| Top-plate difference left at the first decision of the calibration with +VDD or -VDD held through it, fast mode | at most 0.2 mV | 0.0115 mV (ss_cold), below 0.0001 mV at tt and ff_hot | switches, arrays and comparator extracted | met |
+| Trim code found with +VDD or -VDD held, against the inputs held together | no change | code 67 with every input at every corner | switches, arrays and comparator extracted | met |
 | Calibration time, release of RST_N to the first sampling | at most 32 clocks | 30 clocks | RTL in Icarus | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.036 LSB (ss_cold); 0.127 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.039 LSB (ss_cold); 0.130 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
 | Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
 | Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.945 V at ss, 1.89 V, -40 C | switch extracted | met |
-| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.45 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
-| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.234 V (ff_hot); 0.224 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.44 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
+| Largest junction forward bias in the sampling switch | at most 0.3 V | 0.234 V (ff_hot); 0.226 V at ss, 1.89 V, -40 C; the pfets XM2 and XM4, past the PDK's 0.1 V for a pfet (`signoff/pending`) | switch extracted | met |
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 49.7 pA | switch extracted | met |
-| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 62.8 Ohm (ss_cold); 88.4 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
+| Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 63.1 Ohm (ss_cold); 88.8 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
 | Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot) | extracted | met |
-| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 60.44 um, 1061.3 um^2 | layout | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 68.44 um, 1201.8 um^2 | layout | met |
 | Sampling-switch and array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | layout | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 7,043 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.75 dB (ff_hot), 60.97 dB (tt), 61.12 dB (ss_cold) | model | met, stretch met |
-| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.187 and 0.152 LSB | model | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.76 dB (ff_hot), 60.98 dB (tt), 61.13 dB (ss_cold) | model | met, stretch met |
+| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.187 and 0.151 LSB | model | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.447 ns setup, 0.118 ns hold | OpenROAD flow | met |
 | Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | see the paragraph on the run below |
 
@@ -91,9 +93,33 @@ device-stress rows yet, and on its extraction the clock edge takes the latch
 nfets past 1.95 V at tt and at ff_hot and forward-biases its latch pfets by
 about 0.2 V. The sampling switch's pfets XM2 and XM4 are forward biased by
 0.18 to 0.23 V at turn-on, within the switch's own 0.3 V rows but past the
-0.1 V that the PDK allows a pfet (datasheet, section 11). The supply power split by block at every corner and mode comes
-from `make conversions` on the files of 974b796, whose six runs met every
-held-input row (datasheet, sections 7.4 and 8.2).
+0.1 V that the PDK allows a pfet (datasheet, section 11). The supply power
+split by block at every corner and mode comes from `make conversions` on the
+files of 974b796, on the core before its input short was widened, whose six
+runs met every held-input row (datasheet, sections 7.4 and 8.2).
+
+The run on 548c195 from a clean clone with an empty HOME ended with rc 0
+after 78 min 55 s of wall time (2026-12-26, nothing else simulating):
+SIGNOFF PASS for the comparator, the sampling switch and the array, and 41
+of 42 converter rows, the calibration residual being the one open row
+(SIGNOFF OPEN). All five of the converter's planted faults were caught:
+step_count (967 failures), broken_majority (89 failures), slow_tail_length
+(a 393.7 ns slow-mode decision), swapped_group (a DNL of 32.1 LSB) and
+trim_sign (a trim range of -59.9 mV). The converter's rows took 64.3
+minutes and its planted faults 12.8 minutes. The longest bench was the adc
+run at tt in fast mode, 32.2 minutes: its held-input run with CAL high, sine
+points and every-transistor power run took 686 s, 560 s and 1,533 s of
+ngspice CPU at once. The 33 residue runs took 244 to 388 s of CPU each, the
+three calibration input runs of a corner 86 to 118 s each.
+
+The run before it, on ffbaa9f, was stopped in its planted faults after its
+converter rows had ended in error at 122 minutes: 26 of its 33 residue runs
+passed the bench's time-out of 10 minutes, eight at a time beside the adc
+runs, at 505 to 587 s of CPU where they finished, so both residue rows were
+not measured. The residue bench now has 20 minutes. Its other rows gave the
+same worst figures as the run on 548c195.
+
+The runs below were made on the core before its input short was widened.
 
 The run on 10f1f38, whose changes since fe051db are records only, ended
 with rc 0 after 59 min 54 s from a clean clone with an empty HOME and
