@@ -48,9 +48,9 @@ REGISTER_OHMS = 500
 # Trim code of the comparator before calibration
 UNTRIMMED = 64
 
-STAND_IN_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_2",
-                  "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__and2b_4", "sky130_fd_sc_hd__mux2_1",
-                  "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
+STAND_IN_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_1",
+                  "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__and2b_4",
+                  "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
 
 
 class DeckError(RuntimeError):
