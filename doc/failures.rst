@@ -230,6 +230,14 @@ the fix are given briefly, and an open failure says so.
        test holds. Sample 8's search then ends at code 85 for its -4.73 mV
        offset, and samples 4 to 6, with offsets of +2.3 to +2.6 mV, at code
        55 (signoff sim calibration at tt, 8 samples, 2026-12-25).
+   * - residue bench, time-out
+     - In the clean-clone CI run on ffbaa9f, 26 of the 33 residue runs passed
+       the bench's 10 minutes of wall time, eight at a time beside the adc
+       runs, at 505 to 587 s of ngspice CPU where they finished, so both
+       residue rows were not measured. Alone with one other run, a run took
+       357 s of CPU at tt.
+     - The bench's time-out is 20 minutes. In the CI run on 548c195 the 33
+       runs took 244 to 388 s of CPU each and every one gave a value.
 
 3 Conversion rows
 =================
