@@ -31,7 +31,7 @@ XMWP  INP  SHORTB INN  VDD  sky130_fd_pr__pfet_01v8 w=4  l=0.3  ad=1.16 as=1.16 
 
 * core
 XPRE  INP  INN  CLKB TAILB TAIL PREP PREN VDD VSS pecsar_preamp
-XTRM  INP  INN  TAIL PREP PREN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS pecsar_trim
+XTRM  INP  INN  TAIL CLKB PREP PREN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS pecsar_trim
 XLAT  PREP PREN CLK  LATP  LATN      VDD VSS pecsar_latch
 XRS   LATP LATN OUT  OUTB            VDD VSS pecsar_rs
 

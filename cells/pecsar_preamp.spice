@@ -9,9 +9,10 @@
 * tail, slow part and SPD part
 * L 2 so that triode parts at VSG = VDD set the pair current. At W 0.5 and
 * 1.5 the drawn core's output wiring gave 17.9 ns at ss_cold. The slow part
-* is 1.1 wide because the trim array doubles the tail and output wiring, which
-* took the slow-mode decision to 55.7 ns at ss_cold at W 0.75.
-XMT1  TAIL CLKB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.1  l=2 ad=0.319  as=0.319  pd=2.78 ps=2.78
+* is 1.4 wide because the trim array doubles the tail and output wiring, and
+* its source resets start every group's sources at VSS, which took the
+* slow-mode decision to 51.4 ns at ss_cold at W 1.1.
+XMT1  TAIL CLKB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.4  l=2 ad=0.406  as=0.406  pd=3.38 ps=3.38
 XMT2  TAIL TAILB VDD  VDD  sky130_fd_pr__pfet_01v8 w=3    l=2 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * tail reset

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29), single finger.
 
-.subckt pecsar_trim INP INN TAIL OUTP OUTN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt pecsar_trim INP INN TAIL CLKB OUTP OUTN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * Fingers are lvt 0.55/1, a size the PDK models as drawn, so that every
 * group takes one model bin and the groups stay binary over corners.
@@ -58,7 +58,22 @@ XSP0A   SP0A  TRIM0 TAIL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XSP0B   SP0B  TRIM0 TAIL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFP0A   OUTP  INN   SP0A  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XFP0B   OUTN  INP   SP0B  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-
+* source resets
+* Every group's sources are held at VSS in precharge, as the tail is. Left
+* floating, an idle group's sources, and an active group's below the pfet
+* switch's threshold, kept the last evaluation and the top plates' swing
+* through the sampling, and moved the next conversion's first decision.
+* Minimum size, because even a fast-mode precharge of 45 ns is far longer
+* than a reset needs, and each reset adds its drain junction to its node.
+XRP6    SP6   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP5    SP5   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP4    SP4   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP3    SP3   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP2    SP2   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP1A   SP1A  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP1B   SP1B  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP0A   SP0A  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP0B   SP0B  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTN array, held at code 1000000 so that the outputs carry the same
 * devices and code 64 balances
@@ -108,5 +123,16 @@ XSN0A   SN0A  VSS   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XSN0B   SN0B  VSS   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFN0A   OUTN  INP   SN0A  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XFN0B   OUTP  INN   SN0B  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* source resets
+XRN6    SN6   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN5    SN5   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN4    SN4   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN3    SN3   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN2    SN2   CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN1A   SN1A  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN1B   SN1B  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN0A   SN0A  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN0B   SN0B  CLKB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends pecsar_trim

@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rules import (CUT, DIFF_CUT, ENDCAP, GATE_CUT, HEAD_GAP, IMPLANT, LI_LENGTH, LICON_SPACE, LVTN_GATE,
-                   M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT, VIA, VIA2_M3, VIA_SPACE, WELL_DIFF,
+from rules import (CUT, DIFF_CUT, ENDCAP, GATE_CUT, GATE_SPACE, HEAD_GAP, IMPLANT, LI_CUT_END, LI_LENGTH,
+                   LICON_DIFF, LICON_SPACE, LVTN_GATE, M1_CUT, M1_CUT_END, MCON_SPACE, NPC_CUT, POLY_CUT, TAP_CUT,
+                   VIA, VIA2_M3, VIA_PAD, VIA_SPACE, WELL_DIFF, WELL_NDIFF, WELL_PTAP, WELL_WIDTH,
                    Canvas,
                    LayoutError, cut_centres, snap)
 
@@ -49,11 +50,12 @@ ALIKE = [("XMA", "XMB"), ("XMIN", "XMIP"), ("XMRB", "XMRA"), ("XMNP", "XMNN"), (
          ("XMRP", "XMSP"), ("XMQP1", "XMQP2", "XMBP1", "XMBP2"), ("XMTN1", "XMTN2"), ("XMTP1", "XMTP2"),
          ("XMTD",), ("XMKN",), ("XMKP",), ("XMT1",), ("XMT2",), ("XMWN",), ("XMWP",), ("XMHN",), ("XMHP",)]
 
-# Trim array: the fingers of both arrays, and each switch with its twin
+# Trim array: the fingers of both arrays, the source resets, and each switch with its twin
 GROUPS = {"6": 16, "5": 8, "4": 4, "3": 2, "2": 1}
 FINGERS = tuple([f"XF{side}{bit}_{k}" for side in "PN" for bit, count in GROUPS.items() for k in range(count)]
                 + [f"XF{side}{bit}" for side in "PN" for bit in ("1A", "1B", "0A", "0B")])
-ALIKE += [FINGERS] + [(f"XSP{bit}", f"XSN{bit}") for bit in list(GROUPS) + ["1A", "1B", "0A", "0B"]]
+RESETS = tuple(f"XR{side}{bit}" for side in "PN" for bit in list(GROUPS) + ["1A", "1B", "0A", "0B"])
+ALIKE += [FINGERS, RESETS] + [(f"XSP{bit}", f"XSN{bit}") for bit in list(GROUPS) + ["1A", "1B", "0A", "0B"]]
 
 
 def read_sizes(paths=SCHEMATIC):
@@ -147,16 +149,18 @@ def npc_bands(canvas, heads):
                 start = right
 
 
-def tap_bar(canvas, kind, x0, x1, y):
+def tap_bar(canvas, kind, x0, x1, y, metal=True):
+    """A tap bar from x0 to x1 at y, in li alone where met1 stubs cross it."""
     y0, y1 = y - TAP_HEIGHT / 2, y + TAP_HEIGHT / 2
     canvas.rect("tap", x0, y0, x1, y1)
     canvas.rect("nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
     canvas.rect("li", x0, y0, x1, y1)
-    canvas.rect("met1", x0, y0, x1, y1)
     for cx in cut_centres(x0 + TAP_CUT, x1 - TAP_CUT, CUT, LICON_SPACE):
         canvas.box("licon", cx, y, CUT, CUT)
-    for cx in cut_centres(x0 + TAP_CUT, x1 - TAP_CUT, CUT, MCON_SPACE):
-        canvas.box("mcon", cx, y, CUT, CUT)
+    if metal:
+        canvas.rect("met1", x0, y0, x1, y1)
+        for cx in cut_centres(x0 + TAP_CUT, x1 - TAP_CUT, CUT, MCON_SPACE):
+            canvas.box("mcon", cx, y, CUT, CUT)
 
 
 # ---------------------------------------------------------------------------
@@ -237,11 +241,20 @@ X_TRIM      = 0.20    # inner edge of every trim row
 COLUMN_GAP  = 0.45    # diffusion edge to the nearest track, on a side without heads
 ROW_GAP     = 0.30    # between finger rows on shared gate lines
 SINGLE_GAP  = 0.40
-VSS_X       = 4.60    # VSS trunks from the VSS rail up to the tied switch gates
+VSS_X       = 4.60    # VSS trunks from the VSS rail up to the tied switch gates and the resets
 S4_X        = 5.25
 S3_X        = 5.90
 DRAIN_X     = 1.30    # the fingers' drains climb to the crossover, where the array meets the lanes
+RESET_X     = 3.95    # CLKB trunks from the service channel up to the resets, beside VSS rather than a lane
 TRIM_END    = -7.60   # TRIM tracks reach out to their labels
+
+# Source resets, each a diffusion of nfets on a source's existing met1 stub.
+# Bits 6 to 3 sit in a pocket of the low channel on their switches' outer
+# source columns, the other bits in the single channel on their single
+# fingers' source columns. Each diffusion is listed by its columns, placed
+# from the first source in it.
+RESET_LOW    = [["VSS", "SN6"], ["SN5", "VSS", "SN4"], ["SN3", "VSS"]]
+RESET_SINGLE = [["SN2", "VSS"], ["VSS", "SN1A"], ["SN0A", "VSS"], ["VSS", "SN1B"], ["VSS", "SN0B"]]
 
 
 def mirror(net):
@@ -258,9 +271,66 @@ def tie(net):
     return net
 
 
+def resets(canvas, size, sources, strips, y, y_tap, y_bar, x_head):
+    """Source resets on one row of diffusions from y, each strip placed from
+    the x in sources of its first source. A source column contacts the met1
+    stub already there, a VSS column reaches the p-tap bar edge at y_tap in
+    li, and the gates rise to a poly bar at y_bar with one head at x_head.
+    Returns the diffusion boxes."""
+    w, l = size["XRN6"]
+    pitch = CUT + 2 * GATE_CUT + l
+    boxes, lefts = [], []
+    for nets in strips:
+        first = next(index for index, net in enumerate(nets) if net != "VSS")
+        xs = [snap(sources[nets[first]] + (index - first) * pitch) for index in range(len(nets))]
+        for net, x in zip(nets, xs):
+            if net != "VSS":
+                canvas.contact_column(x, y, y + w, STUB)
+                continue
+            licons = cut_centres(y + DIFF_CUT, y + w - DIFF_CUT, CUT, LICON_SPACE)
+            for cy in licons:
+                canvas.box("licon", x, cy, CUT, CUT)
+            ends = [licons[0] - CUT / 2 - LI_CUT_END, licons[-1] + CUT / 2 + LI_CUT_END, y_tap]
+            canvas.rect("li", x - CUT / 2, min(ends), x + CUT / 2, max(ends))
+        lefts += [snap(x + CUT / 2 + GATE_CUT) for x in xs[:-1]]
+        boxes.append((snap(xs[0] - CUT / 2 - DIFF_CUT), y, snap(xs[-1] + CUT / 2 + DIFF_CUT), y + w))
+        canvas.rect("diff", *boxes[-1])
+    for left in lefts:
+        canvas.rect("poly", left, y - ENDCAP, left + l, y_bar)
+    canvas.rect("poly", min(lefts + [x_head - PAD[0] / 2]), y_bar - PAD[1] / 2,
+                max([left + l for left in lefts] + [x_head + PAD[0] / 2]), y_bar + PAD[1] / 2)
+    head(canvas, x_head, y_bar)
+    npc_bands(canvas, [("CLKB", x_head, y_bar)])
+    return boxes
+
+
+def clkb_drop(canvas, x_head, y_head, y_via):
+    """CLKB from the met3 trunk at RESET_X down to a reset head at x_head, by
+    a met1 strap from y_head to the vias at y_via."""
+    stub(canvas, x_head, y_head, y_via)
+    canvas.via1(x_head, y_via)
+    canvas.via2(RESET_X, y_via)
+    canvas.rect("met2", min(x_head, RESET_X), y_via - VIA_PAD[0] / 2, max(x_head, RESET_X), y_via + VIA_PAD[0] / 2)
+
+
+def vss_drop(canvas, y_via, y_tap):
+    """VSS from the met3 trunk at VSS_X down to a p-tap bar at y_tap, in li below the vias at y_via."""
+    pad = CUT + 2 * LI_CUT_END
+    canvas.via2(VSS_X, y_via)
+    canvas.via1(VSS_X, y_via)
+    canvas.box("mcon", VSS_X, y_via, CUT, CUT)
+    canvas.box("li", VSS_X, y_via, pad, pad)
+    # as wide as the pad, which would otherwise leave a notch under li.3 when it nears the bar
+    canvas.rect("li", VSS_X - pad / 2, min(y_via, y_tap), VSS_X + pad / 2, max(y_via, y_tap))
+
+
 def trim_half(size, y_vdd):
-    """The OUTN array above a VDD bar at y_vdd: its canvas, its pins and track
-    levels for each channel, and the height of the VDD bar on top."""
+    """The OUTN array above a VDD bar at y_vdd, with its source resets: its
+    canvas, its pins and track levels for each channel, the height of the VDD
+    bar on top, and the resets' two p-type pockets: the low one as (x0, y0,
+    y1), reaching from x0 out past the cell's edge, and the single one as
+    (x0, x1, y0, y1), across the cell but for a bridge of well from x0 to x1
+    in each half."""
     half = Canvas()
     pins = {name: [] for name in ("gate", "low", "high", "single", "top")}
     # drain of the OUTN array's fingers, and of its two far fingers
@@ -277,6 +347,7 @@ def trim_half(size, y_vdd):
     nets = ["TAIL", "SN6"] * 4 + ["TAIL", "SN5"] * 2 + ["TAIL", "SN4", "TAIL", "SN3"]
     gates = [("G6", -1, 0)] * 8 + [("G5", -1, 0)] * 4 + [("G4", -1, 0)] * 2 + [("G3", -1, 0)]
     columns, heads, box = strip(half, X_TRIM, y_switch, unit, l_switch, nets, gates, join=True)
+    switch_columns = columns
     pins["gate"] += heads
     pins["low"] += columns
     half.implant("psdm", [box], left=0.0)
@@ -360,9 +431,63 @@ def trim_half(size, y_vdd):
                             [["PREN"], ["PREP"], ["SN2", "SN1A", "SN0A", "SN1B", "SN0B"], ["TAIL"]])
     gate_levels_top = channel(snap(single_bottom + w + CHANNEL_GAP + PITCH), [["INP"], ["INN"]])
     y_top_vdd = snap(gate_levels_top["INP"] + RAIL_GAP + TAP_HEIGHT / 2)
+
+    # Resets of bits 6 to 3 in a pocket of the low channel, out of the well
+    # between the switches and the fingers. Each drain lands on the outer
+    # switch column of its source, under the tracks. The gates rise to a poly
+    # bar with a tap bar above it. CLKB and VSS come down between SN6 and SN5,
+    # where met2 is free below SN5's track.
+    w_reset = size["XRN6"][0]
+    low_y0, low_y1 = snap(y_switch + unit + WELL_DIFF), snap(y_rows[0] - WELL_DIFF)
+    y_reset = snap(low_y0 + WELL_NDIFF)
+    y_bar = snap(y_reset + w_reset + HEAD_GAP + CUT / 2)
+    y_tap = snap(y_bar + PAD[1] / 2 + RAIL_GAP + TAP_HEIGHT / 2)
+    if y_tap + TAP_HEIGHT / 2 + WELL_PTAP > low_y1:
+        raise LayoutError("the low channel has no room for the resets of bits 6 to 3")
+    outer = {}
+    for net, x, _ in switch_columns:
+        outer[net] = max(x, outer.get(net, x))
+    x_head = snap((outer["SN6"] + min(x for net, x, _ in switch_columns if net == "SN5")) / 2)
+    boxes = resets(half, size, outer, RESET_LOW, y_reset, y_tap - TAP_HEIGHT / 2, y_bar, x_head)
+    half.implant("nsdm", boxes)
+    tap_bar(half, "p", boxes[0][0], boxes[-1][2], y_tap, metal=False)
+    clkb_drop(half, x_head, y_bar, y_bar)
+    vss_drop(half, y_bar, y_tap - TAP_HEIGHT / 2)
+    low_pocket = (snap(boxes[0][0] - WELL_NDIFF), low_y0, low_y1)
+
+    # Resets of bits 2 to 0 in the single channel, out of the well, over a tap
+    # bar at its foot. Each drain lands on its single finger's source column.
+    # The gates rise to a poly bar a poly space below the fingers' gates, which
+    # takes CLKB from above, between SN0A's finger and its drain. A bridge of
+    # well in the widest gap between the resets joins the fingers' well to the
+    # top VDD bar, which keeps the small switches in reach of an n-tap (LU.3).
+    single_sources = {net: x for part in singles for net, x, _ in part[0]}
+    switch_top = max(part[2][3] for part in small)
+    single_y0, single_y1 = snap(switch_top + WELL_DIFF), snap(single_bottom - WELL_DIFF)
+    y_tap = snap(single_y0 + WELL_PTAP + TAP_HEIGHT / 2)
+    y_reset = snap(y_tap + TAP_HEIGHT / 2 + DIFF_SPACE)
+    y_bar = snap(single_bottom - ENDCAP - GATE_SPACE - PAD[1] / 2)
+    if y_bar - CUT / 2 - LICON_DIFF < y_reset + w_reset:
+        raise LayoutError("the single channel has no room for the resets of bits 2 to 0")
+    x_head = snap((single_sources["SN0A"] + max(x for _, x, _ in singles[1][0])) / 2)
+    boxes = resets(half, size, single_sources, RESET_SINGLE, y_reset, y_tap - TAP_HEIGHT / 2, y_bar, x_head)
+    half.implant("nsdm", boxes, left=0.0)
+    gap = max(zip(boxes, boxes[1:]), key=lambda pair: pair[1][0] - pair[0][2])
+    bridge = (snap(gap[0][2] + WELL_NDIFF), snap(gap[1][0] - WELL_NDIFF))
+    if bridge[1] - bridge[0] < WELL_WIDTH:
+        raise LayoutError("the single channel has no room for a bridge of well between the resets")
+    tap_bar(half, "p", 0.0, bridge[0] - WELL_PTAP, y_tap, metal=False)
+    tap_bar(half, "p", bridge[1] + WELL_PTAP, boxes[-1][2], y_tap, metal=False)
+    half.rect("li", bridge[0] - WELL_PTAP, y_tap - TAP_HEIGHT / 2, bridge[1] + WELL_PTAP, y_tap + TAP_HEIGHT / 2)
+    # the tap's psdm reaches down into the switches', which would otherwise stand closer than psd.1 allows
+    half.rect("psdm", 0.0, switch_top + IMPLANT, boxes[-1][2] + IMPLANT, y_tap)
+    clkb_drop(half, x_head, y_bar, snap(single_levels["PREN"] + PITCH))
+    vss_drop(half, single_levels["SN2"], y_tap + TAP_HEIGHT / 2)
+    single_pocket = (bridge[0], bridge[1], single_y0, single_y1)
+
     levels = {"gate": gate_levels, "low": low_levels, "high": high_levels, "single": single_levels,
               "top": gate_levels_top}
-    return half, pins, levels, y_top_vdd
+    return half, pins, levels, y_top_vdd, (low_pocket, single_pocket)
 
 
 # ---------------------------------------------------------------------------
@@ -370,13 +495,13 @@ def trim_half(size, y_vdd):
 # ---------------------------------------------------------------------------
 # From the bottom: VDD rail, main P row, main channel, main N row, VSS rail,
 # service N row, service channel, service P row, the pair's VDD rail, the
-# input pair and the trim array. The input short and its inverter stand at
-# the left end of the service rows. The main rows and their wiring are drawn
-# for the right half and mirrored, the left half carrying PREP where the right
-# half carries PREN. LATP, LATN, OUT and OUTB run on a track of their own in
-# one half and of their partner in the other, and swap at the axis. PREP and
-# PREN run in met3 at x = -2.56 and 2.56, over a lane that is kept the same
-# on both sides, up to the trim array's crossover.
+# input pair, the trim array and its source resets. The input short and its
+# inverter stand at the left end of the service rows. The main rows and their
+# wiring are drawn for the right half and mirrored, the left half carrying
+# PREP where the right half carries PREN. LATP, LATN, OUT and OUTB run on a
+# track of their own in one half and of their partner in the other, and swap
+# at the axis. PREP and PREN run in met3 at x = -2.56 and 2.56, over a lane
+# that is kept the same on both sides, up to the trim array's crossover.
 LANE        = 2.56
 CLKB_X      = 1.85
 CLK_X       = 3.30
@@ -534,7 +659,7 @@ def build(size):
     # Trim array above the pair
     # ---------------------------------------------------------------------------
     y_trim_vdd = snap(high_gates["INP"] + RAIL_GAP + TAP_HEIGHT / 2)
-    trim, trim_pins, trim_levels, y_top_vdd = trim_half(size, y_trim_vdd)
+    trim, trim_pins, trim_levels, y_top_vdd, (low_pocket, single_pocket) = trim_half(size, y_trim_vdd)
     canvas.place(trim)
     canvas.place(trim, mirror_x=True)
     # Each half is wired under its own names. The output and input tracks
@@ -559,7 +684,7 @@ def build(size):
         canvas.via2(VSS_X, y)
     for sign in (-1, 1):
         canvas.via_stack(sign * VSS_X, y_vss, "met1", "met3")
-        canvas.rect("met3", sign * VSS_X - TRUNK / 2, y_vss, sign * VSS_X + TRUNK / 2, high["VSS"] + VIA2_M3 / 2)
+        canvas.rect("met3", sign * VSS_X - TRUNK / 2, y_vss, sign * VSS_X + TRUNK / 2, single["SN2"] + VIA2_M3 / 2)
         trunk(canvas, sign * S4_X, [low["SN4"], high["SN4"]])
         trunk(canvas, sign * S3_X, [low["SN3"], high["SN3"]])
         trunk(canvas, sign * DRAIN_X, [low["PREN"], single["PREN"]])
@@ -571,6 +696,7 @@ def build(size):
     for sign in (-1, 1):
         trunk(canvas, sign * CLK_X, [main["CLK"], service["CLK"]])
         trunk(canvas, sign * CLKB_X, [main["CLKB"], service["CLKB"]])
+        trunk(canvas, sign * RESET_X, [service["CLKB"], snap(single["PREN"] + PITCH)])
     # both lanes rise to the trim's crossover, where they meet the array on its upper row
     trunk(canvas, LANE, [main["PREN"], pair_levels[1]["PREN"], pair_levels[0]["PREN"], single["PREN"]])
     trunk(canvas, -LANE, [main["PREP"], pair_levels[1]["PREP"], pair_levels[0]["PREP"], single["PREN"]])
@@ -591,8 +717,16 @@ def build(size):
         canvas.rect("met3", x - TRUNK / 2, y_upper_vdd, x + TRUNK / 2, y_top_vdd)
     well = EDGE + WELL_DIFF
     canvas.rect("nwell", -well, y_vdd - TAP_HEIGHT / 2 - WELL_DIFF, well, p_top + WELL_DIFF)
-    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, max(well, right + WELL_DIFF),
-                y_top_vdd + TAP_HEIGHT / 2 + WELL_DIFF)
+    # The resets' pockets part the well of the pair and the trim array. Its
+    # pieces meet between the low pockets and across the bridges, and the top
+    # piece keeps the VDD bar over the single fingers.
+    (x_low, low_bottom, low_top), (x_bridge, x_end, single_bottom, single_top) = low_pocket, single_pocket
+    canvas.rect("nwell", -well, sp_bottom - WELL_DIFF, max(well, right + WELL_DIFF), low_bottom)
+    canvas.rect("nwell", -x_low, low_bottom, x_low, low_top)
+    canvas.rect("nwell", -well, low_top, well, single_bottom)
+    for sign in (-1, 1):
+        canvas.rect("nwell", sign * x_bridge, single_bottom, sign * x_end, single_top)
+    canvas.rect("nwell", -well, single_top, well, y_top_vdd + TAP_HEIGHT / 2 + WELL_DIFF)
 
     canvas.label("met1", "VDD", 0.0, y_vdd)
     canvas.label("met1", "VSS", 0.0, y_vss)

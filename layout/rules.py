@@ -30,7 +30,9 @@ GATE_SPACE  = 0.21    # poly.2
 MIN_WIDTH   = 0.42    # difftap.2
 IMPLANT     = 0.125   # nsd.5a, psd.5a
 WELL_DIFF   = 0.18    # difftap.8, difftap.10
+WELL_NDIFF  = 0.34    # difftap.9, n diffusion outside a well
 WELL_PTAP   = 0.13    # difftap.11
+WELL_WIDTH  = 0.84    # nwell.1
 WELL_SPACE  = 1.27    # nwell.2a
 LVTN_GATE   = 0.25    # lvtn.4b is 0.18
 LI_CUT_END  = 0.08    # li.5
@@ -77,6 +79,7 @@ CAPM_VIA    = 0.14    # capm.5, capm to a via2 or via3 outside it
 # Poly contacts of the drawn comparator
 POLY_CUT    = (0.05, 0.08)   # licon.8 and licon.8a, poly around a poly licon
 HEAD_GAP    = 0.30    # licon.14 is 0.19, licon.9 with psd.5a 0.235 to p diffusion
+LICON_DIFF  = 0.19    # licon.14, poly licon to diffusion
 NPC_CUT     = 0.10    # licon.15
 
 # MIM capacitor, from the Magic deck
