@@ -5,7 +5,6 @@ pecsar comparator offset by trim search
 
 .param spd=1
 .param vcm=0.9
-.param vos=0
 .param period=100n
 .param trim=64
 
@@ -20,9 +19,12 @@ XCK1  ck0  0 0 vddl vddl ck1  sky130_fd_sc_hd__inv_2
 XCK2  ck1  0 0 vddl vddl clk  sky130_fd_sc_hd__inv_2
 XCK3  clk  0 0 vddl vddl ckff sky130_fd_sc_hd__inv_1
 
-* differential input, each side through 1 kOhm onto the array capacitance
-VIP   vip 0 {vcm+vos/2}
-VIN   vin 0 {vcm-vos/2}
+* differential input, each side through 1 kOhm onto the array capacitance;
+* the series sources VSP and VSN carry the trial input of the bisection
+VIP   vip0 0 {vcm}
+VIN   vin0 0 {vcm}
+VSP   vip vip0 dc 0
+VSN   vin vin0 dc 0
 RSP   vip inp 1k
 RSN   vin inn 1k
 XCP   inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
@@ -50,22 +52,38 @@ XDUT  inp inn clk spd short trim6 trim5 trim4 trim3 trim2 trim1 trim0 out outb v
 XFF   ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 * Bisection over the differential input from -60 to +60 mV in 12 steps, wide
-* enough for the trip point at the extreme trim codes.
-* Three decisions are made at each step and the last one is read, so the
-* search sees the settled cycle and not the first one after the operating point.
+* enough for the trip point at the extreme trim codes, in one transient
+* stopped 5 ns into the precharge after each evaluation (CLK high), where the
+* RS output holds the decision and the trial input is set for the next one.
+* Two decisions at zero input come first, and each decision then follows the
+* one before it, as in a search. The input settles through 1 kOhm on the
+* array capacitance in the 45 ns before the next evaluation, 8 time constants.
 .control
 set num_threads=1
 save v(out) v(vddc)
+let period = 100n
 let low = -60m
 let high = 60m
+let stopat = period + 5n
+stop when time > $&stopat
+tran 0.1n 1.5u 0 0.2n
+let stopat = stopat + period
+delete all
+stop when time > $&stopat
+resume
 let step = 0
 while step lt 12
   let trial = (low + high)/2
-  alterparam vos = $&trial
-  reset
-  tran 0.1n 295n 0 0.2n
-  meas tran vdecide find v(out) at=295n
-  meas tran vsupply find v(vddc) at=295n
+  let half = trial/2
+  alter vsp dc = $&half
+  let half = -half
+  alter vsn dc = $&half
+  let stopat = stopat + period
+  delete all
+  stop when time > $&stopat
+  resume
+  let vdecide = v(out)[length(v(out)) - 1]
+  let vsupply = v(vddc)[length(v(vddc)) - 1]
   if vdecide gt vsupply/2
     let high = trial
   else

@@ -163,7 +163,8 @@ def converter_deck(env, top, mixed, title, vinp, vinn, reset, saves, stop, calib
     ]
     for name in BITS + ["EOC"]:
         lines.append(f"cload_{name.lower()} {name} 0 {OUTPUT_LOAD}")
-    lines += decks.run_lines(saves, decks.CONVERTER_OPTIONS, period, stop)
+    options = decks.COSIMULATED_OPTIONS if mixed else decks.CONVERTER_OPTIONS
+    lines += decks.run_lines(saves, options, period, stop)
     return "\n".join(lines) + "\n"
 
 

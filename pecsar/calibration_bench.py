@@ -22,8 +22,6 @@ TRIM_BITS = calibration.TRIM_BITS
 UNTRIMMED = calibration.UNTRIMMED
 TOP_CODE = calibration.TOP_CODE
 VOTES = calibration.VOTES
-COMMON_MODE = decks.COMMON_MODE
-SOURCE_OHMS = decks.SOURCE_OHMS
 
 # Decisions at the untrimmed code before the search, in place of the
 # sequencer's sampling and settling clocks
@@ -114,15 +112,7 @@ def deck(env, noise, ranges=True):
     stop = (control.decisions + 1) * period
     trims = " ".join(f"trim{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
     lines = [
-        f"pecsar offset calibration, {'fast' if fast else 'slow'} mode",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        ".include bench_cells.spice",
-        "",
-        "* supplies",
-        f"vddc vddc 0 {vdd}",
-        f"vddl vddl 0 {vdd}",
-        f"vspd spd  0 {vdd if fast else 0}",
+        *decks.stopped_head(env, f"pecsar offset calibration, {'fast' if fast else 'slow'} mode"),
         "",
         "* clock through kit inverters, CLK high is the evaluate half",
         f"vck  ck0 0 pulse(0 {vdd} {period / 2:.6g} 0.5n 0.5n {period / 2 - 0.5e-9:.6g} {period:.6g})",
@@ -133,14 +123,7 @@ def deck(env, noise, ranges=True):
         "* The inputs are held together by these sources, and SHORT is held low,",
         "* because an input-referred noise source cannot be placed across a closed",
         "* short. The seeded noise and the bisection's input sit between them.",
-        f"vcmp cmp 0 {COMMON_MODE}",
-        f"vcmn cmn 0 {COMMON_MODE}",
-        "vdiffp vip cmp dc 0",
-        "vdiffn vin cmn dc 0",
-        f"rsp  vip inp {SOURCE_OHMS}",
-        f"rsn  vin inn {SOURCE_OHMS}",
-        "xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
-        "xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
+        *decks.stopped_inputs(),
         "",
         "* Trim code and SHORT through kit inverters, the code set by the control",
         "* script in precharge. The devices come in the order of the noise",
@@ -150,13 +133,7 @@ def deck(env, noise, ranges=True):
         f"xdut inp inn clk spd short {trims} out outb vddc 0 pecsar_comparator",
         "xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1",
         "",
-        ".save v(out)",
-        f".option {decks.BLOCK_OPTIONS}",
-        f".tran 0.1n {stop:.6g} 0 0.5n",
-        ".control",
-        *control.lines,
-        ".endc",
-        ".end",
+        *control.run_lines(stop),
     ]
     return "\n".join(lines) + "\n", control.decisions
 

@@ -26,16 +26,29 @@ EDGE_TIME = 1e-9
 # ---------------------------------------------------------------------------
 # Gear at reltol 1e-4 decides half-LSB residues right and keeps the
 # sequencer's flip-flops steady, where the damped trapezoid with chgtol 1e-16
-# and gear at the default reltol did neither. The solver is ngspice's default
-# sparse one: with the comparator core whose input short is on standard-Vt
-# devices, KLU took six times the Newton iterations a step, and the first
-# 0.4 us of the every-transistor power run took 17,842 iterations and 174 s
-# of CPU against 2,965 and 46 s with the default solver.
+# and gear at the default reltol did neither. The every-transistor runs use
+# ngspice's default sparse solver: with the comparator core whose input short
+# is on standard-Vt devices, KLU took six times the Newton iterations a step
+# there, and the first 0.4 us of the power run took 17,842 iterations and
+# 174 s of CPU against 2,965 and 46 s with the default solver. Where the
+# registers are co-simulated, KLU takes the same iterations: the held inputs
+# at ss_cold in fast mode converted to the same codes, with the top plates
+# within 0.0015 mV, in 983 s of CPU against 1,100 s.
 CONVERTER_OPTIONS = "method=gear reltol=1e-4"
+COSIMULATED_OPTIONS = "method=gear reltol=1e-4 klu"
 
 # Gear at reltol 1e-4 read the residues within 0.011 mV of reltol 1e-5 at tt
 # and ss_cold, at under half its CPU time. ngspice's defaults were 0.084 mV off.
-BLOCK_OPTIONS = "method=gear reltol=1e-4"
+# On these decks, which hold no sequencer logic, KLU took the same Newton
+# iterations as the default solver in the residue run at tt, which read its
+# residues within 0.0007 mV of the default solver in 472 s of CPU against 650 s
+# (beside one and two other runs), and the trim search of a calibration sample
+# ended at the same code and residual. A truncation-error tolerance of twice
+# ngspice's default (trtol 14) took 17% fewer Newton iterations on the first
+# four conversions of the residue run at tt and read their 24 residues within
+# 0.0045 mV of trtol 7: the top plates float, so their charge, which the
+# integration conserves, sets what is read before a decision.
+BLOCK_OPTIONS = "method=gear reltol=1e-4 klu trtol=14"
 
 # ---------------------------------------------------------------------------
 # Stand-in sequencer outputs
@@ -345,6 +358,39 @@ def stand_in_deck(env, title, vinp, vinn, table, period, stop, saves, options=BL
 # ---------------------------------------------------------------------------
 # Stopped transient
 # ---------------------------------------------------------------------------
+def stopped_head(env, title):
+    """Title, includes and supplies of a comparator deck for a StoppedTransient,
+    with SPD set by the mode in env."""
+    vdd = float(env["SIGNOFF_VDD"])
+    return [
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".include bench_cells.spice",
+        "",
+        "* supplies",
+        f"vddc vddc 0 {vdd}",
+        f"vddl vddl 0 {vdd}",
+        f"vspd spd  0 {vdd if fast_mode(env) else 0}",
+    ]
+
+
+def stopped_inputs():
+    """Comparator inputs for a StoppedTransient: each at the common mode through its
+    series DC source (vdiffp, vdiffn) and the source resistance, onto a MIM capacitor
+    of the array's size."""
+    return [
+        f"vcmp cmp 0 {COMMON_MODE}",
+        f"vcmn cmn 0 {COMMON_MODE}",
+        "vdiffp vip cmp dc 0",
+        "vdiffn vin cmn dc 0",
+        f"rsp  vip inp {SOURCE_OHMS}",
+        f"rsn  vin inn {SOURCE_OHMS}",
+        "xcp  inp 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
+        "xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8",
+    ]
+
+
 class StoppedTransient:
     """Control lines of one comparator transient stopped 5 ns into the precharge
     after each evaluation, where the script reads the comparator output, which
@@ -392,6 +438,11 @@ class StoppedTransient:
         self.add("delete all", f"stop when time > {stop:.6e}",
                  self.start if self.decisions == 1 else "resume",
                  f"let decision = {self.output}[length({self.output}) - 1] gt {self.vdd / 2}")
+
+    def run_lines(self, stop):
+        """The deck's last lines: a transient to stop that the control lines run."""
+        return [f".save {self.output}", f".option {BLOCK_OPTIONS}", f".tran 0.1n {stop:.6g} 0 0.5n",
+                ".control", *self.lines, ".endc", ".end"]
 
     def bisect(self, steps, span):
         """Trip point of the code in place by bisection over +-span, left between

@@ -3,6 +3,7 @@
 # model_bench.py  block runs at the corner, then the model
 # ---------------------------------------------------------------------------
 import concurrent.futures
+import functools
 import math
 import os
 import re
@@ -38,6 +39,10 @@ RESIDUE_LEVELS = [-0.95, -0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8, 0.95]
 # The residue codes are chosen for this attenuation, so that the top plates
 # end within a few LSB of zero as they do at the last decisions.
 READ_ATTENUATION = 0.975
+
+# Residue windows in each record of the weight run after the toggles' record, so
+# that the three records are of about the same length
+RESIDUE_WINDOWS = 5
 RESIDUE_DEGREE = 3
 PLATE_CHARGE_POWERS = (2, 3)
 
@@ -129,27 +134,36 @@ def unit_statistics(capacitance):
 # Group weights, sampling and residue on the converter's own top plates
 # ---------------------------------------------------------------------------
 def weight_schedule(vdd):
-    """Register rows (sample, decide, P code, N code), the input of each row, and the
-    rows to read: sampled levels, group toggles and residue codes.
+    """The weight run's records, each (register rows (sample, decide, P code, N code), the
+    input of each row, the rows to read: sampled levels, group toggles and residue codes).
 
-    Every group is toggled in both arrays at once, as a conversion moves them. The
-    MSB is also toggled in each array alone, which shifts the top plates' common
-    mode, to compare the two reads."""
-    rows, inputs, reads = [], [], {"sampled": [], "toggles": [], "residues": []}
+    The first record samples zero and toggles every group in both arrays at once, as a
+    conversion moves them. The MSB is also toggled in each array alone, which shifts the
+    top plates' common mode, to compare the two reads. The residue windows follow in
+    records of RESIDUE_WINDOWS each. Every window samples afresh, so each record starts
+    from its own operating point and the records run at once."""
+    records = []
+
+    def start():
+        records.append(([], [], {"sampled": [], "toggles": [], "residues": []}))
+        return records[-1]
 
     def window(level):
+        rows, inputs, reads = records[-1]
         for sample in (0, 1, 1, 0):
             rows.append((sample, 0, PRESET, PRESET))
             inputs.append(level)
         reads["sampled"].append((len(rows) - 1, level))
 
     def toggle(code_p, code_n, side, bit):
+        rows, inputs, reads = records[-1]
         rows.append((0, 0, code_p, code_n))
         inputs.append(0.0)
         rows.append((0, 0, PRESET, PRESET))
         inputs.append(0.0)
         reads["toggles"].append((len(rows) - 2, side, bit))
 
+    start()
     window(0.0)
     for bit in range(model.BITS - 1, -1, -1):
         toggle(PRESET ^ (1 << bit), PRESET ^ (1 << bit), "both", bit)
@@ -157,16 +171,22 @@ def weight_schedule(vdd):
     toggle(msb, PRESET, "p", model.BITS - 1)
     toggle(PRESET, msb, "n", model.BITS - 1)
 
-    for fraction in RESIDUE_LEVELS:
+    for number, fraction in enumerate(RESIDUE_LEVELS):
+        if number % RESIDUE_WINDOWS == 0:
+            start()
+        rows, inputs, reads = records[-1]
         level = fraction * vdd
         window(level)
         code = int(np.clip(np.floor(codes.ideal_code(level * READ_ATTENUATION, vdd)), 0, codes.FULL_CODE - 1))
         rows.append((0, 0, code, code))
         inputs.append(level)
         reads["residues"].append((len(rows) - 1, level, code))
-    rows.append((0, 0, PRESET, PRESET))
-    inputs.append(0.0)
-    return rows, inputs, reads
+
+    # each record ends in a row that is not read, since its run stops a quarter clock into it
+    for rows, inputs, _ in records:
+        rows.append((0, 0, PRESET, PRESET))
+        inputs.append(0.0)
+    return records
 
 
 def weight_deck(env, vdd, period, rows, inputs):
@@ -181,20 +201,20 @@ def weight_deck(env, vdd, period, rows, inputs):
                                points_p, points_n, rows, period, stop, saves)
 
 
-def group_weights(env, work):
-    """Weights of both arrays, sampling gain and offset, residue and DAC settling.
-    The sign-off netlist's own sequencer is left out for the stand-in."""
+def group_weights(env, work, record):
+    """Reads of one record of the weight run in work. The sign-off netlist's own
+    sequencer is left out for the stand-in."""
     vdd = float(env["SIGNOFF_VDD"])
     period = decks.clock_period(env)
     netlist = work / "cells_without_sequencer.spice"
     netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
     decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
-    rows, inputs, reads = weight_schedule(vdd)
+    rows, inputs, reads = record
     (work / "weights.sp").write_text(weight_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), vdd, period, rows, inputs))
     (work / "waves.dat").unlink(missing_ok=True)
     simulate(work, "weights")
     time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN"])
-    return weights_from_record(time, signals["TOPP"] - signals["TOPN"], vdd, period, reads)
+    return weight_reads(time, signals["TOPP"] - signals["TOPN"], vdd, period, reads)
 
 
 def read_at(time, difference, row, period):
@@ -205,14 +225,32 @@ def read_at(time, difference, row, period):
     return float(np.interp(at, time, difference))
 
 
-def weights_from_record(time, difference, vdd, period, reads):
+def weight_reads(time, difference, vdd, period, reads):
+    """Top-plate values of one record of the weight run at its reads: before, at and
+    after each toggle, the sampled windows, the residue codes, and the settling of the
+    MSB toggle of both arrays where the record holds it."""
+    found = {"toggles": [], "sampled": [], "residues": [], "settle": None}
+    for row, side, bit in reads["toggles"]:
+        before, toggled, after = (read_at(time, difference, r, period) for r in (row - 1, row, row + 1))
+        found["toggles"].append((side, bit, before, toggled, after))
+        if side == "both" and bit == model.BITS - 1:
+            found["settle"] = settle_time(time, difference, row, period, toggled - before, vdd)
+    found["sampled"] = [(level, read_at(time, difference, row, period)) for row, level in reads["sampled"]]
+    found["residues"] = [(level, code, read_at(time, difference, row, period))
+                         for row, level, code in reads["residues"]]
+    return found
+
+
+def weights_from_reads(records, period):
+    """Weights of both arrays, sampling gain and offset, residue and DAC settling from the
+    reads of every record of the weight run."""
+    toggles = [read for found in records for read in found["toggles"]]
+    sampled = [read for found in records for read in found["sampled"]]
+    residue_reads = [read for found in records for read in found["residues"]]
+    settles = [found["settle"] for found in records if found["settle"] is not None]
     both = np.zeros(model.BITS)
     alone = {}
-    settle = None
-    for row, side, bit in reads["toggles"]:
-        before = read_at(time, difference, row - 1, period)
-        toggled = read_at(time, difference, row, period)
-        after = read_at(time, difference, row + 1, period)
+    for side, bit, before, toggled, after in toggles:
         # bit 9 is cleared from the preset, the others are set, and a set bit lowers TOPP - TOPN
         sign = -1.0 if bit == model.BITS - 1 else 1.0
         weight = sign * ((before - toggled) + (after - toggled)) / 2
@@ -221,25 +259,25 @@ def weights_from_record(time, difference, vdd, period, reads):
             raise RecordError(f"group {bit} of {name} moves the top plates the wrong way")
         if side == "both":
             both[model.BITS - 1 - bit] = weight
-            if bit == model.BITS - 1:
-                settle = settle_time(time, difference, row, period, toggled - before, vdd)
         else:
             alone[side] = weight
-    if settle is None or set(alone) != {"p", "n"} or not np.all(both > 0):
-        raise RecordError("the record lacks a group toggle of the weight run")
+    if len(settles) != 1 or set(alone) != {"p", "n"} or not np.all(both > 0):
+        raise RecordError("the records lack a group toggle of the weight run")
+    zero = [value for level, value in sampled if level == 0.0]
+    if len(zero) != 1:
+        raise RecordError(f"{len(zero)} sampled windows at zero input, one expected")
 
-    sampled = [(level, read_at(time, difference, row, period)) for row, level in reads["sampled"]]
     levels, values = np.array(sampled).T
     gain, offset = np.polyfit(levels, values, 1)
 
     # residue against the linear top plate, e(v) = v_read - (g v + o - sum (b - p) w)
     preset = np.array([(PRESET >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-    residue_levels, residues, cleared = [0.0], [values[0] - offset], [0.0]
-    for row, level, code in reads["residues"]:
+    residue_levels, residues, cleared = [0.0], [zero[0] - offset], [0.0]
+    for level, code, value in residue_reads:
         bits = np.array([(code >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
         linear = gain * level + offset - (bits - preset) @ both
         residue_levels.append(level)
-        residues.append(read_at(time, difference, row, period) - linear)
+        residues.append(value - linear)
         cleared.append(float(preset[0] - bits[0]))
     coefficients, msb_step, misfit = residue_fit(residue_levels, residues, cleared)
     fitted = np.polynomial.polynomial.polyval(residue_levels, coefficients) + msb_step * np.array(cleared)
@@ -251,7 +289,7 @@ def weights_from_record(time, difference, vdd, period, reads):
     # also moves the top plates' common mode.
     weights = both.copy()
     weights[0] += msb_step
-    settle_ns, tau = settle
+    settle_ns, tau = settles[0]
     return {
         "weights_p": weights / 2, "weights_n": weights / 2,
         "msb_toggle": both[0], "msb_alone_p": alone["p"], "msb_alone_n": alone["n"], "msb_step": msb_step,
@@ -328,17 +366,25 @@ APERTURE_DEGREE = 2
 APERTURE_PERIOD = 100e-9
 APERTURE_LEAD = 180e-9      # ramp start before the scheduled hold
 APERTURE_TAIL = 10e-9       # ramp end after the read
+# The model's full scale over VDD, 0.906 to 0.935 on the weight runs of the three
+# corners of the sign-off run on 284d245, which put the ramps' slope within 2% of
+# the model sine's. The lag that the ramps read does not follow the slope: rising
+# and falling ramps of one level read the same lag within 0.11 ns there (0.07 ns
+# at tt and ss_cold, 0.11 ns at ff_hot).
+RAMP_FULL_SCALE = 0.92
 
 
-def sine_point_slope(params):
-    """Single-ended slope of the model's -0.5 dBFS near-Nyquist sine at 45 degrees in fast mode."""
+def ramp_slope(vdd):
+    """Single-ended slope of a -0.5 dBFS near-Nyquist sine at 45 degrees in fast mode, for
+    a full scale of RAMP_FULL_SCALE VDD. The slope is set before the weight run, so
+    that the ramp runs go beside it."""
     rate = 1.0 / (model.STEPS * APERTURE_PERIOD)
     frequency = SINE_CYCLES * rate / SINE_SAMPLES
-    amplitude = params.full_scale * 10 ** (SINE_DBFS / 20)
+    amplitude = RAMP_FULL_SCALE * vdd * 10 ** (SINE_DBFS / 20)
     return amplitude * 2 * np.pi * frequency * math.cos(math.pi / 4) / 2
 
 
-def aperture_schedule(vdd, slope):
+def aperture_schedule(vdd, slope, levels=APERTURE_LEVELS):
     """Register rows, single-ended input points of both sides and the windows to read.
 
     Every level has one held window and four ramp windows (P up, P down, N up, N down).
@@ -352,7 +398,7 @@ def aperture_schedule(vdd, slope):
     def move(side, time, value):
         points[side] += [(time, points[side][-1][1]), (time + 2e-9, value)]
 
-    for fraction in APERTURE_LEVELS:
+    for fraction in levels:
         level = fraction * vdd
         held = {"p": decks.COMMON_MODE + level / 2, "n": decks.COMMON_MODE - level / 2}
         for side, direction in ((None, 0), ("p", 1), ("p", -1), ("n", 1), ("n", -1)):
@@ -374,13 +420,14 @@ def aperture_schedule(vdd, slope):
     return rows, points, windows
 
 
-def aperture_run(env, work, slope):
-    """Top plates and SE of the ramp windows on the converter with the stand-in sequencer."""
+def aperture_run(env, work, slope, level):
+    """Top plates and SE of the ramp windows of one level on the converter with the
+    stand-in sequencer; returns the holds of aperture_holds."""
     vdd = float(env["SIGNOFF_VDD"])
     netlist = work / "cells_without_sequencer.spice"
     netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
     decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
-    rows, points, windows = aperture_schedule(vdd, slope)
+    rows, points, windows = aperture_schedule(vdd, slope, [level])
     stop = (len(rows) - 1) * APERTURE_PERIOD
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.SE)"]
     text = decks.stand_in_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), "pecsar hold instant on input ramps",
@@ -389,16 +436,12 @@ def aperture_run(env, work, slope):
     (work / "waves.dat").unlink(missing_ok=True)
     simulate(work, "aperture")
     time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN", "SE"])
-    return aperture_lags(time, signals, vdd, points, windows)
+    return aperture_holds(time, signals, vdd, points, windows)
 
 
-def aperture_lags(time, signals, vdd, points, windows):
-    """Lag of each ramp window's sampled top plate behind its held window, in s.
-
-    The held read is moved by the input's own offset at the SE fall (a ramp that
-    crosses its level before or after it), so that what is left is the lag of the
-    sampled value, lag = -(v_ramp - v_held - g dv) / (g dv/dt) on the P side and the
-    negative of that on the N side. Returns rows (side, single-ended level, slope, lag)."""
+def aperture_holds(time, signals, vdd, points, windows):
+    """Each window of a ramp record with its differential read, its SE fall and the
+    course of its ramped input."""
     missing = [name for name in ("TOPP", "TOPN", "SE") if name not in signals]
     if missing:
         raise RecordError(f"missing waveforms: {', '.join(missing)}")
@@ -409,20 +452,36 @@ def aperture_lags(time, signals, vdd, points, windows):
     late = np.abs(falls - np.array([w["hold"] for w in windows]))
     if np.max(late) > APERTURE_PERIOD / 8:
         raise RecordError(f"a hold falls {np.max(late) * 1e9:.1f} ns from its schedule")
-    reads = [read_at(time, difference, w["row"], APERTURE_PERIOD) for w in windows]
-    held = {w["level"]: value for w, value in zip(windows, reads) if w["side"] is None}
+    return [(window, read_at(time, difference, window["row"], APERTURE_PERIOD), fall,
+             None if window["side"] is None else np.array(points[window["side"]]))
+            for window, fall in zip(windows, falls)]
+
+
+def aperture_lags(time, signals, vdd, points, windows):
+    """Lags of one ramp record that holds at least two levels."""
+    return lags_from_holds(aperture_holds(time, signals, vdd, points, windows))
+
+
+def lags_from_holds(holds):
+    """Lag of each ramp window's sampled top plate behind its held window, in s.
+
+    The held read is moved by the input's own offset at the SE fall (a ramp that
+    crosses its level before or after it), so that what is left is the lag of the
+    sampled value, lag = -(v_ramp - v_held - g dv) / (g dv/dt) on the P side and the
+    negative of that on the N side, with the gain g of the held windows of every
+    level. Returns rows (side, single-ended level, slope, lag)."""
+    held = {window["level"]: value for window, value, _, _ in holds if window["side"] is None}
     levels = sorted(held)
     if len(levels) < 2:
-        raise RecordError("the ramp run needs held windows at two levels at least")
+        raise RecordError("the ramp runs need held windows at two levels at least")
     gain = float(np.polyfit(levels, [held[level] for level in levels], 1)[0])
     lags = []
-    for window, value, fall in zip(windows, reads, falls):
+    for window, value, fall, course in holds:
         side = window["side"]
         if side is None:
             continue
         if window["level"] not in held:
             raise RecordError(f"no held window at {window['level']:+.3f} V")
-        course = np.array(points[side])
         at_fall = float(np.interp(fall, course[:, 0], course[:, 1]))
         slope = float(np.interp(fall + 1e-9, course[:, 0], course[:, 1]) - at_fall) / 1e-9
         if slope == 0:
@@ -516,16 +575,23 @@ def measure(env, work, full=True):
     """Model parameters from the block runs at the corner in env. Without full, only
     what a held-input conversion needs: weights, sampling, residue, settling and offset."""
     vdd = float(env["SIGNOFF_VDD"])
-    # The block runs are independent of each other, so they run at once, one
-    # ngspice each; the ramp run needs the weights and comes after them.
-    runs = {"weights": group_weights, "offset": comparator_offset}
+    # The block runs are independent of each other, so they all run at once, one
+    # ngspice each: every record of the weight run and, with full, every level of
+    # the ramp run in a folder of its own.
+    runs = {"offset": comparator_offset}
+    for number, record in enumerate(weight_schedule(vdd)):
+        runs[f"weights{number}"] = functools.partial(group_weights, record=record)
     if full:
         runs.update(units=unit_capacitors, switch=switch_resistance, noise=comparator_noise)
+        slope = ramp_slope(vdd)
+        for number, level in enumerate(APERTURE_LEVELS):
+            runs[f"aperture{number}"] = functools.partial(aperture_run, slope=slope, level=level)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
         started = {name: pool.submit(run, env, folder(work, name)) for name, run in runs.items()}
     results = {name: future.result() for name, future in started.items()}
-    found, offset = results["weights"], results["offset"]
-    params = corner_parameters(env, found, offset)
+    found = weights_from_reads([results[name] for name in runs if name.startswith("weights")],
+                               decks.clock_period(env))
+    params = corner_parameters(env, found, results["offset"])
     report = dict(found)
     if full:
         unit, sigma = results["units"]
@@ -534,7 +600,7 @@ def measure(env, work, full=True):
         attenuation, top = top_plate(found["weights_p"], vdd, unit)
         params = model.replace(params, comparator_noise=noise, top_capacitance=top, unit_sigma=sigma,
                                source_ohms=decks.SOURCE_OHMS, switch_levels=levels, switch_ohms=ohms)
-        lags = aperture_run(env, folder(work, "aperture"), sine_point_slope(params))
+        lags = lags_from_holds([hold for name in runs if name.startswith("aperture") for hold in results[name]])
         delay, delay_misfit = aperture_fit(lags, lambda level: model.tracking_tau(params, level))
         params = model.replace(params, hold_delay=delay)
         report.update(unit_ff=unit * 1e15, unit_sigma=sigma, attenuation=attenuation, switch_ohms=ohms,

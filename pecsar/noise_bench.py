@@ -103,18 +103,30 @@ def trip_search(vdd, code, search=False):
     search is set. The bisection is one transient stopped before each decision,
     so that the series sources VSP and VSN can set the trial input in
     precharge. Two decisions at zero input come first, and each decision then
-    follows the one before it, as in a search."""
+    follows the one before it, as in a search.
+
+    The bisection runs with gear at reltol 1e-4 and a 0.5 ns step, and the
+    read runs after it with the deck's own trapezoidal rule at reltol 1e-3 and
+    a 0.02 ns step. On the 30 mismatch samples of the calibration bench at
+    tt, the bisection's trip points moved by 0.12 mV at most against a
+    bisection at the read runs' settings and the noise estimates by 0.6 uV at
+    most, at half the bisection's CPU. Where the trip point is the same, the
+    read runs after the switch back write the records of a deck without it
+    to the last digit."""
     if code == UNTRIMMED and not search:
         return "set centre = 0"
     stop = (SEARCH_WARMUP + BISECTIONS + 1) * PERIOD
-    control = decks.StoppedTransient(PERIOD, vdd, inputs=("vsp", "vsn"), start=f"tran 0.1n {stop:.6g} 0 0.1n")
+    control = decks.StoppedTransient(PERIOD, vdd, inputs=("vsp", "vsn"), start=f"tran 0.1n {stop:.6g} 0 0.5n")
     control.add("* bisection of the trip point, one decision a trial in one stopped transient",
-                "alterparam alternate = 0", "reset")
+                "alterparam alternate = 0", "reset",
+                "* set after the reset: set before it, the trip points of 30 samples at tt moved by up to 3 mV",
+                "option method=gear reltol=1e-4")
     for _ in range(SEARCH_WARMUP):
         control.decide()
     control.bisect(BISECTIONS, SPAN)
     control.add("delete all", "alter vsp dc = 0", "alter vsn dc = 0",
-                "let found = (low + high) / 2", "set centre = $&found", "alterparam alternate = 1")
+                "let found = (low + high) / 2", "set centre = $&found", "alterparam alternate = 1",
+                "option method=trapezoidal reltol=1e-3")
     return "\n".join(control.lines)
 
 
@@ -164,6 +176,10 @@ xcn  inn 0 sky130_fd_pr__cap_mim_m3_1 w=52.8 l=52.8
 
 xdut inp inn clk spd short {trims} out outb vddc 0 pecsar_comparator
 xff  ckff out 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
+
+* KLU gave the trip point of the default solver in a sixth less CPU; the
+* .noise decks below keep the default solver, which .noise needs
+.option klu
 
 .control
 save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)

@@ -166,31 +166,47 @@ def test_tracking_lag_follows_the_switch():
 
 # Weights from a record of the weight run
 
-def weight_record(weights_p, weights_n, gain, offset, residue, tau, period=100e-9, msb_step=0.0):
-    """A record of the weight run whose residue reads see e(v), constant first, and an
-    MSB weight larger by msb_step than its toggles show."""
-    rows, inputs, reads = model_bench.weight_schedule(VDD)
+def weight_records(weights_p, weights_n, gain, offset, residue, tau, period=100e-9, msb_step=0.0):
+    """Records of the weight run, (time, difference, reads) each, whose residue reads see
+    e(v), constant first, and an MSB weight larger by msb_step than its toggles show."""
     preset = np.array([(model.PRESET >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-    residue_rows = {row for row, _, _ in reads["residues"]}
-    time = np.arange(0, period / 2 + len(rows) * period, 0.05e-9)
-    difference = np.zeros_like(time)
-    level = 0.0
-    previous = 0.0
-    for row, (sample, _, code_p, code_n) in enumerate(rows):
-        start = 0 if row == 0 else period / 2 + (row - 1) * period + decks.CLOCK_TO_Q
-        window = time >= start
-        if sample:
-            level = inputs[row]
-        bits_p = np.array([(code_p >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-        bits_n = np.array([(code_n >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
-        value = (gain * level + offset + np.polynomial.polynomial.polyval(level, residue)
-                 - (bits_p - preset) @ weights_p - (bits_n - preset) @ weights_n)
-        if row in residue_rows:
-            value -= (bits_p[0] - preset[0]) * msb_step
-        settled = value + (previous - value) * np.exp(-(time[window] - start) / tau)
-        difference[window] = settled
-        previous = value
-    return time, difference, reads
+    records = []
+    for rows, inputs, reads in model_bench.weight_schedule(VDD):
+        residue_rows = {row for row, _, _ in reads["residues"]}
+        time = np.arange(0, period / 2 + len(rows) * period, 0.05e-9)
+        difference = np.zeros_like(time)
+        level = 0.0
+        previous = 0.0
+        for row, (sample, _, code_p, code_n) in enumerate(rows):
+            start = 0 if row == 0 else period / 2 + (row - 1) * period + decks.CLOCK_TO_Q
+            window = time >= start
+            if sample:
+                level = inputs[row]
+            bits_p = np.array([(code_p >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
+            bits_n = np.array([(code_n >> b) & 1 for b in range(model.BITS - 1, -1, -1)])
+            value = (gain * level + offset + np.polynomial.polynomial.polyval(level, residue)
+                     - (bits_p - preset) @ weights_p - (bits_n - preset) @ weights_n)
+            if row in residue_rows:
+                value -= (bits_p[0] - preset[0]) * msb_step
+            settled = value + (previous - value) * np.exp(-(time[window] - start) / tau)
+            difference[window] = settled
+            previous = value
+        records.append((time, difference, reads))
+    return records
+
+
+def weights_of(records, sign=1.0, period=100e-9):
+    return model_bench.weights_from_reads(
+        [model_bench.weight_reads(time, sign * difference, VDD, period, reads) for time, difference, reads in records],
+        period)
+
+
+def test_weight_run_is_three_records_of_about_one_length():
+    records = model_bench.weight_schedule(VDD)
+    assert len(records) == 3
+    assert sorted(len(rows) for rows, _, _ in records) == [26, 26, 29]
+    assert sum(len(reads["residues"]) for _, _, reads in records) == len(model_bench.RESIDUE_LEVELS)
+    assert [level for _, _, reads in records for _, level in reads["sampled"]][0] == 0.0
 
 
 def test_weights_are_read_back():
@@ -198,8 +214,7 @@ def test_weights_are_read_back():
     weights_p = model.UNITS * lsb / 2 * 0.97
     weights_n = model.UNITS * lsb / 2 * 0.98
     residue = np.array([-2e-4, 0.002, 0.0, 1e-4])
-    time, difference, reads = weight_record(weights_p, weights_n, 1.001, 0.5e-3, residue, 2e-9, msb_step=0.3e-3)
-    found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
+    found = weights_of(weight_records(weights_p, weights_n, 1.001, 0.5e-3, residue, 2e-9, msb_step=0.3e-3))
     joint = weights_p + weights_n
     assert found["msb_toggle"] == pytest.approx(joint[0], rel=1e-6)
     assert found["msb_alone_p"] == pytest.approx(weights_p[0], rel=1e-6)
@@ -219,8 +234,7 @@ def test_weights_are_read_back():
 def test_sampling_offset_is_read_with_its_sign():
     weights = model.UNITS * VDD / codes.FULL_CODE
     for offset in (0.4e-3, -0.4e-3):
-        time, difference, reads = weight_record(weights, weights, 1.0, offset, np.zeros(4), 2e-9)
-        found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
+        found = weights_of(weight_records(weights, weights, 1.0, offset, np.zeros(4), 2e-9))
         assert found["sampling_offset"] == pytest.approx(offset, abs=1e-7)
         assert found["residue"][0] == pytest.approx(0.0, abs=1e-7)
 
@@ -229,8 +243,7 @@ def test_residue_is_read_with_its_sign():
     weights = model.UNITS * VDD / codes.FULL_CODE
     for cubic in (2e-4, -2e-4):
         residue = np.array([1e-4, 0.0, 0.0, cubic])
-        time, difference, reads = weight_record(weights, weights, 1.0, 0.0, residue, 2e-9, msb_step=-cubic)
-        found = model_bench.weights_from_record(time, difference, VDD, 100e-9, reads)
+        found = weights_of(weight_records(weights, weights, 1.0, 0.0, residue, 2e-9, msb_step=-cubic))
         assert found["residue"][3] == pytest.approx(cubic, rel=1e-3)
         assert found["msb_step"] == pytest.approx(-cubic, rel=1e-3)
 
@@ -238,18 +251,28 @@ def test_residue_is_read_with_its_sign():
 def test_weights_of_the_wrong_sign_fail():
     lsb = 2 * VDD / codes.FULL_CODE
     weights = model.UNITS * lsb / 2
-    time, difference, reads = weight_record(weights, weights, 1.0, 0.0, np.zeros(3), 2e-9)
     with pytest.raises(RecordError):
-        model_bench.weights_from_record(time, -difference, VDD, 100e-9, reads)
+        weights_of(weight_records(weights, weights, 1.0, 0.0, np.zeros(3), 2e-9), sign=-1.0)
 
 
-def test_truncated_weight_record_fails():
+@pytest.mark.parametrize("record", [0, 1, 2])
+def test_truncated_weight_record_fails(record):
     lsb = 2 * VDD / codes.FULL_CODE
     weights = model.UNITS * lsb / 2
-    time, difference, reads = weight_record(weights, weights, 1.0, 0.0, np.zeros(3), 2e-9)
+    records = weight_records(weights, weights, 1.0, 0.0, np.zeros(3), 2e-9)
+    time, difference, reads = records[record]
     keep = time < time[-1] / 2
+    records[record] = (time[keep], difference[keep], reads)
     with pytest.raises(RecordError):
-        model_bench.weights_from_record(time[keep], difference[keep], VDD, 100e-9, reads)
+        weights_of(records)
+
+
+def test_weight_records_without_the_toggles_fail():
+    lsb = 2 * VDD / codes.FULL_CODE
+    weights = model.UNITS * lsb / 2
+    records = weight_records(weights, weights, 1.0, 0.0, np.zeros(3), 2e-9)
+    with pytest.raises(RecordError):
+        weights_of(records[1:])
 
 
 # Unit capacitor statistics

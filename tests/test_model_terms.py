@@ -51,7 +51,7 @@ def test_weight_run_takes_the_step_of_its_mode(spd, period):
     # the sampled windows track for two steps, so a slow-mode run tracks for 2 us
     env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_SPD": spd, "SIGNOFF_HEADER": "header.spice",
            "SIGNOFF_NETLIST": "cells.spice"}
-    rows, inputs, _ = model_bench.weight_schedule(1.8)
+    rows, inputs, _ = model_bench.weight_schedule(1.8)[0]
     deck = model_bench.weight_deck(env, 1.8, decks.clock_period(env), rows, inputs)
     assert decks.clock_period(env) == pytest.approx(period)
     stop = period / 2 + (len(rows) - 2) * period + period / 4
@@ -383,11 +383,11 @@ def test_aperture_fit_without_enough_ramps_fails(change):
         model_bench.aperture_fit(lags, tau)
 
 
-def ramp_record(lag, gain=1.01, late=0.3e-9, drop=None):
+def ramp_record(lag, gain=1.01, late=0.3e-9, drop=None, levels=model_bench.APERTURE_LEVELS):
     """Top plates and SE of the ramp run, every side held lag after a SE fall that comes
     late after its schedule."""
     slope = 1.4e6
-    rows, points, windows = model_bench.aperture_schedule(VDD, slope)
+    rows, points, windows = model_bench.aperture_schedule(VDD, slope, levels)
     period = model_bench.APERTURE_PERIOD
     time = np.arange(0, len(rows) * period, 0.1e-9)
     difference = np.zeros_like(time)
@@ -410,6 +410,32 @@ def test_ramp_lags_are_read_on_both_sides():
     assert {side for side, *_ in lags} == {"p", "n"}
     assert {np.sign(slope) for *_, slope, _ in lags} == {1.0, -1.0}
     assert [lag for *_, lag in lags] == pytest.approx([8e-9] * len(lags), abs=2e-12)
+
+
+def test_ramp_lags_of_one_record_a_level_are_those_of_one_record():
+    time, signals, points, windows = ramp_record(8e-9)
+    whole = model_bench.aperture_lags(time, signals, VDD, points, windows)
+    holds = []
+    for level in model_bench.APERTURE_LEVELS:
+        time, signals, points, windows = ramp_record(8e-9, levels=[level])
+        holds += model_bench.aperture_holds(time, signals, VDD, points, windows)
+    split = model_bench.lags_from_holds(holds)
+    assert [(side, level) for side, level, _, _ in split] == [(side, level) for side, level, _, _ in whole]
+    assert np.array([row[2:] for row in split]) == pytest.approx(np.array([row[2:] for row in whole]), rel=1e-6)
+
+
+def test_ramp_records_of_one_level_alone_fail():
+    time, signals, points, windows = ramp_record(8e-9, levels=[0.325])
+    with pytest.raises(RecordError):
+        model_bench.lags_from_holds(model_bench.aperture_holds(time, signals, VDD, points, windows))
+
+
+def test_ramp_slope_is_that_of_the_sine_point():
+    # -0.5 dBFS of 0.92 VDD at 2047/4096 of a 769 kHz sample rate, at 45 degrees, one side
+    frequency = 2047 / 4096 / (13 * 100e-9)
+    expected = 0.92 * 1.8 * 10 ** (-0.5 / 20) * 2 * math.pi * frequency * math.cos(math.pi / 4) / 2
+    assert model_bench.ramp_slope(1.8) == pytest.approx(expected)
+    assert 1.3e6 < model_bench.ramp_slope(1.8) < 1.4e6
 
 
 @pytest.mark.parametrize("change", ["no SE", "lost hold"])
