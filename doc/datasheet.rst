@@ -240,7 +240,7 @@ the sequencer netlist that the benches simulate.
      - Analog, 0.9 V ± VDD/2
      - While SE is high, the top plate of its own array through the
        sampling switch: 6.05 pF at tt and 4.87 to 7.44 pF over the corners
-       (top-plate capacitance of one side, model bench, CI run on 548c195,
+       (top-plate capacitance of one side, model bench, CI run on d2b5a98,
        2026-12-26, section 9.2), behind at most 224 Ohm of switch resistance
        (section 6.4). The input also charges the bottom plate of the
        switch's boot capacitor through a weak device. While SE is low it
@@ -371,7 +371,7 @@ therefore costs at most two conversions.
 
 The sequencer testbench in Icarus, on the PDK's Verilog models, checks
 these sequences (reset in mid-conversion, counter values 13 to 15, slow mode
-selected in reset). In the CI run on 548c195, 2026-12-26 it made 7,043 checks
+selected in reset). In the CI run on d2b5a98, 2026-12-26 it made 7,043 checks
 with 0 failures and 0 unknown outputs after reset. Each run of the adc bench
 also resets the converter in mid-conversion and then reads its eight
 conversions with each EOC at its scheduled edge.
@@ -382,8 +382,9 @@ conversions with each EOC at its scheduled edge.
 The comparator's trip point is set by a seven-bit trim code (TRIM6 to TRIM0)
 in the comparator core. On the schematic each step of the code moves the
 trip point by about h, where h is half the step of the search, and a higher
-code raises it. On the extracted core the code is neither binary nor
-monotonic, and bit 0 lowers the trip point (section 6.3). Code 64 (1000000)
+code raises it. On the extracted core bits 2 to 6 step the trip point
+monotonically, but bits 1 and 0 move it by far less than their weight, and
+bit 0 lowers it (section 6.3). Code 64 (1000000)
 leaves the comparator untrimmed. With CAL high the sequencer
 searches the code after each release of RST_N, before the first conversion.
 The top plates are first sampled and then shorted to each other by a
@@ -483,8 +484,8 @@ The search tests even codes only. The final TRIM0 = 1 places the applied
 code half way between the last code kept and the next one up, so on the
 schematic the residual offset lies within ±h and carries no mean offset of
 half a step. On the extracted core it does not: the residual is several h
-with a negative mean, and at tt the code found leaves more offset than code
-64 (section 6.3).
+with a negative mean, and without mismatch the code found leaves more
+offset than code 64 at every corner (section 6.3).
 The calibration takes 30 clocks from the release of RST_N to the start of
 the first conversion's sampling, 26 more than a start with CAL low: 2.6 us
 in fast mode and 26 us in slow mode. It ends after exactly 18 decisions, and
@@ -520,11 +521,11 @@ the extracted sampling switches, arrays and comparator core, with the
 differential input held at zero, +VDD and -VDD from the start. The
 sequencer's own output cells drive the switches, the arrays, CMPCLK and
 SHORT, and the bench's search takes the decisions and sets the trim code in
-place of its registers. In ``signoff sim`` on the files of a88fc65
-(2026-12-26) a full-scale input left 0.012 mV at the first decision at
-ss_cold and below 0.0001 mV at tt and ff_hot, against h of 0.26, 0.32 and
-0.42 mV there, and every corner found code 67 with each of the three
-inputs. The rows calibration_input_settled (at most 0.2 mV) and
+place of its registers. In the CI run on d2b5a98 (2026-12-26) a full-scale
+input left 0.012 mV at the first decision at ss_cold and below 0.0001 mV at
+tt and ff_hot, against h of 0.34, 0.42 and 0.51 mV there, and each corner
+found the same code with each of the three inputs, 67 at tt and ss_cold
+and 65 at ff_hot. The rows calibration_input_settled (at most 0.2 mV) and
 calibration_input_code (no change of code) hold this at every corner.
 
 .. figure:: calibration_timing.png
@@ -550,7 +551,7 @@ within 2 ns of the falling edge, and CMP may arrive up to 25 ns after it in
 fast mode. The clocks carry 0.5 ns of uncertainty for jitter, and D and EOC
 are timed into 20 fF each with 10 ns of each period left to the reader's
 wiring and setup. The table gives the figures of the flow bench in the CI run on
-548c195, 2026-12-26.
+d2b5a98, 2026-12-26.
 
 ===========================================  =======  ===========  ====
 Figure                                       Value    Limit        Unit
@@ -559,7 +560,7 @@ Worst setup slack, slow corner, routed       0.447    at least 0   ns
 Worst hold slack, fast corner, routed        0.118    at least 0   ns
 Derate applied, early and late               5        at least 5   %
 Routing violations after detailed routing    0        0
-Flow run time                                122      (wall)       s
+Flow run time                                166      (wall)       s
 ===========================================  =======  ===========  ====
 
 The setup figure is the CMPCLK output at the slow corner and the hold figure
@@ -595,36 +596,70 @@ In the tables of sections 6.2 and 6.3, Typ is the figure at tt, and Min and
 Max are the lowest and the highest of the figures at tt, ss_cold and ff_hot.
 The At column names the corners that give Min and Max, in that order.
 
+The figures name the CI run on d2b5a98 that made them. The CI run on 284d245
+(2026-12-26), after the block decks and the co-simulated adc runs moved to
+ngspice's KLU solver and the offset bench to one stopped transient, gave the
+same figures to the digits printed here but for five: the offset sigma at
+ss_cold is 2.49 mV (2.50), the fractional code error at ff_hot in slow mode
+0.056 LSB (0.055), the residue at ss_cold 0.0376 LSB (0.0374), the SNDR at
+ss_cold 61.15 dB (61.14), and the calibration-input bench at tt found code 65
+with each of its three inputs (67), a search whose votes sit within
+microvolts of the trip point. Its held-input codes, power, decision times,
+order and first-decision figures and calibration bench figures are those of
+d2b5a98.
+
+The CI run on 6e5a623 (2026-12-27), after the model bench's block runs went
+at once (the weight run in three records, the ramp run in one record a
+level, the ramps' slope set from a full scale of 0.92 VDD), the noise
+estimate's bisection to gear at reltol 1e-4 and the block decks to trtol 14,
+moved these of the figures printed here: top plates against the model
+0.068 LSB at ff_hot in slow mode (0.069), 0.060 LSB at ff_hot in fast mode
+(0.058), 0.051 LSB at ss_cold (0.050); noise at trim code 0 0.210 mV at
+ss_cold (0.212) and 0.264 mV at tt (0.265), at code 127 0.203 mV at ss_cold
+(0.204); first decision 0.004 mV at ff_hot (0.001) and 0.001 mV at ss_cold
+(0.003); residual offset 1.69, 1.38 and 0.87 mV² at tt, ss_cold and ff_hot
+(1.64, 1.43, 1.02); trim range 18.75 mV at ss_cold (18.87); residue 0.0371
+LSB at ss_cold (0.0374) and 0.0361 LSB at ff_hot (0.0353); DNL 0.187 LSB at
+ff_hot (0.188); INL 0.136 LSB at tt (0.135) and 0.148 LSB at ss_cold
+(0.154); the calibration-input bench found code 67 at tt with each input.
+The model's parameters in section 9 moved in their last printed digits, for
+example the MSB step of the residue fit at ff_hot 0.116 LSB (0.112) and the
+MSB settling at ss_cold 19.4 ns (19.7). Held-input codes, power, decision
+times, SNDR and order figures are as printed; the planted trim_sign fault
+gave a trim range of -60.35 mV (-60.23 in the run on 284d245).
+
 6.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on 548c195,
-2026-12-26 (adc bench, eight held inputs through 1 kOhm). The top-plate
+The table gives the whole-converter figures of the CI run on d2b5a98,
+2026-12-26 (adc bench, eight held inputs through 1 kOhm, and order bench). The top-plate
 figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
 
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
-Code error after fit, both modes            0.802  0.814  0.954  ss_cold, ff_hot  at most 1      LSB        mixed
+Code error after fit, both modes            0.172  0.439  0.571  ff_hot, ss_cold  at most 1      LSB        mixed
 Fitted gain, fast mode                      1.069  1.085  1.105  ss_cold, ff_hot                 code/code  mixed
 Lowest top-plate voltage, both modes        0.059  0.100  0.141  ff_hot, ss_cold  above -0.3     V          mixed
-Highest top-plate voltage, both modes       1.679  1.731  1.790  ss_cold, ff_hot  below VDD+0.3  V          mixed
-Top plates against the model, both modes    0.050  0.055  0.073  ss_cold, ff_hot  at most 0.1    LSB        mixed
-Sine top plates against the model, fast            0.199         tt alone         at most 0.25   LSB        mixed
-Fractional code error, both modes           0.026  0.026  0.060  tt, ff_hot       at most 0.25   LSB        mixed
+Highest top-plate voltage, both modes       1.679  1.731  1.791  ss_cold, ff_hot  below VDD+0.3  V          mixed
+Top plates against the model, both modes    0.048  0.048  0.069  tt, ff_hot       at most 0.1    LSB        mixed
+Sine top plates against the model, fast            0.201         tt alone         at most 0.25   LSB        mixed
+Fractional code error, both modes           0.024  0.024  0.055  tt, ff_hot       at most 0.25   LSB        mixed
+Code error after fit, order bench, fast            0.540         ss_cold alone    at most 1      LSB        mixed
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 
 At ss_cold the fractional code error is 0.037 LSB. The sine points are
-converted at tt alone. Every figure is within its limit at every corner in
-both modes. The largest code error, 0.954 LSB, is at ff_hot, where both
-modes give the same codes. At ff_hot the top plates differ from the model by
-0.073 LSB in slow mode and 0.066 LSB in fast mode.
+converted at tt alone, and the order bench at ss_cold alone (section 7.5).
+Every figure is within its limit at every corner in both modes. The largest
+code error of the adc bench, 0.571 LSB, is at ss_cold in fast mode, on the
+input at the centre of code 674. At ff_hot the top plates differ from the
+model by 0.069 LSB in slow mode and 0.058 LSB in fast mode.
 
 6.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on 548c195, 2026-12-26,
+The comparator figures below come from the CI run on d2b5a98, 2026-12-26,
 on the extracted core at trim code 64, or at the code that the row names.
 At trim codes 0 and 127 the input is placed 1 mV either side of that code's
 own trip point. The noise is an estimate from .noise, because ngspice has no
@@ -638,54 +673,54 @@ first.
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
-Offset sigma before trim, 30 samples, fast    2.18   2.21   2.26   ss_cold, ff_hot  at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                    0.221  0.285  0.370  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point     6.06   6.88   8.41   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast                   7.19   9.83   16.78  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, slow tail alone        17.68  25.30  43.67  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
+Offset sigma before trim, 30 samples, fast    2.47   2.47   2.54   tt, ff_hot       at most 4 (2)  mV      comparator_offset    extracted
+Input-referred noise, fast                    0.215  0.267  0.345  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     6.68   7.59   8.95   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast                   7.57   10.51  18.07  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, slow tail alone        16.83  24.32  42.21  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
-Input-referred noise, fast, trim code 0       0.215  0.278  0.359  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Input-referred noise, fast, trim code 127     0.220  0.292  0.381  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the trip, trim code 0    6.26   7.12   8.56   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Preamplifier gain at the trip, trim code 127  5.88   6.66   8.29   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Decision time at 1 mV, fast, trim code 0      7.37   10.08  17.00  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
-Decision time at 1 mV, fast, trim code 127    6.78   9.33   16.28  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Input-referred noise, fast, trim code 0       0.212  0.265  0.340  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Input-referred noise, fast, trim code 127     0.204  0.266  0.351  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the trip, trim code 0    6.77   7.61   8.84   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Preamplifier gain at the trip, trim code 127  6.61   7.67   9.38   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Decision time at 1 mV, fast, trim code 0      7.72   10.75  18.29  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
+Decision time at 1 mV, fast, trim code 127    7.02   9.81   17.27  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Output changes in precharge, codes 0 and 127  0      0      0      every corner     0                      comparator_decision  extracted
+First decision against a running search       0.001  0.003  0.003  ff_hot, ss_cold  at most 0.75   mV      first_decision       extracted
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 
 Every figure of the table meets its binding limit. The offset sigma misses
-its stretch limit of 2 mV at every corner (section 11).
+its stretch limit of 2 mV at every corner (section 11). The first decision
+is measured in fast mode at trim code 64 (section 7.5).
 
 The offset calibration of section 5.4 is measured by the calibration bench
 on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
 search deck lists its devices in the order of the noise estimate's deck, so
 that both draw the same mismatch for a sample. The table gives its figures
-from the CI run on 548c195, 2026-12-26, where each of the 90 runs gave a
+from the CI run on d2b5a98, 2026-12-26, where each of the 90 runs gave a
 value, so each mean square is over 30 samples. The nominal run of each
 corner gives the trim range.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       1.98    2.97    3.01    ss, ff  at most 0.25   mV²     calibration  extracted
-Trim range, smaller of the two sides          14.53   17.11   21.80   ss, ff  at least 13.2  mV      calibration  extracted
+Residual offset after trim, mean square       1.02    1.64    1.64    ff, tt  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          18.87   23.44   27.19   ss, ff  at least 13.2  mV      calibration  extracted
 Calibration time, release to first sampling           30                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 
 The residual misses its limit at every corner, which is an open item
-(section 11): 1.41, 1.72 and 1.73 mV rms at ss_cold, tt and ff_hot, with
-means of -0.95, -1.38 and -1.42 mV. On the extracted core the trim code is
-neither binary nor monotonic, so the search ends below a step of up to a few
-millivolts; the wiring of the trim groups' source nodes causes it, and clamps
-on the idle groups' sources, not drawn yet, restore most of it (pecsar
-design failures, section 9). Without mismatch the search ends at code 67 at
-every corner, and at tt it leaves -0.58 mV, where code 64 leaves -0.29 mV.
-The half step h of the nominal core is 0.26, 0.32 and 0.42 mV at ss_cold, tt
-and ff_hot. The core before its input short was widened gave 1.05, 3.17 and
-6.11 mV² in the CI run on fe051db. Its extraction numbers the devices
-otherwise, so each sample draws other mismatch (pecsar design failures,
-section 9).
+(section 11): 1.20, 1.28 and 1.01 mV rms at ss_cold, tt and ff_hot, with
+means of -1.07, -1.16 and -0.81 mV. The trim groups' sources are reset in
+every precharge, and on the extracted core bits 2 to 6 step the trip point
+monotonically, but bits 1 and 0 move it by far less than their weight, and
+bit 0 lowers it, so the search ends on a step of bit 2 and the centring half
+step of TRIM0 is missing (pecsar design failures, section 9). Without
+mismatch the search ends at code 65 at tt and ff_hot and at code 67 at
+ss_cold, and leaves -0.55, -0.63 and -0.35 mV, where code 64 leaves -0.41,
+-0.53 and -0.18 mV. The half step h of the nominal core is 0.34, 0.42 and
+0.51 mV at ss_cold, tt and ff_hot.
 
 The residual offset is the trip point left at the final code, squared and
 averaged over 30 fixed-seed mismatch samples, so its limit of 0.25 mV² is
@@ -721,7 +756,7 @@ and off at both ends of the input range and at six levels between, with
 every device's nodes saved at a 10 ps step. It also runs at ss, 1.89 V and
 -40 C, where the boosted gate is highest.
 
-The sampling-switch figures below come from the CI run on 548c195, 2026-12-26
+The sampling-switch figures below come from the CI run on d2b5a98, 2026-12-26
 (sample_switch and switch_stress benches, extracted switch, with its SE and SEB
 driver cells from their netlists). The leakage is run at ff_hot alone, where
 it is worst.
@@ -763,34 +798,33 @@ spreads them to codes 24 to 999 at tt in fast mode, about 2% to 97% of the
 range. The sequencer's registers and logic are co-simulated in Icarus
 through d_cosim, and every cell that drives or reads an analog block stays a
 transistor netlist. The table gives the codes and the errors after a best-fit gain and
-offset of the CI run on 548c195, 2026-12-26, in fast mode. The fast-mode run
-at tt has CAL high and calibrates after each release of RST_N, to code 67,
-and every other run has CAL low. Slow mode gave the same codes at ss_cold
-and ff_hot. At tt it gave 336 for the input at the centre of code 350 (error
--0.52 LSB).
+offset of the CI run on d2b5a98, 2026-12-26, in fast mode. The fast-mode run
+at tt has CAL high and calibrates after each release of RST_N, to code 65,
+and every other run has CAL low. Slow mode gave the same codes at ff_hot.
+At tt it gave 336 for the input at the centre of code 350 (error -0.40 LSB),
+and at ss_cold 992 for the input at the centre of code 961 (error -0.17 LSB).
 
 =================  ====  ======  =======  ======  ======  ======
 Input at centre     tt           ss_cold          ff_hot
 -----------------  ------------  ---------------  --------------
 of code            Code  Error   Code     Error   Code    Error
 =================  ====  ======  =======  ======  ======  ======
-62                 24    -0.31   31       -0.17   15      +0.01
-189                162   -0.06   167      +0.05   155     -0.30
-350                337   +0.31   339      -0.07   333     -0.17
-511                512   +0.69   512      +0.80   512     +0.95
-512                512   -0.40   512      -0.27   512     -0.15
-674                688   -0.11   685      -0.46   691     -0.13
-835                863   +0.27   858      +0.41   869     -0.00
-961                999   -0.40   992      -0.29   1008    -0.21
-Fitted offset            -42.94           -35.11          -53.51
+62                 24    -0.19   31       +0.13   15      +0.14
+189                162   +0.07   167      +0.27   155     -0.17
+350                337   +0.44   339      +0.04   333     -0.05
+511                511   -0.19   511      -0.20   511     +0.08
+512                512   -0.27   512      -0.27   512     -0.03
+674                688   +0.02   685      -0.57   691     -0.01
+835                863   +0.39   858      +0.20   869     +0.12
+961                999   -0.27   993      +0.40   1008    -0.09
+Fitted offset            -43.06           -35.46          -53.64
 =================  ====  ======  =======  ======  ======  ======
 
 Errors are in LSB, and the worst error and the fitted gain are given in
 section 6.2. The fitted line is code = gain × centre + offset. It passes
 close to mid-scale, and with a gain above 1 its offset at code 0 is
-negative. Both mid-scale inputs convert to 512 at every corner in both
-modes, so the input at the centre of code 511 carries the largest error of
-the table at each corner.
+negative. Both mid-scale inputs convert to their own codes at every corner
+in both modes.
 
 .. figure:: adc_transfer.png
    :width: 600px
@@ -806,17 +840,16 @@ the table at each corner.
 The adc bench reads the differential top-plate voltage at each of the 80
 decisions of the held inputs and compares it with the model's prediction on
 the bit path that the transistors took (section 9). The worst difference is
-0.073 LSB, at ff_hot in slow mode, against the limit of 0.1 LSB, and 0.066
-LSB at ff_hot in fast mode. At tt and ss_cold it is at most 0.055 LSB.
+0.069 LSB, at ff_hot in slow mode, against the limit of 0.1 LSB, and 0.058
+LSB at ff_hot in fast mode. At tt and ss_cold it is at most 0.050 LSB.
 At tt in fast mode a second co-simulated run samples eight points of the
 model's -0.5 dBFS near-Nyquist sine (384.4 kHz), where the tracking lag alone
 is 7.6 LSB, and its sampled top plates differ from the model's by at most
-0.199 LSB. The residue left after the last decision, divided by the mean
+0.201 LSB. The residue left after the last decision, divided by the mean
 unit weight, extends each held code to a fractional code. Its worst error
-after a best-fit gain and offset is 0.060 LSB (ff_hot, slow mode), against
-the 0.69 to 0.95 LSB of the whole codes in the same runs, which mostly
-measure quantisation. All figures are from the CI run on 548c195,
-2026-12-26.
+after a best-fit gain and offset is 0.055 LSB (ff_hot, slow mode), against
+0.172 LSB for the whole codes of the same run, which mostly measures
+quantisation. All figures are from the CI run on d2b5a98, 2026-12-26.
 
 7.3 Top-plate residue
 ---------------------
@@ -825,13 +858,13 @@ The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
 to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on 548c195, 2026-12-26 (fast mode, mixed netlist).
+figures from the CI run on d2b5a98, 2026-12-26 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0341  0.0386   0.0346  at most 0.25  LSB
-Worst of 30 mismatch samples               0.130                    at most 0.25  LSB
+Worst residue error                        0.0346  0.0374   0.0353  at most 0.25  LSB
+Worst of 30 mismatch samples               0.126                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
@@ -883,6 +916,63 @@ The run before it, on b18ad7a on 2026-12-24, simulated the switches and
 arrays from their netlists, before they were drawn, and gave code errors of
 0.385 to 0.468 LSB and 45.4 uW at tt in fast mode.
 
+7.5 Conversion order and the first decision
+-------------------------------------------
+
+A conversion's first decision tests bit 9 on the sampled input, with no
+redundancy behind it, after two sampling clocks with the comparator in
+precharge. The order bench converts held inputs on the whole converter at
+ss_cold in fast mode with CAL low, in two runs released once each: the
+centres of codes 45, 965, 190, 830 and 330, and then 690, 511, 512, +VDD and
+-VDD, so that each code beside mid-scale follows a code near full scale.
+The inputs come through 1 kOhm each and move a quarter clock after each step
+0, as in the adc bench. The table gives its codes from the CI run on
+d2b5a98, 2026-12-26.
+
+=================  ======  ======
+Input              Code    Error
+=================  ======  ======
+Centre of 45       12      -0.28
+Centre of 965      997     +0.11
+Centre of 190      168     +0.54
+Centre of 830      852     -0.41
+Centre of 330      317     -0.29
+Centre of 690      703     +0.42
+Centre of 511      511     -0.01
+Centre of 512      512     -0.08
++VDD               1023
+-VDD               0
+=================  ======  ======
+
+Errors are in LSB after a best-fit gain and offset of the eight centres
+(gain 1.070, offset -35.88), and the worst is 0.540 LSB against the limit
+of 1 LSB. The full-scale inputs are left out of the fit.
+
+The first decision bench drives the extracted comparator core's inputs, each
+a MIM capacitor of the array's size behind 1 kOhm, through the steps of a
+conversion: a conversion of the centre of code 45 or 965 along its ideal
+search path, the return to the preset code, two sampling clocks with the
+comparator in precharge, and the next conversion's first decision. The trip
+point of that decision is found by bisection, one such pair of conversions
+a trial, and compared with the trip point inside a running search, one
+decision after the other. The row takes the larger difference against a
+limit of 0.75 mV, a quarter LSB at the top plates at 1.71 V. Its figures in
+the CI run on d2b5a98, 2026-12-26, at trim code 64 in fast mode:
+
+=====================================  ======  =======  ======  =============  ====
+Trip point                             tt      ss_cold  ff_hot  Limit          Unit
+=====================================  ======  =======  ======  =============  ====
+First decision after code 45           -0.356  -0.181   -0.503                 mV
+First decision after code 965          -0.356  -0.181   -0.503                 mV
+Inside a running search                -0.353  -0.178   -0.504                 mV
+Larger difference                      0.003   0.003    0.001   at most 0.75   mV
+=====================================  ======  =======  ======  =============  ====
+
+The trim groups' source resets hold every group's sources at VSS through
+each precharge, so a first decision starts from the state of any other
+decision. The bench runs in fast mode only, and slow mode was not measured
+with it.
+
 8 Power
 =======
 
@@ -894,20 +984,20 @@ converter as transistors, over two conversions of the input at the centre of
 code 350 (code 336) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
-on 548c195, 2026-12-26.
+on d2b5a98, 2026-12-26.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      69.7                     at most 150  uW    adc                  mixed
-Comparator energy per decision at 1 mV, fast mode  1.99    1.31     2.84                 pJ    comparator_decision  extracted
-Comparator energy per decision at 1 mV, slow mode  1.85    1.19     2.80                 pJ    comparator_decision  extracted
+Total supply power, fast mode                      71.8                     at most 150  uW    adc                  mixed
+Comparator energy per decision at 1 mV, fast mode  2.28    1.67     3.00                 pJ    comparator_decision  extracted
+Comparator energy per decision at 1 mV, slow mode  2.15    1.55     2.97                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 69.69
-and 69.65 uW. The same run meters each block's supply, and it puts 33.80 uW
-in the arrays and their drivers, 15.13 uW in the comparator, 19.82 uW in the
+sampling switches and the sequencer. The two measured conversions gave 71.86
+and 71.83 uW. The same run meters each block's supply, and it puts 33.79 uW
+in the arrays and their drivers, 17.31 uW in the comparator, 19.82 uW in the
 sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
 Over the eight held inputs with every transistor (section 7.4), with the
 switches and arrays on their netlists, the converter drew 45.4 uW, and the
@@ -957,22 +1047,23 @@ takes about a tenth of the power at the same energy per conversion, within
 lower; the cause was not looked into.
 
 CI's every-transistor power run splits its two conversions at code 336 at
-tt in fast mode (CI run on 548c195, 2026-12-26):
+tt in fast mode (CI run on d2b5a98, 2026-12-26):
 
 ========================  ==========  =====
 Block                     tt, fast    Unit
 ========================  ==========  =====
-Arrays and their drivers  33.80       uW
+Arrays and their drivers  33.79       uW
 Sampling switches         0.93        uW
-Comparator                15.13       uW
+Comparator                17.31       uW
 Sequencer                 19.82       uW
-Total                     69.67       uW
+Total                     71.85       uW
 ========================  ==========  =====
 
 The arrays draw 12.9 uW more over code 336 than over the held inputs of the
 make run at tt in fast mode, which was made on the core before its input
-short was widened, and the other blocks are within 0.4 uW of it; how much of
-the difference the codes converted make was not separated.
+short was widened and before its source resets, and the comparator 2.5 uW
+more; how much of the difference the codes converted make was not
+separated.
 
 9 Model of errors and noise
 ===========================
@@ -982,9 +1073,9 @@ the difference the codes converted make was not separated.
 
 Records too long for a transistor run (SNDR, DNL, INL) come from a Python
 model of the converter, whose parameters are measured by block runs at the
-same corner in the same bench. The model bench runs the following, with the
-comparator core, the sampling switches and the arrays from their extracted
-layouts.
+same corner in the same bench. The model bench runs the following all at
+once, one ngspice a run, with the comparator core, the sampling switches and
+the arrays from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -998,7 +1089,8 @@ layouts.
        Each group of each array is toggled alone from the preset code, and
        the differential top-plate step read at the decision instant is that
        group's nominal weight; the MSB is toggled in both arrays together.
-       The same run samples input levels from -0.95 to +0.95 VDD for the
+       The same run, in two further records that start from their own
+       operating point, samples input levels from -0.95 to +0.95 VDD for the
        sampling gain and offset, moves each to its nearest code and reads
        what is left for the input-referred residue e(v), reads the plates'
        nonlinear charge h(x) from the sampled levels against the residue,
@@ -1010,10 +1102,13 @@ layouts.
        used. A zero sigma stops the bench
    * - Ramps
      - The same converter with each input ramped through five levels in
-       both directions, at the slope of the model's sine at 45 degrees, in
-       fast mode. The sampled top plate against the held one at the same
-       level gives the lag, and less the tracking lag it gives the hold
-       delay d(v) after the SE fall, fitted as a quadratic in the input
+       both directions, one run a level, in fast mode, at the slope of a
+       -0.5 dBFS near-Nyquist sine at 45 degrees for a full scale of
+       0.92 VDD (the weight runs of the three corners put the model's full
+       scale at 0.906 to 0.935 VDD). The sampled top plate against the held
+       one at the same level gives the lag, and less the tracking lag it
+       gives the hold delay d(v) after the SE fall, fitted as a quadratic in
+       the input
    * - Switch
      - The sampling switch's on-resistance at 0.1 to 1.7 V (the
        sample_switch deck)
@@ -1056,26 +1151,26 @@ and prints the worst differences in LSB.
 -----------------------
 
 The table gives the parameters that the model bench measured in the CI run
-on 548c195, 2026-12-26 (fast mode, comparator core at trim code 64,
+on d2b5a98, 2026-12-26 (fast mode, comparator core at trim code 64,
 switches and arrays extracted).
 
 ==============================================  ======  =======  ======  ======
 Parameter                                       tt      ss_cold  ff_hot  Unit
 ==============================================  ======  =======  ======  ======
-MSB weight, both arrays                         472.3   478.9    463.9   LSB
-MSB step of the residue fit, in that weight     0.128   0.152    0.114   LSB
+MSB weight, both arrays                         472.2   478.8    463.8   LSB
+MSB step of the residue fit, in that weight     0.130   0.154    0.112   LSB
 Top-plate attenuation, P array                  0.922   0.935    0.906
 Top-plate capacitance, each side                6.05    7.44     4.87    pF
 Unit capacitance                                5.446   6.792    4.305   fF
 Unit capacitor sigma                            0.293   0.277    0.311   %
 Sampling gain                                   1.0003  1.0003   1.0004
 Sampling offset                                 0.004   0.004    0.002   mV
-Residue fit, worst misfit                       0.032   0.029    0.037   mV
+Residue fit, worst misfit                       0.031   0.029    0.037   mV
 Plate charge at the top of the range            0.182   0.200    0.184   LSB
 Hold delay after the SE fall, mid-range         2.02    2.51     1.56    ns
-Hold delay fit, worst misfit                    0.120   0.125    0.125   ns
-Comparator offset, no mismatch                  -0.308  -0.132   -0.454  mV
-Comparator noise, .noise estimate               0.285   0.221    0.370   mV rms
+Hold delay fit, worst misfit                    0.120   0.125    0.123   ns
+Comparator offset, no mismatch                  -0.337  -0.190   -0.513  mV
+Comparator noise, .noise estimate               0.267   0.215    0.345   mV rms
 kT/C noise, differential                        0.037   0.029    0.045   mV rms
 MSB settling to 0.25 LSB                        14.8    19.7     11.5    ns
 DAC settling constant                           1.97    2.61     1.52    ns
@@ -1084,35 +1179,36 @@ Switch resistance change, 0.1 to 1.7 V          57.9    63.1     57.9    Ohm
 
 Weights are in LSB of 2·VDD/1024 at the corner's supply. The residue's part
 from mismatch of the switches, arrays and comparator is left out of the
-model. The residue bench puts it at 0.130 LSB, the worst of 30 samples at tt
+model. The residue bench puts it at 0.126 LSB, the worst of 30 samples at tt
 (section 7.3).
 
 9.3 Results
 -----------
 
 The table gives the model's figures and its agreement with the transistors
-in the CI run on 548c195, 2026-12-26.
+in the CI run on d2b5a98, 2026-12-26.
 
 ==============================================  ======  =======  ======  ================  ====  =====
 Figure                                          tt      ss_cold  ff_hot  Limit             Unit  Bench
 ==============================================  ======  =======  ======  ================  ====  =====
-SNDR, fast mode, 1st percentile of 200 arrays   60.98   61.13    60.76   at least 55 (58)  dB    model
-SNDR, fast mode, median of 200 arrays           61.08   61.20    60.87                     dB    model
+SNDR, fast mode, 1st percentile of 200 arrays   61.05   61.14    60.84   at least 55 (58)  dB    model
+SNDR, fast mode, median of 200 arrays           61.13   61.22    60.95                     dB    model
 SNDR, no noise, no mismatch                     61.46   61.48    61.49                     dB    model
-DNL, 99th percentile of 200 arrays              0.187   0.156    0.187   at most 0.7       LSB   model
-INL, 99th percentile of 200 arrays              0.138   0.151    0.144   at most 1.0       LSB   model
-Model against transistors, held inputs          1       1        1       at most 1         LSB   adc
-Top plates against the model, both modes        0.055   0.050    0.073   at most 0.1       LSB   adc
+DNL, 99th percentile of 200 arrays              0.187   0.187    0.188   at most 0.7       LSB   model
+INL, 99th percentile of 200 arrays              0.135   0.154    0.153   at most 1.0       LSB   model
+Model against transistors, held inputs          1       1        0       at most 1         LSB   adc
+Top plates against the model, both modes        0.048   0.050    0.069   at most 0.1       LSB   adc
 ==============================================  ======  =======  ======  ================  ====  =====
 
 The code agreement holds at every corner in both modes. In every run the
-input at the centre of code 511 converts to 512 on the transistors and to
-511 in the model, and its fractional code is 511.49 to 511.50 (section
-7.2). At tt both modes also differ on the input at the centre of code 835
-(863 against 862), fast mode on the input at the centre of code 350 (337
-against 336), and no other input differs. The ideal converter gives
+input at the centre of code 511 converts to 511 on the transistors and in
+the model, and its fractional code is 511.48 to 511.50 (section 7.2). The
+transistors give one code more than the model for the input at the centre
+of code 835 at tt in slow mode (863 against 862), of code 350 at tt in fast
+mode (337 against 336) and of code 961 at ss_cold in fast mode (993
+against 992), and no other input differs. The ideal converter gives
 61.46 dB at -0.5 dBFS. At tt and ss_cold noise, mismatch and distortion
-together cost at most about 0.5 dB, and at ff_hot 0.70 dB. Without noise or
+together cost at most about 0.4 dB, and at ff_hot 0.65 dB. Without noise or
 mismatch the model gives 61.46 to 61.49 dB at the three corners.
 
 The planted fault that swaps the controls of groups 5 and 6 in the array
@@ -1151,7 +1247,7 @@ converter has no top-level layout: the wires between the blocks are
 estimates in cells/pecsar_adc.spice for a floorplan with the two arrays
 mirrored about the comparator axis and their top-plate buses facing it.
 
-The figures of this section come from the CI run on 548c195, 2026-12-26
+The figures of this section come from the CI run on d2b5a98, 2026-12-26
 (``signoff run`` on the three block configurations), on the layouts as
 committed with this section. The sampling switch and the array gave the same
 figures in the CI run on f44baaf, 2026-12-25.
@@ -1169,7 +1265,12 @@ clock wires alike. The trim array stands above the input pair. The array on
 PREN is drawn in one half and mirrored into the other as the array on PREP,
 and the input short and its inverter stand at the left end of the service
 rows. The short's nfet, one finger 12 um wide, sets the height of the
-service nfet row. The core was 17.56 x 60.44 um with the 4/0.3 short.
+service nfet row. The source resets of the trim groups stand in two p-type
+pockets of the array's well, those of bits 6 to 3 between the switches and
+the fingers and those of bits 2 to 0 between the small switches and the
+single fingers. Each reset's drain lies on its group's existing source
+strap, so the resets add 0.1 to 0.4 fF of wiring to a source node. A bridge
+of well in each half keeps the small switches within reach of an n-tap.
 
 ===========================================  ==========================
 Figure                                       Value
@@ -1177,12 +1278,12 @@ Figure                                       Value
 Size                                         17.56 x 68.44 um
 Area                                         1201.8 um^2
 DRC errors, KLayout and Magic                0
-LVS, netgen                                  match, 127 devices
-Extracted transistors                        171
-Extracted wiring capacitance                 292.2 fF, no resistors
-Decision time at 1 mV, fast, tt              9.86 ns
-Decision time at 1 mV, fast, ss_cold         16.76 ns
-Decision time at 1 mV, fast, ff_hot          7.19 ns
+LVS, netgen                                  match, 145 devices
+Extracted transistors                        189
+Extracted wiring capacitance                 306.6 fF, no resistors
+Decision time at 1 mV, fast, tt              10.52 ns
+Decision time at 1 mV, fast, ss_cold         18.07 ns
+Decision time at 1 mV, fast, ff_hot          7.57 ns
 ===========================================  ==========================
 
 The planted missing contact (one via1 cut left out on a latch gate) was
@@ -1425,7 +1526,7 @@ offset sigma rose at every corner, to 2.56 mV at ff_hot.
 11 Open items
 =============
 
-The items below are open after the CI run on 548c195, 2026-12-26.
+The items below are open after the CI run on d2b5a98, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -1434,14 +1535,14 @@ The items below are open after the CI run on 548c195, 2026-12-26.
    * - Item
      - State
    * - Residual offset after the calibration
-     - Mean squares of 2.97, 1.98 and 3.01 mV² at tt, ss_cold and ff_hot
-       against the limit of 0.25 mV² (section 6.3). On the extracted core
-       the trim code is neither binary nor monotonic, which the wiring of the
-       trim groups' source nodes causes; clamps on the idle groups' sources,
-       not drawn yet, restore most of it (pecsar design failures, section 9)
+     - Mean squares of 1.69, 1.38 and 0.87 mV² at tt, ss_cold and ff_hot
+       in the CI run on 6e5a623 against the limit of 0.25 mV² (section 6.3). On the extracted core
+       bits 2 to 6 step the trip point monotonically, but bits 1 and 0 move
+       it by far less than their weight, and bit 0 lowers it, so the search
+       ends on a step of bit 2 (pecsar design failures, section 9)
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at every corner, at 2.26 mV (ff_hot), 2.21 mV (tt) and 2.18 mV
-       (ss_cold). The stretch limit gates nothing and holds the untrimmed
+     - Missed at every corner, at 2.54 mV (ff_hot), 2.50 mV (ss_cold) and
+       2.47 mV (tt). The stretch limit gates nothing and holds the untrimmed
        offset. The start-up calibration of section 5.4 trims the offset in
        use to the residual given in section 6.3
    * - Power outside tt fast mode
@@ -1457,7 +1558,9 @@ The items below are open after the CI run on 548c195, 2026-12-26.
        ss_cold. The same edge forward-biases the latch pfets on XP and XN by
        0.20 to 0.21 V at every corner (comparator_decision runs of signoff
        sim on the files of a88fc65, 2026-12-26, every device's terminals read
-       from the saved nodes). The comparator has no stress limit yet
+       from the saved nodes). The trim groups' source resets and the wider
+       slow tail came later, and their terminals have not been read. The
+       comparator has no stress limit yet
    * - Junction rating of the pfets
      - The PDK's device details allow a pfet 0.1 V of forward bias on its
        body junction, where the switch_stress bench holds every junction of

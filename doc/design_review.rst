@@ -204,10 +204,9 @@ the drawn sampling network and the offset calibration.
        netlist
      - Each adc run prints its ngspice CPU time; the wall time of the CI run
        is in the README. Open while CI runs over 30 minutes: the clean-clone
-       run on 3c6b0dc took 35 min 53 s, held back by the tt fast-mode adc
-       run (its every-transistor power run took 610 s of ngspice CPU) and the
-       residue bench's 30 mismatch samples; the run on 262fe3a took
-       34 min 31 s, with the tt fast-mode adc run at 13 min 54 s
+       run on 6e5a623 took 142 min 3 s on a slower machine, most of its rows'
+       CPU in the residue bench's 30 mismatch samples, the 90 calibration and
+       90 offset samples and the adc runs
    * - 21
      - The latch's injection pair is mirrored about the core's axis rather
        than drawn as a common-centroid group, so a gradient across the core
@@ -332,3 +331,9 @@ the drawn sampling network and the offset calibration.
      - minor
      - Claims narrowed, items opened
      - Open items comparator_device_stress and switch_pfet_junctions
+   * - 35
+     - Floating trim-group sources moved a conversion's first decision by
+       up to 4.3 mV, and code 512's centre converted to 511 at ss_cold
+     - serious
+     - Every group's sources reset to VSS on CLKB
+     - Rows first_decision_shift and order_code_error

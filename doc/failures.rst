@@ -404,6 +404,51 @@ area nor the array size was changed.
      - The latch and RS noise are referred to the input through the
        preamplifier gain at the trip point, with each stage biased at its
        own trip point.
+   * - CI time
+     - The landing CI run of the files after d2b5a98 was stopped at its
+       limit of 7,200 s in the converter's rows; the clean-clone run of
+       d2b5a98 here had taken 125 min 39 s, and landing runs have taken 94
+       to 96% of the time of the same files here. The rows' ngspice CPU went
+       mostly to the 33 residue runs (495 to 732 s each), the adc runs
+       (12,074 s in all), the 93 calibration runs (the noise estimate's
+       transient about 68 s of each) and the 90 offset runs (about 50 s
+       each, every trial three decisions after an operating point).
+     - The decks without sequencer logic, the co-simulated adc runs and the
+       noise bench's transient run on KLU, which took the same Newton
+       iterations where they were counted: the residue run at tt read its residues within
+       0.0007 mV of the default solver, the held inputs at ss_cold converted
+       to the same codes with the top plates within 0.0015 mV in 983 s of
+       CPU against 1,100 s, and a calibration sample's search and noise
+       estimate ended at the same code, residual and trip point. The
+       every-transistor power run keeps the default solver. The offset bench
+       bisects in one stopped transient, one decision a trial after two at
+       zero input: 7 of 8 CI samples gave the same offset to the last digit
+       and one moved by a bisection step (0.029 mV), the nominal sample did
+       not move, at 20 s of CPU against 43 s. The clean-clone CI run on
+       284d245 took 114 min 48 s (rows 94.3 minutes, planted faults 18.3),
+       with the same verdicts; its figures are in the README.
+   * - CI time, again
+     - The landing CI run of the files after 284d245 was stopped at 7,200 s
+       as well, in the planted faults, while the clean-clone run here had
+       taken 6,888 s. The machine's speed is not steady: the same 0.6 us
+       piece of the residue deck took 32 s and 41 s of CPU half an hour
+       apart with nothing else running, so a landing run is no fixed
+       fraction of a run here. In the
+       run folders of the run on 284d245 the runs of swapped_group and of
+       trim_sign started one after another, and swapped_group's three model
+       runs, each a weight run and then a ramp run, took 1,090 s of the
+       faults' 18.3 minutes.
+     - The model bench runs all its block runs at once, the weight run in
+       three records and the ramp run in one record a level, with the ramps'
+       slope set from a full scale of 0.92 VDD. The first-decision and
+       calibration-input rows come before the calibration's 93 short runs.
+       The noise estimate bisects its trip point in gear at reltol 1e-4 with
+       a 0.5 ns step (half the bisection's CPU). The block decks run at
+       trtol 14, which took 17% fewer Newton iterations on the residue run at
+       tt with its residues within 0.004 mV. The clean-clone run on 6e5a623
+       took 142 min 3 s (rows about 127 minutes, planted faults 12.6), on a
+       machine that ran the unchanged adc decks on 9 to 36% more CPU than in
+       the run on 284d245; the figures that moved are in the README.
 
 6 Comparator layout
 ===================
@@ -728,7 +773,7 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - Not adopted. A fine trim needs devices in strong inversion, or a
        trim that does not rest on the fingers' current at all.
    * - Trim code transfer, extracted core
-     - Open. The offset bench at tt on the nominal extracted core put the
+     - The offset bench at tt on the nominal extracted core put the
        trip point at -6.90, -6.20, -6.87, -2.77, -2.68, -2.04 and -0.31 mV at
        codes 50, 52, 53, 56, 58, 60 and 64 (signoff sim comparator_offset,
        files of 974b796, 2026-12-25). Bit 0 moves the trip point the wrong
@@ -764,10 +809,42 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
        wiring during the evaluation, are the likely mechanism. On the
        schematic, which has no such wiring, the same clamps changed the trip
        points by 0.06 mV at most.
-     - Open. The clamps, nine nfets on each side with their gates on the
-       group's TRIM bit (the OUTN array's tied as its code), are the fix
-       found, and are not drawn yet; the step from 60 to 64 (+2.49 mV with
-       them) still needs the groups' source wiring in binary ratio.
+     - Partly mended. The source resets of the next row hold every group's
+       sources at VSS in precharge. On the extracted core at tt the offset
+       bench then put the trip point at -5.79, -3.94, -2.42, -2.62, -2.09,
+       -2.30 and -0.34 mV at codes 52, 56, 60, 61, 62, 63 and 64 (signoff
+       sim comparator_offset on the files of d2b5a98, 2026-12-26): steps of
+       1.85, 1.52 and 2.08 mV for four codes, bit 1 +0.32 mV and bit 0
+       -0.20 mV. Bits 1 and 0 stay open (row trim bits 1 and 0).
+   * - Trim groups' sources, first decision
+     - At ss_cold in fast mode the input at the centre of code 512 converted
+       to 511 after 690 and 511, an error of 1.20 LSB after the fit (order
+       bench on the files of ab47860, 2026-12-26). After a conversion of
+       code 45 or 965 the first decision bench put the next first decision's
+       trip point at -4.61 and +4.01 mV, against -0.31 mV inside a running
+       search (tt, same files). The pfet switch of an idle group leaves its
+       sources floating, and an active group's switch cannot pull its
+       sources below its threshold while TAIL is reset, so the sources kept
+       the last evaluation and the top plates' swing through the return to
+       the preset code and the sampling. On the schematic, without the
+       sources' wiring, the first decision moved by 0.026 mV.
+     - An nfet 0.42/0.15 on CLKB on each of the 18 source nodes holds them
+       at VSS in precharge. Drawn above the array with met3 risers, the
+       resets added 3 to 4 fF to each large source node and took the ss_cold
+       decision to 19.3 ns, and a clock inverter three times wider gave
+       19.37 ns. They sit on the sources' existing met1 stubs in two p-type
+       pockets of the array's well, which add 0.1 to 0.4 fF a node. Starting
+       every source at VSS took the slow-mode decision at ss_cold to 50.1
+       and 51.4 ns at codes 64 and 0, so XMT1 is 1.4 um wide (was 1.1). In
+       the CI run on d2b5a98 the order bench gave 0.540 LSB with 511 and
+       512 converted to their own codes, and the first decision moved by at
+       most 0.003 mV at the three corners. The same run gave an offset sigma
+       of 2.47 to 2.54 mV (2.18 to 2.26 mV in the CI run on 548c195), a
+       calibration residual of 1.02 to 1.64 mV² (1.98 to 3.01 mV²), 306.6 fF
+       of wiring (292.2 fF), 17.31 uW in the comparator (15.13 uW) and 18.07
+       ns at ss_cold (16.78 ns). The extraction numbers the devices
+       otherwise, so each mismatch sample draws other mismatch, and the
+       share of the resets in the sigma and the residual was not separated.
    * - logic/cdl_to_spice.py
      - Internal nets named trim and short would have merged with the ports
        TRIM and SHORT in the transistor netlist, because ngspice ignores case.
@@ -777,6 +854,12 @@ is one of the attempts at a step near 0.5 mV, and the last row is still open.
      - The new parameters of the sequencer moved the patch's context, and
        git apply refused it.
      - The patch is made again against the new RTL.
+   * - tests/faults/trim_sign.patch, tests/faults/slow_tail_length.patch
+     - The source resets' CLKB port on the trim instance and the wider slow
+       tail moved both patches' context, and git apply refused them.
+     - Both patches are made again against the new files. The trim_sign
+       copy was built and passed DRC and LVS before the CI run on d2b5a98,
+       which caught both faults.
    * - adc bench, ff_hot
      - With the trim in the core, the top plates differed from the model by
        2.61 LSB in slow mode and 0.315 LSB in fast mode at ff_hot, against

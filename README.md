@@ -29,7 +29,7 @@ per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-548c195 with an empty HOME on 2026-12-26 (`signoff run` on
+d2b5a98 with an empty HOME on 2026-12-26 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
 signoff/pecsar.toml, reports in `build/signoff/`). The comparator core, the
 sampling switches and the arrays are simulated from their extracted layouts
@@ -37,28 +37,48 @@ in every bench that contains them. The sequencer is simulated from its
 netlist, and the wires between the blocks are estimated loads. The worst
 value over the corners tt, ss_cold and ff_hot is given unless a row says
 otherwise. The pecsar datasheet gives every figure at each corner.
+The run on 284d245 (below), after the block decks moved to ngspice's KLU
+solver and the offset bench to one stopped transient, gave the same figures
+to the digits printed here but for five: offset sigma 2.49 mV at ss_cold,
+fractional code error 0.056 LSB, residue 0.038 LSB at ss_cold, SNDR 61.15 dB
+at ss_cold, and trim code 65 at tt with each held input in the
+calibration-input bench.
+The run on 6e5a623 (below), after the model bench's block runs went at
+once, the noise estimate's bisection to gear and the block decks to trtol
+14, moved these of the figures printed here: top plates against the model
+0.068 LSB (ff_hot, slow mode), 0.060 LSB (ff_hot, fast), 0.051 LSB
+(ss_cold); noise at trim code 0 0.210 mV at ss_cold and 0.264 mV at tt, at
+code 127 0.203 mV at ss_cold; first decision 0.004 mV (ff_hot), 0.001 mV at
+ss_cold; calibration residual 1.69 mV^2 at tt (1.30 rms, mean -1.18 mV),
+1.38 at ss_cold (1.18 rms, mean -1.02 mV) and 0.87 at ff_hot (0.93 rms, mean
+-0.73 mV); trim range 18.75 mV at ss_cold; calibration input left 0.0114 mV
+at ss_cold; residue 0.0371 LSB at ss_cold and 0.0361 LSB at ff_hot; DNL and
+INL 0.187 and 0.153 LSB (INL 0.136 LSB at tt, 0.148 LSB at ss_cold); the
+calibration-input bench found code 67 at tt with each input.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
-| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.954 LSB (ff_hot), 0.814 LSB (tt, slow mode), 0.802 LSB (ss_cold) | transistors, switches, arrays and comparator extracted | met |
+| Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.571 LSB (ss_cold, fast mode), 0.439 LSB (tt), 0.172 LSB (ff_hot) | transistors, switches, arrays and comparator extracted | met |
+| Same, inputs 45, 965, 190, 830, 330 and then 690, 511, 512, +VDD, -VDD, ss_cold fast mode | at most 1 LSB | 0.540 LSB, 511 and 512 to their own codes | transistors, switches, arrays and comparator extracted | met |
 | Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB | model and transistors | met |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.073 LSB (ff_hot, slow mode), 0.066 LSB (ff_hot, fast), 0.055 LSB (tt), 0.050 LSB (ss_cold) | transistors and model | met |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.060 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
-| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.199 LSB | transistors and model | met |
-| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 67, then 0.688 LSB code error and 0.055 LSB top plates | transistors, switches, arrays and comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 69.7 uW over two conversions at code 336: arrays 33.8, sequencer 19.8, comparator 15.1, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
-| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.26 mV (ff_hot), 2.21 mV (tt), 2.18 mV (ss_cold) | extracted | met, stretch missed |
-| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.370 mV (ff_hot) | extracted | met |
-| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.381 mV (ff_hot, code 127), 0.359 mV (ff_hot, code 0) | extracted | met |
-| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 16.78 ns (ss_cold, code 64), 17.00 ns (ss_cold, code 0) | extracted | met |
-| Decision time at 1 mV, slow tail alone | at most 50 ns | 43.67 ns (ss_cold) | extracted | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.069 LSB (ff_hot, slow mode), 0.058 LSB (ff_hot, fast), 0.050 LSB (ss_cold), 0.048 LSB (tt) | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.055 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.201 LSB | transistors and model | met |
+| Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 65, then 0.439 LSB code error and 0.048 LSB top plates | transistors, switches, arrays and comparator extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 71.8 uW over two conversions at code 336: arrays 33.8, sequencer 19.8, comparator 17.3, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.54 mV (ff_hot), 2.50 mV (ss_cold), 2.47 mV (tt) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.345 mV (ff_hot) | extracted | met |
+| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.351 mV (ff_hot, code 127), 0.340 mV (ff_hot, code 0) | extracted | met |
+| Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 18.07 ns (ss_cold, code 64), 18.29 ns (ss_cold, code 0) | extracted | met |
+| Decision time at 1 mV, slow tail alone | at most 50 ns | 42.21 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
-| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 3.01 mV^2 at ff_hot (1.73 rms, mean -1.42 mV), 2.97 mV^2 at tt (1.72 rms, mean -1.38 mV), 1.98 mV^2 at ss_cold (1.41 rms, mean -0.95 mV), every run gave a value | extracted | missed, in `signoff/pending` |
-| Trim range, smaller side | at least 13.2 mV | 14.53 mV (ss_cold), 17.11 mV (tt), 21.80 mV (ff_hot) | extracted | met |
+| Trip point of a conversion's first decision after code 45 or 965, against a running search, fast mode | at most 0.75 mV | 0.003 mV (tt, ss_cold) | extracted | met |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 1.64 mV^2 at tt (1.28 rms, mean -1.16 mV), 1.43 mV^2 at ss_cold (1.20 rms, mean -1.07 mV), 1.02 mV^2 at ff_hot (1.01 rms, mean -0.81 mV), every run gave a value | extracted | missed, in `signoff/pending` |
+| Trim range, smaller side | at least 13.2 mV | 18.87 mV (ss_cold), 23.44 mV (tt), 27.19 mV (ff_hot) | extracted | met |
 | Top-plate difference left at the first decision of the calibration with +VDD or -VDD held through it, fast mode | at most 0.2 mV | 0.0115 mV (ss_cold), below 0.0001 mV at tt and ff_hot | switches, arrays and comparator extracted | met |
-| Trim code found with +VDD or -VDD held, against the inputs held together | no change | code 67 with every input at every corner | switches, arrays and comparator extracted | met |
+| Trim code found with +VDD or -VDD held, against the inputs held together | no change | code 67 at tt and ss_cold and 65 at ff_hot, with every input | switches, arrays and comparator extracted | met |
 | Calibration time, release of RST_N to the first sampling | at most 32 clocks | 30 clocks | RTL in Icarus | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.039 LSB (ss_cold); 0.130 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.037 LSB (ss_cold); 0.126 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
 | Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
 | Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.945 V at ss, 1.89 V, -40 C | switch extracted | met |
 | Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.44 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
@@ -66,11 +86,11 @@ otherwise. The pecsar datasheet gives every figure at each corner.
 | Off sampling-switch leakage, input at 0 V, top plate at 0.9 V, ff_hot | at most 280 pA | 49.7 pA | switch extracted | met |
 | Sampling-switch resistance change over 0.1 to 1.7 V | at most 100 Ohm | 63.1 Ohm (ss_cold); 88.8 Ohm at 1.71 V and 85 C (ff) | switch extracted | met |
 | Systematic DNL of the array's nominal group weights, top plate loaded by 50 fF | at most 0.1 LSB | 0.015 LSB (ff_hot) | extracted | met |
-| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (127 devices, 171 extracted transistors); core 17.56 x 68.44 um, 1201.8 um^2 | layout | met |
+| Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (145 devices, 189 extracted transistors); core 17.56 x 68.44 um, 1201.8 um^2 | layout | met |
 | Sampling-switch and array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | layout | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 7,043 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.76 dB (ff_hot), 60.98 dB (tt), 61.13 dB (ss_cold) | model | met, stretch met |
-| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.187 and 0.151 LSB | model | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.84 dB (ff_hot), 61.05 dB (tt), 61.14 dB (ss_cold) | model | met, stretch met |
+| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.188 and 0.154 LSB | model | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.447 ns setup, 0.118 ns hold | OpenROAD flow | met |
 | Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | see the paragraph on the run below |
 
@@ -82,24 +102,74 @@ the preamplifier's output difference between two runs 1 mV apart at the
 latch trip, which holds at the extreme trim codes too. The open items and
 their reasons are listed in `signoff/pending`, which CI prints. It holds
 three items. The calibration leaves more offset than its 0.5 mV rms limit.
-On the extracted core the trim code is neither binary nor monotonic (one
-finger moves the trip point by 0.7 to 3.4 mV depending on the code), where
-the schematic's is monotonic. Taking the wiring capacitance of the trim
-groups' source nodes out of the extraction makes the code binary again, and
-nfets that hold an idle group's sources at VSS restore most of it on the
-full extraction; those clamps are not drawn yet (pecsar design failures,
-section 9, with the earlier trim structures). The comparator core has no
-device-stress rows yet, and on its extraction the clock edge takes the latch
-nfets past 1.95 V at tt and at ff_hot and forward-biases its latch pfets by
-about 0.2 V. The sampling switch's pfets XM2 and XM4 are forward biased by
+Every trim group's sources are reset to VSS in precharge, and on the
+extracted core bits 2 to 6 step the trip point monotonically, but bits 1
+and 0 move it by far less than their weight, and bit 0 lowers it, so the
+search ends on a step of bit 2 (pecsar design failures, section 9, with the earlier
+trim structures). The comparator core has no device-stress rows yet, and on
+its extraction before the source resets the clock edge took the latch nfets
+past 1.95 V at tt and at ff_hot and forward-biased its latch pfets by about
+0.2 V. The sampling switch's pfets XM2 and XM4 are forward biased by
 0.18 to 0.23 V at turn-on, within the switch's own 0.3 V rows but past the
 0.1 V that the PDK allows a pfet (datasheet, section 11). The supply power
 split by block at every corner and mode comes from `make conversions` on the
 files of 974b796, on the core before its input short was widened, whose six
 runs met every held-input row (datasheet, sections 7.4 and 8.2).
 
-The run on 548c195 from a clean clone with an empty HOME ended with rc 0
-after 78 min 55 s of wall time (2026-12-26, nothing else simulating):
+The run on 6e5a623 from a clean clone with an empty HOME ended with rc 0
+after 142 min 3 s of wall time (2026-12-27, nothing else simulating), with
+the verdicts of the run on 284d245: SIGNOFF PASS for the comparator, the
+sampling switch and the array, 43 of 44 converter rows with the calibration
+residual open (SIGNOFF OPEN), and all five converter faults caught (step_count
+967, broken_majority 89, slow_tail_length 372.4 ns, swapped_group DNL
+32.07 LSB, trim_sign -60.35 mV). The converter's rows took about 127 minutes
+and its planted faults 12.6 minutes (18.3 in the run on 284d245). The machine
+ran slower than in that run: the adc decks, which did not change, took 9 to
+36% more ngspice CPU (the every-transistor power run 3,265 s against 2,396 s),
+and a residue run took 673 to 831 s although trtol 14 cut its Newton
+iterations by 17%. The landing CI run of the files after 284d245 was stopped
+at its limit of 7,200 s in the planted faults, after 6,888 s here. In this
+run the model bench ran its block runs at once, the noise estimate bisected
+in gear, and the block decks ran at trtol 14; the figures that moved are
+listed above the table. The longest bench was again the adc run at tt in
+fast mode, its power run at 4,112 s of wall time.
+
+The run on 284d245 from a clean clone with an empty HOME ended with rc 0
+after 114 min 48 s of wall time (2026-12-26, nothing else simulating), with
+the verdicts of the run on d2b5a98 below: SIGNOFF PASS for the comparator,
+the sampling switch and the array, 43 of 44 converter rows with the
+calibration residual open (SIGNOFF OPEN), and all five converter faults
+caught with the same figures. The converter's rows took 94.3 minutes and its
+planted faults 18.3 minutes. The landing CI run of the files after d2b5a98
+had been stopped at its limit of 7,200 s; landing runs have taken 94 to 96%
+of the wall time of the same files here. In this run the decks without
+sequencer logic, the co-simulated adc runs and the noise bench's transient
+ran on KLU, and the offset bench bisected in one stopped transient: a
+residue run took 347 to 615 s of ngspice CPU (495 to 732 s in the run on
+d2b5a98), a co-simulated held-input run with CAL low 727 to 933 s (921 to
+1,094 s) and an offset run 14 to 72 s of wall time. The longest bench was again the adc run
+at tt in fast mode, 49.1 minutes, its every-transistor power run, which keeps
+the default solver, at 2,396 s of CPU.
+
+The run on d2b5a98 from a clean clone with an empty HOME ended with rc 0
+after 125 min 39 s of wall time (2026-12-26, nothing else simulating):
+SIGNOFF PASS for the comparator, the sampling switch and the array, and 43
+of 44 converter rows, the calibration residual being the one open row
+(SIGNOFF OPEN). All five of the converter's planted faults were caught:
+step_count (967 failures), broken_majority (89 failures), slow_tail_length
+(a 372.4 ns slow-mode decision), swapped_group (a DNL of 32.1 LSB) and
+trim_sign (a trim range of -60.2 mV). The converter's rows took 106.9
+minutes and its planted faults 16.3 minutes. Its ngspice runs took more CPU
+than those of the run on 548c195: 1,177 s, 973 s and 2,260 s for the adc
+run's held inputs, sine points and power at tt in fast mode, and 495 to
+650 s for a residue run. One residue run at tt, two at once after the CI
+run on the same machine, took 571 s of CPU on the files of ab47860, before
+the source resets, and 689 s on d2b5a98: the resets cost about a fifth more
+CPU, and the files before them took more CPU than the 244 to 388 s of the
+run on 548c195.
+
+The run before it, on 548c195 from a clean clone with an empty HOME, ended
+with rc 0 after 78 min 55 s of wall time (2026-12-26, nothing else simulating):
 SIGNOFF PASS for the comparator, the sampling switch and the array, and 41
 of 42 converter rows, the calibration residual being the one open row
 (SIGNOFF OPEN). All five of the converter's planted faults were caught:
@@ -260,7 +330,8 @@ line after them names the cells that stayed schematic.
 
 The adc bench runs the whole converter for 120 clocks, with eight held inputs
 through 1 kOhm, clocks through standard-cell buffers on their own supply and outputs
-loaded by standard-cell flip-flops, in gear at reltol 1e-4 with the default solver. In each of
+loaded by standard-cell flip-flops, in gear at reltol 1e-4, on ngspice's KLU solver where the
+registers are co-simulated and on its default solver where every transistor is. In each of
 its six runs the sequencer's registers and logic are co-simulated in Icarus
 through ngspice's d_cosim, while the clock mux, CMPCLK gate, SE and SEB drivers
 and DAC buffers stay standard-cell transistors. At tt in fast mode two more
@@ -282,9 +353,11 @@ of that mode (136 to 144 s of CPU). At tt in fast mode it also measures the
 hold delay on input ramps, the switch resistance, the unit capacitors and the
 comparator noise. It then predicts the codes and the top plate before every
 decision with the model and prints model_error_lsb and top_plate_model_lsb.
-The model bench runs the same block runs at each corner in fast mode, and
-then the model over 200 fixed-seed arrays (about 280 s of wall time a
-corner). The pecsar datasheet, section 9, gives the model's equations and
+The model bench runs the same block runs at each corner in fast mode, all at
+once, one ngspice each, with the weight run in three records and the ramp run
+in one record a level, and then the model over 200 fixed-seed arrays (2 min
+16 s of wall time at tt with nothing else running, `signoff sim` on cfd28e7).
+The pecsar datasheet, section 9, gives the model's equations and
 parameters.
 
 The flow bench runs logic/flow.sh in its own run folder: the stock OpenROAD
@@ -317,6 +390,16 @@ applied as seeded input noise, then the trip point at the final code found by
 bisection. The inputs are held together by the bench's own sources through
 1 kOhm with the noise between them, because an input-referred noise source
 cannot be placed across the closed short.
+
+The order bench converts held inputs on the whole converter at ss_cold in
+fast mode with CAL low, in two co-simulated runs of five conversions each
+(the centres of codes 45, 965, 190, 830 and 330, then 690, 511, 512, +VDD
+and -VDD), and reads the eight code centres after a best-fit gain and
+offset. The first decision bench drives the extracted comparator core's top
+plates, each a MIM capacitor behind 1 kOhm, through a conversion of code 45
+or 965, the return to the preset code and two sampling clocks, and finds the
+trip point of the next first decision by bisection in one stopped
+transient, against the trip point inside a running search, at every corner.
 
 ## 5 Tools
 
