@@ -46,10 +46,10 @@ SINE_WARMUP = 1
 SINE_POINTS = 8
 SINE_PHASE = math.pi / 4
 
-# Power: one warm-up conversion, then two measured at one held code
+# Power: one warm-up conversion, then one measured at one held code
 POWER_CODE = 350
 POWER_WARMUP = 1
-POWER_MEASURED = 2
+POWER_MEASURED = 1
 
 # Co-simulated sequencer
 LOGIC = ROOT / "build" / "logic"

@@ -50,6 +50,14 @@ COSIMULATED_OPTIONS = "method=gear reltol=1e-4 klu"
 # integration conserves, sets what is read before a decision.
 BLOCK_OPTIONS = "method=gear reltol=1e-4 klu trtol=14"
 
+# The residue run integrates by the trapezoidal rule. On its first three
+# conversions at tt it took 32% fewer Newton iterations than gear and read the
+# 30 plate differences before a decision within 0.0054 mV of gear at reltol
+# 1e-5, where gear at reltol 1e-4 was 0.0127 mV off. Over the whole run at tt
+# and two mismatch samples its residues stayed within 0.011 mV of gear at
+# reltol 1e-4, at a third less CPU.
+RESIDUE_OPTIONS = "method=trap reltol=1e-4 klu trtol=14"
+
 # ---------------------------------------------------------------------------
 # Stand-in sequencer outputs
 # ---------------------------------------------------------------------------

@@ -46,6 +46,10 @@ TRIM_BITS = 7
 SPAN = 60e-3
 BISECTIONS = 12
 SEARCH_WARMUP = 2
+# Longest step of the read runs. At tt the estimates at trim codes 64, 0 and
+# 127 were within 0.07% of a 0.02 ns step, in half its time; a 0.1 ns step
+# moved them by 1.2% and the latch window by 8%.
+READ_STEP = "0.05n"
 PROBES = ["PREP", "PREN", "LATP", "LATN"]
 KIT = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"]
 # candidate RS input thresholds, as fractions of VDD
@@ -106,11 +110,11 @@ def trip_search(vdd, code, search=False):
     follows the one before it, as in a search.
 
     The bisection runs with gear at reltol 1e-4 and a 0.5 ns step, and the
-    read runs after it with the deck's own trapezoidal rule at reltol 1e-3 and
-    a 0.02 ns step. On the 30 mismatch samples of the calibration bench at
-    tt, the bisection's trip points moved by 0.12 mV at most against a
-    bisection at the read runs' settings and the noise estimates by 0.6 uV at
-    most, at half the bisection's CPU. Where the trip point is the same, the
+    read runs after it with the deck's own trapezoidal rule at reltol 1e-3.
+    On the 30 mismatch samples of the calibration bench at tt, the
+    bisection's trip points moved by 0.12 mV at most against a bisection by
+    the trapezoidal rule at reltol 1e-3 and a 0.02 ns step, and the noise
+    estimates by 0.6 uV at most, at half the bisection's CPU. Where the trip point is the same, the
     read runs after the switch back write the records of a deck without it
     to the last digit."""
     if code == UNTRIMMED and not search:
@@ -186,14 +190,14 @@ save v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) 
 {trip_search(vdd, code, search)}
 alterparam centre = $centre
 reset
-tran 0.01n 210n 0 0.02n
+tran 0.01n 210n 0 {READ_STEP}
 let trip_mv = 1e3 * $centre
 echo "trip_mv = $&trip_mv"
 wrdata trip.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 * the same run with the second decision 1 mV further up, for the gain
 alterparam raised = 1
 reset
-tran 0.01n 210n 0 0.02n
+tran 0.01n 210n 0 {READ_STEP}
 wrdata raised.dat v(clk) v(inp) v(inn) v(out) v(outb) v(xdut.prep) v(xdut.pren) v(xdut.latp) v(xdut.latn)
 .endc
 .end

@@ -29,7 +29,7 @@ def step_table(conversions):
     return table
 
 
-def deck(env, held_codes=HELD_CODES, options=decks.BLOCK_OPTIONS):
+def deck(env, held_codes=HELD_CODES, options=decks.RESIDUE_OPTIONS):
     vdd = float(env["SIGNOFF_VDD"])
     fast = float(env.get("SIGNOFF_SPD", "1")) >= 0.5
     period = 100e-9 if fast else 1000e-9
@@ -54,7 +54,7 @@ def report(figures, errors, held_codes):
         print(f"{name} = {value:.6g}")
 
 
-def run(env, work, held_codes=HELD_CODES, options=decks.BLOCK_OPTIONS):
+def run(env, work, held_codes=HELD_CODES, options=decks.RESIDUE_OPTIONS):
     """Simulate in work and return the figures and errors; exits on a failed simulation."""
     try:
         decks.kit_cells(env["SIGNOFF_NETLIST"], work / "bench_cells.spice", decks.STAND_IN_CELLS)

@@ -301,7 +301,7 @@ def test_sine_source_lines_start_at_the_phase():
 
 def power_record(currents):
     """EOC pulses at the scheduled ends and a supply current for each conversion."""
-    _, starts, ends, stop = adc_bench.plain_schedule(PERIOD, 3)
+    _, starts, ends, stop = adc_bench.plain_schedule(PERIOD, len(currents))
     time = np.arange(0, stop, STEP)
     signals = {name: np.zeros_like(time) for name in adc_bench.POWER_WAVES}
     signals["IVDD"][:] = -1e-6
@@ -314,18 +314,21 @@ def power_record(currents):
     return time, signals
 
 
+CONVERSIONS = adc_bench.POWER_WARMUP + adc_bench.POWER_MEASURED
+
+
 def test_power_over_the_measured_conversions():
-    time, signals = power_record([90e-6, 20e-6, 30e-6])
+    time, signals = power_record([90e-6] * adc_bench.POWER_WARMUP + [25e-6] * adc_bench.POWER_MEASURED)
     figures = adc_bench.power_figures(time, signals, PERIOD, VDD)
-    # the warm-up's current is left out; edges of a record step blur 1 ns of 2.6 us
+    # the warm-up's current is left out; edges of a record step blur 1 ns of 1.3 us
     assert figures["power_uw"] == pytest.approx(45.0, rel=2e-3)
     assert figures["power_comparator_uw"] == pytest.approx(0.25 * 45.0, rel=2e-3)
     assert figures["power_sequencer_uw"] == 0
 
 
 def test_power_run_with_a_missing_conversion_fails():
-    time, signals = power_record([90e-6, 20e-6, 30e-6])
-    signals["EOC"][time > adc_bench.plain_schedule(PERIOD, 3)[2][1] + PERIOD / 2] = 0
+    time, signals = power_record([90e-6] * CONVERSIONS)
+    signals["EOC"][time > adc_bench.plain_schedule(PERIOD, CONVERSIONS)[2][-2] + PERIOD / 2] = 0
     with pytest.raises(codes.RecordError, match="schedule"):
         adc_bench.power_figures(time, signals, PERIOD, VDD)
 
