@@ -909,7 +909,7 @@ sine points of the same make run, at tt in fast mode with the sequencer
 co-simulated, missed the model's top plates by 0.200 LSB at most (limit
 0.25 LSB). The supply power is taken over the seven conversions after the
 first, which convert the held inputs from code 162 up, so it differs from
-CI's power run over two conversions of code 336 (section 8.1); the split by
+CI's power run over one conversion of code 336 (section 8.1); the split by
 block is in section 8.2.
 
 The run before it, on b18ad7a on 2026-12-24, simulated the switches and
@@ -980,7 +980,7 @@ with it.
 ----------------------
 
 The supply power is measured on VDD at tt in fast mode, with the whole
-converter as transistors, over two conversions of the input at the centre of
+converter as transistors, over one conversion of the input at the centre of
 code 350 (code 336) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
@@ -995,8 +995,8 @@ Comparator energy per decision at 1 mV, slow mode  2.15    1.55     2.97        
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
-sampling switches and the sequencer. The two measured conversions gave 71.86
-and 71.83 uW. The same run meters each block's supply, and it puts 33.79 uW
+sampling switches and the sequencer. Two measured conversions gave 71.86
+and 71.83 uW in the CI run on d2b5a98, so one is measured. The same run meters each block's supply, and it puts 33.79 uW
 in the arrays and their drivers, 17.31 uW in the comparator, 19.82 uW in the
 sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
 Over the eight held inputs with every transistor (section 7.4), with the
@@ -1046,8 +1046,8 @@ takes about a tenth of the power at the same energy per conversion, within
 13%. At ss_cold the arrays draw more than at tt although the supply is
 lower; the cause was not looked into.
 
-CI's every-transistor power run splits its two conversions at code 336 at
-tt in fast mode (CI run on d2b5a98, 2026-12-26):
+CI's every-transistor power run split its two measured conversions at code
+336 at tt in fast mode in the CI run on d2b5a98, 2026-12-26:
 
 ========================  ==========  =====
 Block                     tt, fast    Unit

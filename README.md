@@ -337,7 +337,7 @@ through ngspice's d_cosim, while the clock mux, CMPCLK gate, SE and SEB drivers
 and DAC buffers stay standard-cell transistors. At tt in fast mode two more
 ngspice runs go beside the held inputs: eight points of the model's
 near-Nyquist sine, also co-simulated, and a short run with every transistor
-(one warm-up and two measured conversions) for the power row. The table gives
+(one warm-up and one measured conversion) for the power row. The table gives
 the ngspice CPU time of each in the CI run on 262fe3a.
 
 | Run | Sequencer | CPU in the CI run |
