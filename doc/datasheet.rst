@@ -596,7 +596,8 @@ In the tables of sections 6.2 and 6.3, Typ is the figure at tt, and Min and
 Max are the lowest and the highest of the figures at tt, ss_cold and ff_hot.
 The At column names the corners that give Min and Max, in that order.
 
-The figures name the CI run on d2b5a98 that made them. The CI run on 284d245
+The figures name the CI run that made them, d2b5a98 where no other run is
+named. The CI run on 284d245
 (2026-12-26), after the block decks and the co-simulated adc runs moved to
 ngspice's KLU solver and the offset bench to one stopped transient, gave the
 same figures to the digits printed here but for five: the offset sigma at
@@ -628,11 +629,19 @@ MSB settling at ss_cold 19.4 ns (19.7). Held-input codes, power, decision
 times, SNDR and order figures are as printed; the planted trim_sign fault
 gave a trim range of -60.35 mV (-60.23 in the run on 284d245).
 
+The CI run on d7951b2 (2026-12-27), after the residue run moved to the
+trapezoidal rule, the power run to one measured conversion and the noise
+estimate's read runs to a 0.05 ns step, gave the figures of sections 6.2,
+6.3, 7.1, 7.3 and 8.1, which name it. The figures of the other sections were
+not compared with it one by one. Its row figures there (the sampling
+switch's rows, SNDR, DNL and INL) are those printed with the changes listed
+above.
+
 6.2 Converter
 -------------
 
-The table gives the whole-converter figures of the CI run on d2b5a98,
-2026-12-26 (adc bench, eight held inputs through 1 kOhm, and order bench). The top-plate
+The table gives the whole-converter figures of the CI run on d7951b2,
+2026-12-27 (adc bench, eight held inputs through 1 kOhm, and order bench). The top-plate
 figures compare the transistors with the model of section 9 on the same bit
 path, in LSB of the mean unit weight.
 
@@ -640,12 +649,12 @@ path, in LSB of the mean unit weight.
 Figure                                      Min    Typ    Max    At               Limit          Unit       Netlist
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 Code error after fit, both modes            0.172  0.439  0.571  ff_hot, ss_cold  at most 1      LSB        mixed
-Fitted gain, fast mode                      1.069  1.085  1.105  ss_cold, ff_hot                 code/code  mixed
+Fitted gain, fast mode                      1.070  1.085  1.105  ss_cold, ff_hot                 code/code  mixed
 Lowest top-plate voltage, both modes        0.059  0.100  0.141  ff_hot, ss_cold  above -0.3     V          mixed
 Highest top-plate voltage, both modes       1.679  1.731  1.791  ss_cold, ff_hot  below VDD+0.3  V          mixed
-Top plates against the model, both modes    0.048  0.048  0.069  tt, ff_hot       at most 0.1    LSB        mixed
+Top plates against the model, both modes    0.048  0.048  0.068  tt, ff_hot       at most 0.1    LSB        mixed
 Sine top plates against the model, fast            0.201         tt alone         at most 0.25   LSB        mixed
-Fractional code error, both modes           0.024  0.024  0.055  tt, ff_hot       at most 0.25   LSB        mixed
+Fractional code error, both modes           0.023  0.023  0.056  tt, ff_hot       at most 0.25   LSB        mixed
 Code error after fit, order bench, fast            0.540         ss_cold alone    at most 1      LSB        mixed
 ==========================================  =====  =====  =====  ===============  =============  =========  =======
 
@@ -654,12 +663,12 @@ converted at tt alone, and the order bench at ss_cold alone (section 7.5).
 Every figure is within its limit at every corner in both modes. The largest
 code error of the adc bench, 0.571 LSB, is at ss_cold in fast mode, on the
 input at the centre of code 674. At ff_hot the top plates differ from the
-model by 0.069 LSB in slow mode and 0.058 LSB in fast mode.
+model by 0.068 LSB in slow mode and 0.060 LSB in fast mode.
 
 6.3 Comparator
 --------------
 
-The comparator figures below come from the CI run on d2b5a98, 2026-12-26,
+The comparator figures below come from the CI run on d7951b2, 2026-12-27,
 on the extracted core at trim code 64, or at the code that the row names.
 At trim codes 0 and 127 the input is placed 1 mV either side of that code's
 own trip point. The noise is an estimate from .noise, because ngspice has no
@@ -674,19 +683,19 @@ first.
 Figure                                        Min    Typ    Max    At               Limit          Unit    Bench                Netlist
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 Offset sigma before trim, 30 samples, fast    2.47   2.47   2.54   tt, ff_hot       at most 4 (2)  mV      comparator_offset    extracted
-Input-referred noise, fast                    0.215  0.267  0.345  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the latch trip point     6.68   7.59   8.95   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Input-referred noise, fast                    0.215  0.268  0.344  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the latch trip point     6.61   7.56   8.95   ff_hot, ss_cold                 V/V     comparator_noise     extracted
 Decision time at 1 mV, fast                   7.57   10.51  18.07  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Decision time at 1 mV, slow tail alone        16.83  24.32  42.21  ff_hot, ss_cold  at most 50     ns      comparator_decision  extracted
 Output changes in precharge, both modes       0      0      0      every corner     0                      comparator_decision  extracted
-Input-referred noise, fast, trim code 0       0.212  0.265  0.340  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Input-referred noise, fast, trim code 127     0.204  0.266  0.351  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
-Preamplifier gain at the trip, trim code 0    6.77   7.61   8.84   ff_hot, ss_cold                 V/V     comparator_noise     extracted
-Preamplifier gain at the trip, trim code 127  6.61   7.67   9.38   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Input-referred noise, fast, trim code 0       0.210  0.264  0.339  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Input-referred noise, fast, trim code 127     0.203  0.266  0.351  ss_cold, ff_hot  at most 1.0    mV rms  comparator_noise     extracted
+Preamplifier gain at the trip, trim code 0    6.72   7.58   8.86   ff_hot, ss_cold                 V/V     comparator_noise     extracted
+Preamplifier gain at the trip, trim code 127  6.57   7.63   9.39   ff_hot, ss_cold                 V/V     comparator_noise     extracted
 Decision time at 1 mV, fast, trim code 0      7.72   10.75  18.29  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Decision time at 1 mV, fast, trim code 127    7.02   9.81   17.27  ff_hot, ss_cold  at most 20     ns      comparator_decision  extracted
 Output changes in precharge, codes 0 and 127  0      0      0      every corner     0                      comparator_decision  extracted
-First decision against a running search       0.001  0.003  0.003  ff_hot, ss_cold  at most 0.75   mV      first_decision       extracted
+First decision against a running search       0.001  0.003  0.004  ss_cold, ff_hot  at most 0.75   mV      first_decision       extracted
 ============================================  =====  =====  =====  ===============  =============  ======  ===================  =========
 
 Every figure of the table meets its binding limit. The offset sigma misses
@@ -698,28 +707,28 @@ on the comparator core, whose search applies the .noise estimate of each
 corner and sample as seeded input noise, and by the sequencer testbench. The
 search deck lists its devices in the order of the noise estimate's deck, so
 that both draw the same mismatch for a sample. The table gives its figures
-from the CI run on d2b5a98, 2026-12-26, where each of the 90 runs gave a
+from the CI run on d7951b2, 2026-12-27, where each of the 90 runs gave a
 value, so each mean square is over 30 samples. The nominal run of each
 corner gives the trim range.
 
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 Figure                                        Min     Typ     Max     At      Limit          Unit    Bench        Netlist
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
-Residual offset after trim, mean square       1.02    1.64    1.64    ff, tt  at most 0.25   mV²     calibration  extracted
-Trim range, smaller of the two sides          18.87   23.44   27.19   ss, ff  at least 13.2  mV      calibration  extracted
+Residual offset after trim, mean square       0.87    1.69    1.69    ff, tt  at most 0.25   mV²     calibration  extracted
+Trim range, smaller of the two sides          18.75   23.44   27.19   ss, ff  at least 13.2  mV      calibration  extracted
 Calibration time, release to first sampling           30                      at most 32     clocks  logic        RTL
 ============================================  ======  ======  ======  ======  =============  ======  ===========  =========
 
 The residual misses its limit at every corner, which is an open item
-(section 11): 1.20, 1.28 and 1.01 mV rms at ss_cold, tt and ff_hot, with
-means of -1.07, -1.16 and -0.81 mV. The trim groups' sources are reset in
+(section 11): 1.18, 1.30 and 0.93 mV rms at ss_cold, tt and ff_hot, with
+means of -1.02, -1.18 and -0.73 mV. The trim groups' sources are reset in
 every precharge, and on the extracted core bits 2 to 6 step the trip point
 monotonically, but bits 1 and 0 move it by far less than their weight, and
 bit 0 lowers it, so the search ends on a step of bit 2 and the centring half
 step of TRIM0 is missing (pecsar design failures, section 9). Without
-mismatch the search ends at code 65 at tt and ff_hot and at code 67 at
-ss_cold, and leaves -0.55, -0.63 and -0.35 mV, where code 64 leaves -0.41,
--0.53 and -0.18 mV. The half step h of the nominal core is 0.34, 0.42 and
+mismatch the search ends at code 67 at tt and ss_cold and at code 65 at
+ff_hot, and leaves -0.25, -0.34 and -0.66 mV, where code 64 leaves -0.41,
+-0.18 and -0.53 mV. The half step h of the nominal core is 0.34, 0.42 and
 0.51 mV at ss_cold, tt and ff_hot.
 
 The residual offset is the trip point left at the final code, squared and
@@ -798,7 +807,7 @@ spreads them to codes 24 to 999 at tt in fast mode, about 2% to 97% of the
 range. The sequencer's registers and logic are co-simulated in Icarus
 through d_cosim, and every cell that drives or reads an analog block stays a
 transistor netlist. The table gives the codes and the errors after a best-fit gain and
-offset of the CI run on d2b5a98, 2026-12-26, in fast mode. The fast-mode run
+offset of the CI run on d7951b2, 2026-12-27, in fast mode. The fast-mode run
 at tt has CAL high and calibrates after each release of RST_N, to code 65,
 and every other run has CAL low. Slow mode gave the same codes at ff_hot.
 At tt it gave 336 for the input at the centre of code 350 (error -0.40 LSB),
@@ -857,14 +866,16 @@ quantisation. All figures are from the CI run on d2b5a98, 2026-12-26.
 The residue bench steps the bottom plates along the ideal SAR path of the
 same eight codes with the switches, both arrays, their drivers and the
 comparator core. It reads the differential top-plate voltage before bits 7
-to 0 and fits sampling gain, attenuation and offset. The table gives its
-figures from the CI run on d2b5a98, 2026-12-26 (fast mode, mixed netlist).
+to 0 and fits sampling gain, attenuation and offset. The run integrates by
+the trapezoidal rule, whose residues at tt and on two mismatch samples stayed
+within 0.011 mV of gear at reltol 1e-4. The table gives its figures from the
+CI run on d7951b2, 2026-12-27 (fast mode, mixed netlist).
 
 =========================================  ======  =======  ======  ============  ====
 Figure                                     tt      ss_cold  ff_hot  Limit         Unit
 =========================================  ======  =======  ======  ============  ====
-Worst residue error                        0.0346  0.0374   0.0353  at most 0.25  LSB
-Worst of 30 mismatch samples               0.126                    at most 0.25  LSB
+Worst residue error                        0.0334  0.0351   0.0376  at most 0.25  LSB
+Worst of 30 mismatch samples               0.125                    at most 0.25  LSB
 =========================================  ======  =======  ======  ============  ====
 
 The 30 fixed-seed samples at tt vary the switches, the arrays and the
@@ -984,20 +995,21 @@ converter as transistors, over one conversion of the input at the centre of
 code 350 (code 336) after one warm-up conversion. The bench's clock and
 control buffers have a separate supply and the input driver is excluded, so
 VDD carries the converter alone. The table gives the figures of the CI run
-on d2b5a98, 2026-12-26.
+on d7951b2, 2026-12-27.
 
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 Figure                                             tt      ss_cold  ff_hot  Limit        Unit  Bench                Netlist
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
-Total supply power, fast mode                      71.8                     at most 150  uW    adc                  mixed
+Total supply power, fast mode                      71.9                     at most 150  uW    adc                  mixed
 Comparator energy per decision at 1 mV, fast mode  2.28    1.67     3.00                 pJ    comparator_decision  extracted
 Comparator energy per decision at 1 mV, slow mode  2.15    1.55     2.97                 pJ    comparator_decision  extracted
 =================================================  ======  =======  ======  ===========  ====  ===================  =========
 
 The total includes the array switching, the comparator, the drivers, the
 sampling switches and the sequencer. Two measured conversions gave 71.86
-and 71.83 uW in the CI run on d2b5a98, so one is measured. The same run meters each block's supply, and it puts 33.79 uW
-in the arrays and their drivers, 17.31 uW in the comparator, 19.82 uW in the
+and 71.83 uW in the CI run on d2b5a98, so one is measured. The run meters
+each block's supply too, and in the CI run on d7951b2 it put 33.79 uW in the
+arrays and their drivers, 17.31 uW in the comparator, 19.83 uW in the
 sequencer and 0.93 uW in the sampling switches. The power run has CAL low.
 Over the eight held inputs with every transistor (section 7.4), with the
 switches and arrays on their netlists, the converter drew 45.4 uW, and the
@@ -1526,7 +1538,7 @@ offset sigma rose at every corner, to 2.56 mV at ff_hot.
 11 Open items
 =============
 
-The items below are open after the CI run on d2b5a98, 2026-12-26.
+The items below are open after the CI run on d7951b2, 2026-12-27.
 
 .. list-table::
    :header-rows: 1
@@ -1536,12 +1548,12 @@ The items below are open after the CI run on d2b5a98, 2026-12-26.
      - State
    * - Residual offset after the calibration
      - Mean squares of 1.69, 1.38 and 0.87 mV² at tt, ss_cold and ff_hot
-       in the CI run on 6e5a623 against the limit of 0.25 mV² (section 6.3). On the extracted core
+       in the CI run on d7951b2 against the limit of 0.25 mV² (section 6.3). On the extracted core
        bits 2 to 6 step the trip point monotonically, but bits 1 and 0 move
        it by far less than their weight, and bit 0 lowers it, so the search
        ends on a step of bit 2 (pecsar design failures, section 9)
    * - Comparator offset, stretch limit of 2 mV
-     - Missed at every corner, at 2.54 mV (ff_hot), 2.50 mV (ss_cold) and
+     - Missed at every corner, at 2.54 mV (ff_hot), 2.49 mV (ss_cold) and
        2.47 mV (tt). The stretch limit gates nothing and holds the untrimmed
        offset. The start-up calibration of section 5.4 trims the offset in
        use to the residual given in section 6.3

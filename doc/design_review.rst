@@ -165,8 +165,9 @@ the drawn sampling network and the offset calibration.
        trapezoid with chgtol 1e-16; gear at the default reltol erred by
        4.1 LSB
      - serious
-     - Gear at reltol 1e-4 with KLU in the adc bench; the residue bench
-       checked against reltol 1e-5 (within 0.011 mV)
+     - Gear at reltol 1e-4 with KLU in the adc bench; the residue bench, on
+       the trapezoidal rule, checked against gear at reltol 1e-5 (within
+       0.0054 mV on its first three conversions)
      - The adc bench's schedule check refuses a run whose conversions are cut
        or stretched; its options and their reason stand in the bench
    * - 17
@@ -204,9 +205,9 @@ the drawn sampling network and the offset calibration.
        netlist
      - Each adc run prints its ngspice CPU time; the wall time of the CI run
        is in the README. Open while CI runs over 30 minutes: the clean-clone
-       run on 6e5a623 took 142 min 3 s on a slower machine, most of its rows'
-       CPU in the residue bench's 30 mismatch samples, the 90 calibration and
-       90 offset samples and the adc runs
+       run on d7951b2 took 62 min 1 s, most of its rows' CPU in the adc runs,
+       the residue bench's 30 mismatch samples and the 90 calibration and
+       90 offset samples
    * - 21
      - The latch's injection pair is mirrored about the core's axis rather
        than drawn as a common-centroid group, so a gradient across the core

@@ -449,6 +449,25 @@ area nor the array size was changed.
        took 142 min 3 s (rows about 127 minutes, planted faults 12.6), on a
        machine that ran the unchanged adc decks on 9 to 36% more CPU than in
        the run on 284d245; the figures that moved are in the README.
+   * - CI time, a third time
+     - The landing CI run of the files after 6e5a623 was stopped at 7,200 s
+       too. Under ``signoff`` every ngspice run reads its start-up file,
+       which sets one thread, and eight copies of a 1.5 us residue piece at
+       once took 26 to 39 s of CPU each against 38 s for one alone, so the
+       runs do not slow each other. The slow runs were the machine's: a
+       residue run took 327 s of CPU at tt on 2026-12-27, beside seven other
+       benches, against 673 to 831 s in the run on 6e5a623.
+     - The residue run integrates by the trapezoidal rule at reltol 1e-4,
+       which read the plates closer to gear at reltol 1e-5 than gear at
+       reltol 1e-4 did (0.0054 against 0.0127 mV) with 32% fewer Newton
+       iterations. The power run measures one conversion after its warm-up.
+       The noise estimate's read runs step at most 0.05 ns. Tried and not
+       kept: a 0.5 ns step in the offset bench (sigma at tt 2.83 against
+       2.47 mV), the trapezoidal rule in the model's block runs (residue
+       misfit 0.035 against 0.028 mV), gear at reltol 2e-4 to 4e-4 (0.008
+       to 0.040 mV off) and trapezoidal at trtol 28 (0.021 mV off). The
+       clean-clone run on d7951b2 took 62 min 1 s (rows 54.1 minutes,
+       planted faults 5.5).
 
 6 Comparator layout
 ===================

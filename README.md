@@ -29,7 +29,7 @@ per conversion, which gives 769 kS/s at 10 MHz (SPD = 1) and 76.9 kS/s at
 ## 1 Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-d2b5a98 with an empty HOME on 2026-12-26 (`signoff run` on
+d7951b2 with an empty HOME on 2026-12-27 (`signoff run` on
 signoff/comparator.toml, signoff/sample_switch.toml, signoff/cdac.toml and
 signoff/pecsar.toml, reports in `build/signoff/`). The comparator core, the
 sampling switches and the arrays are simulated from their extracted layouts
@@ -37,48 +37,30 @@ in every bench that contains them. The sequencer is simulated from its
 netlist, and the wires between the blocks are estimated loads. The worst
 value over the corners tt, ss_cold and ff_hot is given unless a row says
 otherwise. The pecsar datasheet gives every figure at each corner.
-The run on 284d245 (below), after the block decks moved to ngspice's KLU
-solver and the offset bench to one stopped transient, gave the same figures
-to the digits printed here but for five: offset sigma 2.49 mV at ss_cold,
-fractional code error 0.056 LSB, residue 0.038 LSB at ss_cold, SNDR 61.15 dB
-at ss_cold, and trim code 65 at tt with each held input in the
-calibration-input bench.
-The run on 6e5a623 (below), after the model bench's block runs went at
-once, the noise estimate's bisection to gear and the block decks to trtol
-14, moved these of the figures printed here: top plates against the model
-0.068 LSB (ff_hot, slow mode), 0.060 LSB (ff_hot, fast), 0.051 LSB
-(ss_cold); noise at trim code 0 0.210 mV at ss_cold and 0.264 mV at tt, at
-code 127 0.203 mV at ss_cold; first decision 0.004 mV (ff_hot), 0.001 mV at
-ss_cold; calibration residual 1.69 mV^2 at tt (1.30 rms, mean -1.18 mV),
-1.38 at ss_cold (1.18 rms, mean -1.02 mV) and 0.87 at ff_hot (0.93 rms, mean
--0.73 mV); trim range 18.75 mV at ss_cold; calibration input left 0.0114 mV
-at ss_cold; residue 0.0371 LSB at ss_cold and 0.0361 LSB at ff_hot; DNL and
-INL 0.187 and 0.153 LSB (INL 0.136 LSB at tt, 0.148 LSB at ss_cold); the
-calibration-input bench found code 67 at tt with each input.
 
 | Row | Limit | Figure | Source | Status |
 |-----|-------|--------|--------|--------|
 | Held-input code error after best-fit gain and offset, both modes | at most 1 LSB | 0.571 LSB (ss_cold, fast mode), 0.439 LSB (tt), 0.172 LSB (ff_hot) | transistors, switches, arrays and comparator extracted | met |
 | Same, inputs 45, 965, 190, 830, 330 and then 690, 511, 512, +VDD, -VDD, ss_cold fast mode | at most 1 LSB | 0.540 LSB, 511 and 512 to their own codes | transistors, switches, arrays and comparator extracted | met |
 | Model against transistors, held-input codes, both modes | at most 1 LSB | 1 LSB | model and transistors | met |
-| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.069 LSB (ff_hot, slow mode), 0.058 LSB (ff_hot, fast), 0.050 LSB (ss_cold), 0.048 LSB (tt) | transistors and model | met |
-| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.055 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
+| Top plates against the model before each of the 80 held-input decisions, both modes | at most 0.1 LSB | 0.068 LSB (ff_hot, slow mode), 0.060 LSB (ff_hot, fast), 0.051 LSB (ss_cold), 0.048 LSB (tt) | transistors and model | met |
+| Fractional code error after best-fit gain and offset, both modes | at most 0.25 LSB | 0.056 LSB (ff_hot, slow mode) | transistors, switches, arrays and comparator extracted | met |
 | Sampled top plates of eight near-Nyquist sine points against the model, tt fast mode | at most 0.25 LSB | 0.201 LSB | transistors and model | met |
 | Held inputs with CAL high, tt fast mode | the rows above | calibrated to code 65, then 0.439 LSB code error and 0.048 LSB top plates | transistors, switches, arrays and comparator extracted | met |
-| Total supply power, fast mode, tt | at most 150 uW | 71.8 uW over two conversions at code 336: arrays 33.8, sequencer 19.8, comparator 17.3, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
-| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.54 mV (ff_hot), 2.50 mV (ss_cold), 2.47 mV (tt) | extracted | met, stretch missed |
-| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.345 mV (ff_hot) | extracted | met |
-| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.351 mV (ff_hot, code 127), 0.340 mV (ff_hot, code 0) | extracted | met |
+| Total supply power, fast mode, tt | at most 150 uW | 71.9 uW over one conversion at code 336: arrays 33.8, sequencer 19.8, comparator 17.3, switches 0.9 uW | transistors, switches, arrays and comparator extracted | met |
+| Comparator offset sigma before trim, 30 fixed-seed samples | at most 4 mV (stretch 2 mV) | 2.54 mV (ff_hot), 2.49 mV (ss_cold), 2.47 mV (tt) | extracted | met, stretch missed |
+| Comparator input-referred noise, .noise estimate, code 64 | at most 1.0 mV rms | 0.344 mV (ff_hot) | extracted | met |
+| Same at trim codes 0 and 127 | at most 1.0 mV rms | 0.351 mV (ff_hot, code 127), 0.339 mV (ff_hot, code 0) | extracted | met |
 | Decision time at 1 mV, fast mode, codes 64, 0 and 127 | at most 20 ns | 18.07 ns (ss_cold, code 64), 18.29 ns (ss_cold, code 0) | extracted | met |
 | Decision time at 1 mV, slow tail alone | at most 50 ns | 42.21 ns (ss_cold) | extracted | met |
 | Comparator output changes during precharge, both modes and at codes 0 and 127 | 0 | 0 | extracted | met |
-| Trip point of a conversion's first decision after code 45 or 965, against a running search, fast mode | at most 0.75 mV | 0.003 mV (tt, ss_cold) | extracted | met |
-| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 1.64 mV^2 at tt (1.28 rms, mean -1.16 mV), 1.43 mV^2 at ss_cold (1.20 rms, mean -1.07 mV), 1.02 mV^2 at ff_hot (1.01 rms, mean -0.81 mV), every run gave a value | extracted | missed, in `signoff/pending` |
-| Trim range, smaller side | at least 13.2 mV | 18.87 mV (ss_cold), 23.44 mV (tt), 27.19 mV (ff_hot) | extracted | met |
-| Top-plate difference left at the first decision of the calibration with +VDD or -VDD held through it, fast mode | at most 0.2 mV | 0.0115 mV (ss_cold), below 0.0001 mV at tt and ff_hot | switches, arrays and comparator extracted | met |
+| Trip point of a conversion's first decision after code 45 or 965, against a running search, fast mode | at most 0.75 mV | 0.004 mV (ff_hot), 0.003 mV (tt) | extracted | met |
+| Calibration residual after trim, 30 samples, mean square | at most 0.25 mV^2 (0.5 mV rms) | 1.69 mV^2 at tt (1.30 rms, mean -1.18 mV), 1.38 mV^2 at ss_cold (1.18 rms, mean -1.02 mV), 0.87 mV^2 at ff_hot (0.93 rms, mean -0.73 mV), every run gave a value | extracted | missed, in `signoff/pending` |
+| Trim range, smaller side | at least 13.2 mV | 18.75 mV (ss_cold), 23.44 mV (tt), 27.19 mV (ff_hot) | extracted | met |
+| Top-plate difference left at the first decision of the calibration with +VDD or -VDD held through it, fast mode | at most 0.2 mV | 0.0114 mV (ss_cold), below 0.0001 mV at tt and ff_hot | switches, arrays and comparator extracted | met |
 | Trim code found with +VDD or -VDD held, against the inputs held together | no change | code 67 at tt and ss_cold and 65 at ff_hot, with every input | switches, arrays and comparator extracted | met |
 | Calibration time, release of RST_N to the first sampling | at most 32 clocks | 30 clocks | RTL in Icarus | met |
-| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.037 LSB (ss_cold); 0.126 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
+| Top-plate residue after gain, attenuation and offset fit | at most 0.25 LSB | 0.038 LSB (ff_hot); 0.125 LSB worst of 30 mismatch samples at tt | switches, arrays and comparator extracted | met |
 | Top plates within -0.3 V and VDD + 0.3 V | margin at least 0 | 0.36 V of margin below (ff_hot), 0.33 V above (ss_cold) | transistors, switches, arrays and comparator extracted | met |
 | Highest VGS, VDS, VGD, VBS or VBD on a 1.8 V device of the sampling switch | at most 1.95 V | 1.938 V (ff_hot); 1.945 V at ss, 1.89 V, -40 C | switch extracted | met |
 | Highest voltage on the switch's thick-oxide cascode | at most 5.5 V | 3.44 V (ff_hot); 3.50 V at ss, 1.89 V, -40 C | switch extracted | met |
@@ -89,8 +71,8 @@ calibration-input bench found code 67 at tt with each input.
 | Comparator DRC (KLayout and Magic), LVS | 0 errors, match | 0, match (145 devices, 189 extracted transistors); core 17.56 x 68.44 um, 1201.8 um^2 | layout | met |
 | Sampling-switch and array DRC (KLayout and Magic), LVS | 0 errors, match | 0, match | layout | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 of 7,043 checks, 0 | RTL in Icarus on the PDK's Verilog models | met |
-| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.84 dB (ff_hot), 61.05 dB (tt), 61.14 dB (ss_cold) | model | met, stretch met |
-| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.188 and 0.154 LSB | model | met |
+| SNDR, fast mode, -0.5 dBFS at 384.4 kHz, 1st percentile of 200 arrays | at least 55 dB (stretch 58 dB) | 60.84 dB (ff_hot), 61.05 dB (tt), 61.15 dB (ss_cold) | model | met, stretch met |
+| DNL and INL, 99th percentile of 200 fixed-seed arrays | at most 0.7 and 1.0 LSB | 0.187 and 0.153 LSB | model | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate, routed | at least 0 ns | 0.447 ns setup, 0.118 ns hold | OpenROAD flow | met |
 | Planted faults | caught | comparator.toml: missing contact (LVS); cdac.toml: missing top-plate via3 (LVS), half the channel shields left out (weight_dnl); pecsar.toml: groups 5 and 6 swapped, step-count slip, last vote taken as the majority, slow tail at L 20 um, trim wired to the other outputs | model, RTL, transistors, layout | see the paragraph on the run below |
 
@@ -115,6 +97,27 @@ past 1.95 V at tt and at ff_hot and forward-biased its latch pfets by about
 split by block at every corner and mode comes from `make conversions` on the
 files of 974b796, on the core before its input short was widened, whose six
 runs met every held-input row (datasheet, sections 7.4 and 8.2).
+
+The run on d7951b2 from a clean clone with an empty HOME ended with rc 0
+after 62 min 1 s of wall time (2026-12-27, nothing else simulating):
+SIGNOFF PASS for the comparator, the sampling switch and the array, 43 of 44
+converter rows with the calibration residual open (SIGNOFF OPEN), and all
+five converter faults caught (step_count 967, broken_majority 89,
+slow_tail_length 372.4 ns, swapped_group DNL 32.07 LSB, trim_sign
+-60.35 mV). The converter's rows took 54.1 minutes and its planted faults
+5.5 minutes. In this run the residue run integrated by the trapezoidal rule,
+the power run measured one conversion after its warm-up, and the noise
+estimate's read runs stepped at most 0.05 ns; of the figures in the table,
+the residue, the noise at code 64 and at code 0 and the mismatch residue
+moved against the run on 6e5a623 (0.0376 LSB at ff_hot against 0.0361,
+0.344 and 0.339 mV against 0.345 and 0.340, 0.125 LSB against 0.126). The
+machine ran faster than in the run on 6e5a623: a residue run took 141 to
+221 s of ngspice CPU (673 to 831 s there), a co-simulated held-input run
+593 to 722 s, the sine points 683 s and the every-transistor power run
+1,197 s. The longest bench was the adc run at tt in fast mode, 29.4 minutes
+of wall time. Landing CI runs have taken 94% to more than 104% of the wall
+time of a run here on the same files, and the machine's speed changes by
+more than a factor of two from one run to the next.
 
 The run on 6e5a623 from a clean clone with an empty HOME ended with rc 0
 after 142 min 3 s of wall time (2026-12-27, nothing else simulating), with
@@ -276,12 +279,13 @@ On the first whole converter's cells the residue bench gave 0.51 LSB peak at tt 
 The budget's total is a sum of allocations and measured lines, so it is an
 estimate. The sndr row is held by the model, which simulates the conversion
 of each sample with every term at once. The drawn arrays' top-plate
-attenuation is 0.918 to 0.945 over the corners (model bench of the CI run),
-below the budget's 0.95, which lowers the signal by 0.05 to 0.29 dB; the
+attenuation is 0.906 to 0.935 over the corners (model bench of the CI run
+on d7951b2), below the budget's 0.95, which lowers the signal by 0.14 to
+0.41 dB; the
 model's SNDR includes it.
 
-The power budget is for fast mode at the typical corner. The CI run measured
-60.4 uW on VDD over two conversions, with the array switching, the
+The power budget is for fast mode at the typical corner. The CI run on d7951b2
+measured 71.9 uW on VDD over one conversion, with the array switching, the
 comparator, the drivers, the switches and the sequencer together, against
 the 110 uW allocation and the specification's 150 uW.
 
@@ -338,18 +342,18 @@ and DAC buffers stay standard-cell transistors. At tt in fast mode two more
 ngspice runs go beside the held inputs: eight points of the model's
 near-Nyquist sine, also co-simulated, and a short run with every transistor
 (one warm-up and one measured conversion) for the power row. The table gives
-the ngspice CPU time of each in the CI run on 262fe3a.
+the ngspice CPU time of each in the CI run on d7951b2.
 
 | Run | Sequencer | CPU in the CI run |
 |-----|-----------|-------------------|
-| held inputs, every corner and mode | co-simulated | 315 to 359 s |
-| sine points, tt fast mode | co-simulated | 293 s |
-| power, tt fast mode | every transistor | 590 s |
+| held inputs, every corner and mode | co-simulated | 593 to 722 s |
+| sine points, tt fast mode | co-simulated | 683 s |
+| power, tt fast mode | every transistor | 1,197 s |
 
 Before the conversions, each adc run measures the group weights, the
 sampling gain and offset, the top-plate residue and plate charge, the DAC
 settling and the comparator offset at its own corner and mode, on the step
-of that mode (136 to 144 s of CPU). At tt in fast mode it also measures the
+of that mode (234 to 245 s of CPU in the same run). At tt in fast mode it also measures the
 hold delay on input ramps, the switch resistance, the unit capacitors and the
 comparator noise. It then predicts the codes and the top plate before every
 decision with the model and prints model_error_lsb and top_plate_model_lsb.
