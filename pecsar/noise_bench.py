@@ -114,9 +114,9 @@ def trip_search(vdd, code, search=False):
     On the 30 mismatch samples of the calibration bench at tt, the
     bisection's trip points moved by 0.12 mV at most against a bisection by
     the trapezoidal rule at reltol 1e-3 and a 0.02 ns step, and the noise
-    estimates by 0.6 uV at most, at half the bisection's CPU. Where the trip point is the same, the
-    read runs after the switch back write the records of a deck without it
-    to the last digit."""
+    estimates by 0.6 uV at most, at half the bisection's CPU. Where the trip
+    point is the same, the read runs after the switch back write the records
+    of a deck without it to the last digit."""
     if code == UNTRIMMED and not search:
         return "set centre = 0"
     stop = (SEARCH_WARMUP + BISECTIONS + 1) * PERIOD
