@@ -37,8 +37,10 @@ EDGE_TIME = 1e-9
 CONVERTER_OPTIONS = "method=gear reltol=1e-4"
 COSIMULATED_OPTIONS = "method=gear reltol=1e-4 klu"
 
-# Gear at reltol 1e-4 read the residues within 0.011 mV of reltol 1e-5 at tt
-# and ss_cold, at under half its CPU time. ngspice's defaults were 0.084 mV off.
+# The decks of the model's block runs, the calibration-input bench and the
+# stopped transients. Gear at reltol 1e-4 read the residues within 0.011 mV
+# of reltol 1e-5 at tt and ss_cold, at under half its CPU time. ngspice's
+# defaults were 0.084 mV off.
 # On these decks, which hold no sequencer logic, KLU took the same Newton
 # iterations as the default solver in the residue run at tt, which read its
 # residues within 0.0007 mV of the default solver in 472 s of CPU against 650 s

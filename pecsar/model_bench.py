@@ -201,16 +201,21 @@ def weight_deck(env, vdd, period, rows, inputs):
                                points_p, points_n, rows, period, stop, saves)
 
 
-def group_weights(env, work, record):
-    """Reads of one record of the weight run in work. The sign-off netlist's own
-    sequencer is left out for the stand-in."""
-    vdd = float(env["SIGNOFF_VDD"])
-    period = decks.clock_period(env)
+def stand_in_env(env, work):
+    """env with SIGNOFF_NETLIST on a copy in work without the sequencer, whose
+    place the stand-in takes, and the stand-in's kit cells in bench_cells.spice."""
     netlist = work / "cells_without_sequencer.spice"
     netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
     decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
+    return dict(env, SIGNOFF_NETLIST=str(netlist))
+
+
+def group_weights(env, work, record):
+    """Reads of one record of the weight run in work."""
+    vdd = float(env["SIGNOFF_VDD"])
+    period = decks.clock_period(env)
     rows, inputs, reads = record
-    (work / "weights.sp").write_text(weight_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), vdd, period, rows, inputs))
+    (work / "weights.sp").write_text(weight_deck(stand_in_env(env, work), vdd, period, rows, inputs))
     (work / "waves.dat").unlink(missing_ok=True)
     simulate(work, "weights")
     time, signals = codes.read_waveforms(work / "waves.dat", ["TOPP", "TOPN"])
@@ -424,13 +429,10 @@ def aperture_run(env, work, slope, level):
     """Top plates and SE of the ramp windows of one level on the converter with the
     stand-in sequencer; returns the holds of aperture_holds."""
     vdd = float(env["SIGNOFF_VDD"])
-    netlist = work / "cells_without_sequencer.spice"
-    netlist.write_text(decks.without_subcircuit(Path(env["SIGNOFF_NETLIST"]).read_text(), "pecsar_sequencer"))
-    decks.kit_cells(netlist, work / "bench_cells.spice", decks.STAND_IN_CELLS)
     rows, points, windows = aperture_schedule(vdd, slope, [level])
     stop = (len(rows) - 1) * APERTURE_PERIOD
     saves = ["v(xadc.TOPP)", "v(xadc.TOPN)", "v(xadc.SE)"]
-    text = decks.stand_in_deck(dict(env, SIGNOFF_NETLIST=str(netlist)), "pecsar hold instant on input ramps",
+    text = decks.stand_in_deck(stand_in_env(env, work), "pecsar hold instant on input ramps",
                                points["p"], points["n"], rows, APERTURE_PERIOD, stop, saves)
     (work / "aperture.sp").write_text(text)
     (work / "waves.dat").unlink(missing_ok=True)
