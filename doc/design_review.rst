@@ -205,9 +205,9 @@ the drawn sampling network and the offset calibration.
        netlist
      - Each adc run prints its ngspice CPU time; the wall time of the CI run
        is in the README. Open while CI runs over 30 minutes: the clean-clone
-       run on d7951b2 took 62 min 1 s, most of its rows' CPU in the adc runs,
-       the residue bench's 30 mismatch samples and the 90 calibration and
-       90 offset samples
+       run on d7951b2 took 62 min 1 s (66 min 43 s on ef9e877), most of its
+       rows' CPU in the adc runs, the residue bench's 30 mismatch samples and
+       the 90 calibration and 90 offset samples
    * - 21
      - The latch's injection pair is mirrored about the core's axis rather
        than drawn as a common-centroid group, so a gradient across the core

@@ -467,7 +467,7 @@ area nor the array size was changed.
        misfit 0.035 against 0.028 mV), gear at reltol 2e-4 to 4e-4 (0.008
        to 0.040 mV off) and trapezoidal at trtol 28 (0.021 mV off). The
        clean-clone run on d7951b2 took 62 min 1 s (rows 54.1 minutes,
-       planted faults 5.5).
+       planted faults 5.5), and the one on ef9e877 66 min 43 s.
 
 6 Comparator layout
 ===================

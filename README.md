@@ -98,6 +98,14 @@ split by block at every corner and mode comes from `make conversions` on the
 files of 974b796, on the core before its input short was widened, whose six
 runs met every held-input row (datasheet, sections 7.4 and 8.2).
 
+The run on ef9e877, whose model bench writes its stand-in netlist through
+one helper, ended with rc 0 after 66 min 43 s from a clean clone with an
+empty HOME (2026-12-27, nothing else simulating), with every row figure and
+fault figure of the run on d7951b2 below. Its converter rows took 58.3
+minutes and its planted faults 6.5 minutes; the longest bench was again the
+adc run at tt in fast mode, 33.2 minutes, its power run 1,373 s of ngspice
+CPU.
+
 The run on d7951b2 from a clean clone with an empty HOME ended with rc 0
 after 62 min 1 s of wall time (2026-12-27, nothing else simulating):
 SIGNOFF PASS for the comparator, the sampling switch and the array, 43 of 44
